@@ -1,0 +1,35 @@
+# Bessel-Thomson lowpass
+
+PYTHON ?= python3
+CONFIG = signoff/bessel.toml
+
+.PHONY: deps tt test pytest signoff blocks clean
+
+# Install the Python packages that the measurement code and tests import
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+
+# Regenerate the capacitor bank from its generator
+cells/capbank.spice: scripts/capbank.py
+	$(PYTHON) scripts/capbank.py --out $@
+
+# Run the whole filter at the typical corner
+tt: deps
+	signoff sim $(CONFIG) lowpass --corner tt
+
+# Run the unit tests, then every sign-off check
+test: pytest signoff
+
+pytest: deps
+	$(PYTHON) -m pytest -v tests
+
+signoff: deps
+	signoff run $(CONFIG)
+
+# Run every block testbench at the typical corner
+blocks:
+	for deck in benches/blocks/*.sp; do $(PYTHON) scripts/blocksim.py $$deck --corner tt || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,49 @@
+Bias operating point
+.include $ROOT/cells/bias.spice
+
+* supply and bias
+Vsupply vdd 0 {vdd}
+Xbias vcm vdd 0 bias
+
+* filter driver with its gate at vcm
+Vdrain drain 0 0.7
+XD drain vcm 0 0 sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+
+.control
+op
+
+* reference branch
+let vcm_v = v(vcm)
+let m1_ua = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let m1_gm_us = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e6
+let m2_ua = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[id] * 1e6
+let r_kohm = v(xbias.src) / m2_ua * 1e3
+let m1_gm_r = m1_gm_us * r_kohm * 1e-3
+echo "reference branch"
+print vcm_v m1_ua m1_gm_us m2_ua r_kohm m1_gm_r
+
+* replica, start-up leg and supply
+let replica_ua = @m.xbias.xm6.msky130_fd_pr__nfet_01v8[id] * 1e6
+let startup_na = (abs(@m.xbias.xm7.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id])) * 1e9
+let inject_na = abs(@m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]) * 1e9
+let idd_ua = -i(vsupply) * 1e6
+echo "replica, start-up leg and supply"
+print replica_ua startup_na inject_na idd_ua
+
+* driver at vcm, drain at 0.7 V
+let driver_ua = @m.xd.msky130_fd_pr__nfet_01v8[id] * 1e6
+let driver_gm_us = @m.xd.msky130_fd_pr__nfet_01v8[gm] * 1e6
+let driver_gm_r = driver_gm_us * r_kohm * 1e-3
+echo "filter driver"
+print driver_ua driver_gm_us driver_gm_r
+
+* headroom of the mirror and the core
+let m2_vds = v(xbias.pgate) - v(xbias.src)
+let m4_vsd = v(vdd) - v(xbias.ref)
+let m5_vsd = v(vdd) - v(vcm)
+let m5_vdsat = abs(@m.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let m2_vdsat = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+echo "headroom"
+print m2_vds m2_vdsat m4_vsd m5_vsd m5_vdsat v(xbias.kick)
+.endc
+.end

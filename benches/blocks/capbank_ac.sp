@@ -1,0 +1,81 @@
+Capacitor bank capacitance per code
+.include $ROOT/cells/capbank.spice
+.param untrimmed=0.45p bias=0.95
+
+* supply and trim code
+Vsupply vdd 0 {vdd}
+Vt0 t0 0 0
+Vt1 t1 0 0
+Vt2 t2 0 0
+
+* node drive with the untrimmed part of each node
+Vp p 0 dc {bias} ac 1
+Vn n 0 dc {bias} ac 1
+Cup p 0 {untrimmed}
+Cun n 0 {untrimmed}
+Vprobep p bankp 0
+Vproben n bankn 0
+Xbank bankp bankn t0 t1 t2 vdd 0 capbank
+
+.control
+* loop state before the first analysis, so that it outlives each analysis's plot
+let supply = 0
+let w = 2*pi*40e6
+let code = 0
+let previous = 0
+let worst = 0
+let base = 0
+let offstate = 0
+let step = 0
+let error = 0
+let idd = 0
+let lines = 0
+let k = 1
+op
+let supply = v(vdd)
+echo "capacitance per side at 40 MHz, node at 0.95 V, in fF"
+while code < 8
+
+  * set the code
+  let level0 = (code - 2*floor(code/2)) * supply
+  let level1 = (floor(code/2) - 2*floor(code/4)) * supply
+  let level2 = floor(code/4) * supply
+  alter vt0 dc = $&level0
+  alter vt1 dc = $&level1
+  alter vt2 dc = $&level2
+
+  * decoder lines and static current
+  op
+  let idd = -i(vsupply) * 1e9
+  let lines = 0
+  let k = 1
+  while k < 8
+    let lines = lines * 10 + (v(xbank.en$&k) gt supply/2)
+    let k = k + 1
+  end
+
+  * capacitance of each side
+  ac lin 1 40e6 40e6
+  let bankp = imag(i(vprobep)) / w * 1e15
+  let bankn = imag(i(vproben)) / w * 1e15
+  let nodep = -imag(i(vp)) / w * 1e15
+  if code = 0
+    let base = @c.xbank.xcp0.c1[capacitance] * 1e15
+    let offstate = bankp - base
+    let step = 0
+  else
+    let step = nodep / previous
+  end
+  let error = (step/1.095 - 1) * 100
+  if code > 0
+    if abs(error) > worst
+      let worst = abs(error)
+    end
+  end
+  echo "code $&code bank_ff $&bankp side_n_ff $&bankn node_ff $&nodep step $&step error_pct $&error lines $&lines idd_na $&idd"
+  let previous = nodep
+  let code = code + 1
+end
+echo "base_mim_ff $&base offstate_ff $&offstate worst_step_error_pct $&worst"
+.endc
+.end

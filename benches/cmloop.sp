@@ -1,0 +1,63 @@
+* cmloop bench: common-mode loop gain of each node by double injection
+
+.include $ROOT/cells/ota_node.spice
+.include $ROOT/cells/bessel_lpf.spice
+Vdd vdd 0 {vdd}
+
+* code 3
+Et0 t0 0 vdd 0 1
+Et1 t1 0 vdd 0 1
+Et2 t2 0 vdd 0 0
+
+* quiet 100 ohm source with its common mode on vcm
+Rsp vcm inp 50
+Rsn vcm inn 50
+
+Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n x4p x4n c4p c4n t0 t1 t2 vcm
++ vdd 0 bessel_ladder
+Cloadp x4p 0 300f
+Cloadn x4n 0 300f
+
+* loop breaks: a series source from each feedback output to its node, and a current source
+* into the feedback output
+Vb1p x1p c1p 0
+Vb1n x1n c1n 0
+Vb2p x2p c2p 0
+Vb2n x2n c2n 0
+Vb3p x3p c3p 0
+Vb3n x3n c3n 0
+Vb4p x4p c4p 0
+Vb4n x4n c4n 0
+Ib1p 0 c1p 0
+Ib1n 0 c1n 0
+Ib2p 0 c2p 0
+Ib2n 0 c2n 0
+Ib3p 0 c3p 0
+Ib3n 0 c3n 0
+Ib4p 0 c4p 0
+Ib4n 0 c4n 0
+
+.control
+set wr_singlescale
+foreach node 1 2 3 4
+  * common-mode voltage injection
+  alter vb{$node}p acmag = 1
+  alter vb{$node}n acmag = 1
+  ac dec 40 10k 2g
+  let vx = (v(x{$node}p) + v(x{$node}n)) / 2
+  let vy = (v(c{$node}p) + v(c{$node}n)) / 2
+  wrdata cm{$node}_v.dat vx vy
+  alter vb{$node}p acmag = 0
+  alter vb{$node}n acmag = 0
+
+  * common-mode current injection
+  alter ib{$node}p acmag = 1
+  alter ib{$node}n acmag = 1
+  ac dec 40 10k 2g
+  let ix = -(i(vb{$node}p) + i(vb{$node}n)) / 2
+  wrdata cm{$node}_i.dat ix
+  alter ib{$node}p acmag = 0
+  alter ib{$node}n acmag = 0
+end
+.endc
+.end

@@ -1,0 +1,27 @@
+* hd bench: 10 MHz tone at 300 mVpp differential output
+
+.include $ROOT/benches/filter.inc
+.param amplitude=0.075
+Vdd vdd 0 {vdd}
+Vsp a vcm dc 0 ac 0.5 sin(0 {amplitude} 10meg)
+Vsn b vcm dc 0 ac 0.5 180 sin(0 {amplitude} 10meg 0 0 180)
+
+.include $ROOT/benches/trim.inc
+
+.control
+* scale the tone to 150 mV peak differential at the output
+let amplitude = 0.075 / bestgain
+alterparam amplitude = $&amplitude
+reset
+
+* settle for 0.8 us, then keep eight periods
+tran 0.2n 1.6u 0.79u 0.2n
+let out = v(outp) - v(outn)
+let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
+let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
+let cm3 = (v(xdut.x3p) + v(xdut.x3n)) / 2
+let cm4 = (v(outp) + v(outn)) / 2
+set wr_singlescale
+wrdata hd.dat out cm1 cm2 cm3 cm4
+.endc
+.end

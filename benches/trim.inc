@@ -1,0 +1,31 @@
+* Trim search: the code whose -3 dB frequency is nearest 40 MHz
+
+.control
+let corners = 0 * vector(8)
+let gains = 0 * vector(8)
+foreach c 0 1 2 3 4 5 6 7
+  alterparam code = $c
+  reset
+  ac dec 50 1meg 300meg
+  let h = mag(v(outp) - v(outn))
+  let relative = h / h[0]
+  meas ac f3 when relative = 0.7071068 fall = 1
+  meas ac g10 find h at = 10e6
+  let corners[$c] = f3
+  let gains[$c] = g10
+end
+
+* pick the nearest code, the lower one on a tie
+let best = 0
+let besterror = 1e12
+foreach c 0 1 2 3 4 5 6 7
+  if abs(corners[$c] - 40e6) < besterror
+    let besterror = abs(corners[$c] - 40e6)
+    let best = $c
+  end
+end
+let bestgain = gains[best]
+echo "trim: code $&best"
+alterparam code = $&best
+reset
+.endc

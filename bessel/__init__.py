@@ -1,0 +1,1 @@
+"""Measurement code of the Bessel-Thomson lowpass benches."""

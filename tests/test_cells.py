@@ -1,0 +1,37 @@
+"""DC checks of the cells on the kit's transistors."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def simulate(deck, folder):
+    print(f"simulating {deck.name} at tt")
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck),
+                           "--corner", "tt", "--out", str(folder)],
+                          capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stderr[-2000:]
+    return {name: float(value) for name, value in
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M)}
+
+
+@pytest.fixture(scope="module")
+def sign(tmp_path_factory):
+    return simulate(ROOT / "tests" / "cases" / "ota_sign.sp", tmp_path_factory.mktemp("sign"))
+
+
+def test_outp_rises_with_inp(sign):
+    # A positive input must push current into outp and pull it from outn
+    for ota in ("full", "cmff"):
+        assert sign[f"{ota}_p"] > 1e-6, sign
+        assert sign[f"{ota}_n"] < -1e-6, sign
+
+
+def test_outputs_balanced(sign):
+    for ota in ("full", "cmff"):
+        assert sign[f"{ota}_p"] == pytest.approx(-sign[f"{ota}_n"], rel=0.1), sign

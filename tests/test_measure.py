@@ -1,0 +1,205 @@
+"""Known-answer tests of the measurement code."""
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from bessel import post, response, settle, spectrum, waves
+
+CASES = __import__("pathlib").Path(__file__).parent / "cases"
+
+
+# Spectral figures
+
+def tone(count, cycles, harmonics):
+    """A record of `cycles` periods with harmonic amplitudes given in dBc and arbitrary phases."""
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    signal = 0.15 * np.sin(phase + 0.3) + 0.9
+    for order, level in harmonics.items():
+        signal += 0.15 * 10 ** (level / 20) * np.sin(order * phase + 0.7 * order)
+    return signal
+
+
+def test_harmonics_known_levels():
+    print("tone with HD2 -52 dBc and HD3 -41 dBc")
+    record = tone(1024, 8, {2: -52.0, 3: -41.0})
+    assert spectrum.harmonic_dbc(record, 8, 2) == pytest.approx(-52.0, abs=0.01)
+    assert spectrum.harmonic_dbc(record, 8, 3) == pytest.approx(-41.0, abs=0.01)
+
+
+def test_harmonics_peak_amplitude():
+    levels = spectrum.amplitudes(tone(1024, 8, {}), 8, 3)
+    assert levels[0] == pytest.approx(0.15, rel=1e-9)
+    assert levels[1] < 1e-12 and levels[2] < 1e-12
+
+
+def test_harmonics_not_swapped():
+    record = tone(1024, 8, {2: -60.0, 3: -45.0})
+    assert spectrum.harmonic_dbc(record, 8, 2) < spectrum.harmonic_dbc(record, 8, 3) - 10
+
+
+def test_window_edge_matters():
+    # One sample too many in the window smears the tone into its harmonics
+    time = np.linspace(0, 1e-6, 20001)
+    value = 0.15 * np.sin(2 * np.pi * 10e6 * time) + 0.02 * np.sin(2 * np.pi * 20e6 * time)
+    exact = spectrum.resample(time, value, 0.1e-6, 0.8e-6, 1024)
+    assert spectrum.harmonic_dbc(exact, 8, 2) == pytest.approx(20 * math.log10(0.02 / 0.15), abs=0.02)
+    skewed = spectrum.resample(time, value, 0.1e-6, 0.8e-6 * 1.01, 1024)
+    assert abs(spectrum.harmonic_dbc(skewed, 8, 3) - spectrum.harmonic_dbc(exact, 8, 3)) > 6
+
+
+def test_resample_outside_record():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(ValueError):
+        spectrum.resample(time, time, 0.5e-6, 0.8e-6, 64)
+
+
+def test_tone_ratio():
+    count = 2000
+    phase = 2 * np.pi * np.arange(count) / count
+    record = 0.1 * np.sin(5 * phase) + 0.0025 * np.cos(80 * phase + 1)
+    assert spectrum.tone_ratio_db(record, 5, 80) == pytest.approx(20 * math.log10(0.025), abs=1e-6)
+    assert spectrum.tone_ratio_db(record, 80, 5) == pytest.approx(-20 * math.log10(0.025), abs=1e-6)
+
+
+# AC figures
+
+def first_order(corner=40e6):
+    frequency = np.logspace(5, 9, 401)
+    return frequency, 1 / (1 + 1j * frequency / corner)
+
+
+def test_corner_frequency():
+    frequency, gain = first_order()
+    assert response.corner_frequency(frequency, gain) == pytest.approx(40e6, rel=1e-3)
+
+
+def test_corner_frequency_needs_a_drop():
+    frequency, gain = first_order(10e9)
+    with pytest.raises(ValueError):
+        response.corner_frequency(frequency, gain)
+
+
+def test_group_delay_deviation():
+    # A pole at 40 MHz: delay is tau / (1 + (f / fc)^2), half of DC at 40 MHz
+    frequency, gain = first_order()
+    tau = 1 / (2 * np.pi * 40e6)
+    middle, delay = response.group_delay(frequency, gain)
+    assert delay[0] == pytest.approx(tau, rel=1e-3)
+    assert response.delay_deviation_pct(frequency, gain, 1e6, 40e6) == pytest.approx(50, abs=1)
+    assert response.delay_deviation_pct(frequency, gain, 1e6, 10e6) == pytest.approx(100 * (1 - 1 / 1.0625), abs=0.3)
+
+
+def test_group_delay_refuses_inverted_delay():
+    frequency, gain = first_order()
+    with pytest.raises(ValueError):
+        response.delay_deviation_pct(frequency, np.conj(gain), 1e6, 40e6)
+
+
+def test_best_code_both_orders():
+    print("best code from unequal corners, listed in both orders")
+    corners = {0: 31e6, 1: 35e6, 2: 38.5e6, 3: 42e6, 4: 46e6}
+    assert response.best_code(corners, 40e6) == 2
+    assert response.best_code(dict(reversed(list(corners.items()))), 40e6) == 2
+    assert response.best_code({5: 40.5e6, 4: 39.0e6}, 40e6) == 5
+    assert response.best_code({4: 39.0e6, 5: 40.5e6}, 40e6) == 5
+
+
+def test_worst_both_orders():
+    assert response.worst([-47.0, -41.5, -52.0]) == -41.5
+    assert response.worst([-52.0, -41.5, -47.0]) == -41.5
+    assert response.worst([63.0, 48.0, 71.0], limit_is_max=False) == 48.0
+    assert response.worst([71.0, 48.0, 63.0], limit_is_max=False) == 48.0
+
+
+# Settle time
+
+def power_up(settle_at, length=3e-6, points=3001):
+    time = np.linspace(0, length, points)
+    on = time >= settle_at
+    current = np.where(on, 7.5e-6, 7.5e-6 * time / settle_at)
+    vcm = np.where(on, 0.95, 0.95 * time / settle_at)
+    modes = [vcm + np.where(on, 0.005, 0.3)] * 4
+    return time, current, vcm, modes
+
+
+def test_settle_time():
+    time, current, vcm, modes = power_up(0.6e-6)
+    assert settle.settle_time(time, current, vcm, modes, 1.8) == pytest.approx(0.6e-6, abs=2e-9)
+
+
+def test_settle_time_one_late_node():
+    time, current, vcm, modes = power_up(0.4e-6)
+    late = vcm + np.where(time >= 0.9e-6, -0.01, -0.05)
+    assert settle.settle_time(time, current, vcm, modes[:3] + [late], 1.8) == pytest.approx(0.9e-6, abs=2e-9)
+
+
+def test_settle_time_dead_bias():
+    time = np.linspace(0, 3e-6, 301)
+    zero = np.zeros_like(time)
+    assert settle.settle_time(time, zero, zero, [zero] * 4, 1.8) == 99
+
+
+def test_settle_time_unsettled_at_end():
+    time, current, vcm, modes = power_up(0.5e-6)
+    modes = modes[:3] + [vcm + 0.05]
+    assert settle.settle_time(time, current, vcm, modes, 1.8) == 99
+
+
+# Files
+
+def test_missing_file():
+    with pytest.raises(waves.WaveError):
+        waves.read_complex(CASES / "no_such_file.dat")
+
+
+@pytest.mark.parametrize("name,columns", [("ac_extra_column.dat", 3), ("ac_not_finite.dat", 3),
+                                          ("tran_with_header.dat", 2)])
+def test_garbled_file(name, columns):
+    with pytest.raises(waves.WaveError):
+        waves.read_columns(CASES / name, columns)
+
+
+def test_readable_file():
+    time, value = waves.read_signal(CASES / "tran_three_rows.dat")
+    assert list(value) == [0.9, 0.91, 0.9]
+
+
+def test_post_fails_without_its_files(tmp_path, capsys):
+    for bench in post.BENCHES:
+        assert post.main(["post", bench, str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out
+
+
+def test_post_fails_on_garbled_file(tmp_path):
+    for code in range(8):
+        shutil.copy(CASES / "ac_extra_column.dat", tmp_path / f"ac_code{code}.dat")
+    assert post.main(["post", "ac", str(tmp_path)]) == 1
+
+
+# Loop figures
+
+def test_loop_gain_from_ideal_injections():
+    # Where one injection sees an ideal source, the other ratio is the loop gain
+    frequency = np.logspace(4, 9, 201)
+    gain = 10 / (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 100e6)
+    assert np.allclose(response.loop_gain(gain * 1e12, gain), gain, rtol=1e-4)
+    assert np.allclose(response.loop_gain(gain, gain * 1e12), gain, rtol=1e-4)
+
+
+def test_phase_margin_two_poles():
+    # 10 / ((1 + s/p1)(1 + s/p2)): unity near 19.6 MHz, where the phase is -84.3 - 11.1 degrees
+    frequency = np.logspace(4, 9, 2001)
+    gain = 10 / (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 100e6)
+    unity = frequency[np.argmin(np.abs(np.abs(gain) - 1))]
+    expected = 180 - np.degrees(np.arctan(unity / 2e6) + np.arctan(unity / 100e6))
+    assert response.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.2)
+    assert 80 < expected < 86
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(4, 9, 101)
+    with pytest.raises(ValueError):
+        response.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e6))
