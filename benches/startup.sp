@@ -20,7 +20,7 @@ let modes4 = (v(outp) + v(outn)) / 2
 let bias = v(xdut.xladder.xbias.src)
 let supply = v(vdd)
 wrdata startup_fast.dat bias reference modes1 modes2 modes3 modes4 i(vdd) supply
-shell echo 100e-9 > startup_fast.ramp
+echo 100e-9 > startup_fast.ramp
 
 * ramp in 1 ms, which injects almost no charge, then 3 us
 alterparam ramp=1m
@@ -34,6 +34,6 @@ let modes4 = (v(outp) + v(outn)) / 2
 let bias = v(xdut.xladder.xbias.src)
 let supply = v(vdd)
 wrdata startup_slow.dat bias reference modes1 modes2 modes3 modes4 i(vdd) supply
-shell echo 1e-3 > startup_slow.ramp
+echo 1e-3 > startup_slow.ramp
 .endc
 .end

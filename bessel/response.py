@@ -70,4 +70,6 @@ def phase_margin(frequency, gain):
     for index in falls:
         share = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
         margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
-    return min(margins)
+
+    # Wrap into -180 to 180, so that a loop whose phase has run past -180 reads as negative
+    return min((margin + 180) % 360 - 180 for margin in margins)

@@ -25,18 +25,34 @@ Xg21 x2p x2n x1n x1p vdd vss ota_cmff size=0.482
 Xg23 x2p x2n x3p x3n vdd vss ota_cmff size=0.608
 Xg43 outp outn x3n x3p vdd vss ota_cmff size=0.608
 Xg34 x3p x3n outp outn vdd vss ota_cmff size=4.631
-Xg44 outp outn outn outp vdd vss ota_cmff size=4.631
+
+* the output termination is a full OTA, so that node 4 has a common-mode loop gain near 4 like the
+* other nodes, and not 0.9 from Xnode4 alone against the output conductance of 10 OTA units
+Xg44 outp outn c4p c4n cmc4 outn outp vcm vdd vss ota_full size=4.631
 
 * slow common-mode loops at nodes 1 to 3: pole near 2 MHz, zero near 14 MHz
-XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=CMR_L
-XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=CMC_W l=CMC_W
-XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=CMR_L
-XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=CMC_W l=CMC_W
-XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=CMR_L
-XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=CMC_W l=CMC_W
+XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
+XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
+XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
+XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
+XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
+XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
-* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4
-TOPUPS
+* node 4 shares one cmc between Xnode4 and Xg44, 5.6 times the diode of nodes 1 to 3, and needs
+* 20 pF to keep its loop clear of the 80 MHz common-mode oscillation it has without one
+XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+
+* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (0.35 pF a side at tt,
+* from benches/blocks/node_cap.sp: 53, 106, 229 and 354 fF outside the bank at nodes 1 to 4)
+* node 1: 301 fF
+XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=12.11 l=12.11
+XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=12.11 l=12.11
+* node 2: 247 fF
+XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
+XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
+* node 3: 125 fF
+XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.74
+XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.74
 
 * estimated wire loads
 Cw1p x1p vss 20f

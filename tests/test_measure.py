@@ -199,6 +199,16 @@ def test_phase_margin_two_poles():
     assert 80 < expected < 86
 
 
+def test_phase_margin_past_minus_180():
+    # 10 / (1 + s/p)^3 with p = 10 MHz: unity near 18.1 MHz, phase -184.8 degrees there
+    frequency = np.logspace(4, 9, 2001)
+    gain = 10 / (1 + 1j * frequency / 10e6) ** 3
+    unity = 10e6 * np.sqrt(10 ** (2 / 3) - 1)
+    expected = 180 - 3 * np.degrees(np.arctan(unity / 10e6))
+    assert expected < 0
+    assert response.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.3)
+
+
 def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(4, 9, 101)
     with pytest.raises(ValueError):
