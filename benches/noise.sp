@@ -8,9 +8,8 @@ Vsn b vcm dc 0 ac 0.5 180
 .include $ROOT/benches/trim.inc
 
 .control
-* integrate over the band, flicker included
+* integrate over the band, flicker included; the integrated plot is the current one after the run
 noise v(outp, outn) Vsp dec 20 1k 100meg
-setplot noise2
 let out_uvrms = onoise_total * 1e6
 print out_uvrms
 .endc

@@ -38,9 +38,10 @@ XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
 XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
-* node 4 shares one cmc between Xnode4 and Xg44, 5.6 times the diode of nodes 1 to 3, and needs
-* 20 pF to keep its loop clear of the 80 MHz common-mode oscillation it has without one
-XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* node 4 shares one cmc between Xnode4 and Xg44, 5.6 times the diode of nodes 1 to 3; 10 pF there
+* gives its fast loop 72 degrees of phase margin and a loop gain of 1.1 at 20 MHz at tt
+* (benches/cmloop.sp), where 2 pF leaves 50 degrees and 20 pF slows the loop to 0.6 at 20 MHz
+XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (0.35 pF a side at tt,
 * from benches/blocks/node_cap.sp: 53, 106, 229 and 354 fF outside the bank at nodes 1 to 4)

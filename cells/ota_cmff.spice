@@ -22,9 +22,11 @@ xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 m
 xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=4 m=4 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
 
 * feedforward sinks
-* Vgs near vcm puts the leg and its copy at the output voltages, L=2 for flicker
-xsinkleg sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=4 m=4 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
-* twice the leg, so each removes Id
-xsinkp outp sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=8 m=8 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
-xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=8 m=8 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
+* Vgs near vcm puts the leg and its copy at the output voltages; L=1 puts the sink gate pole near
+* 0.35 GHz, where L=2 left it near 90 MHz and the residual common-mode gain oscillated the filter
+xsinkleg sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=1 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
+* twice the leg, so each removes Id; 1.7% wider makes up for the leg's lower Vds and nulls the
+* common-mode output current at vcm at tt
+xsinkp outp sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.89} l=1 mult=4 m=4 ad={0.29*size*0.89} as={0.29*size*0.89} pd={2*(size*0.89+0.29)} ps={2*(size*0.89+0.29)}
+xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.89} l=1 mult=4 m=4 ad={0.29*size*0.89} as={0.29*size*0.89} pd={2*(size*0.89+0.29)} ps={2*(size*0.89+0.29)}
 .ends

@@ -19,12 +19,14 @@ Xfull inp inn vcm vcm cmc fop fon vcm vdd 0 ota_full
 Xcmff inp inn cop con vdd 0 ota_cmff size=1
 
 .control
-* current into each output node, for a positive input step
+* current that each OTA pushes into its output nodes, for a positive input step: a held node
+* passes what it receives on through its source, from the + node to the - node, which is the
+* direction in which ngspice counts i()
 op
-let full_p = -i(vfop)
-let full_n = -i(vfon)
-let cmff_p = -i(vcop)
-let cmff_n = -i(vcon)
+let full_p = i(vfop)
+let full_n = i(vfon)
+let cmff_p = i(vcop)
+let cmff_n = i(vcon)
 print full_p full_n cmff_p cmff_n
 .endc
 .end
