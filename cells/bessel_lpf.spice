@@ -18,42 +18,49 @@ Xnode2 x2p x2n c2p c2n cmc2 x3p x3n t0 t1 t2 vcm vdd vss ota_node
 Xnode3 x3p x3n c3p c3n cmc3 x2n x2p t0 t1 t2 vcm vdd vss ota_node
 Xnode4 outp outn c4p c4n cmc4 x3n x3p t0 t1 t2 vcm vdd vss ota_node
 
-* couplings without common-mode feedback, sizes in units of the full OTA
-Xin inp inn x1p x1n vdd vss ota_cmff size=0.965
-Xg11 x1p x1n x1n x1p vdd vss ota_cmff size=0.482
-Xg21 x2p x2n x1n x1p vdd vss ota_cmff size=0.482
-Xg23 x2p x2n x3p x3n vdd vss ota_cmff size=0.608
-Xg43 outp outn x3n x3p vdd vss ota_cmff size=0.608
-Xg34 x3p x3n outp outn vdd vss ota_cmff size=4.631
+* couplings without common-mode feedback, sizes in unit OTAs (303 uS at tt): g / g0 / 0.925 x 1.35,
+* since the full OTA of each node, GF = 0.925 g0, is 1.35 units
+Xin inp inn x1p x1n vdd vss ota_cmff size=1.303
+Xg21 x2p x2n x1n x1p vdd vss ota_cmff size=0.651
+Xg23 x2p x2n x3p x3n vdd vss ota_cmff size=0.821
+Xg43 outp outn x3n x3p vdd vss ota_cmff size=0.821
+Xg34 x3p x3n outp outn vdd vss ota_cmff size=6.252
 
-* the output termination is a full OTA, so that node 4 has a common-mode loop gain near 4 like the
-* other nodes, and not 0.9 from Xnode4 alone against the output conductance of 10 OTA units
-Xg44 outp outn c4p c4n cmc4 outn outp vcm vdd vss ota_full size=4.631
+* terminations g_11 and g_44 as kit resistors between the two sides of their node: a resistor of
+* 2/g gives each side the differential conductance g of a self-connected CMFF OTA, with no
+* common-mode conductance, no supply current and no distortion. Its value tracks the bias
+* resistor (same res_high_po, 0.69 um wide per 5.28 kohm), as every gm does.
+* node 1: g_11 = 0.651 x 303 uS, 10.1 kohm
+XR11 x1p x1n vss sky130_fd_pr__res_high_po w=0.69 l=19.4
+* node 4: g_44 = 6.252 x 303 uS, 1.06 kohm
+XR44 outp outn vss sky130_fd_pr__res_high_po w=3.46 l=10.1
 
 * slow common-mode loops at nodes 1 to 3: pole near 2 MHz, zero near 14 MHz
-XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
-XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
-XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
-XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
-XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
-XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
+XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
+XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
+XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
+XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
+XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
+XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 
-* node 4 shares one cmc between Xnode4 and Xg44, 5.6 times the diode of nodes 1 to 3; 10 pF there
-* gives its fast loop 72 degrees of phase margin and a loop gain of 1.1 at 20 MHz at tt
-* (benches/cmloop.sp), where 2 pF leaves 50 degrees and 20 pF slows the loop to 0.6 at 20 MHz
-XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+* node 4 shares one cmc between Xnode4 and Xg44f, twice the diode of nodes 1 to 3; 5 pF there
+* gives 76 degrees of phase margin and a loop gain of 0.55 at 20 MHz at tt, and 61 degrees at
+* ff_cold (benches/cmloop.sp), where no capacitor leaves 45 degrees at ff_cold
+*XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (0.35 pF a side at tt,
-* from benches/blocks/node_cap.sp: 53, 106, 229 and 354 fF outside the bank at nodes 1 to 4)
+* from benches/blocks/node_cap.sp: 53, 106, 229 and 354 fF outside the bank at nodes 1 to 4 with
+* 3.6 um drivers); with the 4 x 1 um drivers, node 3 lost 9 fF of its top-up, and every node
+* has 1.49 pF a side at code 3, within 0.1%
 * node 1: 301 fF
-XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=12.11 l=12.11
-XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=12.11 l=12.11
+XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.52 l=13.53
+XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.52 l=13.53
 * node 2: 247 fF
-XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
-XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=10.97 l=10.97
-* node 3: 125 fF
-XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.74
-XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.74
+XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54
+XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54
+* node 3: 116 fF
+XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
 
 * estimated wire loads
 Cw1p x1p vss 20f

@@ -2,10 +2,11 @@
 .subckt bias vcm vdd vss
 
 * beta-multiplier core
-* half a driver, so M1 runs at driver density near 31 uA and its mismatch stays near 1%
-XM1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* half a driver (two of its 1 um fingers), so M1 runs at driver density near 30 uA and its
+* mismatch stays near 1%
+XM1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * K = 4 copies of M1
-XM2 pgate ref src vss sky130_fd_pr__nfet_01v8 w=1.8 l=1 mult=4 m=4 ad=0.522 as=0.522 pd=4.18 ps=4.18
+XM2 pgate ref src vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 5.3 kohm at tt, trimmed for 302 uS in a driver at tt
 XR1 src vss vss sky130_fd_pr__res_high_po w=0.69 l=10.1
 
@@ -18,8 +19,8 @@ XM4 ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=4 m=4 ad=2.32 as=
 * driver replica
 * twice the M1 current for a device twice as wide
 XM5 vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* one driver, so vcm sees about 3.3 kohm
-XM6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+* one driver, four 1 um fingers, so vcm sees about 3.3 kohm
+XM6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up leg
 * always on at 0.3 to 1 uA, overpowered by XM8 once the loop is live

@@ -30,30 +30,33 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd3
      - Slow loops at nodes 1 to 3 (series resistor and capacitor at cmc), a fast loop at node 4,
        driver Vov near 0.40 V.
-     - hd prints each node's common mode at 2f. cmloop prints each loop's gain at 20 MHz. Run at
-       tt in this release; the other corners are pending.
+     - hd prints each node's common mode at 2f, and cmloop each loop's gain at 20 MHz, at all
+       five corners in the sign-off run. HD3 misses at ss_cold and ss_hot (pending).
    * - R3
      - The constant-gm bias holds gm, so driver Vov falls at the cold fast-mobility corners and
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov 0.40 V at tt.
-     - hd at ss_cold and ff_cold, pending.
+     - hd at ss_cold and ff_cold in the sign-off run: -38.0 dBc at ss_cold misses (pending),
+       -45.6 dBc at ff_cold.
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
      - blocks hd2
      - Fast node-4 loop, matched writers, higher Vov.
-     - hd with 16 mismatch samples, node common modes at f printed. Pending.
+     - hd with 16 mismatch samples, node common modes at f printed: the locked hd2 row at tt and
+       the project's row hd2_corners at all five corners. HD2 misses at tt (pending).
    * - R5
      - Mismatch between an output mirror and its sink gives HD2 through the output error.
      - blocks hd2
      - Full OTA of 0.925 g0, mirrors and sinks at higher Vov and larger area.
-     - hd with 16 mismatch samples. Pending.
+     - The same two hd2 rows. Pending.
    * - R6
      - Flicker noise left out of the budget, and long drivers load node 4 with gate capacitance.
      - blocks noise
-     - Drivers of about 1 um, CMFF sinks of 2 um, gate capacitance counted as untrimmed.
-     - noise at tt, 27 and 85 C.
+     - Drivers of 1 um, gate capacitance counted as untrimmed. The CMFF sinks are 1 um, not 2 um:
+       at 2 um their gate pole made the filter oscillate in common mode (design notes).
+     - noise at tt, 27 and 85 C. It misses at both (pending).
    * - R7
      - A start-up figure that reads only the node common modes passes with a dead bias.
      - the row cannot catch its fault
@@ -65,41 +68,46 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The supply current budget missed the detector and sink legs.
      - costs margin
      - Branch count in the budget.
-     - startup prints idd_ma at tt.
+     - startup prints idd_ma at tt. 6.42 mA misses: the feedback branches were still left out
+       of the plan's count (design notes; pending).
    * - R9
      - Excess phase from the OTA poles raises fc, so tt would not land on the middle code.
      - blocks f3db at ff_cold
      - CN set from a transistor AC run at tt, best code inside the range at every corner.
-     - ac at tt. The other corners and the crossings are pending.
+     - ac at all five corners in the sign-off run: codes 0 (ss_hot, 37.67 MHz) to 7 (ff_cold),
+       so the half step of spare range is not there. The crossings are pending.
    * - R10
      - Unequal untrimmed capacitance makes the trim move the node time constants by different
        ratios.
      - blocks f3db and group delay at end codes
      - Fixed MIM top-ups at nodes 1 to 3.
-     - ``benches/blocks/node_cap.sp`` measures each node. ac at the end codes of ss_hot and
-       ff_cold is pending.
+     - ``benches/blocks/node_cap.sp`` measures each node. ac in the sign-off run uses the end
+       codes at ss_hot (0) and ff_cold (7), where f3db and group delay are met.
    * - C1
      - HD2 mismatch samples run only at tt pass a filter whose HD2 misses at ss_cold, where Vov
        is lowest.
      - blocks hd2
-     - The hd2 row draws its 16 fixed-seed samples at all five corners, and the HD2 target is
-       set at ss_cold.
-     - hd2 row of the locked limits, at every corner. Pending until corners are closed.
+     - A row of the project's own configuration, hd2_corners, draws 16 fixed-seed samples at each
+       of the five corners, beside the locked row whose samples are drawn at tt.
+     - hd2_corners in ``signoff/bessel.toml``. Pending while HD2 misses.
    * - C2
      - With gm held, driver and mirror Vov are highest at ss_hot, so the headroom at 1.62 V is
        worst there, not at ss_cold.
      - blocks hd3, function at ss_hot
      - Headroom checked at ss_hot and ss_cold, low-threshold PMOS loads chosen from it.
-     - ``benches/blocks/ota_op.sp`` at ss_hot and ss_cold.
+     - ``benches/blocks/ota_op.sp`` at ss_hot: the output mirrors keep only 62 mV above
+       saturation at the signal peak, and HD3 at ss_hot (-39.2 dBc) misses. Still open, listed
+       under the hd3 row of ``signoff/pending``.
    * - C3
      - A capacitor alone at cmc cannot make the node 1 to 3 loops slow enough at 20 MHz and
        leave 50 degrees of phase margin.
      - blocks cm_phase_margin, hd2
      - A kit resistor in series with each cmc capacitor, pole near 2 MHz and zero near 14 MHz.
-     - cmloop prints the margin and the 20 MHz loop gain of every node.
+     - cmloop prints the margin and the 20 MHz loop gain of every node, at all five corners:
+       65 degrees or more, loop gain 0.11 to 0.32 at 20 MHz at nodes 1 to 3.
    * - C4
      - A 100 ns supply ramp can start the bias through displacement current even when the
        start-up leg fails, and benches that start from a DC point may find the live state.
      - the row cannot catch its fault
      - A second ramp of 1 ms from a discharged circuit at every corner.
-     - startup runs both ramps and prints 99 when either ends unsettled.
+     - startup runs both ramps at every corner and prints 99 when either ends unsettled.

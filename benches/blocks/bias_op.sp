@@ -7,7 +7,7 @@ Xbias vcm vdd 0 bias
 
 * filter driver with its gate at vcm
 Vdrain drain 0 0.7
-XD drain vcm 0 0 sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XD drain vcm 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 op

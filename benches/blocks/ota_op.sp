@@ -5,7 +5,7 @@ vdd vdd 0 {vdd}
 vcm vcm 0 dc 0.96
 vrep rep 0 dc 0.96
 * driver replica
-xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=3.6 l=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xrep rep rep 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * signal peak on inputs and outputs
 vinp inp vcm dc 0

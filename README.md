@@ -1,0 +1,95 @@
+# Bessel-Thomson OTA-C lowpass, 40 MHz, SKY130
+
+Hard IP for the read channel ahead of an ADC: a fourth-order linear-phase Bessel-Thomson lowpass
+with a 40 MHz cutoff, built from fully balanced pseudo-differential OTAs whose extra branches form
+an inherent common-mode detector, so that one mechanism gives both common-mode feedforward (CMFF)
+and common-mode feedback (CMFB). It takes a differential input from a 100 ohm source, drives
+300 fF per output side, runs from one 1.62 to 1.98 V supply at -40 to 85 C, and is tuned by a
+static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
+
+This release is the whole filter on transistors (schematic), working at the typical corner. The
+corners, the mismatch closure, the Python model and the layout come next; what is not met yet is
+listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+                 bessel_lpf (cells/bessel_lpf.spice)
+   inp,inn  ->  g_in -> [ node 1 ] <-> [ node 2 ] <-> [ node 3 ] <-> [ node 4 ] -> outp,outn
+  (100 ohm)             g_11 (self)  g_12 / g_21    g_23 / g_32    g_34 / g_43   g_44 (self)
+                          |              |              |              |           300 fF
+                      ota_node       ota_node       ota_node       ota_node      per side
+                                                                           
+   ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
+                                     node, + capbank (trimmed MIM pair, code t2 t1 t0)
+   ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
+                                     reference branch -> CMFB sinks and sources
+   ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
+   bias     (cells/bias.spice)     = beta-multiplier on res_high_po, start-up leg, driver replica
+                                     whose gate is vcm
+```
+
+Every node has the same capacitance, 1.48 pF per side at code 3, of which 0.354 pF is untrimmed
+and equalised with MIM top-ups. The couplings follow the element values of the equally
+terminated ladder in units of g0 = CN x 2 pi x 40 MHz; the termination g_44 is a full OTA so that
+node 4 has a strong common-mode loop.
+
+## Results
+
+All figures are from the schematic (kit transistors with junction areas and estimated wire
+loads, no extraction), from the run `signoff run signoff/bessel.toml` of this release (the run
+that CI makes), at the best trim code of each corner. Corners: tt 1.8 V 27 C; ss_cold 1.62 V
+-40 C, high R and C; ss_hot 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C;
+ff_hot 1.98 V 85 C, low R and C.
+
+| row | limit | tt | worst corner | status |
+|---|---|---|---|---|
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 40.41 MHz (code 3) | 37.67 MHz at ss_hot (code 0) | met |
+| group delay deviation, 1 to 40 MHz | at most 6 % | 3.36 % | 9.78 % at ss_cold | pending |
+| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -46.2 dBc | -38.0 dBc at ss_cold | pending |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -42.1 dBc | (samples at every corner: own row hd2_corners) | pending |
+| common-mode phase margin, worst node | at least 50 deg | 72.3 deg | 65.3 deg at ss_cold | met |
+| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 469.5 (27 C), 495.6 (85 C) | tt only | pending |
+| supply current | at most 6 mA | 6.42 mA | tt only | pending |
+| start-up settle | at most 1 us | 0.27 us | unsettled at ss_cold, ss_hot, ff_hot | pending |
+| function: 160 MHz against 10 MHz | at most -30 dB | -35.7 dB | -32.7 dB at ss_cold | met |
+| model HD3 against transistors | within 3 dB | model not built | | pending |
+
+The untrimmed -3 dB frequency spans 27.8 MHz (ss_hot) to 61.5 MHz (ff_cold), same run.
+`doc/design_notes.rst` gives each design failure with its cause and fix, the changes from the
+plan, and the attempts on each row still missed; `doc/design_review.rst` maps each review finding
+to the bench that covers it.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It
+runs every bench of `signoff/bessel.toml` at the five corners, with the fixed-seed mismatch
+samples, and holds each figure to the locked limits in `signoff/bessel.limits.toml`. Its last line
+is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list, `signoff/pending`.
+
+## Use
+
+Set-up needs Python 3 with numpy, pytest and matplotlib, ngspice, `signoff`, and the SKY130 kit
+under `PDK_ROOT`. Two commands do everything from a clean clone:
+
+    make tt      # the main job: the whole filter at the typical corner (two tones from power-up)
+    make test    # the unit tests, then the whole sign-off run
+
+`make tt` installs the Python packages if they are missing and runs the lowpass bench at tt;
+`make test` runs `pytest` on `tests/` and `signoff run signoff/bessel.toml` whole. `.ci/run` does
+the same in CI, after installing what it uses and checking that the capacitor bank's generated
+netlist is current.
+
+## Layout of the project
+
+- `cells/` the blocks, one a file; `cells/capbank.spice` is generated by `scripts/capbank.py`
+  (`make cells/capbank.spice`), which calibrates the units with ngspice runs and says so in its
+  header.
+- `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass) and `benches/blocks/`
+  the block benches, run with `scripts/blocksim.py DECK --corner CORNER` (`make blocks` runs them
+  all at tt).
+- `bessel/` the measurement code that the benches' post scripts call: coherent DFT and
+  harmonics, group delay, phase margin, settle time.
+- `tests/` the tests of that code and a DC sign check of the OTAs; inputs in `tests/cases/`.
+- `doc/` design notes and the design review table.
