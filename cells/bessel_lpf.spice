@@ -29,11 +29,13 @@ Xg34 x3p x3n outp outn vdd vss ota_cmff size=6.252
 * terminations g_11 and g_44 as kit resistors between the two sides of their node: a resistor of
 * 2/g gives each side the differential conductance g of a self-connected CMFF OTA, with no
 * common-mode conductance, no supply current and no distortion. Its value tracks the bias
-* resistor (same res_high_po, 0.69 um wide per 5.28 kohm), as every gm does.
-* node 1: g_11 = 0.651 x 303 uS, 10.1 kohm
-XR11 x1p x1n vss sky130_fd_pr__res_high_po w=0.69 l=19.4
-* node 4: g_44 = 6.252 x 303 uS, 1.06 kohm
-XR44 outp outn vss sky130_fd_pr__res_high_po w=3.46 l=10.1
+* resistor (same res_high_po, 0.69 um wide per 5.28 kohm), as every gm does. Both are 10% below
+* 2/g: the extra damping offsets the excess phase of the OTAs, which peaked the group delay by
+* 6.4% at ff_cold at the nominal value (2.8% at ff_cold and tt with 10% less, ac)
+* node 1: g_11 = 0.651 x 303 uS, 2/g = 10.1 kohm, 9.1 kohm
+XR11 x1p x1n vss sky130_fd_pr__res_high_po w=0.69 l=17.46
+* node 4: g_44 = 6.252 x 303 uS, 2/g = 1.06 kohm, 0.95 kohm
+XR44 outp outn vss sky130_fd_pr__res_high_po w=3.84 l=10.1
 
 * slow common-mode loops at nodes 1 to 3: pole near 2 MHz, zero near 14 MHz
 XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
@@ -43,24 +45,23 @@ XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
 XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 
-* node 4 shares one cmc between Xnode4 and Xg44f, twice the diode of nodes 1 to 3; 5 pF there
-* gives 76 degrees of phase margin and a loop gain of 0.55 at 20 MHz at tt, and 61 degrees at
-* ff_cold (benches/cmloop.sp), where no capacitor leaves 45 degrees at ff_cold
-*XCcm4 cmc4 vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* node 4's loop is the fast one: its cmc has no capacitor, which gives 110 degrees of phase margin
+* and a loop gain of 0.9 at 20 MHz at tt (benches/cmloop.sp)
 
-* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (0.35 pF a side at tt,
-* from benches/blocks/node_cap.sp: 53, 106, 229 and 354 fF outside the bank at nodes 1 to 4 with
-* 3.6 um drivers); with the 4 x 1 um drivers, node 3 lost 9 fF of its top-up, and every node
-* has 1.49 pF a side at code 3, within 0.1%
-* node 1: 301 fF
-XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.52 l=13.53
-XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.52 l=13.53
-* node 2: 247 fF
-XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54
-XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.54 l=12.54
-* node 3: 116 fF
-XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
-XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.45 l=8.45
+* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.486 pF a side at tt
+* (load, wiring, readers' gates and writers' drains). Before the 1.35 scale, benches/blocks/
+* node_cap.sp less the bank's share at code 3 gave 73, 112, 242 and 431 fF at nodes 1 to 4 without
+* top-ups; their device part scaled by 1.35, and the drains of the wider output mirrors, set the
+* top-ups, and node_cap then reads 1.910 to 1.911 pF a side at code 3 at all four nodes
+* node 1: 383 fF
+XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
+XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
+* node 2: 329 fF
+XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.68 l=12.67
+XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.68 l=12.67
+* node 3: 152 fF
+XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
 
 * estimated wire loads
 Cw1p x1p vss 20f

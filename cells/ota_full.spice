@@ -9,11 +9,13 @@ xdrvp loadp inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={
 xdrvn loadn inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 
 * output mirrors, B = 1
-* LVT leaves the drivers headroom at 1.62 V, L=0.5 keeps the mirror pole near 1 GHz
-xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=8 m=8 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
-xloadn loadn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=8 m=8 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
-xmirp outp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=8 m=8 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
-xmirn outn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=8 m=8 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
+* LVT leaves the drivers headroom at 1.62 V, L=0.5 keeps the mirror pole high. Every PMOS finger of
+* the OTA is 2.275 um, so all run at one current density; 30% wider than 1.75 um, they lower Vdsat
+* and take HD3 at ss_hot from -40.0 to about -40.8 dBc (hd)
+xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xloadn loadn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xmirp outp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xmirn outn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 
 * common-mode detector
 * one driver finger each, a quarter of a driver
@@ -21,8 +23,8 @@ xdetp detect inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*
 xdetn detect inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 * load fingers, so the copy sees the output mirror's drain voltage; the copy has half of them and
 * carries a quarter of Id into the leg
-xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=4 m=4 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
-xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=4 m=4 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
+xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 
 * feedforward sinks
 * Vgs near vcm puts the leg and its copies at the output voltages. L=1 keeps the sink gate pole
@@ -37,7 +39,7 @@ xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m
 
 * feedback sink copy
 * half the detector current, so a capacitor on cmc slows only this path
-xfbcopy cmc detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=2 m=2 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
+xfbcopy cmc detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 xfbleg cmc cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
 * 2.5 x the leg, ACMD/2 x the detector current
 xfbsinkp cmp cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
@@ -46,8 +48,8 @@ xfbsinkn cmn cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 a
 * common-mode reference
 * one detector device at vcm, 0.25 Id
 xref refgate vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
-xrefload refgate refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=2 m=2 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
+xrefload refgate refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 * 2.5 x the reference, ACMD/2 x the detector pair's current at vcm
-xfbsrcp cmp refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=5 m=5 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
-xfbsrcn cmn refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*1.75} l=0.5 mult=5 m=5 ad={0.29*size*1.75} as={0.29*size*1.75} pd={2*(size*1.75+0.29)} ps={2*(size*1.75+0.29)}
+xfbsrcp cmp refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xfbsrcn cmn refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 .ends

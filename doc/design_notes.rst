@@ -3,74 +3,114 @@ Design notes
 
 Each design failure met while building the filter, with its cause and its fix, and each change
 from the plan where the transistors disagreed with a plan figure. Figures are from the schematic
-(kit transistors, junction areas and estimated wire loads), from the run named beside them. Where
-a row of the specification is still missed, its attempts are recorded under `Rows not met yet`_.
+(kit transistors, junction areas and estimated wire loads). A figure "at tt" is from
+``signoff sim signoff/bessel.toml BENCH --corner tt``, or from a block bench run with
+``scripts/blocksim.py``, as named; corner figures are from the whole ``signoff run`` of the
+release. Rows still missed, with their attempts, are under `Rows not met yet`_.
 
 Failures and fixes
 ------------------
 
 Common-mode oscillation of the whole filter at 81 MHz
-   *Seen:* the startup bench at tt never settled: node 4 common mode swung 1 V peak to peak at
-   81 MHz, node 3 0.35 V and node 2 0.1 V, with the differential mode quiet (a 1.5 us transient
-   of the whole filter from its operating point with a 10 mV kick on one input). A 20 pF capacitor
-   on node 4's cmc did not stop it.
+   *Seen:* the startup bench at tt never settled: node 4's common mode swung 1 V peak to peak at
+   81 MHz, node 3's 0.35 V and node 2's 0.1 V, with the differential mode quiet (a 1.5 us
+   transient of the whole filter from its operating point, kicked by a 10 mV pulse on one input).
+   A 20 pF capacitor on node 4's cmc did not stop it.
 
    *Cause:* the CMFF sink path of every OTA has two poles (the detector's PMOS diode and the NMOS
    sink gate) against one in the output mirror path. With L = 2 um sinks the sink gate carried
-   35 um2 of gate per OTA unit and its pole sat near 90 MHz. The common-mode output current left
-   over by the CMFF then reached 58% of the OTA's transconductance at 80 MHz, in phase with the
-   input. The termination OTA of node 4 reads and writes its own node with 4.6 units, so that
-   residue is a negative common-mode conductance on node 4, and node 3's writers close a second
-   loop through it. A capacitor on cmc slows only the feedback path, not the feedforward one.
+   35 um2 of gate per OTA unit, and the common-mode current that the CMFF leaves over reached 58%
+   of the transconductance at 80 MHz, in phase with the input
+   (``benches/blocks/ota_cm_residue.sp``). The termination of node 4, then a CMFF-only OTA of 4.6
+   units reading and writing its own node, turned that residue into a negative common-mode
+   conductance on node 4. A capacitor on cmc slows only the feedback path, not the feedforward
+   one.
 
-   *Fix:* CMFF sinks and their leg at L = 1 um with the same W/L, which cuts the gate area four
-   times and puts the pole near 0.35 GHz. The residue at 80 MHz falls to 19% of the
-   transconductance, and the same transient stays still. The plan's L of 2 um or more for the
-   sinks (against flicker noise) could not be kept; the noise that this costs is recorded under
-   the noise row below.
+   *Fix:* CMFF sinks and their leg at L = 1 um with the same W/L: the residue at 80 MHz falls to
+   19%, and the same transient stays still. The plan's L of 2 um or more for the sinks, against
+   flicker noise, could not be kept. The resistor terminations below later removed the
+   self-connected OTAs altogether.
 
-Node 4 common-mode loop too weak with a CMFF-only termination
-   *Cause:* node 4 carries 9.3 OTA units (g_34 and g_44, 4.284 g0 each) but only the one full OTA
-   that reads it regulates its common mode. Its loop gain was 0.9.
+CMFF output current drifting over the corners
+   *Seen:* the startup bench read 99 (unsettled) at ss_cold, ss_hot and ff_hot although the
+   start-up itself completed: node common modes stood 33 to 84 mV from vcm, outside the 30 mV
+   window. With every terminal at vcm, one full OTA sourced +4.5 uA a side at ss_cold and sank
+   6.4 uA at ff_hot (``benches/blocks/ota_op.sp``), against loop gains of 2 to 4.
 
-   *Fix:* the termination g_44 is a full OTA of the same size, sharing node 4's cmc with the
-   node-4 reader. The loop gain at DC is 3.8 at tt (cmloop). The cost is 0.5 mA of feedback
-   branches, see the supply current row.
+   *Cause:* the detector devices were 0.99 um fingers against one 3.6 um finger per driver. Their
+   current ratio rests on the narrow-width threshold shift, which moves with process and
+   temperature.
+
+   *Fix:* each driver is four 1 um fingers and each detector and reference device one such
+   finger, so the detector holds a quarter of the driver current at every corner. The residue
+   fell to -0.34 to +0.57 uA a side over the five corners after the sinks were made 1.3% wider
+   than the leg's fingers to centre it. The bias block's devices took the same 1 um finger.
+
+Supply current above 6 mA
+   *Seen:* 6.42 to 6.68 mA at tt (startup bench) with the plan's sizes.
+
+   *Cause:* the plan's count gave the reference and feedback branches 0.1 mA; they take 1.75 I_D
+   per full-OTA unit, and making the termination of node 4 a full OTA (for a common-mode loop
+   gain above the 0.9 of the node reader alone) added 0.5 mA more.
+
+   *Attempts:* the feedback branches of the termination scaled in width to a quarter gave 5.59
+   mA but a -9.3 uA feedback offset (narrow devices against wide ones) and node 4 61 mV below
+   vcm; one full unit plus a CMFF-only OTA of 3.631 units as the termination gave 5.99 mA but HD3
+   of -37.5 dBc at tt, against -46.1 with the full OTA of 4.631 units, since node 4's
+   common mode at 2f rose from 5.8 to 9.2 mV; a sink leg at a quarter of I_D then gave 5.72 mA but
+   raised the CMFF residue at 80 MHz from 19% to 29% and took HD3 at tt to -35.7 dBc. None was
+   kept.
+
+   *Fix:* see the resistor terminations.
+
+Resistor terminations of nodes 1 and 4
+   *Cause of the change:* g_11 and g_44 read and write their own node. As self-connected CMFF
+   OTAs they give the node a differential conductance g, but also their CMFF residue as a
+   positive common-mode feedback, their noise and about 2.2 mA of supply current in all.
+
+   *Fix:* a res_high_po resistor of 2/g between the two sides of the node gives each side the
+   same differential conductance g with no common-mode conductance, no supply current and no
+   distortion. Every gm follows the bias resistor, a res_high_po of the same width, so the
+   ratio of g to the couplings holds over the corners. Supply current fell to 4.18 mA at tt,
+   HD3 was -45.3 dBc with node 4's cmc left without a capacitor, and the node 4 loop kept
+   104 degrees or more of margin at tt, ss_cold and ff_cold.
+
+Output noise above 450 uVrms
+   *Seen:* 469.5 uVrms at 27 C and 495.6 at 85 C at tt with the plan's CN of about 1.5 pF.
+
+   *Cause:* by device type, of the output noise power at 27 C (per-device totals of a .noise
+   run of the whole filter at code 3): driver thermal 18%, sink thermal 18%, sink flicker 17%,
+   driver flicker 15%, output mirror and load thermal 20%, feedback branches 8%. The CMFF sinks
+   carry the full driver current and give as much noise as the drivers.
+
+   *Attempt:* sinks at L = 1.5 um: 457.5 and 487.2 uVrms, with the CMFF residue at 80 MHz
+   raised from 19% to 37%. Not kept.
+
+   *Fix:* with the current freed by the resistor terminations, every transconductance and
+   capacitance is scaled by 1.35 (the full OTA of each node is 1.35 unit OTAs, CN is 1.95 pF):
+   413.2 and 437.0 uVrms at 27 and 85 C at tt, with 5.74 mA of supply current.
 
 Node 4 loop capacitor
-   With the oscillation above removed, the 20 pF capacitor at node 4's cmc was no longer needed
-   against it and slowed the fast loop to a gain of 0.6 at 20 MHz. Without a capacitor the margin
-   was 48.7 degrees, with 1 pF 46.9, with 2 pF 50.1, with 5 pF 60.4 and with 10 pF 72.3 degrees
-   and a loop gain of 1.1 at 20 MHz (cmloop at tt). 10 pF is kept.
-
-CMFF output current not nulled at vcm
-   *Cause:* the sink leg is a diode at the sink gate voltage (0.99 V at tt), while the sinks see
-   the output (vcm, 0.95 to 0.96 V). Channel-length modulation left each OTA unit sourcing 2.3 uA
-   per side at vcm, so the nodes sat up to 21 mV above vcm and the large g_34 drew 16% more
-   current than at vcm.
-
-   *Fix:* the sinks are 1.7% wider than twice the leg (0.89 um against 0.875 um fingers), which
-   nulls the output current at vcm at tt. Supply current fell from 6.68 to 6.42 mA (startup at
-   tt). Across the corners the residue still drifts from +4.5 uA per unit at ss_cold to -6.4 uA
-   at ff_hot (``benches/blocks/ota_op.sp``); see the startup row.
+   With two units of feedback at node 4 the loop needed 5 pF at its cmc for 61 degrees at
+   ff_cold (45 degrees without). With the resistor termination node 4 has its reader's unit
+   alone and no capacitor: 77 to 89 degrees at the worst node over the five corners (cmloop).
 
 OTA sign check read the output current with the wrong sign
-   *Cause:* the DC check in ``tests/cases/ota_sign.sp`` took ``-i()`` of the sources holding the
-   outputs as the current into each output. ngspice counts a source's current from its + node
-   through it to its - node, so ``i()`` itself is the current that the OTA pushes into the held
+   *Cause:* the DC check in ``tests/cases/ota_sign.sp`` took ``-i()`` of the sources that hold
+   the outputs as the current into each output. ngspice counts a source's current from its +
+   node through it to its - node, so ``i()`` is the current that the OTA pushes into the held
    node. The test failed on the non-inverting OTA, whose sign the ac bench (positive DC gain and
    DC group delay) and the transients confirm.
 
-   *Fix:* the deck reads ``i()``; a check of a current source pushing into a held node gives the
-   expected sign.
+   *Fix:* the deck reads ``i()``; a current source pushing into a held node gives that sign.
 
 Capacitor bank benches lost their loop state
    *Cause:* in ngspice, vectors made after an analysis belong to that analysis's plot and are lost
    when the next analysis makes a new one; and ``>`` in a control-block expression was read as a
    redirection.
 
-   *Fix:* every loop vector is made with ``let`` before the first analysis (it then lives in the
-   constant plot), and the comparison uses ``gt``.
+   *Fix:* every loop vector is made with ``let`` before the first analysis, where it lives in
+   the constant plot, and the comparison uses ``gt``.
 
 Start-up ramp files empty
    *Cause:* ``shell echo ... > file`` in the control block wrote empty files.
@@ -99,10 +139,8 @@ OTA first cuts
      puts it near 1 GHz.
    - A 4 uA output offset from channel-length modulation: PMOS at L = 0.5 um with the sink leg's
      gate near vcm.
-   - A -17.6 uA CMFB offset, from the narrow-width threshold of the detector against a wider
+   - A -17.6 uA CMFB offset from the narrow-width threshold of the detector against a wider
      reference: the reference device has the detector's width.
-   - Drivers of four 0.9 um fingers drew too much current for their transconductance: one
-     3.6 um finger per driver.
    - PMOS loads of W = 6 um went into triode at ss_hot: 14 um per side (eight 1.75 um fingers).
 
 Changes from the plan
@@ -110,54 +148,20 @@ Changes from the plan
 
 Where the transistors disagreed with a plan figure, the transistors won:
 
-- CN is 1.48 pF per side, set from the ac bench at tt so that tt lands on code 3; the untrimmed
-  part is 0.354 pF per side at every node (``benches/blocks/node_cap.sp``: 53, 106, 229 and
-  354 fF outside the bank at nodes 1 to 4 before the top-ups).
+- g_11 and g_44 are res_high_po resistors of 2/g between the two sides of nodes 1 and 4, not
+  CMFF-only OTAs (above).
+- The filter is scaled by 1.35: the full OTA of each node is 1.35 unit OTAs of 303 uS at tt, and
+  CN is 1.95 pF per side, against noise; the untrimmed part is 0.466 pF per side at every node.
+  CN was set from the ac bench at tt, which lands on code 3.
+- Each driver is four 1 um fingers, the detector's finger (above).
+- The CMFF sinks are L = 1 um, not 2 um or more (above).
 - The PMOS loads and mirrors are low-threshold devices at L = 0.5 um, for headroom at 1.62 V and a
   mirror pole near 1 GHz.
-- The CMFF sinks are L = 1 um, not 2 um or more (the oscillation above).
-- The termination g_44 is a full OTA, not CMFF-only (the node-4 loop above).
-- The reference and feedback branches take 1.75 I_D per full-OTA unit, 0.95 mA in all, not
-  0.1 mA: the plan's count gave the feedback outputs no standing current.
-- Node 4's cmc has 10 pF and no resistor; nodes 1 to 3 have 2.4 kohm (res_high_po) in series with
-  4.7 pF.
+- The reference and feedback branches take 1.75 I_D per full-OTA unit, not 0.1 mA in all.
+- Node 4's cmc has no capacitor; nodes 1 to 3 keep a res_high_po in series with a MIM capacitor
+  at cmc, scaled with the 1.35 so that the pole stays near 2 MHz and the zero near 14 MHz.
 
 Rows not met yet
 ----------------
 
-Supply current, 6.42 mA at tt against 6 mA (startup bench)
-   The plan's budget counted 5.2 mA. The feedback branches of the 8.63 full-OTA units add
-   0.95 mA, and a node above vcm raises its readers' current. With this feedback circuit, the
-   fast node-4 loop of the plan (common-mode admittance above 2 g0 at 10 MHz) needs about four
-   units of feedback transconductance at node 4 alone. A parameter ``fb`` of the full OTA scales
-   its feedback branches alone. Attempts, each at tt:
-
-   1. g_44's feedback at a quarter (fb = 0.25): 5.59 mA, but node 4's common mode sat 61 mV below
-      vcm and the startup row read 99 (unsettled). Not kept.
-   2. fb = 0.5 and 0.75: 5.97 and 6.24 mA, node 4 36 and 24 mV below vcm. Not kept: 5.97 mA
-      leaves no margin, and the node-4 offset nearly fills the 30 mV window at tt.
-   3. Sinks widened to null the CMFF output current at vcm (above): 6.68 to 6.42 mA. Kept.
-
-   Next: a feedback circuit with less standing current per unit of common-mode transconductance.
-
-Noise, 469.5 uVrms at 27 C and 495.6 uVrms at 85 C at tt against 450 (noise bench)
-   By device type, of the output noise power at 27 C: driver thermal 18%, sink thermal 18%, sink
-   flicker 17%, driver flicker 15%, output mirror and load thermal 20%, feedback branches 8%
-   (a .noise run of the whole filter at code 3, per-device totals). Attempt:
-
-   1. Sinks at L = 1.5 um with the same W/L: 457.5 and 487.2 uVrms. The common-mode residue at
-      80 MHz doubled (from 19% to 37% of the transconductance), closer to the oscillation above.
-      Not kept.
-
-HD2 with mismatch, -42.1 dBc worst of 16 samples at tt against -45 (hd bench)
-   Samples with the worst HD2 carry up to 12 mV of common mode at f on nodes 1 and 2, whose loops
-   are slow on purpose (against the 2f common mode behind HD3). No attempt yet.
-
-Corners (whole signoff run of this release)
-   group delay 9.78% at ss_cold; HD3 -38.0 dBc at ss_cold and -39.2 dBc at ss_hot; startup
-   unsettled at ss_cold, ss_hot and ff_hot. The startup misses are common-mode offsets (33 to
-   84 mV) from the CMFF output current's drift with process and temperature, against loop gains of
-   2 to 4. A run of ``benches/blocks/ota_op.sp`` with drivers of four 0.9 um fingers, the same
-   finger as the detector, held that drift within 1.7 uA per unit at all five corners, but raised
-   the unit's current by 9% and its input common mode by 40 mV, which the ss_hot headroom cannot
-   give. No attempt at the corners is recorded yet.
+ROWS_NOT_MET
