@@ -7,8 +7,8 @@ CONFIG = signoff/bessel.toml
 
 # Install the Python packages that the measurement code and tests import
 deps:
-	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
-		$(PYTHON) -m pip install --quiet numpy pytest matplotlib
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy pytest
 
 # Regenerate the capacitor bank from its generator
 cells/capbank.spice: scripts/capbank.py

@@ -11,7 +11,7 @@ xdrvn loadn inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={
 * output mirrors, B = 1
 * LVT leaves the drivers headroom at 1.62 V, L=0.5 keeps the mirror pole high. Every PMOS finger of
 * the OTA is 2.275 um, so all run at one current density; 30% wider than 1.75 um, they lower Vdsat
-* and take HD3 at ss_hot from -40.0 to about -40.8 dBc (hd)
+* and took HD3 at ss_hot from -40.0 to -41.5 dBc (hd; -40.2 dBc with the damped terminations)
 xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 xloadn loadn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 xmirp outp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}

@@ -7,32 +7,37 @@ and common-mode feedback (CMFB). It takes a differential input from a 100 ohm so
 300 fF per output side, runs from one 1.62 to 1.98 V supply at -40 to 85 C, and is tuned by a
 static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
 
-This release is the whole filter on transistors (schematic), working at the typical corner. The
-corners, the mismatch closure, the Python model and the layout come next; what is not met yet is
-listed in `signoff/pending`, which CI prints.
+This release is the whole filter on transistors (schematic). It works at the typical corner, and
+at all five corners it meets every transistor row of the specification except HD2 with mismatch;
+the mismatch closure, the Python model and the layout come next. What is not met or not built yet is listed in `signoff/pending`, which
+CI prints.
 
 ## Block diagram
 
 ```
                  bessel_lpf (cells/bessel_lpf.spice)
    inp,inn  ->  g_in -> [ node 1 ] <-> [ node 2 ] <-> [ node 3 ] <-> [ node 4 ] -> outp,outn
-  (100 ohm)             g_11 (self)  g_12 / g_21    g_23 / g_32    g_34 / g_43   g_44 (self)
-                          |              |              |              |           300 fF
-                      ota_node       ota_node       ota_node       ota_node      per side
+  (100 ohm)             R11          g_12 / g_21    g_23 / g_32    g_34 / g_43    R44   300 fF
+                          |              |              |              |              per side
+                      ota_node       ota_node       ota_node       ota_node
                                                                            
    ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
                                      node, + capbank (trimmed MIM pair, code t2 t1 t0)
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
                                      reference branch -> CMFB sinks and sources
    ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
+   capbank  (cells/capbank.spice)  = base MIM + seven geometric MIM units behind low-threshold
+                                     transmission gates, 3-bit code decoded to a thermometer
    bias     (cells/bias.spice)     = beta-multiplier on res_high_po, start-up leg, driver replica
                                      whose gate is vcm
+   R11, R44                        = res_high_po between the two sides of nodes 1 and 4: the
+                                     terminations g_11 and g_44 of the ladder
 ```
 
-Every node has the same capacitance, 1.48 pF per side at code 3, of which 0.354 pF is untrimmed
+Every node has the same capacitance, 2.07 pF per side at code 3, of which 0.486 pF is untrimmed
 and equalised with MIM top-ups. The couplings follow the element values of the equally
-terminated ladder in units of g0 = CN x 2 pi x 40 MHz; the termination g_44 is a full OTA so that
-node 4 has a strong common-mode loop.
+terminated ladder. The full OTA of each node is 1.35 unit OTAs (409 uS at tt); the unit's gm
+follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
@@ -44,21 +49,24 @@ ff_hot 1.98 V 85 C, low R and C.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 40.41 MHz (code 3) | 37.67 MHz at ss_hot (code 0) | met |
-| group delay deviation, 1 to 40 MHz | at most 6 % | 3.36 % | 9.78 % at ss_cold | pending |
-| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -46.2 dBc | -38.0 dBc at ss_cold | pending |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -42.1 dBc | (samples at every corner: own row hd2_corners) | pending |
-| common-mode phase margin, worst node | at least 50 deg | 72.3 deg | 65.3 deg at ss_cold | met |
-| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 469.5 (27 C), 495.6 (85 C) | tt only | pending |
-| supply current | at most 6 mA | 6.42 mA | tt only | pending |
-| start-up settle | at most 1 us | 0.27 us | unsettled at ss_cold, ss_hot, ff_hot | pending |
-| function: 160 MHz against 10 MHz | at most -30 dB | -35.7 dB | -32.7 dB at ss_cold | met |
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.88 MHz (code 3) | 38.11 MHz at ff_cold (code 7), 41.92 at ff_hot (code 5) | met |
+| group delay deviation, 1 to 40 MHz | at most 6 % | 2.55 % | 4.60 % at ff_cold | met |
+| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -45.4 dBc | -40.2 dBc at ss_hot | met |
+| HD3 stretch | at most -45 dBc | -45.4 dBc | -40.2 dBc at ss_hot | stretch, missed |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -41.5 dBc | -27.2 dBc at ss_cold (own row hd2_corners) | pending |
+| common-mode phase margin, worst node | at least 50 deg | 81.8 deg | 78.0 deg at ss_cold | met |
+| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 385.9 (27 C), 400.1 (85 C) | tt only | met |
+| supply current | at most 6 mA | 5.83 mA | tt only | met |
+| start-up settle | at most 1 us | 0.27 us | 0.38 us at ss_hot | met |
+| function: 160 MHz against 10 MHz | at most -30 dB | -35.0 dB | -33.9 dB at ff_hot | met |
 | model HD3 against transistors | within 3 dB | model not built | | pending |
 
-The untrimmed -3 dB frequency spans 27.8 MHz (ss_hot) to 61.5 MHz (ff_cold), same run.
+The untrimmed -3 dB frequency (code 3) spans 28.2 MHz (ss_hot) to 58.3 MHz (ff_cold), same run;
+ss_hot and ss_cold use code 0 and ff_cold code 7, the ends of the trim range. The planted fault
+that removes the bias start-up leg fails the startup row, as it must (same run).
 `doc/design_notes.rst` gives each design failure with its cause and fix, the changes from the
-plan, and the attempts on each row still missed; `doc/design_review.rst` maps each review finding
-to the bench that covers it.
+plan, and the rows still missed; `doc/design_review.rst` maps each review finding to the bench
+that covers it.
 
 ## Sign-off
 
@@ -70,7 +78,7 @@ failed is on the pending list, `signoff/pending`.
 
 ## Use
 
-Set-up needs Python 3 with numpy, pytest and matplotlib, ngspice, `signoff`, and the SKY130 kit
+Set-up needs Python 3 with numpy and pytest, ngspice, `signoff`, and the SKY130 kit
 under `PDK_ROOT`. Two commands do everything from a clean clone:
 
     make tt      # the main job: the whole filter at the typical corner (two tones from power-up)
@@ -84,12 +92,13 @@ netlist is current.
 ## Layout of the project
 
 - `cells/` the blocks, one a file; `cells/capbank.spice` is generated by `scripts/capbank.py`
-  (`make cells/capbank.spice`), which calibrates the units with ngspice runs and says so in its
-  header.
+  (`make cells/capbank.spice`), which calibrates the units with ngspice runs; its header names
+  the generator and its arguments.
 - `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass) and `benches/blocks/`
   the block benches, run with `scripts/blocksim.py DECK --corner CORNER` (`make blocks` runs them
   all at tt).
 - `bessel/` the measurement code that the benches' post scripts call: coherent DFT and
   harmonics, group delay, phase margin, settle time.
-- `tests/` the tests of that code and a DC sign check of the OTAs; inputs in `tests/cases/`.
+- `tests/` the tests of that code and DC sign and balance checks of the OTAs; inputs in
+  `tests/cases/`, and the planted fault in `tests/faults/`.
 - `doc/` design notes and the design review table.
