@@ -7,7 +7,7 @@
 XM1 ref ref vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * K = 4 copies of M1
 XM2 pgate ref src vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 5.3 kohm at tt, trimmed for 302 uS in a driver at tt
+* 5.3 kohm at tt, for 304 uS in a driver at tt (benches/blocks/bias_op.sp)
 XR1 src vss vss sky130_fd_pr__res_high_po w=0.69 l=10.1
 
 * PMOS mirror

@@ -3,7 +3,7 @@
 
 * drivers
 * four 1 um fingers each, the detector's finger, so the detector keeps a quarter of the driver
-* current at every corner; about 0.39 V Vov at tt, L=1 for flicker
+* current at every corner; 2 Id / gm = 0.38 V at tt (benches/blocks/bias_op.sp), L=1 for flicker
 xdrvp loadp inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 xdrvn loadn inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 
@@ -20,19 +20,19 @@ xmirn outn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8
 * one driver finger each, a quarter of a driver
 xdetp detect inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 xdetn detect inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
-* load fingers, so the copy sees the output mirror's drain voltage; the copy has half of them and
-* carries a quarter of Id into the leg
+* load fingers, so the copy sees the output mirror's drain voltage and carries the detector's
+* half of Id into the leg
 xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
 
 * feedforward sinks
 * Vgs near vcm puts the leg and its copies at the output voltages. L=1 keeps the sink gate pole
-* high: the common-mode residue at 80 MHz is 29% of gm (benches/blocks/ota_cm_residue.sp), where
-* L=2 gave 58% and oscillated the filter in common mode; one leg finger at a quarter of Id saves 5%
-* of the supply current against two fingers at half of Id (residue 19%)
+* high: the common-mode residue at 80 MHz is 19% of gm (benches/blocks/ota_cm_residue.sp), where
+* L=2 gave 58% and oscillated the filter in common mode; one leg finger at a quarter of Id gave 29%
+* and too much node-4 common mode at 2f
 xsinkleg sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=1 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
-* four times the leg, so each removes Id; 1.3% wider than the leg's finger centres the common-mode output
-* current of the five corners on zero (0.25 to 1.57 uA a side with equal fingers)
+* twice the leg, so each removes Id; 1.3% wider than the leg's finger centres the common-mode
+* output current of the five corners on zero: -0.28 to +0.77 uA a side (benches/blocks/ota_op.sp)
 xsinkp outp sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 .ends

@@ -36,7 +36,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The constant-gm bias holds gm, so driver Vov falls at the cold fast-mobility corners and
        HD3 grows.
      - blocks hd3 at cold corners
-     - Driver Vov about 0.39 V at tt.
+     - Driver Vov (2 Id / gm) 0.38 V at tt.
      - hd at ss_cold and ff_cold in the sign-off run: -43.0 and -44.7 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
