@@ -45,14 +45,14 @@ XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
 XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 
-* node 4's loop is the fast one: its cmc has no capacitor, which gives 110 degrees of phase margin
-* and a loop gain of 0.9 at 20 MHz at tt (benches/cmloop.sp)
+* node 4's loop is the fast one: its cmc has no capacitor, which gives 114 degrees of phase margin
+* and a loop gain of 0.83 at 20 MHz at tt (benches/cmloop.sp)
 
 * top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.486 pF a side at tt
 * (load, wiring, readers' gates and writers' drains). Before the 1.35 scale, benches/blocks/
 * node_cap.sp less the bank's share at code 3 gave 73, 112, 242 and 431 fF at nodes 1 to 4 without
 * top-ups; their device part scaled by 1.35, and the drains of the wider output mirrors, set the
-* top-ups, and node_cap then reads 1.910 to 1.911 pF a side at code 3 at all four nodes
+* top-ups, and node_cap then reads 2.064 to 2.066 pF a side at code 3 at all four nodes
 * node 1: 383 fF
 XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
 XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69

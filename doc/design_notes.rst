@@ -108,8 +108,8 @@ Group delay peaking from excess phase
 
    *Fix:* both terminations 10% below 2/g, which damps the sections: 2.77% at ff_cold and tt
    with CN unchanged (ac). The -3 dB frequency rose 6% with it, so CN went from 1.91 to 2.07 pF
-   (1.91 pF had been set to move ss_hot off the end of the trim range: 37.64 MHz at code 0 at
-   1.95 pF).
+   (1.91 pF had been set to move ss_hot, which sits on code 0 at the end of the trim range, away
+   from the 37.6 MHz limit: 37.64 MHz at 1.95 pF).
 
 Node 4 loop capacitor
    With two units of feedback at node 4 the loop needed 5 pF at its cmc for 61 degrees at
