@@ -21,7 +21,8 @@ let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2
 let cm3 = (v(xdut.x3p) + v(xdut.x3n)) / 2
 let cm4 = (v(outp) + v(outn)) / 2
+let reference = v(vcm)
 set wr_singlescale
-wrdata hd.dat out cm1 cm2 cm3 cm4
+wrdata hd.dat out cm1 cm2 cm3 cm4 reference
 .endc
 .end

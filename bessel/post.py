@@ -61,18 +61,24 @@ def window(folder, name, columns, period, cycles, points):
 
 def hd(folder):
     tone, cycles, points = 10e6, 8, 1024
-    output, *modes = window(folder, "hd.dat", 6, 1 / tone, cycles, points)
+    output, *modes, reference = window(folder, "hd.dat", 7, 1 / tone, cycles, points)
     levels = spectrum.amplitudes(output, cycles, 3)
 
     show("out_mvpp", 2e3 * levels[0])
     show("hd2_dbc", 20 * np.log10(levels[1] / levels[0]))
     show("hd3_dbc", 20 * np.log10(levels[2] / levels[0]))
 
-    # Node common modes at f and 2f
+    # Node common modes at f and 2f, and their DC level less vcm
+    offsets = []
     for node, mode in enumerate(modes, 1):
         tones = spectrum.amplitudes(mode, cycles, 2)
         show(f"cm{node}_f_mv", 1e3 * tones[0])
         show(f"cm{node}_2f_mv", 1e3 * tones[1])
+        offsets.append(1e3 * (np.mean(mode) - np.mean(reference)))
+        show(f"cm{node}_dc_mv", offsets[-1])
+
+    show("inner_dc_mv", max(abs(offset) for offset in offsets[:-1]))
+    show("out_dc_mv", abs(offsets[-1]))
     return 0
 
 

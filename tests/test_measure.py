@@ -213,3 +213,49 @@ def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(4, 9, 101)
     with pytest.raises(ValueError):
         response.phase_margin(frequency, 0.5 / (1 + 1j * frequency / 1e6))
+
+
+# Harmonic and common-mode figures of the hd bench
+
+def hd_record(folder, offsets_mv):
+    """Write an hd.dat whose node common modes sit at the given offsets from a 0.9 V vcm."""
+    time = np.linspace(0, 1.6e-6, 8001)
+    phase = 2 * np.pi * 10e6 * time
+    columns = [time, 0.15 * np.sin(phase) + 0.15 * 10 ** (-50 / 20) * np.sin(2 * phase)]
+    for node, offset in enumerate(offsets_mv, 1):
+        columns.append(0.9 + offset * 1e-3 + 0.002 * node * np.sin(phase))
+    columns.append(np.full_like(time, 0.9))
+    np.savetxt(folder / "hd.dat", np.column_stack(columns))
+
+
+def hd_figures(folder, capsys):
+    assert post.main(["post", "hd", str(folder)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
+def test_hd_common_mode_offsets(tmp_path, capsys):
+    print("node common modes 12, -25, 7 and -18 mV from vcm")
+    hd_record(tmp_path, [12, -25, 7, -18])
+    figures = hd_figures(tmp_path, capsys)
+    assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.05)
+    assert figures["cm2_dc_mv"] == pytest.approx(-25, abs=0.01)
+    assert figures["cm3_f_mv"] == pytest.approx(6, abs=0.01)
+    assert figures["inner_dc_mv"] == pytest.approx(25, abs=0.01)
+    assert figures["out_dc_mv"] == pytest.approx(18, abs=0.01)
+
+
+def test_hd_worst_inner_offset_both_orders(tmp_path, capsys):
+    hd_record(tmp_path, [-31, 4, 9, 2])
+    assert hd_figures(tmp_path, capsys)["inner_dc_mv"] == pytest.approx(31, abs=0.01)
+    hd_record(tmp_path, [9, 4, -31, -2])
+    figures = hd_figures(tmp_path, capsys)
+    assert figures["inner_dc_mv"] == pytest.approx(31, abs=0.01)
+    assert figures["out_dc_mv"] == pytest.approx(2, abs=0.01)
+
+
+def test_hd_refuses_missing_reference(tmp_path):
+    hd_record(tmp_path, [1, 2, 3, 4])
+    data = np.loadtxt(tmp_path / "hd.dat")
+    np.savetxt(tmp_path / "hd.dat", data[:, :-1])
+    assert post.main(["post", "hd", str(tmp_path)]) == 1
