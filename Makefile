@@ -2,8 +2,10 @@
 
 PYTHON ?= python3
 CONFIG = signoff/bessel.toml
+BLOCKS = $(sort $(basename $(notdir $(wildcard benches/blocks/*.sp))))
+JOBS ?= 2
 
-.PHONY: deps tt test pytest signoff blocks clean
+.PHONY: deps tt test pytest signoff blocks crossings clean
 
 # Install the Python packages that the measurement code and tests import
 deps:
@@ -29,7 +31,12 @@ signoff: deps
 
 # Run every block testbench at the typical corner
 blocks:
-	for deck in benches/blocks/*.sp; do $(PYTHON) scripts/blocksim.py $$deck --corner tt || exit 1; done
+	signoff sim $(CONFIG) $(BLOCKS) --corner tt --out build/blocks -j $(JOBS)
+
+# Run each block's shortest bench and the ac bench at the crossing corners, outside CI, and
+# write the table into the design notes
+crossings: deps
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build

@@ -219,13 +219,21 @@ def design_from(model, base, steps, widths, on_per_width, off_per_width):
 def simulate(bench, corner, text, work):
     trial = work / "capbank.spice"
     trial.write_text(text)
-    deck = work / bench.name
-    deck.write_text(bench.read_text().replace("$ROOT/cells/capbank.spice", str(trial)))
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck), "--corner", corner,
-                           "--out", str(work / f"{bench.stem}_{corner}")], capture_output=True, text=True)
-    if done.returncode:
-        sys.exit(f"capbank: {bench.name} failed at {corner}; see {work}")
-    return done.stdout
+
+    # Simulate the trial bank in place of the cell, with the sign-off corners
+    config = work / "calibration.toml"
+    config.write_text("\n".join([
+        'include = "signoff/bessel.limits.toml"', "",
+        "[library]", 'cells = ["capbank"]', f'schematic = "{work.resolve()}/{{cell}}.spice"', "",
+        "[spice]", 'init = ["set num_threads=1"]', "",
+        "[[bench]]", f'name = "{bench.stem}"', f'deck = "{bench.relative_to(ROOT)}"', ""]))
+    out = work / f"{bench.stem}_{corner}"
+    done = subprocess.run(["signoff", "sim", str(config.resolve()), bench.stem, "--corner", corner,
+                           "--out", str(out.resolve()), "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+    log_file = out / "spec" / bench.stem / corner / "run.log"
+    if done.returncode or not log_file.is_file():
+        sys.exit(f"capbank: {bench.name} failed at {corner}; see {out}\n{done.stdout[-1000:]}{done.stderr[-1000:]}")
+    return log_file.read_text()
 
 
 def calibrate(model, base, steps, design, work):

@@ -2,7 +2,6 @@
 
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -10,19 +9,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def simulate(deck, folder):
-    print(f"simulating {deck.name} at tt")
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck),
-                           "--corner", "tt", "--out", str(folder)],
-                          capture_output=True, text=True, timeout=300)
-    assert done.returncode == 0, done.stderr[-2000:]
+def simulate(bench, folder):
+    print(f"simulating {bench} at tt")
+    done = subprocess.run(["signoff", "sim", "tests/cases/cells.toml", bench, "--corner", "tt",
+                           "--out", str(folder), "-j", "1"],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, (done.stdout + done.stderr)[-2000:]
+    log = (folder / "spec" / bench / "tt" / "run.log").read_text()
     return {name: float(value) for name, value in
-            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", done.stdout, re.M)}
+            re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", log, re.M)}
 
 
 @pytest.fixture(scope="module")
 def sign(tmp_path_factory):
-    return simulate(ROOT / "tests" / "cases" / "ota_sign.sp", tmp_path_factory.mktemp("sign"))
+    return simulate("ota_sign", tmp_path_factory.mktemp("sign"))
 
 
 def test_outp_rises_with_inp(sign):
@@ -44,7 +44,7 @@ def test_outputs_balanced(sign):
 
 @pytest.fixture(scope="module")
 def balance(tmp_path_factory):
-    return simulate(ROOT / "tests" / "cases" / "ota_balance.sp", tmp_path_factory.mktemp("balance"))
+    return simulate("ota_balance", tmp_path_factory.mktemp("balance"))
 
 
 def test_outputs_balanced_differential(balance):

@@ -14,13 +14,14 @@ op
 
 * reference branch
 let vcm_v = v(vcm)
+let vdd_v = v(vdd)
 let m1_ua = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[id] * 1e6
 let m1_gm_us = @m.xbias.xm1.msky130_fd_pr__nfet_01v8[gm] * 1e6
 let m2_ua = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[id] * 1e6
 let r_kohm = v(xbias.src) / m2_ua * 1e3
 let m1_gm_r = m1_gm_us * r_kohm * 1e-3
 echo "reference branch"
-print vcm_v m1_ua m1_gm_us m2_ua r_kohm m1_gm_r
+print vdd_v vcm_v m1_ua m1_gm_us m2_ua r_kohm m1_gm_r
 
 * replica, start-up leg and supply
 let replica_ua = @m.xbias.xm6.msky130_fd_pr__nfet_01v8[id] * 1e6

@@ -31,6 +31,11 @@ let error = 0
 let idd = 0
 let lines = 0
 let k = 1
+let expected = 0
+let decode_errors = 0
+let idd_max = 0
+let node_code0 = 0
+let node_code7 = 0
 op
 let supply = v(vdd)
 echo "capacitance per side at 40 MHz, node at 0.95 V, in fF"
@@ -53,12 +58,30 @@ while code < 8
     let lines = lines * 10 + (v(xbank.en$&k) gt supply/2)
     let k = k + 1
   end
+  let expected = 0
+  let k = 1
+  while k < 8
+    let expected = expected * 10 + (k le code)
+    let k = k + 1
+  end
+  if lines ne expected
+    let decode_errors = decode_errors + 1
+  end
+  if idd gt idd_max
+    let idd_max = idd
+  end
 
   * capacitance of each side
   ac lin 1 40e6 40e6
   let bankp = imag(i(vprobep)) / w * 1e15
   let bankn = imag(i(vproben)) / w * 1e15
   let nodep = -imag(i(vp)) / w * 1e15
+  if code = 0
+    let node_code0 = nodep
+  end
+  if code = 7
+    let node_code7 = nodep
+  end
   if code = 0
     let base = @c.xbank.xcp0.c1[capacitance] * 1e15
     let offstate = bankp - base
@@ -76,6 +99,11 @@ while code < 8
   let previous = nodep
   let code = code + 1
 end
-echo "base_mim_ff $&base offstate_ff $&offstate worst_step_error_pct $&worst"
+let base_mim_ff = base
+let offstate_ff = offstate
+let worst_step_error_pct = worst
+let range_ratio = node_code7 / node_code0
+let idd_max_na = idd_max
+print base_mim_ff offstate_ff worst_step_error_pct range_ratio decode_errors idd_max_na
 .endc
 .end

@@ -38,6 +38,8 @@ foreach bias 0.825 0.90 0.95 1.00 1.075
     let k = k + 1
   end
 end
-echo "worst_zero_ghz $&worst over 0.90 to 1.00 V"
+echo "worst zero over 0.90 to 1.00 V"
+let worst_zero_ghz = worst
+print worst_zero_ghz
 .endc
 .end

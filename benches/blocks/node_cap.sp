@@ -36,9 +36,8 @@ foreach node 1 2 3 4
   alter vh{$node}n acphase = 180
   ac lin 1 10meg 10meg
   let side = -imag(i(vh{$node}p)) / (2 * pi * 10e6 * 0.5)
-  let side_ff = side * 1e15
-  echo "node $node capacitance per side (fF)"
-  print side_ff
+  let node{$node}_ff = side * 1e15
+  print node{$node}_ff
   alter vh{$node}p acmag = 0
   alter vh{$node}n acmag = 0
 end

@@ -61,7 +61,6 @@ alter vrep dc = $vin
 * check the operating point
 save all
 op
-echo vin_cm = $vin
 print i(vfulldp) i(vonedp) i(vbigdp) v(xone_d.sinkgate) v(xone_d.loadp) v(xone_d.detect)
 
 * sweep in frequency

@@ -31,11 +31,11 @@ meas ac residue_1mhz find vr(residue) at=1e6
 meas ac residue_10mhz find vm(residue) at=10e6
 meas ac residue_40mhz find vm(residue) at=40e6
 meas ac residue_80mhz find vm(residue) at=80e6
-meas ac phase_80mhz_deg find vp(residue) at=80e6
-let phase_80mhz_deg = phase_80mhz_deg * 180 / pi
+meas ac phase_80mhz find vp(residue) at=80e6
+let phase_80mhz_deg = phase_80mhz * 180 / pi
 print phase_80mhz_deg
-meas ac gm_us find vm(gm) at=1e6
-let gm_us = gm_us * 1e6
+meas ac gm find vm(gm) at=1e6
+let gm_us = gm * 1e6
 print gm_us
 .endc
 .end

@@ -25,21 +25,22 @@ meas dc vin_cm find v(rep) when gmrep=302e-6
 set vin = $&vin_cm
 alter vcm dc = $vin
 alter vrep dc = $vin
-echo vin_cm = $vin
 
 * sweep the common mode
 save i(vcmp) i(vcmn) i(voutp)
 dc vshift -0.1 0.1 0.001
 let icmp = i(vcmp)
 let slope = -deriv(icmp)
-meas dc zero_mv when icmp=0
-let zero_mv = zero_mv * 1000
-meas dc slope_us find slope at=0
-let slope_us = slope_us * 1e6
-meas dc icm_at_vcm_ua find icmp at=0
-let icm_at_vcm_ua = icm_at_vcm_ua * 1e6
-meas dc slope_lo_us find slope at=-0.05
-meas dc slope_hi_us find slope at=0.05
+meas dc zero when icmp=0
+let zero_mv = zero * 1000
+meas dc slope_zero find slope at=0
+let slope_us = slope_zero * 1e6
+meas dc icm_at_vcm find icmp at=0
+let icm_at_vcm_ua = icm_at_vcm * 1e6
+meas dc slope_lo find slope at=-0.05
+let slope_lo_us = slope_lo * 1e6
+meas dc slope_hi find slope at=0.05
+let slope_hi_us = slope_hi * 1e6
 print zero_mv slope_us icm_at_vcm_ua slope_lo_us slope_hi_us
 .endc
 .end

@@ -27,11 +27,15 @@ meas dc vin_cm find v(rep) when gmrep=302e-6
 set vin = $&vin_cm
 alter vcm dc = $vin
 alter vrep dc = $vin
-echo vin_cm = $vin
 
 * run five periods and take the last
 save v(diff)
 tran 0.1n 500n 100n 0.1n
 fourier 10e6 v(diff)
+
+* harmonic magnitudes are row 1 of the table that fourier leaves
+let fundamental_ma = fourier11[1][1]
+let hd3_dbc = 20 * log10(fourier11[1][3] / fourier11[1][1])
+print fundamental_ma hd3_dbc
 .endc
 .end

@@ -18,6 +18,12 @@ xdut inp inn cmp cmn cmc outp outn vcm vdd 0 ota_full
 
 .control
 set noaskquit
+
+* made before the first analysis, so that they outlive each analysis's plot
+let worst_margin = 10
+let quiescent_ua = 0
+let offset_ua = 0
+let cmfb_offset_ua = 0
 save rep @m.xrep.msky130_fd_pr__nfet_01v8[gm]
 
 * find the input common mode
@@ -27,7 +33,6 @@ meas dc vin_cm find v(rep) when gmrep=302e-6
 set vin = $&vin_cm
 alter vcm dc = $vin
 alter vrep dc = $vin
-echo vin_cm = $vin
 
 * list every device
 set nmos = ( drvp drvn detp detn sinkleg sinkp sinkn fbleg fbsinkp fbsinkn ref )
@@ -48,18 +53,36 @@ foreach peak 0 0.075 -0.075
     let id = @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[id] * 1e6
     let vov = 2 * @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[id] / @m.xdut.x{$dev}.msky130_fd_pr__nfet_01v8[gm]
     echo margin $dev $&m id_ua $&id vov $&vov
+    if m lt worst_margin
+      let worst_margin = m
+    end
   end
   foreach dev $pmos
     let m = abs(@m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
     let id = abs(@m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[id]) * 1e6
     let vov = 2 * @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[id] / @m.xdut.x{$dev}.msky130_fd_pr__pfet_01v8_lvt[gm]
     echo margin $dev $&m id_ua $&id vov $&vov
+    if m lt worst_margin
+      let worst_margin = m
+    end
   end
   let offp = i(voutp) * 1e6
   let offn = i(voutn) * 1e6
   let cmfb = i(vcmp) * 1e6
   let gate = v(xdut.sinkgate)
   echo out_offset_ua $&offp $&offn cmfb_ua $&cmfb sinkgate $&gate
+  if $peak = 0
+    let quiescent_ua = supply
+    let offset_ua = offp
+    let cmfb_offset_ua = cmfb
+  end
 end
+
+* least Vds above Vdsat over every device and both peaks
+let margin_mv = worst_margin * 1e3
+let supply_ua = quiescent_ua
+let out_offset_ua = offset_ua
+let cmfb_ua = cmfb_offset_ua
+print margin_mv supply_ua out_offset_ua cmfb_ua
 .endc
 .end
