@@ -4,9 +4,8 @@ Design notes
 Each design failure met while building the filter, with its cause and its fix, and each change
 from the plan where the transistors disagreed with a plan figure. Figures are from the schematic
 (kit transistors, junction areas and estimated wire loads). A figure "at tt" is from
-``signoff sim signoff/bessel.toml BENCH --corner tt``, or from a block bench run with
-``scripts/blocksim.py``, as named; corner figures are from the whole ``signoff run`` of the
-release. Rows still missed, with their attempts, are under `Rows not met yet`_.
+``signoff sim signoff/bessel.toml BENCH --corner tt``, for a filter bench or a block bench of
+``benches/blocks/`` as named; corner figures are from the whole ``signoff run`` of the release. Rows still missed, with their attempts, are under `Rows not met yet`_.
 
 Failures and fixes
 ------------------
@@ -209,3 +208,427 @@ HD2 with mismatch: -41.5 dBc worst of 16 samples at tt, -27.2 dBc at ss_cold, ag
 
 Model agreement on HD3
    The Python model is not built yet.
+
+Group delay at the ff_cold_rchigh crossing: 8.75 % against 6 %
+   From ``make crossings`` on the schematic: fast transistors with high resistors and capacitors
+   at -40 C and 1.98 V trim to code 2 (40.93 MHz), and the group delay deviates 8.75 % from its
+   DC value, where the five corners reach at most 4.60 % (ff_cold). No attempt is recorded yet.
+
+Trim range at ss_hot
+   ss_hot trims to end code 0 at 38.36 MHz, below the 40 MHz that half a step to spare needs
+   (same run). Every crossing trims to codes 1 to 5.
+
+Crossings
+---------
+
+The five corners pair slow transistors with low supply and high resistors and capacitors, and
+fast transistors with high supply and low ones. The crossings break those pairings within the
+specification's ranges. They are corners of ``benches/crossings.toml``, which includes the
+sign-off configuration and is kept out of ``signoff/`` so that CI does not run it. ``make
+crossings`` runs ``scripts/crossings.py``, which simulates each block's shortest bench, the bias
+start-up and the filter's ac bench once at every crossing with ``signoff sim``, adds the ac bench
+at the five sign-off corners for the trim range, and writes the table below. Every figure in it
+is from the schematic.
+
+.. list-table:: Crossing corners
+   :header-rows: 1
+
+   * - crossing
+     - transistors
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_lv
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_cold_rclow, ss_hot_rclow
+     - ss
+     - 1.62 V
+     - -40 C, 85 C
+     - low
+   * - ff_cold_rchigh, ff_hot_rchigh
+     - ff
+     - 1.98 V
+     - -40 C, 85 C
+     - high
+   * - sf_cold, sf_hot, fs_cold, fs_hot
+     - sf, fs
+     - 1.62 V
+     - -40 C, 85 C
+     - typical
+
+A block works at a crossing when its bench runs and every condition below holds. The rows
+column gives the verdict of ``signoff sim`` on the specification's rows that read the bench (f3db
+and group delay for the ac bench); the block benches feed no row.
+
+.. list-table:: Conditions for a working block
+   :header-rows: 1
+
+   * - bench
+     - block
+     - works when
+   * - bias_op
+     - bias
+     - M1 carries at least 5 uA, vcm lies within 0.5 V to vdd - 0.4 V, M2 and M5 are saturated
+   * - bias_startup
+     - bias
+     - the bias settles within 1 us after a 100 ns and after a 1 ms supply ramp
+   * - ota_op
+     - full OTA
+     - every device stays saturated at both peaks of 300 mVpp on inputs and outputs
+   * - ota_ac
+     - both OTAs
+     - gm within 10% of the replica's 302 uS, and gcm/gm below 0.2
+   * - capbank_ac
+     - capacitor bank
+     - every code is decoded to its thermometer lines, and every step lies within 2% of q
+   * - ac
+     - filter
+     - the best code lies inside codes 0 to 7 with half a step to spare at an end code: at code 0
+       the -3 dB frequency is at least 40 MHz, at code 7 at most 40 MHz
+
+.. crossings table begin, written by scripts/crossings.py (make crossings)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 48 18 12
+
+   * - corner
+     - bench
+     - figures
+     - works
+     - rows
+   * - ss_cold_hv
+     - bias_op
+     - vcm 0.921 V, M1 19.6 uA, driver gm 293 uS
+     - yes
+     - no row
+   * - ss_cold_hv
+     - bias_startup
+     - settle 100 ns ramp 0.0202 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ss_cold_hv
+     - ota_op
+     - least Vds - Vdsat 599 mV, supply 296 uA, output offset 0.01 uA
+     - yes
+     - no row
+   * - ss_cold_hv
+     - ota_ac
+     - gm full 314 uS, CMFF-only 314 uS, gcm/gm 0.054, excess-phase pole 721 MHz
+     - yes
+     - no row
+   * - ss_cold_hv
+     - capbank_ac
+     - worst step error 0.90 %, code 7 / code 0 1.803, decoder errors 0
+     - yes
+     - no row
+   * - ss_cold_hv
+     - ac
+     - code 1, f3db 40.37 MHz, untrimmed 34.12 MHz, group delay 4.79 %
+     - yes
+     - f3db met, group_delay met
+   * - ff_hot_lv
+     - bias_op
+     - vcm 1.010 V, M1 43.6 uA, driver gm 319 uS
+     - yes
+     - no row
+   * - ff_hot_lv
+     - bias_startup
+     - settle 100 ns ramp 0.071 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ff_hot_lv
+     - ota_op
+     - least Vds - Vdsat 151 mV, supply 498 uA, output offset 0.42 uA
+     - yes
+     - no row
+   * - ff_hot_lv
+     - ota_ac
+     - gm full 296 uS, CMFF-only 296 uS, gcm/gm 0.098, excess-phase pole 584 MHz
+     - yes
+     - no row
+   * - ff_hot_lv
+     - capbank_ac
+     - worst step error 0.48 %, code 7 / code 0 1.935, decoder errors 0
+     - yes
+     - no row
+   * - ff_hot_lv
+     - ac
+     - code 5, f3db 38.40 MHz, untrimmed 47.96 MHz, group delay 1.08 %
+     - yes
+     - f3db met, group_delay met
+   * - ss_cold_rclow
+     - bias_op
+     - vcm 0.982 V, M1 29.6 uA, driver gm 355 uS
+     - yes
+     - no row
+   * - ss_cold_rclow
+     - bias_startup
+     - settle 100 ns ramp 0.0502 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ss_cold_rclow
+     - ota_op
+     - least Vds - Vdsat 428 mV, supply 268 uA, output offset -0.28 uA
+     - yes
+     - no row
+   * - ss_cold_rclow
+     - ota_ac
+     - gm full 282 uS, CMFF-only 282 uS, gcm/gm 0.054, excess-phase pole 705 MHz
+     - yes
+     - no row
+   * - ss_cold_rclow
+     - capbank_ac
+     - worst step error 0.44 %, code 7 / code 0 1.847, decoder errors 0
+     - yes
+     - no row
+   * - ss_cold_rclow
+     - ac
+     - code 5, f3db 40.04 MHz, untrimmed 49.31 MHz, group delay 1.64 %
+     - yes
+     - f3db met, group_delay met
+   * - ss_hot_rclow
+     - bias_op
+     - vcm 1.125 V, M1 50.1 uA, driver gm 308 uS
+     - yes
+     - no row
+   * - ss_hot_rclow
+     - bias_startup
+     - settle 100 ns ramp 0.081 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ss_hot_rclow
+     - ota_op
+     - least Vds - Vdsat 115 mV, supply 555 uA, output offset -0.24 uA
+     - yes
+     - no row
+   * - ss_hot_rclow
+     - ota_ac
+     - gm full 268 uS, CMFF-only 268 uS, gcm/gm 0.121, excess-phase pole 665 MHz
+     - no: full OTA gm off the replica's by over 10%; CMFF-only OTA gm off the replica's by over 10%
+     - no row
+   * - ss_hot_rclow
+     - capbank_ac
+     - worst step error 0.27 %, code 7 / code 0 1.907, decoder errors 0
+     - yes
+     - no row
+   * - ss_hot_rclow
+     - ac
+     - code 3, f3db 41.56 MHz, untrimmed 41.56 MHz, group delay 0.75 %
+     - yes
+     - f3db met, group_delay met
+   * - ff_cold_rchigh
+     - bias_op
+     - vcm 0.854 V, M1 17.8 uA, driver gm 301 uS
+     - yes
+     - no row
+   * - ff_cold_rchigh
+     - bias_startup
+     - settle 100 ns ramp 0.0238 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ff_cold_rchigh
+     - ota_op
+     - least Vds - Vdsat 393 mV, supply 276 uA, output offset 0.29 uA
+     - yes
+     - no row
+   * - ff_cold_rchigh
+     - ota_ac
+     - gm full 337 uS, CMFF-only 337 uS, gcm/gm 0.055, excess-phase pole 616 MHz
+     - no: full OTA gm off the replica's by over 10%; CMFF-only OTA gm off the replica's by over 10%
+     - no row
+   * - ff_cold_rchigh
+     - capbank_ac
+     - worst step error 0.22 %, code 7 / code 0 1.904, decoder errors 0
+     - yes
+     - no row
+   * - ff_cold_rchigh
+     - ac
+     - code 2, f3db 40.93 MHz, untrimmed 37.19 MHz, group delay 8.75 %
+     - yes
+     - f3db met, group_delay missed
+   * - ff_hot_rchigh
+     - bias_op
+     - vcm 0.902 V, M1 27.1 uA, driver gm 265 uS
+     - yes
+     - no row
+   * - ff_hot_rchigh
+     - bias_startup
+     - settle 100 ns ramp 0.0349 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ff_hot_rchigh
+     - ota_op
+     - least Vds - Vdsat 152 mV, supply 535 uA, output offset 0.77 uA
+     - yes
+     - no row
+   * - ff_hot_rchigh
+     - ota_ac
+     - gm full 323 uS, CMFF-only 323 uS, gcm/gm 0.079, excess-phase pole 595 MHz
+     - yes
+     - no row
+   * - ff_hot_rchigh
+     - capbank_ac
+     - worst step error 0.23 %, code 7 / code 0 1.912, decoder errors 0
+     - yes
+     - no row
+   * - ff_hot_rchigh
+     - ac
+     - code 1, f3db 41.02 MHz, untrimmed 33.48 MHz, group delay 4.22 %
+     - yes
+     - f3db met, group_delay met
+   * - sf_cold
+     - bias_op
+     - vcm 0.862 V, M1 20.5 uA, driver gm 312 uS
+     - yes
+     - no row
+   * - sf_cold
+     - bias_startup
+     - settle 100 ns ramp 0.033 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - sf_cold
+     - ota_op
+     - least Vds - Vdsat 502 mV, supply 248 uA, output offset -0.20 uA
+     - yes
+     - no row
+   * - sf_cold
+     - ota_ac
+     - gm full 283 uS, CMFF-only 283 uS, gcm/gm 0.054, excess-phase pole 735 MHz
+     - yes
+     - no row
+   * - sf_cold
+     - capbank_ac
+     - worst step error 0.97 %, code 7 / code 0 1.797, decoder errors 0
+     - yes
+     - no row
+   * - sf_cold
+     - ac
+     - code 4, f3db 38.59 MHz, untrimmed 41.93 MHz, group delay 1.66 %
+     - yes
+     - f3db met, group_delay met
+   * - sf_hot
+     - bias_op
+     - vcm 0.942 V, M1 33.4 uA, driver gm 279 uS
+     - yes
+     - no row
+   * - sf_hot
+     - bias_startup
+     - settle 100 ns ramp 0.0707 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - sf_hot
+     - ota_op
+     - least Vds - Vdsat 251 mV, supply 505 uA, output offset -0.19 uA
+     - yes
+     - no row
+   * - sf_hot
+     - ota_ac
+     - gm full 278 uS, CMFF-only 278 uS, gcm/gm 0.091, excess-phase pole 680 MHz
+     - yes
+     - no row
+   * - sf_hot
+     - capbank_ac
+     - worst step error 0.09 %, code 7 / code 0 1.897, decoder errors 0
+     - yes
+     - no row
+   * - sf_hot
+     - ac
+     - code 2, f3db 40.20 MHz, untrimmed 36.18 MHz, group delay 2.06 %
+     - yes
+     - f3db met, group_delay met
+   * - fs_cold
+     - bias_op
+     - vcm 0.942 V, M1 21.7 uA, driver gm 318 uS
+     - yes
+     - no row
+   * - fs_cold
+     - bias_startup
+     - settle 100 ns ramp 0.041 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - fs_cold
+     - ota_op
+     - least Vds - Vdsat 330 mV, supply 267 uA, output offset -0.07 uA
+     - yes
+     - no row
+   * - fs_cold
+     - ota_ac
+     - gm full 301 uS, CMFF-only 301 uS, gcm/gm 0.054, excess-phase pole 564 MHz
+     - yes
+     - no row
+   * - fs_cold
+     - capbank_ac
+     - worst step error 0.23 %, code 7 / code 0 1.910, decoder errors 0
+     - yes
+     - no row
+   * - fs_cold
+     - ac
+     - code 3, f3db 40.76 MHz, untrimmed 40.76 MHz, group delay 2.90 %
+     - yes
+     - f3db met, group_delay met
+   * - fs_hot
+     - bias_op
+     - vcm 1.030 V, M1 35.4 uA, driver gm 281 uS
+     - yes
+     - no row
+   * - fs_hot
+     - bias_startup
+     - settle 100 ns ramp 0.081 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - fs_hot
+     - ota_op
+     - least Vds - Vdsat 83 mV, supply 546 uA, output offset 0.73 uA
+     - yes
+     - no row
+   * - fs_hot
+     - ota_ac
+     - gm full 285 uS, CMFF-only 285 uS, gcm/gm 0.141, excess-phase pole 569 MHz
+     - yes
+     - no row
+   * - fs_hot
+     - capbank_ac
+     - worst step error 0.36 %, code 7 / code 0 1.916, decoder errors 0
+     - yes
+     - no row
+   * - fs_hot
+     - ac
+     - code 2, f3db 41.09 MHz, untrimmed 36.85 MHz, group delay 1.22 %
+     - yes
+     - f3db met, group_delay met
+   * - tt
+     - ac
+     - code 3, f3db 39.88 MHz, untrimmed 39.88 MHz, group delay 2.55 %
+     - yes
+     - f3db met, group_delay met
+   * - ss_cold
+     - ac
+     - code 0, f3db 40.65 MHz, untrimmed 30.80 MHz, group delay 2.61 %
+     - yes
+     - f3db met, group_delay met
+   * - ss_hot
+     - ac
+     - code 0, f3db 38.36 MHz, untrimmed 28.19 MHz, group delay 1.44 %
+     - no: trim at end code 0 with no half step to spare
+     - f3db met, group_delay met
+   * - ff_cold
+     - ac
+     - code 7, f3db 38.11 MHz, untrimmed 58.34 MHz, group delay 4.60 %
+     - yes
+     - f3db met, group_delay met
+   * - ff_hot
+     - ac
+     - code 5, f3db 41.92 MHz, untrimmed 52.37 MHz, group delay 0.89 %
+     - yes
+     - f3db met, group_delay met
+
+.. crossings table end
