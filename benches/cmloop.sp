@@ -4,19 +4,25 @@
 .include $ROOT/cells/bessel_lpf.spice
 Vdd vdd 0 {vdd}
 
-* code 3
-Et0 t0 0 vdd 0 1
-Et1 t1 0 vdd 0 1
-Et2 t2 0 vdd 0 0
+* trim code on the rails
+.param code=3
+.param bit0={code-2*floor(code/2)}
+.param bit1={floor(code/2)-2*floor(code/4)}
+.param bit2={floor(code/4)}
+Et0 t0 0 vdd 0 {bit0}
+Et1 t1 0 vdd 0 {bit1}
+Et2 t2 0 vdd 0 {bit2}
 
-* quiet 100 ohm source with its common mode on vcm
-Rsp vcm inp 50
-Rsn vcm inn 50
+* 100 ohm differential source with its common mode on vcm, for the trim search only
+Vsp a vcm dc 0 ac 0.5
+Vsn b vcm dc 0 ac 0.5 180
+Rsp a inp 50
+Rsn b inn 50
 
-Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n x4p x4n c4p c4n t0 t1 t2 vcm
+Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n t0 t1 t2 vcm
 + vdd 0 bessel_ladder
-Cloadp x4p 0 300f
-Cloadn x4n 0 300f
+Cloadp outp 0 300f
+Cloadn outn 0 300f
 
 * loop breaks: a series source from each feedback output to its node, and a current source
 * into the feedback output
@@ -26,8 +32,8 @@ Vb2p x2p c2p 0
 Vb2n x2n c2n 0
 Vb3p x3p c3p 0
 Vb3n x3n c3n 0
-Vb4p x4p c4p 0
-Vb4n x4n c4n 0
+Vb4p outp c4p 0
+Vb4n outn c4n 0
 Ib1p 0 c1p 0
 Ib1n 0 c1n 0
 Ib2p 0 c2p 0
@@ -37,14 +43,28 @@ Ib3n 0 c3n 0
 Ib4p 0 c4p 0
 Ib4n 0 c4n 0
 
+.include $ROOT/benches/trim.inc
+
 .control
+* record the trimmed code for the post script
+echo $&best > code.txt
+
+* silence the differential source during the injections
+alter vsp acmag = 0
+alter vsn acmag = 0
+
 set wr_singlescale
 foreach node 1 2 3 4
   * common-mode voltage injection
   alter vb{$node}p acmag = 1
   alter vb{$node}n acmag = 1
   ac dec 40 10k 2g
-  let vx = (v(x{$node}p) + v(x{$node}n)) / 2
+  * node 4 is the output
+  if $node = 4
+    let vx = (v(outp) + v(outn)) / 2
+  else
+    let vx = (v(x{$node}p) + v(x{$node}n)) / 2
+  end
   let vy = (v(c{$node}p) + v(c{$node}n)) / 2
   wrdata cm{$node}_v.dat vx vy
   alter vb{$node}p acmag = 0

@@ -117,6 +117,15 @@ def startup(folder):
 
 
 def cmloop(folder):
+    # The deck measures at the code of its own trim search
+    try:
+        code = int(float((folder / "code.txt").read_text().split()[0]))
+    except (OSError, IndexError, ValueError) as error:
+        raise waves.WaveError(f"code.txt: no trim code ({error})") from error
+    if code not in CODES:
+        raise waves.WaveError(f"code.txt: code {code} is outside 0 to 7")
+    show("code", code)
+
     margins, gains = [], []
     for node in range(1, 5):
         data = waves.read_columns(folder / f"cm{node}_v.dat", 5)

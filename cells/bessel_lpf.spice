@@ -37,16 +37,20 @@ XR11 x1p x1n vss sky130_fd_pr__res_high_po w=0.69 l=17.46
 * node 4: g_44 = 6.252 x 303 uS, 2/g = 1.06 kohm, 0.95 kohm
 XR44 outp outn vss sky130_fd_pr__res_high_po w=3.84 l=10.1
 
-* slow common-mode loops at nodes 1 to 3: pole near 2 MHz, zero near 14 MHz
-XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
-XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
-XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
-XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
-XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=3.26
-XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
-
-* node 4's loop is the fast one: its cmc has no capacitor, which gives 114 degrees of phase margin
-* and a loop gain of 0.83 at 20 MHz at tt (benches/cmloop.sp)
+* common-mode loop networks
+* Each OTA integrates on its cmc, so the network's zero sets the phase margin. Nodes 1 to 3:
+* 1.15 kohm and 14 pF, zero near 10 MHz, 63 degrees at ff_cold code 7 and a loop gain of 0.19
+* to 0.21 at 20 MHz at nodes 1 and 2 (cmloop), as before, against the 2f common mode behind HD3
+XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
+XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
+XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
+XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+* node 4: 9 kohm and 3.6 pF, a loop gain of 0.86 at 20 MHz at tt as before, since its own
+* common mode at f is held by speed
+XRcm4 cmc4 cmr4 vss sky130_fd_pr__res_high_po w=0.69 l=17.3
+XCcm4 cmr4 vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 
 * top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.486 pF a side at tt
 * (load, wiring, readers' gates and writers' drains). Before the 1.35 scale, benches/blocks/

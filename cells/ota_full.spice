@@ -37,19 +37,26 @@ xsinkleg sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=1 mu
 xsinkp outp sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 
-* feedback sink copy
-* half the detector current, so a capacitor on cmc slows only this path
+* common-mode comparison at cmc
+* A copy of the detector current and the reference meet at cmc, which integrates on the filter's
+* cmc network, so the loop and not the CMFF residue sets the DC level. Each device repeats its
+* counterpart (detload's finger, the detector's finger) and cmc rests at the detect voltage, so
+* the drain voltages match as well and no corner gets a systematic offset. Both must follow
+* detload and the detector pair if those change device type or length.
+* two of detload's four fingers, half the detector current: more would load detect, the CMFF
+* pole, and raise the loop gain, which the cmc capacitor must then pay for
 xfbcopy cmc detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xfbleg cmc cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
-* 2.5 x the leg, ACMD/2 x the detector current
-xfbsinkp cmp cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
-xfbsinkn cmn cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
+* one detector finger at vcm, what the copy carries with the node at vcm
+xref cmc vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 
-* common-mode reference
-* one detector device at vcm, 0.25 Id
-xref refgate vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
-xrefload refgate refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-* 2.5 x the reference, ACMD/2 x the detector pair's current at vcm
-xfbsrcp cmp refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xfbsrcn cmn refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+* feedback outputs
+* Sources at detload's current density, so cmc rests at the detect voltage. Four fingers and a
+* sink of two detector fingers give each loop 38 uA a side of range at tt: half of it saturated
+* the loops of nodes 3 and 4 in one ss_cold sample (150 mV high), since the sink alone must
+* take up what the writers' CMFF residue sources.
+xfbsrcp cmp cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xfbsrcn cmn cmc vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+* two detector fingers at vcm each
+xfbsinkp cmp vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=2 m=2 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
+xfbsinkn cmn vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=2 m=2 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 .ends

@@ -113,9 +113,9 @@ Group delay peaking from excess phase
 
 Node 4 loop capacitor
    With two units of feedback at node 4 the loop needed 5 pF at its cmc for 61 degrees at
-   ff_cold (45 degrees without). With the resistor termination node 4 has its reader's unit
-   alone and no capacitor: 78 to 88 degrees at the worst node over the five corners in the
-   sign-off run.
+   ff_cold (45 degrees without). With the resistor termination node 4 had its reader's unit
+   alone and no capacitor, 78 to 88 degrees at the worst node over the five corners. Since the
+   comparison at cmc integrates, node 4 has its own network again (below).
 
 OTA balance check caught the common-mode offset
    *Seen:* ``test_outputs_balanced`` compares the two output currents of a 10 mV input step
@@ -124,9 +124,12 @@ OTA balance check caught the common-mode offset
    *Cause:* the OTA's common-mode output current at vcm (about 0.08 uA a side at tt, the residue
    of the CMFF) adds to both; the differential balance itself is exact.
 
-   *Kept:* the test stays in as a listed miss (strict xfail, and in ``signoff/pending``), and
+   *Kept:* the test stayed in as a listed miss (strict xfail), and
    ``test_outputs_balanced_differential`` measures the balance from a positive and a negative
-   step, where the offset cancels (``tests/cases/ota_balance.sp``): within 2%.
+   step, where the offset cancels (``tests/cases/ota_balance.sp``): within 2%. The test ties the
+   full OTA's feedback outputs to vcm, so their net current moves vcm. With the integrating
+   comparison at cmc the outputs are 1.65 and -1.51 uA, 9.6% apart, and the test passes without
+   the xfail.
 
 OTA sign check read the output current with the wrong sign
    *Cause:* the DC check in ``tests/cases/ota_sign.sp`` took ``-i()`` of the sources that hold
@@ -192,9 +195,9 @@ Where the transistors disagreed with a plan figure, the transistors won:
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
 - The PMOS loads and mirrors are low-threshold devices at L = 0.5 um, for headroom at 1.62 V and a
   mirror pole near 1 GHz.
-- The reference and feedback branches take 1.75 I_D per full-OTA unit, not 0.1 mA in all.
-- Node 4's cmc has no capacitor; nodes 1 to 3 keep a res_high_po in series with a MIM capacitor
-  at cmc, scaled with the 1.35 so that the pole stays near 2 MHz and the zero near 14 MHz.
+- The reference and feedback branches take 1.25 I_D per full-OTA unit, not 0.1 mA in all.
+- Every cmc carries a res_high_po in series with a MIM capacitor, on which the comparison
+  integrates: 1.15 kohm and 14 pF at nodes 1 to 3, 9 kohm and 3.6 pF at node 4.
 
 Rows not met yet
 ----------------
@@ -209,3 +212,67 @@ HD2 with mismatch: -41.5 dBc worst of 16 samples at tt, -27.2 dBc at ss_cold, ag
 
 Model agreement on HD3
    The Python model is not built yet.
+
+Node DC common mode with mismatch: 20 mV at the inner nodes
+   The output meets its 30 mV over 16 samples at tt, ss_cold, ss_hot and ff_cold. The inner
+   nodes reach 25.6 to 30.7 mV at tt, ss_cold and ss_hot against the 20 mV target (18.4 mV at
+   ff_cold).
+
+   *Attempt 1, integrating comparison at cmc.* The release's loops had DC gains of 1.3 to 4.9, so
+   the CMFF residue of the writers set each node's level. In the full OTA, the detector copy
+   (fbcopy) and a reference device at vcm (ref) now meet at cmc, which integrates on its
+   network, and cmc drives the PMOS feedback sources directly. The sinks are fixed, two detector
+   fingers at vcm a side. fbleg and refload are gone. The copy is detload's own finger and the
+   reference the detector's own finger, and the sources run at detload's current density, so cmc
+   rests at the detect voltage. The comparison then has no systematic offset: without a tone
+   every node sits within 0.7 mV of vcm at ss_cold. With the tone on, the square-law detector
+   reads Vpk^2 / (16 Vov) more, and the loop puts the nodes 3 to 8 mV below vcm (nominal
+   samples). One detector finger of sink was too little. It saturated the loops of nodes 3 and 4
+   at 150 mV in one ss_cold sample, because only the sink can take up what the writers' CMFF
+   residue sources. The cmc networks were re-sized with cmloop at each corner's trimmed code.
+
+   Figures from the schematic, 16 fixed-seed samples, runs c3_hd_tt, c3_hd_ss_cold,
+   c3_hd_ss_hot, c3_hd_ff_cold, c3_cmloop_*, c3_startup_*, c3_noise_tt27 and c3_noise_tt85
+   against the release (base):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - figure
+        - tt, base / new
+        - ss_cold, base / new
+        - ss_hot, base / new
+      * - DC offset, worst inner / output (mV)
+        - 66 / 85, 25.6 / 14.4
+        - 86 / 111, 30.7 / 16.4
+        - 72 / 93, 28.0 / 15.3
+      * - HD2, worst of 16 (dBc)
+        - -41.5, -40.8
+        - -27.2, -29.1
+        - -43.5, -43.9
+      * - HD3, nominal / worst of 16 (dBc)
+        - -45.4 / -41.8, -46.2 / -43.4
+        - -43.0 / -30.6, -43.2 / -35.4
+        - -40.2 / -38.8, -40.5 / -39.5
+      * - CM phase margin, trimmed code (deg)
+        - 81.8, 75.3 (code 3)
+        - 81.8, 79.0 (code 0)
+        - 92.9, 86.6 (code 0)
+      * - start-up (us)
+        - 0.38, 0.43
+        - 0.54
+        - 0.60
+
+   The loops' DC gains are now 22 to 67 at tt (10 to 100 over the corners), and their gains at
+   20 MHz at nodes 1 and 2 stay at 0.18 to 0.22, as in the release. The worst phase margin is
+   63.5 degrees at ff_cold code 7 (73.9 in the release at the same code). Supply current is 5.59
+   mA at tt (5.83 in the release), and output noise 391.1 and 405.6 uVrms at 27 and 85 C (385.9
+   and 400.1), the smaller feedback devices adding a little flicker noise.
+
+   The spread left is that of the comparison: sigma 9 to 11 mV at nodes 1 to 3. detload's
+   mismatch against the copy's two fingers dominates, then the detector pair against ref.
+   Doubling the copy and the reference would take sigma to about 8 mV. That also doubles the
+   comparison's transconductance, so the cmc capacitor would grow to about 25 pF a node for the
+   same margin, and the copy would load detect, the CMFF pole. A better-matched detload, from
+   the mirror work, reaches the nodes directly. The copy must then take detload's new device
+   type and length.

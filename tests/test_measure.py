@@ -259,3 +259,40 @@ def test_hd_refuses_missing_reference(tmp_path):
     data = np.loadtxt(tmp_path / "hd.dat")
     np.savetxt(tmp_path / "hd.dat", data[:, :-1])
     assert post.main(["post", "hd", str(tmp_path)]) == 1
+
+
+# Common-mode loop figures of the cmloop bench
+
+def cmloop_record(folder, code):
+    """Write the injection files of four equal loops and the trim code that the deck found."""
+    frequency = np.logspace(4, np.log10(2e9), 361)
+    gain = 10 / (1 + 1j * frequency / 2e6) / (1 + 1j * frequency / 100e6)
+    node_side = np.ones_like(gain)
+    into_node = 1 / (1 + 1e9 * gain)
+    for node in range(1, 5):
+        np.savetxt(folder / f"cm{node}_v.dat", np.column_stack(
+            [frequency, node_side.real, node_side.imag, (-gain).real, (-gain).imag]))
+        np.savetxt(folder / f"cm{node}_i.dat", np.column_stack([frequency, into_node.real, into_node.imag]))
+    if code is not None:
+        (folder / "code.txt").write_text(f"{code}\n")
+    return frequency, gain
+
+
+def test_cmloop_figures_at_the_trimmed_code(tmp_path, capsys):
+    print("four loops 10 / ((1 + s/2 MHz)(1 + s/100 MHz)) measured at code 5")
+    frequency, gain = cmloop_record(tmp_path, 5)
+    assert post.main(["post", "cmloop", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+    assert figures["code"] == 5
+    assert figures["t1_dc"] == pytest.approx(10, rel=1e-3)
+    assert figures["t4_20mhz"] == pytest.approx(abs(10 / (1 + 10j) / (1 + 0.2j)), rel=1e-2)
+    assert figures["pm_deg"] == pytest.approx(response.phase_margin(frequency, gain), abs=1e-3)
+    assert 80 < figures["pm3_deg"] < 86
+
+
+@pytest.mark.parametrize("code", [None, 8, "x"])
+def test_cmloop_refuses_a_missing_or_bad_code(tmp_path, capsys, code):
+    cmloop_record(tmp_path, code)
+    assert post.main(["post", "cmloop", str(tmp_path)]) == 1
+    assert " = " not in capsys.readouterr().out

@@ -30,8 +30,8 @@ alter vrep dc = $vin
 echo vin_cm = $vin
 
 * list every device
-set nmos = ( drvp drvn detp detn sinkleg sinkp sinkn fbleg fbsinkp fbsinkn ref )
-set pmos = ( loadp loadn mirp mirn detload detcopy fbcopy refload fbsrcp fbsrcn )
+set nmos = ( drvp drvn detp detn sinkleg sinkp sinkn fbsinkp fbsinkn ref )
+set pmos = ( loadp loadn mirp mirn detload detcopy fbcopy fbsrcp fbsrcn )
 
 * quiescent point, then both signal peaks
 foreach peak 0 0.075 -0.075
