@@ -48,20 +48,19 @@ XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=56.2 l=56.19
 * node 4's loop is the fast one: its cmc has no capacitor, which gives 114 degrees of phase margin
 * and a loop gain of 0.83 at 20 MHz at tt (benches/cmloop.sp)
 
-* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.486 pF a side at tt
-* (load, wiring, readers' gates and writers' drains). Before the 1.35 scale, benches/blocks/
-* node_cap.sp less the bank's share at code 3 gave 73, 112, 242 and 431 fF at nodes 1 to 4 without
-* top-ups; their device part scaled by 1.35, and the drains of the wider output mirrors, set the
-* top-ups, and node_cap then reads 2.064 to 2.066 pF a side at code 3 at all four nodes
-* node 1: 383 fF
-XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
-XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.69 l=13.69
-* node 2: 329 fF
-XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.68 l=12.67
-XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.68 l=12.67
-* node 3: 152 fF
-XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
-XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.57 l=8.57
+* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.494 pF a side at tt
+* (load, wiring, readers' gates and writers' drains). Set again after the 0.6 um PMOS fingers,
+* whose drains added 2 to 8 fF a side; benches/blocks/node_cap.sp then reads 2.073 pF a side at
+* code 3 at all four nodes
+* node 1: 389 fF
+XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
+XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
+* node 2: 334 fF
+XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
+XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
+* node 3: 156 fF
+XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
+XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
 
 * estimated wire loads
 Cw1p x1p vss 20f

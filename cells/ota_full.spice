@@ -9,13 +9,16 @@ xdrvp loadp inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={
 xdrvn loadn inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 mult=4 m=4 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 
 * output mirrors, B = 1
-* LVT leaves the drivers headroom at 1.62 V, L=0.5 keeps the mirror pole high. Every PMOS finger of
-* the OTA is 2.275 um, so all run at one current density; 30% wider than 1.75 um, they lower Vdsat
-* and took HD3 at ss_hot from -40.0 to -41.5 dBc (hd; -40.2 dBc with the damped terminations)
-xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xloadn loadn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xmirp outp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xmirn outn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=8 m=8 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+* Every PMOS finger of the OTA is 2.73/0.6 um, so all run at one current density and the CMFF and
+* feedback copies track the mirror. LVT, since pfet_01v8 needs 0.46 V more Vsg than the drivers
+* can spare at 1.62 V. W/L = 4.55 holds the Vdsat that HD3 at ss_hot needs, and L = 0.6 rather
+* than 0.5 cuts the load-to-mirror threshold error, the main source of common mode at f. Longer
+* fingers lower the mirror pole and the output conductance that damps nodes 2 and 3: at 0.7 um
+* the noise reached 460 uVrms at 85 C, at 0.75 um ff_cold peaked to 51 MHz at code 7
+xloadp loadp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=8 m=8 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
+xloadn loadn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=8 m=8 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
+xmirp outp loadp vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=8 m=8 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
+xmirn outn loadn vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=8 m=8 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
 
 * common-mode detector
 * one driver finger each, a quarter of a driver
@@ -23,8 +26,8 @@ xdetp detect inp vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*
 xdetn detect inn vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
 * load fingers, so the copy sees the output mirror's drain voltage and carries the detector's
 * half of Id into the leg
-xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=4 m=4 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xdetload detect detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=4 m=4 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
+xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=4 m=4 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
 
 * feedforward sinks
 * Vgs near vcm puts the leg and its copies at the output voltages. L=1 keeps the sink gate pole
@@ -33,13 +36,13 @@ xdetcopy sinkgate detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.
 * and too much node-4 common mode at 2f
 xsinkleg sinkgate sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=1 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
 * twice the leg, so each removes Id; 1.3% wider than the leg's finger centres the common-mode
-* output current of the five corners on zero: -0.28 to +0.77 uA a side (benches/blocks/ota_op.sp)
+* output current of the five corners on zero: -0.35 to +0.25 uA a side (benches/blocks/ota_op.sp)
 xsinkp outp sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 xsinkn outn sinkgate vss vss sky130_fd_pr__nfet_01v8 w={size*0.886} l=1 mult=4 m=4 ad={0.29*size*0.886} as={0.29*size*0.886} pd={2*(size*0.886+0.29)} ps={2*(size*0.886+0.29)}
 
 * feedback sink copy
 * half the detector current, so a capacitor on cmc slows only this path
-xfbcopy cmc detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xfbcopy cmc detect vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=2 m=2 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
 xfbleg cmc cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=2 m=2 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
 * 2.5 x the leg, ACMD/2 x the detector current
 xfbsinkp cmp cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 ad={0.29*size*0.875} as={0.29*size*0.875} pd={2*(size*0.875+0.29)} ps={2*(size*0.875+0.29)}
@@ -48,8 +51,8 @@ xfbsinkn cmn cmc vss vss sky130_fd_pr__nfet_01v8 w={size*0.875} l=2 mult=5 m=5 a
 * common-mode reference
 * one detector device at vcm, 0.25 Id
 xref refgate vcm vss vss sky130_fd_pr__nfet_01v8 w={size*1.0} l=1 ad={0.29*size*1.0} as={0.29*size*1.0} pd={2*(size*1.0+0.29)} ps={2*(size*1.0+0.29)}
-xrefload refgate refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=2 m=2 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xrefload refgate refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=2 m=2 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
 * 2.5 x the reference, ACMD/2 x the detector pair's current at vcm
-xfbsrcp cmp refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
-xfbsrcn cmn refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.275} l=0.5 mult=5 m=5 ad={0.29*size*2.275} as={0.29*size*2.275} pd={2*(size*2.275+0.29)} ps={2*(size*2.275+0.29)}
+xfbsrcp cmp refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=5 m=5 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
+xfbsrcn cmn refgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={size*2.73} l=0.6 mult=5 m=5 ad={0.29*size*2.73} as={0.29*size*2.73} pd={2*(size*2.73+0.29)} ps={2*(size*2.73+0.29)}
 .ends

@@ -34,7 +34,7 @@ CI prints.
                                      terminations g_11 and g_44 of the ladder
 ```
 
-Every node has the same capacitance, 2.07 pF per side at code 3, of which 0.486 pF is untrimmed
+Every node has the same capacitance, 2.07 pF per side at code 3, of which 0.494 pF is untrimmed
 and equalised with MIM top-ups. The couplings follow the element values of the equally
 terminated ladder. The full OTA of each node is 1.35 unit OTAs (409 uS at tt); the unit's gm
 follows the bias block's poly resistor, and so do the two terminations.
