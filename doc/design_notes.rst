@@ -185,13 +185,13 @@ Where the transistors disagreed with a plan figure, the transistors won:
   CMFF-only OTAs (above).
 - The filter is scaled by 1.35, against noise: the full OTA of each node is 1.35 unit OTAs of
   303 uS at tt. CN is 2.07 pF per side, set from the ac bench at tt, which lands on code 3 at
-  39.9 MHz; the untrimmed part is 0.486 pF per side at every node.
+  41.6 MHz; the untrimmed part is 0.494 pF per side at every node.
 - The terminations are 10% below 2/g, against the OTAs' excess phase.
-- Every PMOS finger of the OTAs is 2.275 um, for HD3 at ss_hot.
+- Every PMOS finger of the OTAs is 2.73/0.6 um, the W/L that HD3 at ss_hot set at 2.275/0.5 um,
+  lengthened for matching (HD2 attempt 1 below).
 - Each driver is four 1 um fingers, the detector's finger (above).
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
-- The PMOS loads and mirrors are low-threshold devices at L = 0.5 um, for headroom at 1.62 V and a
-  mirror pole near 1 GHz.
+- The PMOS loads and mirrors are low-threshold devices, for headroom at 1.62 V.
 - The reference and feedback branches take 1.75 I_D per full-OTA unit, not 0.1 mA in all.
 - Node 4's cmc has no capacitor; nodes 1 to 3 keep a res_high_po in series with a MIM capacitor
   at cmc, scaled with the 1.35 so that the pole stays near 2 MHz and the zero near 14 MHz.
@@ -205,7 +205,71 @@ HD2 with mismatch: -41.5 dBc worst of 16 samples at tt, -27.2 dBc at ss_cold, ag
    -37.2, ff_hot -51.6 dBc. The worst samples carry 8 to 23 mV of common mode at f on nodes 1 to
    3, whose loops are slow on purpose against the 2f common mode behind HD3; node 4, whose loop
    is fast, carries at most 5 mV. HD2 = Vcm / (2 Vov) in the readers then grows most where Vov
-   is lowest, at ss_cold. No attempt is recorded yet.
+   is lowest, at ss_cold. The first attempt, on the matching of the OTAs, follows.
+
+HD2 attempt 1: matching of the conversion terms
+   *Change:* every PMOS finger of the OTAs (loads, output mirrors, detector load and copy, and
+   the feedback and reference copies, so that their ratios keep) went from 2.275/0.5 um to
+   2.73/0.6 um, the same W/L and so the same Vdsat. The threshold error of load against mirror,
+   70 to 72% of the common mode at f at nodes 2 and 3, falls as 1/L. The top-ups were set again
+   with ``benches/blocks/node_cap.sp`` (2.073 pF a side at every node, code 3), and CN was kept,
+   since tt still trims to code 3.
+
+   *Result:* HD2 and HD3 with mismatch improve at every corner read, but the matching lever is
+   small against the 18 dB that ss_cold needs. The sixteen samples at ss_cold, tt and ss_hot
+   (``signoff sim signoff/bessel.toml hd --corner C --samples 16``), against the release:
+
+   ============================== ===================== ===================== =====================
+   figure                         tt                    ss_cold               ss_hot
+   ============================== ===================== ===================== =====================
+   HD2, worst of 16 (dBc)         -42.3 (-41.5)         -28.9 (-27.2)         -44.7 (-43.5)
+   HD3 nominal (dBc)              -46.8 (-45.4)         -44.7 (-43.0)         -41.9 (-40.2)
+   HD3, worst of 16 (dBc)         -43.1 (-41.8)         -32.1 (-30.6)         -40.5 (-38.8)
+   CM at f, node 1 (mV)           8.2 (8.4)             13.3 (14.0)           6.5 (6.8)
+   CM at f, node 2 (mV)           8.8 (10.3)            16.8 (20.3)           7.8 (9.2)
+   CM at f, node 3 (mV)           10.6 (12.1)           20.3 (23.5)           9.3 (10.7)
+   CM at f, node 4 (mV)           5.4 (6.3)             9.1 (10.9)            4.9 (5.7)
+   DC CM inner/out, worst (mV)    62/84 (66/85)         77/104 (86/111)       67/91 (72/93)
+   DC CM inner/out, nominal (mV)  5.6/9.2 (4.0/4.4)     11.5/17.4 (11.0/16.8) 8.8/14.0 (6.8/11.2)
+   ============================== ===================== ===================== =====================
+
+   The release's figures are in parentheses; CM at f is the worst of 16 at each node. The
+   hd3_mismatch row is now met at tt and ss_hot, not at ss_cold. Supply current is 5.69 mA at tt
+   (startup, 5.83 before), noise 416.6 and 433.8 uVrms at 27 and 85 C (noise), against 385.9 and
+   400.1. The trim holds: 41.6 MHz at code 3 at tt, 40.3 at code 0 at ss_hot, 38.2 at code 1 at
+   ss_cold, 39.0 at code 7 at ff_cold and 39.2 at code 6 at ff_hot, group delay deviation at most
+   3.2% (ff_cold), and the common-mode loop keeps 73 degrees at ff_cold's code 7 (cmloop). At the
+   signal peak the output mirror is 134 mV above Vdsat at ss_hot (115 before) and the driver 408
+   mV; at ss_cold 434 and 509 mV (``benches/blocks/ota_op.sp``).
+
+   *What limits it:*
+
+   - A pfet_01v8 load needs 0.46 V more Vsg than the low-threshold device at the operating
+     current (1.23 against 0.77 V at ss_cold, 1.14 against 0.69 V at ss_hot). That leaves the
+     drivers about 70 mV above Vdsat at ss_cold and below it at ss_hot, so the device type cannot
+     change at 1.62 V. pfet_01v8_hvt needs 0.08 to 0.1 V more still.
+   - A longer finger lowers both the mirror pole and the OTA's output conductance, which is the
+     only loss at nodes 2 and 3. At 2.275/0.5 um the OTA's excess phase at 40 MHz is 3.7 degrees
+     at ff_cold (``benches/blocks/ota_ac.sp``); with the load and mirror alone at 3.41/0.75 um it
+     is 7.5 degrees and the output conductance is 35% lower, and ff_cold peaks to 51.2 MHz at
+     code 7 with 16.9% group delay deviation. Every PMOS finger at 3.185/0.7 um, with CN raised
+     to 2.197 pF so that tt trims to code 3, passes ac (38.0 to 41.9 MHz, at most 4.0%) and
+     gives HD2 -42.9, -30.2 and -45.5 dBc at tt, ss_cold and ss_hot, but the lower loss raises
+     the passband gain and the noise to 442.9 and 460.5 uVrms, above 450 at 85 C.
+   - The load and mirror lengthened without the detector load and copy move the CMFF residue
+     (-2.7 to -0.2 uA a side over the corners at 0.6 um against -0.28 to +0.77), because the
+     copy no longer tracks the mirror's channel-length modulation. Every PMOS finger must
+     change together.
+   - A detector of four driver fingers, two in parallel over two in series, has four times the
+     area at about the same W/L and gave HD2 -32.7 dBc at ss_cold. Its current is 6.6 to 10%
+     below a single finger (body effect on the upper pair), so against the single-finger
+     reference the nominal node common mode moved 60 mV. It needs the reference device built
+     the same way.
+
+   The remaining HD2 at ss_cold is not only matching. In the worst sample (16) the common mode at
+   f on nodes 2 and 3 fell by 3.6 dB at 0.75 um while HD2 moved 0.5 dB, because the same sample
+   sits 50 to 86 mV below vcm at those nodes, which lowers the readers' Vov. The DC offsets must
+   therefore come down with the common mode at f.
 
 Model agreement on HD3
    The Python model is not built yet.
