@@ -234,7 +234,8 @@ HD2 attempt 1: matching of the conversion terms
    ============================== ===================== ===================== =====================
 
    The release's figures are in parentheses; CM at f is the worst of 16 at each node. The
-   hd3_mismatch row is now met at tt and ss_hot, not at ss_cold. Supply current is 5.69 mA at tt
+   hd3_mismatch row is now met at tt and ss_hot, not at ss_cold. At ff_cold, HD2 is -38.0 dBc worst
+   of 16 (-37.2 before) and HD3 -46.2 dBc nominal and -39.9 worst. Supply current is 5.69 mA at tt
    (startup, 5.83 before), noise 416.6 and 433.8 uVrms at 27 and 85 C (noise), against 385.9 and
    400.1. The trim holds: 41.6 MHz at code 3 at tt, 40.3 at code 0 at ss_hot, 38.2 at code 1 at
    ss_cold, 39.0 at code 7 at ff_cold and 39.2 at code 6 at ff_hot, group delay deviation at most
