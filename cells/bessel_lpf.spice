@@ -32,8 +32,14 @@ Xg34 x3p x3n outp outn vdd vss ota_cmff size=6.252
 * resistor (same res_high_po, 0.69 um wide per 5.28 kohm), as every gm does. Both are 10% below
 * 2/g: the extra damping offsets the excess phase of the OTAs, which peaked the group delay by
 * 6.4% at ff_cold at the nominal value (2.8% at ff_cold and tt with 10% less, ac)
-* node 1: g_11 = 0.651 x 303 uS, 2/g = 10.1 kohm, 9.1 kohm
-XR11 x1p x1n vss sky130_fd_pr__res_high_po w=0.69 l=17.46
+* node 1: g_11 = 0.651 x 303 uS, 2/g = 10.1 kohm, 9.1 kohm, split in two halves at mid1. A 10 pF
+* MIM capacitor holds mid1 at AC, so node 1 gets about 150 uS a side of linear common-mode
+* conductance at 10 MHz with no DC path, against 130 uS of node capacitance: the worst of 16
+* samples' HD2 improves 3.6 dB at ss_cold and 3.8 dB at tt (hd). The same split at node 4 cost
+* 5 dB of nominal HD3 at ss_cold and was not kept (design notes).
+XR11p x1p mid1 vss sky130_fd_pr__res_high_po w=0.69 l=8.17
+XR11n x1n mid1 vss sky130_fd_pr__res_high_po w=0.69 l=8.17
+XCm1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 * node 4: g_44 = 6.252 x 303 uS, 2/g = 1.06 kohm, 0.95 kohm
 XR44 outp outn vss sky130_fd_pr__res_high_po w=3.84 l=10.1
 
