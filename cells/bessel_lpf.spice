@@ -44,16 +44,19 @@ XCm1 mid1 vss sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 XR44 outp outn vss sky130_fd_pr__res_high_po w=3.84 l=10.1
 
 * common-mode loop networks
-* Each OTA integrates on its cmc, so the network's zero sets the phase margin. Nodes 1 to 3:
-* 1.15 kohm and 14 pF, zero near 10 MHz, 63 degrees at ff_cold code 7 and a loop gain of 0.19
-* to 0.21 at 20 MHz at nodes 1 and 2 (cmloop), as before, against the 2f common mode behind HD3
-XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
+* Each OTA integrates on its cmc, so the network's zero sets the phase margin. Node 1: 2.6 kohm
+* and 14 pF, zero near 4.4 MHz, since the split termination adds a common-mode pole near the
+* crossover (51 degrees at ff_cold code 7 with node 2's network, 63 with this one), and a loop
+* gain of 0.19 at 20 MHz at ff_cold (cmloop), against the 2f common mode behind HD3
+XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
 XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+* nodes 2 and 3: 1.56 kohm and 14 pF, zero near 7 MHz, 64 degrees at ff_cold code 7 and a loop
+* gain of 0.19 to 0.23 at 20 MHz (cmloop)
 XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
 XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
 XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
-* node 4: 9 kohm and 3.6 pF, a loop gain of 0.86 at 20 MHz at tt as before, since its own
+* node 4: 8.7 kohm and 3.6 pF, a loop gain of 0.86 at 20 MHz at tt as before, since its own
 * common mode at f is held by speed
 XRcm4 cmc4 cmr4 vss sky130_fd_pr__res_high_po w=0.69 l=17.3
 XCcm4 cmr4 vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
