@@ -35,7 +35,7 @@ Xg34 x3p x3n outp outn vdd vss ota_cmff size=6.252
 * node 1: g_11 = 0.651 x 303 uS, 2/g = 10.1 kohm, 9.1 kohm, split in two halves at mid1. A 10 pF
 * MIM capacitor holds mid1 at AC, so node 1 gets about 150 uS a side of linear common-mode
 * conductance at 10 MHz with no DC path, against 130 uS of node capacitance: the worst of 16
-* samples' HD2 improves 3.6 dB at ss_cold and 3.8 dB at tt (hd). The same split at node 4 cost
+* samples' HD2 improves about 4 dB at ss_cold and at tt (hd). The same split at node 4 cost
 * 5 dB of nominal HD3 at ss_cold and was not kept (design notes).
 XR11p x1p mid1 vss sky130_fd_pr__res_high_po w=0.69 l=8.17
 XR11n x1n mid1 vss sky130_fd_pr__res_high_po w=0.69 l=8.17

@@ -390,12 +390,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_hv
      - ota_op
-     - least Vds - Vdsat 599 mV, supply 296 uA, output offset 0.01 uA
+     - least Vds - Vdsat 455 mV, supply 269 uA, output offset -0.14 uA
      - yes
      - no row
    * - ss_cold_hv
      - ota_ac
-     - gm full 314 uS, CMFF-only 314 uS, gcm/gm 0.054, excess-phase pole 721 MHz
+     - gm full 310 uS, CMFF-only 310 uS, gcm/gm 0.043, excess-phase pole 532 MHz
      - yes
      - no row
    * - ss_cold_hv
@@ -405,7 +405,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_hv
      - ac
-     - code 1, f3db 40.37 MHz, untrimmed 34.12 MHz, group delay 4.79 %
+     - code 1, f3db 41.02 MHz, untrimmed 34.53 MHz, group delay 5.56 %
      - yes
      - f3db met, group_delay met
    * - ff_hot_lv
@@ -420,12 +420,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_lv
      - ota_op
-     - least Vds - Vdsat 151 mV, supply 498 uA, output offset 0.42 uA
+     - least Vds - Vdsat 160 mV, supply 453 uA, output offset 0.07 uA
      - yes
      - no row
    * - ff_hot_lv
      - ota_ac
-     - gm full 296 uS, CMFF-only 296 uS, gcm/gm 0.098, excess-phase pole 584 MHz
+     - gm full 295 uS, CMFF-only 295 uS, gcm/gm 0.079, excess-phase pole 438 MHz
      - yes
      - no row
    * - ff_hot_lv
@@ -435,7 +435,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_lv
      - ac
-     - code 5, f3db 38.40 MHz, untrimmed 47.96 MHz, group delay 1.08 %
+     - code 5, f3db 40.87 MHz, untrimmed 51.99 MHz, group delay 5.33 %
      - yes
      - f3db met, group_delay met
    * - ss_cold_rclow
@@ -450,12 +450,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - ota_op
-     - least Vds - Vdsat 428 mV, supply 268 uA, output offset -0.28 uA
+     - least Vds - Vdsat 434 mV, supply 247 uA, output offset -0.33 uA
      - yes
      - no row
    * - ss_cold_rclow
      - ota_ac
-     - gm full 282 uS, CMFF-only 282 uS, gcm/gm 0.054, excess-phase pole 705 MHz
+     - gm full 283 uS, CMFF-only 283 uS, gcm/gm 0.044, excess-phase pole 522 MHz
      - yes
      - no row
    * - ss_cold_rclow
@@ -465,7 +465,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - ac
-     - code 5, f3db 40.04 MHz, untrimmed 49.31 MHz, group delay 1.64 %
+     - code 5, f3db 41.22 MHz, untrimmed 51.30 MHz, group delay 1.00 %
      - yes
      - f3db met, group_delay met
    * - ss_hot_rclow
@@ -480,12 +480,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_hot_rclow
      - ota_op
-     - least Vds - Vdsat 115 mV, supply 555 uA, output offset -0.24 uA
+     - least Vds - Vdsat 134 mV, supply 515 uA, output offset -0.35 uA
      - yes
      - no row
    * - ss_hot_rclow
      - ota_ac
-     - gm full 268 uS, CMFF-only 268 uS, gcm/gm 0.121, excess-phase pole 665 MHz
+     - gm full 271 uS, CMFF-only 271 uS, gcm/gm 0.105, excess-phase pole 500 MHz
      - no: full OTA gm off the replica's by over 10%; CMFF-only OTA gm off the replica's by over 10%
      - no row
    * - ss_hot_rclow
@@ -495,7 +495,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_hot_rclow
      - ac
-     - code 3, f3db 41.56 MHz, untrimmed 41.56 MHz, group delay 0.75 %
+     - code 4, f3db 39.09 MHz, untrimmed 43.70 MHz, group delay 2.23 %
      - yes
      - f3db met, group_delay met
    * - ff_cold_rchigh
@@ -510,13 +510,13 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_cold_rchigh
      - ota_op
-     - least Vds - Vdsat 393 mV, supply 276 uA, output offset 0.29 uA
+     - least Vds - Vdsat 235 mV, supply 246 uA, output offset 0.05 uA
      - yes
      - no row
    * - ff_cold_rchigh
      - ota_ac
-     - gm full 337 uS, CMFF-only 337 uS, gcm/gm 0.055, excess-phase pole 616 MHz
-     - no: full OTA gm off the replica's by over 10%; CMFF-only OTA gm off the replica's by over 10%
+     - gm full 327 uS, CMFF-only 327 uS, gcm/gm 0.042, excess-phase pole 457 MHz
+     - yes
      - no row
    * - ff_cold_rchigh
      - capbank_ac
@@ -525,7 +525,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_cold_rchigh
      - ac
-     - code 2, f3db 40.93 MHz, untrimmed 37.19 MHz, group delay 8.75 %
+     - code 2, f3db 41.44 MHz, untrimmed 37.50 MHz, group delay 8.28 %
      - yes
      - f3db met, group_delay missed
    * - ff_hot_rchigh
@@ -540,12 +540,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_rchigh
      - ota_op
-     - least Vds - Vdsat 152 mV, supply 535 uA, output offset 0.77 uA
+     - least Vds - Vdsat 159 mV, supply 481 uA, output offset 0.25 uA
      - yes
      - no row
    * - ff_hot_rchigh
      - ota_ac
-     - gm full 323 uS, CMFF-only 323 uS, gcm/gm 0.079, excess-phase pole 595 MHz
+     - gm full 318 uS, CMFF-only 318 uS, gcm/gm 0.062, excess-phase pole 446 MHz
      - yes
      - no row
    * - ff_hot_rchigh
@@ -555,7 +555,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_rchigh
      - ac
-     - code 1, f3db 41.02 MHz, untrimmed 33.48 MHz, group delay 4.22 %
+     - code 2, f3db 38.33 MHz, untrimmed 34.41 MHz, group delay 3.92 %
      - yes
      - f3db met, group_delay met
    * - sf_cold
@@ -570,12 +570,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_cold
      - ota_op
-     - least Vds - Vdsat 502 mV, supply 248 uA, output offset -0.20 uA
+     - least Vds - Vdsat 476 mV, supply 229 uA, output offset -0.25 uA
      - yes
      - no row
    * - sf_cold
      - ota_ac
-     - gm full 283 uS, CMFF-only 283 uS, gcm/gm 0.054, excess-phase pole 735 MHz
+     - gm full 283 uS, CMFF-only 283 uS, gcm/gm 0.043, excess-phase pole 541 MHz
      - yes
      - no row
    * - sf_cold
@@ -585,7 +585,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_cold
      - ac
-     - code 4, f3db 38.59 MHz, untrimmed 41.93 MHz, group delay 1.66 %
+     - code 4, f3db 39.83 MHz, untrimmed 43.45 MHz, group delay 1.01 %
      - yes
      - f3db met, group_delay met
    * - sf_hot
@@ -600,12 +600,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_hot
      - ota_op
-     - least Vds - Vdsat 251 mV, supply 505 uA, output offset -0.19 uA
+     - least Vds - Vdsat 264 mV, supply 466 uA, output offset -0.32 uA
      - yes
      - no row
    * - sf_hot
      - ota_ac
-     - gm full 278 uS, CMFF-only 278 uS, gcm/gm 0.091, excess-phase pole 680 MHz
+     - gm full 280 uS, CMFF-only 280 uS, gcm/gm 0.076, excess-phase pole 508 MHz
      - yes
      - no row
    * - sf_hot
@@ -615,7 +615,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_hot
      - ac
-     - code 2, f3db 40.20 MHz, untrimmed 36.18 MHz, group delay 2.06 %
+     - code 3, f3db 37.93 MHz, untrimmed 37.93 MHz, group delay 4.02 %
      - yes
      - f3db met, group_delay met
    * - fs_cold
@@ -630,12 +630,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - ota_op
-     - least Vds - Vdsat 330 mV, supply 267 uA, output offset -0.07 uA
+     - least Vds - Vdsat 207 mV, supply 243 uA, output offset -0.19 uA
      - yes
      - no row
    * - fs_cold
      - ota_ac
-     - gm full 301 uS, CMFF-only 301 uS, gcm/gm 0.054, excess-phase pole 564 MHz
+     - gm full 299 uS, CMFF-only 299 uS, gcm/gm 0.042, excess-phase pole 421 MHz
      - yes
      - no row
    * - fs_cold
@@ -645,7 +645,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - ac
-     - code 3, f3db 40.76 MHz, untrimmed 40.76 MHz, group delay 2.90 %
+     - code 4, f3db 37.95 MHz, untrimmed 42.38 MHz, group delay 3.50 %
      - yes
      - f3db met, group_delay met
    * - fs_hot
@@ -660,12 +660,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_hot
      - ota_op
-     - least Vds - Vdsat 83 mV, supply 546 uA, output offset 0.73 uA
+     - least Vds - Vdsat 107 mV, supply 499 uA, output offset 0.30 uA
      - yes
      - no row
    * - fs_hot
      - ota_ac
-     - gm full 285 uS, CMFF-only 285 uS, gcm/gm 0.141, excess-phase pole 569 MHz
+     - gm full 286 uS, CMFF-only 286 uS, gcm/gm 0.117, excess-phase pole 428 MHz
      - yes
      - no row
    * - fs_hot
@@ -675,32 +675,32 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_hot
      - ac
-     - code 2, f3db 41.09 MHz, untrimmed 36.85 MHz, group delay 1.22 %
+     - code 3, f3db 39.11 MHz, untrimmed 39.11 MHz, group delay 1.49 %
      - yes
      - f3db met, group_delay met
    * - tt
      - ac
-     - code 3, f3db 39.88 MHz, untrimmed 39.88 MHz, group delay 2.55 %
+     - code 3, f3db 41.54 MHz, untrimmed 41.54 MHz, group delay 1.01 %
      - yes
      - f3db met, group_delay met
    * - ss_cold
      - ac
-     - code 0, f3db 40.65 MHz, untrimmed 30.80 MHz, group delay 2.61 %
+     - code 0, f3db 41.84 MHz, untrimmed 31.40 MHz, group delay 2.33 %
      - yes
      - f3db met, group_delay met
    * - ss_hot
      - ac
-     - code 0, f3db 38.36 MHz, untrimmed 28.19 MHz, group delay 1.44 %
-     - no: trim at end code 0 with no half step to spare
+     - code 0, f3db 40.23 MHz, untrimmed 29.09 MHz, group delay 0.57 %
+     - yes
      - f3db met, group_delay met
    * - ff_cold
      - ac
-     - code 7, f3db 38.11 MHz, untrimmed 58.34 MHz, group delay 4.60 %
+     - code 7, f3db 39.01 MHz, untrimmed 61.54 MHz, group delay 3.12 %
      - yes
      - f3db met, group_delay met
    * - ff_hot
      - ac
-     - code 5, f3db 41.92 MHz, untrimmed 52.37 MHz, group delay 0.89 %
+     - code 6, f3db 39.29 MHz, untrimmed 56.35 MHz, group delay 1.33 %
      - yes
      - f3db met, group_delay met
 
