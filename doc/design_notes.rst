@@ -114,21 +114,39 @@ Node 4 loop capacitor
    With two units of feedback at node 4 the loop needed 5 pF at its cmc for 61 degrees at
    ff_cold (45 degrees without). With the resistor termination node 4 had its reader's unit
    alone and no capacitor, 78 to 88 degrees at the worst node over the five corners. Since the
-   comparison at cmc integrates, node 4 has its own network again (below).
+   comparison at cmc integrates, node 4 has its own network again (attempt 1 below).
 
 OTA balance check caught the common-mode offset
    *Seen:* ``test_outputs_balanced`` compares the two output currents of a 10 mV input step
-   within 10%; with the 2.275 um PMOS they are 1.64 and -1.49 uA, 10.4% apart.
+   within 10%. With the 2.275/0.5 um PMOS they were 1.64 and -1.49 uA, 10.4% apart, and with the
+   2.73/0.6 um fingers 1.42 and -1.72 uA, 19.5% apart.
 
-   *Cause:* the OTA's common-mode output current at vcm (about 0.08 uA a side at tt, the residue
-   of the CMFF) adds to both; the differential balance itself is exact.
+   *Cause:* the OTA's common-mode output current at vcm (0.08 uA a side at tt before, 0.15 uA
+   now, the residue of the CMFF) adds to both. The differential balance itself is exact, and in
+   the filter the integrating comparison takes up the residue.
 
-   *Kept:* the test stayed in as a listed miss (strict xfail), and
+   *Kept:* the test stays in as a listed miss (strict xfail, and in ``signoff/pending``), and
    ``test_outputs_balanced_differential`` measures the balance from a positive and a negative
-   step, where the offset cancels (``tests/cases/ota_balance.sp``): within 2%. The test ties the
-   full OTA's feedback outputs to vcm, so their net current moves vcm. With the integrating
-   comparison at cmc the outputs are 1.65 and -1.51 uA, 9.6% apart, and the test passes without
-   the xfail.
+   step, where the offset cancels (``tests/cases/ota_balance.sp``): within 2%.
+
+Common-mode loop out of range in one sample
+   *Seen:* with one detector finger of fixed feedback sink a side, the loops of nodes 3 and 4
+   saturated in ss_cold sample 3, and those nodes sat 150 to 167 mV above vcm (hd with samples).
+
+   *Cause:* with the integrating comparison only the sink can take up what the writers' CMFF
+   residue sources, and one finger left too little range.
+
+   *Fix:* two detector fingers of sink and four PMOS fingers of source a side, 38 uA a side of
+   range at tt.
+
+Node 1's loop margin with the split termination
+   *Seen:* 51.2 degrees at ff_cold code 7 (cmloop), against 58.8 before the split.
+
+   *Cause:* the split termination's series resistor and midpoint capacitor add a common-mode
+   pole and zero near the loop's crossover.
+
+   *Fix:* node 1's cmc resistor went from 1.56 to 2.6 kohm, which moves the zero from about 7 to
+   4.4 MHz: 63.4 degrees, with the loop gain at 20 MHz at 0.19 as at nodes 2 and 3.
 
 OTA sign check read the output current with the wrong sign
    *Cause:* the DC check in ``tests/cases/ota_sign.sp`` took ``-i()`` of the sources that hold
@@ -184,71 +202,72 @@ Changes from the plan
 Where the transistors disagreed with a plan figure, the transistors won:
 
 - g_11 and g_44 are res_high_po resistors of 2/g between the two sides of nodes 1 and 4, not
-  CMFF-only OTAs (above).
+  CMFF-only OTAs (above). Both are 10% below 2/g, against the OTAs' excess phase.
+- The node-1 termination is split in two halves whose midpoint is held at AC by a 10 pF MIM
+  capacitor, for a linear common-mode conductance at the signal frequency. The node-4
+  termination is not split (attempt 3 below).
 - The filter is scaled by 1.35, against noise: the full OTA of each node is 1.35 unit OTAs of
-  303 uS at tt. CN is 2.07 pF per side, set from the ac bench at tt, which lands on code 3 at
-  41.6 MHz; the untrimmed part is 0.494 pF per side at every node.
-- The terminations are 10% below 2/g, against the OTAs' excess phase.
-- Every PMOS finger of the OTAs is 2.73/0.6 um, the W/L that HD3 at ss_hot set at 2.275/0.5 um,
-  lengthened for matching (HD2 attempt 1 below).
+  303 uS at tt. CN is 2.07 pF per side, and tt trims to code 3 at 41.5 MHz. The untrimmed part
+  is 0.494 pF per side at every node.
 - Each driver is four 1 um fingers, the detector's finger (above).
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
-- The PMOS loads and mirrors are low-threshold devices at L = 0.5 um, for headroom at 1.62 V and a
-  mirror pole near 1 GHz.
-- The reference and feedback branches take 1.25 I_D per full-OTA unit, not 0.1 mA in all.
+- Every PMOS finger of the OTAs is a low-threshold device of 2.73/0.6 um: low threshold for
+  headroom at 1.62 V, the W/L that HD3 at ss_hot set at 2.275/0.5 um, and 0.6 um for matching
+  (attempt 2 below).
+- The common-mode feedback is an integrating comparison at cmc, not a proportional current
+  comparison (attempt 1 below). It and the fixed feedback sinks take 1.25 I_D per full-OTA
+  unit.
 - Every cmc carries a res_high_po in series with a MIM capacitor, on which the comparison
-  integrates: 1.15 kohm and 14 pF at nodes 1 to 3, 9 kohm and 3.6 pF at node 4.
-- The PMOS loads and mirrors are low-threshold devices, for headroom at 1.62 V.
-- The reference and feedback branches take 1.75 I_D per full-OTA unit, not 0.1 mA in all.
-- Node 4's cmc has no capacitor; nodes 1 to 3 keep a res_high_po in series with a MIM capacitor
-  at cmc, scaled with the 1.35 so that the pole stays near 2 MHz and the zero near 14 MHz.
+  integrates: 2.6 kohm and 14 pF at node 1, 1.56 kohm and 14 pF at nodes 2 and 3, 8.7 kohm and
+  3.6 pF at node 4 (resistances at tt).
 
-Rows not met yet
-----------------
+Common-mode control over mismatch
+---------------------------------
 
-HD2 with mismatch: -41.5 dBc worst of 16 samples at tt, -27.2 dBc at ss_cold, against -45
-   From the sign-off run of this release (locked hd2 row at tt, and the project's hd2_corners
-   row at all five corners): worst per corner tt -41.5, ss_cold -27.2, ss_hot -43.5, ff_cold
-   -37.2, ff_hot -51.6 dBc. The worst samples carry 8 to 23 mV of common mode at f on nodes 1 to
-   3, whose loops are slow on purpose against the 2f common mode behind HD3; node 4, whose loop
-   is fast, carries at most 5 mV. HD2 = Vcm / (2 Vov) in the readers then grows most where Vov
-   is lowest, at ss_cold. The first attempt, on the matching of the OTAs, follows.
+The release before this one met every nominal row at all five corners, but not over the 16
+fixed-seed mismatch samples: HD2 reached -27.2 dBc at ss_cold, HD3 -30.6 dBc, and the node DC
+common modes moved up to 111 mV from vcm. The measured decomposition of that release put 85% or
+more of HD2 on the common mode at f of the four nodes, 70% of it from the PMOS load and mirror
+of the writers and 22% from their detector pairs, and the node DC offsets on the CMFF detector
+mirror, which the common-mode loops (DC gain 1.6 to 4.9) hardly suppressed. Three attempts
+followed, each read at tt, ss_cold and ss_hot over the 16 samples with
+``signoff sim signoff/bessel.toml hd --corner C --samples 16`` and the other benches as named.
+Every figure is from the schematic. The release's figures are in parentheses.
 
-HD2 attempt 1: matching of the conversion terms
-   *Change:* every PMOS finger of the OTAs (loads, output mirrors, detector load and copy, and
-   the feedback and reference copies, so that their ratios keep) went from 2.275/0.5 um to
-   2.73/0.6 um, the same W/L and so the same Vdsat. The threshold error of load against mirror,
-   70 to 72% of the common mode at f at nodes 2 and 3, falls as 1/L. The top-ups were set again
-   with ``benches/blocks/node_cap.sp`` (2.073 pF a side at every node, code 3), and CN was kept,
-   since tt still trims to code 3.
+Attempt 1, integrating comparison at cmc
+   *Change:* in the full OTA the detector copy (two of detload's fingers) and a reference
+   device at vcm (one detector finger) meet at cmc, which integrates on its network and drives
+   the PMOS feedback sources. The feedback sinks are fixed, two detector fingers at vcm a side.
+   fbleg and refload are gone, and the port list is unchanged. Each device repeats its
+   counterpart and the sources run at detload's current density, so cmc rests at the detect
+   voltage and the comparison has no systematic offset: with no tone every node sits within
+   0.7 mV of vcm at ss_cold. With the tone on, the square-law detector reads Vpk^2 / (16 Vov)
+   more, so the loops put the nodes 3 to 8 mV below vcm. The cmc networks were re-sized with
+   cmloop at each corner's trimmed code (M11).
 
-   *Result:* HD2 and HD3 with mismatch improve at every corner read, but the matching lever is
-   small against the 18 dB that ss_cold needs. The sixteen samples at ss_cold, tt and ss_hot
-   (``signoff sim signoff/bessel.toml hd --corner C --samples 16``), against the release:
+   *Result:* the output DC common mode stays within 16.4 mV of vcm over the samples (111 mV
+   before), the inner nodes within 25.6 to 30.7 mV. HD2 worst of 16 is -40.8 (-41.5), -29.1
+   (-27.2) and -43.9 (-43.5) dBc at tt, ss_cold and ss_hot, and HD3 worst of 16 -43.4 (-41.8),
+   -35.4 (-30.6) and -39.5 (-38.8) dBc. The loops' DC gains are 10 to 100 over the corners, their
+   gains at 20 MHz at nodes 1 and 2 stay at 0.18 to 0.22, and the worst phase margin is 63.5
+   degrees at ff_cold code 7. Supply current is 5.59 mA at tt (5.83), start-up at most 0.60 us,
+   noise 391.1 and 405.6 uVrms at 27 and 85 C (385.9 and 400.1).
 
-   ============================== ===================== ===================== =====================
-   figure                         tt                    ss_cold               ss_hot
-   ============================== ===================== ===================== =====================
-   HD2, worst of 16 (dBc)         -42.3 (-41.5)         -28.9 (-27.2)         -44.7 (-43.5)
-   HD3 nominal (dBc)              -46.8 (-45.4)         -44.7 (-43.0)         -41.9 (-40.2)
-   HD3, worst of 16 (dBc)         -43.1 (-41.8)         -32.1 (-30.6)         -40.5 (-38.8)
-   CM at f, node 1 (mV)           8.2 (8.4)             13.3 (14.0)           6.5 (6.8)
-   CM at f, node 2 (mV)           8.8 (10.3)            16.8 (20.3)           7.8 (9.2)
-   CM at f, node 3 (mV)           10.6 (12.1)           20.3 (23.5)           9.3 (10.7)
-   CM at f, node 4 (mV)           5.4 (6.3)             9.1 (10.9)            4.9 (5.7)
-   DC CM inner/out, worst (mV)    62/84 (66/85)         77/104 (86/111)       67/91 (72/93)
-   DC CM inner/out, nominal (mV)  5.6/9.2 (4.0/4.4)     11.5/17.4 (11.0/16.8) 8.8/14.0 (6.8/11.2)
-   ============================== ===================== ===================== =====================
+Attempt 2, longer PMOS fingers
+   *Change:* every PMOS finger of both OTAs (load, output mirror, detector load and copy, and the
+   feedback copies, so that their ratios keep) went from 2.275/0.5 um to 2.73/0.6 um, the same
+   W/L and so the same Vdsat. The threshold error of load against mirror falls as 1/L. The
+   top-ups were set again with ``benches/blocks/node_cap.sp`` (2.073 pF a side at every node).
 
-   The release's figures are in parentheses; CM at f is the worst of 16 at each node. The
-   hd3_mismatch row is now met at tt and ss_hot, not at ss_cold. At ff_cold, HD2 is -38.0 dBc worst
-   of 16 (-37.2 before) and HD3 -46.2 dBc nominal and -39.9 worst. Supply current is 5.69 mA at tt
-   (startup, 5.83 before), noise 416.6 and 433.8 uVrms at 27 and 85 C (noise), against 385.9 and
-   400.1. The trim holds: 41.6 MHz at code 3 at tt, 40.3 at code 0 at ss_hot, 38.2 at code 1 at
-   ss_cold, 39.0 at code 7 at ff_cold and 39.2 at code 6 at ff_hot, group delay deviation at most
-   3.2% (ff_cold), and the common-mode loop keeps 73 degrees at ff_cold's code 7 (cmloop). At the
-   signal peak the output mirror is 134 mV above Vdsat at ss_hot (115 before) and the driver 408
-   mV; at ss_cold 434 and 509 mV (``benches/blocks/ota_op.sp``).
+   *Result, alone on the release:* HD2 worst of 16 -42.3, -28.9 and -44.7 dBc at tt, ss_cold and
+   ss_hot, and the common mode at f of nodes 2 and 3 at ss_cold 16.8 and 20.3 mV (20.3 and 23.5).
+
+   *Result, with attempt 1:* HD2 worst of 16 -41.9, -30.7 and -45.1 dBc; HD3 nominal -47.6,
+   -44.7 and -42.2 dBc; HD3 worst of 16 -44.6, -36.4 and -41.1 dBc; worst common mode at f on
+   nodes 1 to 4 at ss_cold 13.3, 16.5, 19.5 and 8.1 mV; DC common mode worst inner and output
+   23.2 and 11.5 mV at tt, 27.4 and 14.5 at ss_cold, 24.9 and 12.6 at ss_hot. Supply current 5.54
+   mA at tt, noise 420.4 and 437.6 uVrms, phase margin at least 58.8 degrees (ff_cold code 7),
+   group delay deviation at most 3.1% (ff_cold).
 
    *What limits it:*
 
@@ -257,39 +276,118 @@ HD2 attempt 1: matching of the conversion terms
      drivers about 70 mV above Vdsat at ss_cold and below it at ss_hot, so the device type cannot
      change at 1.62 V. pfet_01v8_hvt needs 0.08 to 0.1 V more still.
    - A longer finger lowers both the mirror pole and the OTA's output conductance, which is the
-     only loss at nodes 2 and 3. At 2.275/0.5 um the OTA's excess phase at 40 MHz is 3.7 degrees
-     at ff_cold (``benches/blocks/ota_ac.sp``); with the load and mirror alone at 3.41/0.75 um it
-     is 7.5 degrees and the output conductance is 35% lower, and ff_cold peaks to 51.2 MHz at
-     code 7 with 16.9% group delay deviation. Every PMOS finger at 3.185/0.7 um, with CN raised
-     to 2.197 pF so that tt trims to code 3, passes ac (38.0 to 41.9 MHz, at most 4.0%) and
-     gives HD2 -42.9, -30.2 and -45.5 dBc at tt, ss_cold and ss_hot, but the lower loss raises
-     the passband gain and the noise to 442.9 and 460.5 uVrms, above 450 at 85 C.
+     only loss at nodes 2 and 3. With the load and mirror alone at 3.41/0.75 um ff_cold peaks to
+     51.2 MHz at code 7 with 16.9% group delay deviation. Every PMOS finger at 3.185/0.7 um, with
+     CN raised to 2.197 pF, passes ac and gives HD2 -30.2 dBc at ss_cold, but the lower loss
+     raises the passband gain and the noise to 460.5 uVrms at 85 C, above 450.
    - The load and mirror lengthened without the detector load and copy move the CMFF residue
-     (-2.7 to -0.2 uA a side over the corners at 0.6 um against -0.28 to +0.77), because the
-     copy no longer tracks the mirror's channel-length modulation. Every PMOS finger must
-     change together.
-   - A detector of four driver fingers, two in parallel over two in series, has four times the
-     area at about the same W/L and gave HD2 -32.7 dBc at ss_cold. Its current is 6.6 to 10%
-     below a single finger (body effect on the upper pair), so against the single-finger
-     reference the nominal node common mode moved 60 mV. It needs the reference device built
-     the same way.
+     (-2.7 to -0.2 uA a side over the corners against -0.28 to +0.77), because the copy no
+     longer tracks the mirror's channel-length modulation. Every PMOS finger must change
+     together.
 
-   The remaining HD2 at ss_cold is not only matching. In the worst sample (16) the common mode at
-   f on nodes 2 and 3 fell by 3.6 dB at 0.75 um while HD2 moved 0.5 dB, because the same sample
-   sits 50 to 86 mV below vcm at those nodes, which lowers the readers' Vov. The DC offsets must
-   therefore come down with the common mode at f.
+Attempt 3, split termination at node 1
+   *Change:* the node-1 termination (8.75 kohm at tt) is two halves of 4.37 kohm from each side
+   to a midpoint, which a 10 pF MIM capacitor holds at AC. For the differential signal the
+   midpoint is a virtual ground, so the termination is unchanged. For the common mode each side
+   sees 4.37 kohm in series with twice the capacitor's reactance, about 150 uS at 10 MHz
+   against 130 uS of node capacitance, with no DC path. Node 1's loop then lost phase at ff_cold
+   code 7 (51.2 degrees), so node 1 got its own cmc resistor of 2.6 kohm, which puts the zero
+   near 4.4 MHz: 63.4 degrees, with a loop gain of 0.19 at 20 MHz.
+
+   *Result:* HD2 worst of 16 -46.0, -34.5 and -46.2 dBc at tt, ss_cold and ss_hot, so the row is
+   now met at tt, ss_hot and ff_hot. Node 1's worst common mode at f at ss_cold fell from 13.3
+   to 5.0 mV. HD3 nominal is -46.4, -42.0 and -41.9 dBc, and worst of 16 -43.8, -35.2 and -40.7
+   dBc. The DC common modes, supply current, noise and start-up are those of attempt 2 within
+   0.1 mV, 0.01 mA, 0.1 uVrms and 0.1 us.
+
+Candidates not kept
+   - *The same split at node 4* (two 480 ohm halves, 9.8 pF at the midpoint), with node 1's:
+     node 4's common mode at f and 2f fell (10.9 to 5.7 mV and 13.9 to 4.7 mV at ss_cold), but
+     nominal HD3 went from -43.0 to -38.0 dBc at ss_cold (-42.9 at tt), which misses the hd3 row.
+     Node 4 alone gives the same -38.1 dBc, so node 4's 2f common mode had been cancelling part
+     of the readers' own third-order term.
+   - *A detector of four fingers*, two in parallel over two in series, with the reference and
+     the feedback sinks built the same way and the CMFF sinks 8% wider for its lower current:
+     four times the area, HD2 -31.1 dBc at ss_cold (-30.7 in attempt 2), but nominal HD3 -41.8
+     dBc there (-44.7), because the stacked detector no longer cancels the drivers' 2f current
+     and the nodes' 2f common modes doubled, and the output DC common mode reached 25.1 mV.
+
+Rows not met yet
+----------------
+
+HD2 with mismatch: -34.5 dBc worst of 16 at ss_cold, against -45
+   After the three attempts above, the worst of 16 samples per corner is -46.0 (tt), -34.5
+   (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot), from the sign-off run of
+   this release. The row stays pending with that figure, and the limit stands.
+
+   *Analysis:* HD2 in a reader is Vcm / (2 Vov), where Vcm is its input's common mode at f. At
+   ss_cold the drivers' Vov is about 0.27 V, so 1 mV of common mode at f gives -54.6 dBc, and
+   -45 dBc leaves about 3 mV a node with two or three nodes adding (review finding M7). The
+   worst samples at ss_cold still carry 15.8 mV at node 2 and 19.3 mV at node 3, 14 to 16 dB
+   above that. Three ways to close it were measured or bounded:
+
+   - *Matching.* The common mode at f at nodes 2 and 3 comes from every writer's threshold
+     mismatch (the PMOS load and mirror about two thirds of the variance after attempt 2, the
+     detector pair a fifth, the drivers the rest), so every term must shrink about six times
+     in sigma. For the PMOS that takes about six times the length, where 0.75 um already broke
+     the ac rows (attempt 2); the regular-threshold device has no headroom at 1.62 V. For the
+     drivers and detectors it takes about 36 times the gate area, whose capacitance at node 3
+     alone would exceed the node's whole capacitance.
+   - *Driver Vov.* HD2 per mV falls as 1/Vov, but at the gm that the constant-gm bias holds the
+     drivers' current grows with Vov. Twice the Vov at ss_cold (6 dB) costs about twice the
+     drivers' current, near 10 mA at tt against the 6 mA limit.
+   - *Common-mode admittance at 10 MHz.* Nodes 1 and 4 can take a linear conductance from their
+     terminations: node 1 has it (attempt 3), node 4 loses 5 dB of nominal HD3 with it
+     (candidates not kept). Nodes 2 and 3 have no termination, and their only common-mode
+     admittance beyond the node capacitance is the detector loop, which must keep a gain near
+     0.2 at 20 MHz, because its square-law detector writes the common mode at 2f behind HD3
+     (review finding M8).
+
+   ss_cold is the worst corner because the constant-gm bias holds gm while the current falls to
+   about 60% of tt, which raises every device's gm/Id and so the conversion, and because the
+   drivers' Vov is lowest there.
+
+HD3 with mismatch: -35.2 dBc worst of 16 at ss_cold, against -40
+   The project's row hd3_mismatch is met at tt (-43.8), ss_hot (-40.7), ff_cold (-41.4) and
+   ff_hot (-47.6 dBc), same run. At ss_cold 4 of 16 samples miss it, the same samples whose HD2
+   is worst (common mode at f of 13 to 20 mV on nodes 1 and 3 before attempt 3), so this row
+   moves with the HD2 row. Nominal HD3 is -42.0 dBc there.
+
+Node DC common mode at the inner nodes
+   The output row out_dc_mismatch is met at every corner (14.5 mV worst at ss_cold). The inner
+   nodes reach 23.2 to 27.4 mV at tt, ss_cold and ss_hot against the plan's target of 20 mV,
+   which is no row. The spread left is that of the comparison, sigma 9 to 11 mV, mostly detload
+   against its copy. Doubling the copy and the reference device would bring it to about 8 mV
+   (an estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor
+   would grow to about 25 pF, and loads detect, the CMFF pole.
 
 Model agreement on HD3
    The Python model is not built yet.
 
-Group delay at the ff_cold_rchigh crossing: 8.75 % against 6 %
+Group delay at the ff_cold_rchigh crossing: 8.28% against 6%
    From ``make crossings`` on the schematic: fast transistors with high resistors and capacitors
-   at -40 C and 1.98 V trim to code 2 (40.93 MHz), and the group delay deviates 8.75 % from its
-   DC value, where the five corners reach at most 4.60 % (ff_cold). No attempt is recorded yet.
+   at -40 C and 1.98 V trim to code 2, and the group delay peaks 8.28% above its DC value. The
+   OTAs' output conductance is the ladder's only loss at nodes 2 and 3, and it is lowest at cold,
+   high supply and low current (high R). The drivers' gm there is also 327 uS, about 8% above
+   the 304 uS that the bias sets (``benches/blocks/ota_ac.sp`` and ``bias_op.sp``), probably
+   because the replica's drain sits at vcm and the drivers' at the loads' level. Damping both
+   terminations
+   further was tried on the ac bench at the five corners and at the crossings:
 
-Trim range at ss_hot
-   ss_hot trims to end code 0 at 38.36 MHz, below the 40 MHz that half a step to spare needs
-   (same run). Every crossing trims to codes 1 to 5.
+   =============== ================ =========== ========== ======= =======
+   terminations    ff_cold_rchigh   ss_cold_hv  ff_hot_lv  sf_hot  ff_hot
+   =============== ================ =========== ========== ======= =======
+   10% below 2/g   8.28             5.56        5.33       4.02    1.33
+   15% below 2/g   5.31             5.22        8.01       7.86    4.38
+   18% below 2/g   3.79             4.09        10.39      10.42   6.42
+   20% below 2/g   2.85             3.29        12.05      12.21   8.27
+   =============== ================ =========== ========== ======= =======
+
+   Group delay deviation in %. More damping mends the cold fast crossings and makes the hot
+   low-supply ones droop by as much, so no fixed termination serves both, and the terminations
+   stay 10% below 2/g. The mend is a loss that tracks the OTAs' output conductance, or a
+   replica whose drain sits at the loads' level. The case stays listed under crossings in
+   ``signoff/pending``.
 
 Crossings
 ---------
@@ -705,66 +803,3 @@ and group delay for the ac bench); the block benches feed no row.
      - f3db met, group_delay met
 
 .. crossings table end
-Node DC common mode with mismatch: 20 mV at the inner nodes
-   The output meets its 30 mV over 16 samples at tt, ss_cold, ss_hot and ff_cold. The inner
-   nodes reach 25.6 to 30.7 mV at tt, ss_cold and ss_hot against the 20 mV target (18.4 mV at
-   ff_cold).
-
-   *Attempt 1, integrating comparison at cmc.* The release's loops had DC gains of 1.3 to 4.9, so
-   the CMFF residue of the writers set each node's level. In the full OTA, the detector copy
-   (fbcopy) and a reference device at vcm (ref) now meet at cmc, which integrates on its
-   network, and cmc drives the PMOS feedback sources directly. The sinks are fixed, two detector
-   fingers at vcm a side. fbleg and refload are gone. The copy is detload's own finger and the
-   reference the detector's own finger, and the sources run at detload's current density, so cmc
-   rests at the detect voltage. The comparison then has no systematic offset: without a tone
-   every node sits within 0.7 mV of vcm at ss_cold. With the tone on, the square-law detector
-   reads Vpk^2 / (16 Vov) more, and the loop puts the nodes 3 to 8 mV below vcm (nominal
-   samples). One detector finger of sink was too little. It saturated the loops of nodes 3 and 4
-   at 150 mV in one ss_cold sample, because only the sink can take up what the writers' CMFF
-   residue sources. The cmc networks were re-sized with cmloop at each corner's trimmed code.
-
-   Figures from the schematic, 16 fixed-seed samples, runs c3_hd_tt, c3_hd_ss_cold,
-   c3_hd_ss_hot, c3_hd_ff_cold, c3_cmloop_*, c3_startup_*, c3_noise_tt27 and c3_noise_tt85
-   against the release (base):
-
-   .. list-table::
-      :header-rows: 1
-
-      * - figure
-        - tt, base / new
-        - ss_cold, base / new
-        - ss_hot, base / new
-      * - DC offset, worst inner / output (mV)
-        - 66 / 85, 25.6 / 14.4
-        - 86 / 111, 30.7 / 16.4
-        - 72 / 93, 28.0 / 15.3
-      * - HD2, worst of 16 (dBc)
-        - -41.5, -40.8
-        - -27.2, -29.1
-        - -43.5, -43.9
-      * - HD3, nominal / worst of 16 (dBc)
-        - -45.4 / -41.8, -46.2 / -43.4
-        - -43.0 / -30.6, -43.2 / -35.4
-        - -40.2 / -38.8, -40.5 / -39.5
-      * - CM phase margin, trimmed code (deg)
-        - 81.8, 75.3 (code 3)
-        - 81.8, 79.0 (code 0)
-        - 92.9, 86.6 (code 0)
-      * - start-up (us)
-        - 0.38, 0.43
-        - 0.54
-        - 0.60
-
-   The loops' DC gains are now 22 to 67 at tt (10 to 100 over the corners), and their gains at
-   20 MHz at nodes 1 and 2 stay at 0.18 to 0.22, as in the release. The worst phase margin is
-   63.5 degrees at ff_cold code 7 (73.9 in the release at the same code). Supply current is 5.59
-   mA at tt (5.83 in the release), and output noise 391.1 and 405.6 uVrms at 27 and 85 C (385.9
-   and 400.1), the smaller feedback devices adding a little flicker noise.
-
-   The spread left is that of the comparison: sigma 9 to 11 mV at nodes 1 to 3. detload's
-   mismatch against the copy's two fingers dominates, then the detector pair against ref.
-   Doubling the copy and the reference would take sigma to about 8 mV. That also doubles the
-   comparison's transconductance, so the cmc capacitor would grow to about 25 pF a node for the
-   same margin, and the copy would load detect, the CMFF pole. A better-matched detload, from
-   the mirror work, reaches the nodes directly. The copy must then take detload's new device
-   type and length.

@@ -3,8 +3,10 @@ Design review findings
 
 The plan of the filter was reviewed twice by reading, before any transistor was simulated. The
 first review raised findings R1 to R10. The second raised four cases, entered here as C1 to C4,
-each of which held for the plan. This table gives each finding with the bench or test of this
-project that covers it. Where a finding is covered only at the typical corner so far, or only by a
+each of which held for the plan. The filter built from that plan was then reviewed by reading its
+cells, benches and sign-off records, and the revised plan for common-mode control over mismatch
+by reading and small numpy models, which raised findings M1 to M11. This table gives each
+finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
 .. list-table::
@@ -31,32 +33,33 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Slow loops at nodes 1 to 3 (series resistor and capacitor at cmc), a fast loop at node 4,
        driver Vov near 0.40 V.
      - hd prints each node's common mode at 2f, and cmloop each loop's gain at 20 MHz, at all
-       five corners in the sign-off run. HD3 is -40.2 to -46.6 dBc over the corners (met).
+       five corners in the sign-off run. HD3 is -41.9 (ss_hot) to -48.7 dBc over the corners
+       (met).
    * - R3
      - The constant-gm bias holds gm, so driver Vov falls at the cold fast-mobility corners and
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov (2 Id / gm) 0.38 V at tt.
-     - hd at ss_cold and ff_cold in the sign-off run: -43.0 and -44.7 dBc (met).
+     - hd at ss_cold and ff_cold in the sign-off run: -42.0 and -46.2 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
      - blocks hd2
      - Fast node-4 loop, matched writers, higher Vov.
-     - hd with 16 mismatch samples, node common modes at f printed: the locked hd2 row at tt and
-       the project's row hd2_corners at all five corners. Node 4 carries at most 5 mV at f; the
-       misses come from nodes 1 to 3 (pending).
+     - hd with 16 mismatch samples at all five corners, node common modes at f printed. Node 4
+       carries at most 7.7 mV at f at ss_cold; the misses come from nodes 2 and 3 (pending, see
+       M1).
    * - R5
      - Mismatch between an output mirror and its sink gives HD2 through the output error.
      - blocks hd2
      - Full OTA of 0.925 g0, mirrors and sinks at higher Vov and larger area.
-     - The same two hd2 rows. Pending.
+     - The hd2 row. Pending (M1, M10).
    * - R6
      - Flicker noise left out of the budget, and long drivers load node 4 with gate capacitance.
      - blocks noise
      - Drivers of 1 um, gate capacitance counted as untrimmed. The CMFF sinks are 1 um, not 2 um:
        at 2 um their gate pole made the filter oscillate in common mode (design notes).
-     - noise at tt, 27 and 85 C: 385.9 and 400.1 uVrms (met), after the filter was scaled by 1.35.
+     - noise at tt, 27 and 85 C: 420.4 and 437.5 uVrms (met), after the filter was scaled by 1.35.
    * - R7
      - A start-up figure that reads only the node common modes passes with a dead bias.
      - the row cannot catch its fault
@@ -68,16 +71,17 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The supply current budget missed the detector and sink legs.
      - costs margin
      - Branch count in the budget.
-     - startup prints idd_ma at tt: 5.83 mA (met). The count also missed the feedback branches;
+     - startup prints idd_ma at tt: 5.54 mA (met). The count also missed the feedback branches;
        the resistor terminations paid for them (design notes).
    * - R9
      - Excess phase from the OTA poles raises fc, so tt would not land on the middle code.
      - blocks f3db at ff_cold
      - CN set from a transistor AC run at tt, best code inside the range at every corner.
-     - ac at all five corners in the sign-off run: tt on code 3, ss_hot and ss_cold on code 0 and
-       ff_cold on code 7, so the half step of spare range is not there at those three corners.
-       Excess phase also peaked the group delay, met by damping the terminations. The crossings
-       are pending.
+     - ac at all five corners in the sign-off run: tt on code 3, ss_hot and ss_cold on code 0 at
+       40.2 and 41.8 MHz and ff_cold on code 7 at 39.0 MHz, so each end code keeps its half step.
+       Excess phase also peaked the group delay, met at the corners by damping the
+       terminations. ``make crossings`` trims every crossing to codes 1 to 5, and misses the
+       group delay row at ff_cold_rchigh (pending).
    * - R10
      - Unequal untrimmed capacitance makes the trim move the node time constants by different
        ratios.
@@ -90,10 +94,10 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - HD2 mismatch samples run only at tt pass a filter whose HD2 misses at ss_cold, where Vov
        is lowest.
      - blocks hd2
-     - A row of the project's own configuration, hd2_corners, draws 16 fixed-seed samples at each
-       of the five corners, beside the locked row whose samples are drawn at tt.
-     - hd2_corners in ``signoff/bessel.toml``. It shows the case: -27.2 dBc at ss_cold against
-       -41.5 dBc at tt. Pending.
+     - The locked hd2 row now draws its 16 fixed-seed samples at each of the five corners, and
+       the project's interim row for it is gone.
+     - The hd2 row. It shows the case: -34.5 dBc at ss_cold against -46.0 dBc at tt. Pending
+       (M1).
    * - C2
      - With gm held, driver and mirror Vov are highest at ss_hot, so the headroom at 1.62 V is
        worst there, not at ss_cold.
@@ -108,12 +112,82 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - A capacitor alone at cmc cannot make the node 1 to 3 loops slow enough at 20 MHz and
        leave 50 degrees of phase margin.
      - blocks cm_phase_margin, hd2
-     - A kit resistor in series with each cmc capacitor, pole near 2 MHz and zero near 14 MHz.
-     - cmloop prints the margin and the 20 MHz loop gain of every node, at all five corners: the
-       worst node keeps 78 degrees or more.
+     - A kit resistor in series with each cmc capacitor. With the integrating comparison (M2) the
+       network's zero sets the margin: near 4.4 MHz at node 1 and 7 MHz at nodes 2 and 3.
+     - cmloop prints the margin and the 20 MHz loop gain of every node at the trimmed code, at
+       all five corners: the worst node keeps 63.4 degrees or more.
    * - C4
      - A 100 ns supply ramp can start the bias through displacement current even when the
        start-up leg fails, and benches that start from a DC point may find the live state.
      - the row cannot catch its fault
      - A second ramp of 1 ms from a discharged circuit at every corner.
      - startup runs both ramps at every corner and prints 99 when either ends unsettled.
+   * - M1
+     - HD2 over the 16 fixed-seed samples reaches -27.2 dBc at ss_cold (-41.5 at tt), while the
+       samples were drawn at tt only. The worst samples carry 20 to 23 mV of common mode at f on
+       nodes 2 and 3.
+     - blocks hd2
+     - Matching of the conversion terms, then the loop admittance at 10 MHz. Three attempts are
+       recorded in the design notes, with the analysis of the miss.
+     - The hd2 row draws its samples at all five corners. hd prints each node's common mode at f.
+       Pending: -46.0 (tt), -34.5 (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot) worst of 16 in the sign-off run.
+   * - M2
+     - The node DC common mode moves up to 111 mV from vcm over the samples (the output at
+       ss_cold), so such a die misses the start-up window although the nominal row passes.
+     - blocks startup on real dies, headroom
+     - An integrating comparison at cmc gives every common-mode loop a DC gain of 10 to 100.
+     - hd prints each node's DC offset from vcm, and the project's row out_dc_mismatch holds the
+       output within 30 mV over 16 samples at all five corners. Met: 14.5 mV worst at ss_cold.
+   * - M3
+     - HD3 over the samples falls to -30.6 dBc at ss_cold and -38.8 dBc at ss_hot, while the
+       nominal row passes.
+     - blocks hd3 on real dies
+     - The M1 and M2 fixes, with HD3 read at every attempt.
+     - The project's row hd3_mismatch, 16 samples at all five corners. Met at four corners, pending at ss_cold with -35.2 dBc.
+   * - M4
+     - The common-mode loops have DC gains of 1.6 to 4.9, so the CMFF residue's mismatch reaches
+       the nodes nearly unsuppressed.
+     - cause of M1 to M3
+     - As M2.
+     - cmloop prints each node's DC loop gain and its gain at 20 MHz. 22 to 131 at DC over the nodes and corners.
+   * - M5
+     - cmloop ran at code 3, while ss_hot and ss_cold trim to code 0 and ff_cold to code 7.
+     - the row can miss its worst case
+     - cmloop runs the trim search of the other benches and measures at the trimmed code.
+     - cmloop prints the code it used. At least 63.4 degrees (node 1, ff_cold code 7).
+   * - M6
+     - Headroom at ss_hot and matching at ss_cold pull the PMOS load in opposite directions.
+     - trade
+     - Every mirror change is read at ss_hot and ss_cold in the same attempt.
+     - The attempt records in the design notes, and hd with samples at all five corners.
+   * - M7
+     - A flat 3 mV of common mode at f per node does not give -48 dBc, and the ideal ladder
+       weights the nodes unequally.
+     - blocks hd2
+     - Per-node budget. The measured weights did not hold (each node leads in some sample), so
+       the target is uniform again.
+     - hd with samples prints every node's common mode at f.
+   * - M8
+     - A stronger detector loop at 10 MHz also raises its gain at 20 MHz, so the square-law
+       detector writes more common mode at 2f and HD3 at ss_cold falls to -37 to -40 dBc.
+     - blocks hd3 at ss_cold
+     - Not used as a lever. The loop gain at 20 MHz stays near 0.2 at nodes 1 and 2.
+     - cmloop prints t1_20mhz and t2_20mhz at every corner. 0.18 to 0.22.
+   * - M9
+     - An integrating comparison moves the DC offset into the comparison, and PMOS copies as
+       small as today's give 39 to 55 mV worst of 16 at ss_cold.
+     - blocks the DC row with samples
+     - The comparison repeats its counterparts exactly, a copy of the detector load against a
+       detector finger at vcm, at the detector load's own size.
+     - out_dc_mismatch, and hd's inner_dc_mv. The inner nodes reach 27.4 mV worst of 16 against the plan's 20 mV target (design notes).
+   * - M10
+     - The direct HD2 path (output mirror against the CMFF sink) was left out of the budget.
+     - blocks hd2 at ss_cold
+     - HD2 separated by path on transistors first: the common-mode path carries 85% or more.
+     - A path separation with ideal bench clamps, outside the product, and the hd2 row.
+   * - M11
+     - A high-impedance cmc with the old 1.7 kohm and 6.3 pF network loses about 20 degrees at
+       ff_cold's code 7.
+     - blocks cm_phase_margin at ff_cold
+     - New cmc networks: 1.15 kohm with 14 pF at nodes 1 to 3, 9 kohm with 3.6 pF at node 4.
+     - cmloop at the trimmed code, and startup. 63.4 degrees or more; start-up at most 0.65 us.

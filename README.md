@@ -7,10 +7,12 @@ and common-mode feedback (CMFB). It takes a differential input from a 100 ohm so
 300 fF per output side, runs from one 1.62 to 1.98 V supply at -40 to 85 C, and is tuned by a
 static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
 
-This release is the whole filter on transistors (schematic). It works at the typical corner, and
-at all five corners it meets every transistor row of the specification except HD2 with mismatch;
-the mismatch closure, the Python model and the layout come next. What is not met or not built yet is listed in `signoff/pending`, which
-CI prints.
+This release is the whole filter on transistors (schematic), with its common-mode control
+worked over the fixed-seed mismatch samples. At all five corners it meets every transistor row
+of the specification but HD2 with mismatch, which is met at tt, ss_hot and ff_hot and missed at
+ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. The Python
+model and the layout come next. What is not met or not built yet is listed in `signoff/pending`,
+which CI prints.
 
 ## Block diagram
 
@@ -24,14 +26,17 @@ CI prints.
    ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
                                      node, + capbank (trimmed MIM pair, code t2 t1 t0)
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
-                                     reference branch -> CMFB sinks and sources
+                                     detector copy against a reference at vcm, integrated on
+                                     cmc -> CMFB sources against fixed sinks
    ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
    capbank  (cells/capbank.spice)  = base MIM + seven geometric MIM units behind low-threshold
                                      transmission gates, 3-bit code decoded to a thermometer
    bias     (cells/bias.spice)     = beta-multiplier on res_high_po, start-up leg, driver replica
                                      whose gate is vcm
    R11, R44                        = res_high_po between the two sides of nodes 1 and 4: the
-                                     terminations g_11 and g_44 of the ladder
+                                     terminations g_11 and g_44 of the ladder; R11 is split in
+                                     two halves whose midpoint a 10 pF MIM holds at AC, for
+                                     common-mode conductance at node 1
 ```
 
 Every node has the same capacitance, 2.07 pF per side at code 3, of which 0.494 pF is untrimmed
@@ -49,24 +54,29 @@ ff_hot 1.98 V 85 C, low R and C.
 
 | row | limit | tt | worst corner | status |
 |---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.88 MHz (code 3) | 38.11 MHz at ff_cold (code 7), 41.92 at ff_hot (code 5) | met |
-| group delay deviation, 1 to 40 MHz | at most 6 % | 2.55 % | 4.60 % at ff_cold | met |
-| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -45.4 dBc | -40.2 dBc at ss_hot | met |
-| HD3 stretch | at most -45 dBc | -45.4 dBc | -40.2 dBc at ss_hot | stretch, missed |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -41.5 dBc | -27.2 dBc at ss_cold (own row hd2_corners) | pending |
-| common-mode phase margin, worst node | at least 50 deg | 81.8 deg | 78.0 deg at ss_cold | met |
-| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 385.9 (27 C), 400.1 (85 C) | tt only | met |
-| supply current | at most 6 mA | 5.83 mA | tt only | met |
-| start-up settle | at most 1 us | 0.27 us | 0.38 us at ss_hot | met |
-| function: 160 MHz against 10 MHz | at most -30 dB | -35.0 dB | -33.9 dB at ff_hot | met |
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 41.54 MHz (code 3) | 39.01 MHz at ff_cold (code 7), 41.84 at ss_cold (code 0) | met |
+| group delay deviation, 1 to 40 MHz | at most 6 % | 1.01 % | 3.12 % at ff_cold | met |
+| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -46.4 dBc | -41.9 dBc at ss_hot | met |
+| HD3 stretch | at most -45 dBc | -46.4 dBc | -41.9 dBc at ss_hot | stretch, missed |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -46.0 dBc | -34.5 dBc at ss_cold (sample 6), -41.1 at ff_cold | pending |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -43.8 dBc | -35.2 dBc at ss_cold (sample 6), -40.7 at ss_hot | pending |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.5 mV | 14.5 mV at ss_cold (sample 2) | met |
+| common-mode phase margin, worst node, trimmed code | at least 50 deg | 69.6 deg | 63.4 deg at ff_cold (node 1, code 7) | met |
+| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 420.4 (27 C), 437.5 (85 C) | tt only | met |
+| supply current | at most 6 mA | 5.54 mA | tt only | met |
+| start-up settle | at most 1 us | 0.51 us | 0.65 us at ss_hot | met |
+| function: 160 MHz against 10 MHz | at most -30 dB | -36.4 dB | -34.4 dB at ss_cold | met |
 | model HD3 against transistors | within 3 dB | model not built | | pending |
 
-The untrimmed -3 dB frequency (code 3) spans 28.2 MHz (ss_hot) to 58.3 MHz (ff_cold), same run;
-ss_hot and ss_cold use code 0 and ff_cold code 7, the ends of the trim range. The planted fault
-that removes the bias start-up leg fails the startup row, as it must (same run).
+Worst of 16 per corner for the two mismatch rows, same run: HD2 -46.0 (tt), -34.5 (ss_cold),
+-46.2 (ss_hot), -41.1 (ff_cold), -52.7 dBc (ff_hot); HD3 -43.8, -35.2, -40.7, -41.4 and -47.6 dBc.
+The inner nodes' DC common mode stays within 27.4 mV of vcm over the samples. The untrimmed -3 dB
+frequency (code 3) spans 29.1 MHz (ss_hot) to 61.5 MHz (ff_cold), same run; ss_hot and ss_cold
+use code 0 and ff_cold code 7, the ends of the trim range, each with half a step to spare. The
+planted fault that removes the bias start-up leg fails the startup row, as it must (same run).
 `doc/design_notes.rst` gives each design failure with its cause and fix, the changes from the
-plan, and the rows still missed; `doc/design_review.rst` maps each review finding to the bench
-that covers it.
+plan, the three attempts on HD2 with their figures and the analysis of the miss, and the
+crossings table; `doc/design_review.rst` maps each review finding to the bench that covers it.
 
 ## Sign-off
 
