@@ -5,13 +5,7 @@
 Vdd vdd 0 {vdd}
 
 * trim code on the rails
-.param code=3
-.param bit0={code-2*floor(code/2)}
-.param bit1={floor(code/2)-2*floor(code/4)}
-.param bit2={floor(code/4)}
-Et0 t0 0 vdd 0 {bit0}
-Et1 t1 0 vdd 0 {bit1}
-Et2 t2 0 vdd 0 {bit2}
+.include $ROOT/benches/code.inc
 
 * 100 ohm differential source with its common mode on vcm, for the trim search only
 Vsp a vcm dc 0 ac 0.5

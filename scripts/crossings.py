@@ -2,6 +2,7 @@
 """Crossing corners table."""
 
 import argparse
+import functools
 import math
 import re
 import subprocess
@@ -53,9 +54,13 @@ def crossings(config):
     return [corner["name"] for corner in corners]
 
 
+@functools.cache
+def limits():
+    return tomllib.loads((ROOT / "signoff" / "bessel.limits.toml").read_text())
+
+
 def signoff_corners():
-    limits = tomllib.loads((ROOT / "signoff" / "bessel.limits.toml").read_text())
-    return [corner["name"] for corner in limits["corner"]]
+    return [corner["name"] for corner in limits()["corner"]]
 
 
 def read_figures(*paths):
@@ -177,8 +182,7 @@ def judge(bench, folder, corner, verdicts):
 
 def bench_rows(output, bench):
     """The verdicts of the rows that read this bench's figures."""
-    limits = tomllib.loads((ROOT / "signoff" / "bessel.limits.toml").read_text())
-    names = {row["name"] for row in limits.get("spec", []) if row["figure"].startswith(bench + ".")}
+    names = {row["name"] for row in limits().get("spec", []) if row["figure"].startswith(bench + ".")}
     return {name: verdict for name, verdict in rows_met(output).items() if name in names}
 
 
