@@ -2,10 +2,15 @@
 
 PYTHON ?= python3
 CONFIG = signoff/bessel.toml
+CONFIGS = signoff/bessel.toml signoff/ota_node.toml
+LAYOUT = build/layout
+CELLS_DRAWN = capbank ota_full ota_node
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 BLOCKS = $(sort $(basename $(notdir $(wildcard benches/blocks/*.sp))))
 JOBS ?= 2
 
-.PHONY: deps tt test pytest signoff blocks crossings clean
+.PHONY: deps tt test pytest layout signoff blocks crossings clean
 
 # Install the Python packages that the measurement code and tests import
 deps:
@@ -16,8 +21,23 @@ deps:
 cells/capbank.spice: scripts/capbank.py
 	$(PYTHON) scripts/capbank.py --out $@
 
+# Draw the node cell and its two parts in Magic, in an emptied folder, since Magic loads any
+# stale .mag that it finds there
+layout:
+	rm -rf $(LAYOUT)
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && for cell in $(CELLS_DRAWN); do \
+		echo "layout: drawing $$cell"; \
+		$(MAGIC) ../../layout/$$cell.tcl </dev/null >$$cell.log 2>&1; \
+		test -s $$cell.gds || { echo "layout: no $$cell.gds, see $(LAYOUT)/$$cell.log"; exit 1; }; \
+	done
+
+# Draw the layout picture of the datasheet
+doc/ota_node_layout.png: layout scripts/layout_png.py
+	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT)/ota_node.gds $@
+
 # Run the whole filter at the typical corner
-tt: deps
+tt: deps layout
 	signoff sim $(CONFIG) lowpass --corner tt
 
 # Run the unit tests, then every sign-off check
@@ -26,16 +46,17 @@ test: pytest signoff
 pytest: deps
 	$(PYTHON) -m pytest -v tests
 
-signoff: deps
-	signoff run $(CONFIG)
+# Run every configuration, and fail at the end if any failed
+signoff: deps layout
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # Run every block testbench at the typical corner
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) $(BLOCKS) --corner tt --out build/blocks -j $(JOBS)
 
 # Run each block's shortest bench and the ac bench at the crossing corners, outside CI, and
 # write the table into the design notes
-crossings: deps
+crossings: deps layout
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 clean:

@@ -151,7 +151,8 @@ def cmloop(folder):
     return 0
 
 
-BENCHES = {"ac": ac, "cmloop": cmloop, "hd": hd, "lowpass": lowpass, "startup": startup}
+BENCHES = {"ac": ac, "cmloop": cmloop, "hd": hd, "lowpass": lowpass, "nodeloop": cmloop,
+           "startup": startup}
 
 
 def main(argv):

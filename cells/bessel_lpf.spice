@@ -61,21 +61,22 @@ XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 XRcm4 cmc4 cmr4 vss sky130_fd_pr__res_high_po w=0.69 l=17.3
 XCcm4 cmr4 vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 
-* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4, 0.494 pF a side at tt
-* (load, wiring, readers' gates and writers' drains). Set again after the 0.6 um PMOS fingers,
-* whose drains added 2 to 8 fF a side; benches/blocks/node_cap.sp then reads 2.073 pF a side at
-* code 3 at all four nodes
+* top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (load, wiring, readers'
+* gates and writers' drains). Set on the extracted node cell, whose output wiring (30 fF a side)
+* lands on nodes 2 and 3 twice; benches/blocks/node_cap.sp then reads 2.07 pF a side at code 3 at
+* all four nodes
 * node 1: 389 fF
 XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
 XCt1n x1n vss sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79
-* node 2: 334 fF
-XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
-XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=12.78 l=12.78
-* node 3: 156 fF
-XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
-XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=8.69 l=8.69
+* node 2: 257 fF
+XCt2p x2p vss sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19
+XCt2n x2n vss sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19
+* node 3: 79 fF
+XCt3p x3p vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+XCt3n x3n vss sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
 
-* estimated wire loads
+* estimated wire loads of the routing between the cells, which is not drawn; the wiring inside
+* each node cell is extracted
 Cw1p x1p vss 20f
 Cw1n x1n vss 20f
 Cw2p x2p vss 20f

@@ -4,18 +4,27 @@ drc off
 load capbank -force
 box 0 0 0 0
 
-# unit sizes
+# Read the sizes from the generated netlist
 # The finger widths are half the schematic w, which is the total of both fingers.
-set units {
-    1 5.89 5.89 10.025 2.505
-    2 6.18 6.18 10.94  2.735
-    3 6.52 6.52 11.955 2.99
-    4 6.78 6.78 13.03  3.26
-    5 7.21 7.22 14.205 3.55
-    6 7.59 7.59 15.49  3.87
-    7 8.12 8.13 16.835 4.21
+set netlist [open ../../cells/capbank.spice]
+set text [read $netlist]
+close $netlist
+
+proc size {device key} {
+    global text
+    if {![regexp -line "^$device \[^\n\]* $key=(\[0-9.\]+)" $text -> value]} {
+        error "capbank: no $key of $device in cells/capbank.spice"
+    }
+    return $value
 }
-set base_side 22.44
+
+set units {}
+for {set k 1} {$k <= 7} {incr k} {
+    lappend units $k [size XCP$k w] [size XCP$k l] \
+        [expr {[size XMP${k}P w] / 2.0}] [expr {[size XMP${k}N w] / 2.0}]
+}
+set base_w [size XCP0 w]
+set base_l [size XCP0 l]
 
 # Decoder strips of the t2, t1 and t0 columns: N left, N right, P left, P right.
 # Net y is en_k_b and e is en_k; a and b join two neighbouring strips in place, c runs on a track.
@@ -119,7 +128,7 @@ foreach {k w l pmos_finger nmos_finger} $units {
     set pfet($k) [generate pfet_01v8_lvt w $pmos_finger l 0.35 nf 2 guard 0 topc 0 botc 1]
     set nfet($k) [generate nfet_01v8_lvt w $nmos_finger l 0.15 nf 2 guard 0 topc 0 botc 1]
 }
-set mim(0) [generate cap_mim_m3_1 w $base_side l $base_side]
+set mim(0) [generate cap_mim_m3_1 w $base_w l $base_l]
 
 # Stack the rows so that neighbouring bottom plates keep the 1.2 um of capm.2b.
 set y 0
@@ -128,7 +137,7 @@ foreach {k w l pmos_finger nmos_finger} $units {
     set y [expr {$y + $l + 1.7}]
 }
 set base_bottom [expr {$y + 0.85}]
-set top [expr {$base_bottom + $base_side + 0.8}]
+set top [expr {$base_bottom + $base_l + 0.8}]
 
 # draw rails, taps and wells
 puts "capbank: rails"
@@ -314,7 +323,7 @@ foreach side {-1 1} {
 
     # place base MIM and port
     lassign $mim(0) cell
-    place $cell [expr {$mim_edge - $base_side / 2 + 0.73}] [expr {$base_bottom + $base_side / 2}] $upright
+    place $cell [expr {$mim_edge - $base_w / 2 + 0.73}] [expr {$base_bottom + $base_l / 2}] $upright
     rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$base_bottom + 1.5}]
     rect metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
 

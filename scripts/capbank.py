@@ -265,7 +265,7 @@ def calibrate(model, base, steps, design, work):
 def main():
     parser = argparse.ArgumentParser(description="Write the trimmed capacitor bank netlist.")
     parser.add_argument("--cn", type=float, default=2.07e-12, help="node capacitance per side at code 3 (F), set from the ac bench at tt")
-    parser.add_argument("--untrimmed", type=float, default=0.486e-12, help="node capacitance outside the bank (F), from benches/blocks/node_cap.sp")
+    parser.add_argument("--untrimmed", type=float, default=0.659e-12, help="node capacitance outside the bank (F): 0.628 pF from benches/blocks/node_cap.sp on the extracted node cell, and 31 fF more that centres the trim map on 40 MHz over the corners")
     parser.add_argument("--q", type=float, default=1.095, help="capacitance ratio per code step")
     parser.add_argument("--passes", type=int, default=3, help="calibration passes against simulation (0 to 3)")
     parser.add_argument("--work", default=str(ROOT / "build" / "capbank"), help="folder for calibration runs")
