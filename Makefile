@@ -32,7 +32,7 @@ layout:
 		test -s $$cell.gds || { echo "layout: no $$cell.gds, see $(LAYOUT)/$$cell.log"; exit 1; }; \
 	done
 
-# Draw the layout picture of the datasheet
+# Draw the layout picture of the README
 doc/ota_node_layout.png: layout scripts/layout_png.py
 	$(PYTHON_KLAYOUT) scripts/layout_png.py $(LAYOUT)/ota_node.gds $@
 
@@ -43,7 +43,7 @@ tt: deps layout
 # Run the unit tests, then every sign-off check
 test: pytest signoff
 
-pytest: deps
+pytest: deps layout
 	$(PYTHON) -m pytest -v tests
 
 # Run every configuration, and fail at the end if any failed

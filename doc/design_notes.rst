@@ -2,10 +2,13 @@ Design notes
 ============
 
 Each design failure met while building the filter, with its cause and its fix, and each change
-from the plan where the transistors disagreed with a plan figure. Figures are from the schematic
-(kit transistors, junction areas and estimated wire loads). A figure "at tt" is from
+from the plan where the transistors disagreed with a plan figure. Up to the drawn node cell the
+figures are from the schematic (kit transistors, junction areas and estimated wire loads); from
+`Drawn node cell`_ on they are from the filter with its four node cells extracted (capacitance
+only) and everything else schematic, unless a figure says schematic. A figure "at tt" is from
 ``signoff sim signoff/bessel.toml BENCH --corner tt``, for a filter bench or a block bench of
-``benches/blocks/`` as named; corner figures are from the whole ``signoff run`` of the release. Rows still missed, with their attempts, are under `Rows not met yet`_.
+``benches/blocks/`` as named; corner figures are from the whole ``signoff run`` of the release.
+Rows still missed, with their attempts, are under `Rows not met yet`_.
 
 Failures and fixes
 ------------------
@@ -207,8 +210,9 @@ Where the transistors disagreed with a plan figure, the transistors won:
   capacitor, for a linear common-mode conductance at the signal frequency. The node-4
   termination is not split (attempt 3 below).
 - The filter is scaled by 1.35, against noise: the full OTA of each node is 1.35 unit OTAs of
-  303 uS at tt. CN is 2.07 pF per side, and tt trims to code 3 at 41.5 MHz. The untrimmed part
-  is 0.494 pF per side at every node.
+  303 uS at tt. CN is 2.07 pF per side at code 3 in the bank generator. On the extracted node
+  cell the untrimmed part is 0.66 pF per side at every node, node_cap reads 2.03 pF at code 3,
+  and tt trims to code 4 at 39.1 MHz (`Drawn node cell`_).
 - Each driver is four 1 um fingers, the detector's finger (above).
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
 - Every PMOS finger of the OTAs is a low-threshold device of 2.73/0.6 um: low threshold for
@@ -312,13 +316,126 @@ Candidates not kept
      dBc there (-44.7), because the stacked detector no longer cancels the drivers' 2f current
      and the nodes' 2f common modes doubled, and the output DC common mode reached 25.1 mV.
 
+Drawn node cell
+---------------
+
+The node cell is drawn as three Magic Tcl scripts under ``layout/``: ``capbank.tcl`` and
+``ota_full.tcl`` place the kit's generated devices (``magic::gencell``) and wire them with straight
+metal runs and the kit's via procedures, and ``ota_node.tcl`` places the bank below the OTA and
+joins them. ``make layout`` runs Magic on the three in an emptied ``build/layout/``, because
+Magic loads any stale .mag file that it finds there. The cell is 77.0 by 140.1 um (10,756 um2,
+the area figure of ``signoff run signoff/ota_node.toml``), and ``doc/ota_node_layout.png`` shows
+it. The bank reads its sizes from ``cells/capbank.spice``, so the drawing follows the generator.
+Each node's cmc network and top-up pair stay in the filter, since they differ from node to node.
+
+The matching follows the HD2 decomposition, in which the writers' PMOS load and mirror are the
+largest term and the drivers and detectors the next. Every finger is its own device, D is a
+dummy tied to its rail, and the p half of each row is the mirror image of the n half:
+
+============================== =============================================================
+group                          pattern
+============================== =============================================================
+drivers and detector           D A B B A a b B A A B D (A drvp, B drvn, a detp, b detn)
+CMFF sinks                     D P N N P S S N P P N D (P sinkp, N sinkn, S sinkleg)
+feedback sinks, reference      D P R N D over D N D P D, a cross quad (R xref)
+loads and mirrors, two rows    D L M M L M L L M D, then its mirror for the n side
+detector loads and copies      D C L F L C C L F L C D (L detload, C detcopy, F fbcopy)
+feedback sources               D A B B A B A A B D (A fbsrcp, B fbsrcn)
+capacitor bank                 side p left, side n right as mirror images, decoder on the
+                               centre line, enable lines straight out to both sides
+============================== =============================================================
+
+Where p and n fingers interleave in one row, their metal2 tracks change halves through a
+crossover on the centre line; its p jumper runs on metal3 and its mirror on metal4, the only
+difference between the two sides. ``signoff extract signoff/ota_node.toml ota_node`` gives these
+wiring capacitances, each the total to every other net: inp and inn 104.5 and 104.6 fF (49.6 fF
+of each to vss), outp and outn 30.1 and 30.0 fF, cmp and cmn 20.3 and 20.4 fF, cmc 34.8 fF and vcm
+29.2 fF. The nominal HD2 of the filter on the extracted cells is -110.6 dBc at ss_cold (hd).
+
+Layout failures and fixes
+   - *inp open in LVS.* The top cell's metal4 run from the OTA's input to the bank stopped
+     0.3 um short of its via3 on the p side, where the n side's mirror covered it; DRC flagged
+     the via's lone metal4 under the minimum area. The run is now drawn from the via's far side.
+   - *Metal3 minimum area.* A via2 under a via3 on the OTA's vss edge straps leaves a metal3 pad
+     of 0.32 um: a 0.6 um metal3 pad is drawn there.
+   - *Base MIM not square.* After the bank was regenerated (below), the generator snapped its w
+     and l apart (20.44 by 20.43 um), and the bank script, which had taken one side for both,
+     stopped. It now takes w and l from the netlist.
+   - *The nodeloop loads judged as blocks.* The first ``signoff/ota_node.toml`` listed ota_cmff
+     and bias as cells, and its spec check then counted the row as schematic, because those have
+     no layout. They are the bench's own loads and are included by the deck; the configuration
+     lists only the node cell and its two parts.
+
+-3 dB frequency at ss_hot on the extracted cell
+   The extracted cell added 142 fF a side at every node (its input wiring, mostly in the bank, and
+   cmp and cmn, which close on the node) and 77 fF more at nodes 2 and 3, which take the output
+   wiring of two node cells each. ``benches/blocks/node_cap.sp`` read 2214.7, 2292.0, 2292.8 and
+   2215.1 fF at code 3, and ss_hot trimmed to 37.64 MHz at code 0, 0.04 MHz inside the limit
+   (ac). Two changes mended it:
+
+   - The bank generator's untrimmed part rose from 0.486 to 0.628 pF, the figure of node_cap on
+     the extracted cell, which shrank the base MIM from 22.44 to 20.81 um, and the top-ups of
+     nodes 2 and 3 lost 77 fF each (11.19 and 6.12 um). node_cap then read 2066.5 to 2067.0 fF
+     at all four nodes, and ss_hot trimmed to 38.00 MHz at code 1, tt to 38.38 MHz at code 4.
+   - The -3 dB frequency moves 11 to 15% per code (23% between codes 0 and 1 at ff_cold), more
+     than the 9.5% of capacitance per step, so a trimmed corner can sit almost half a step away.
+     31 fF more in the untrimmed part (0.659 pF, base MIM 20.44 by 20.43 um) lifts the whole map
+     by about 1.5%, and the trimmed figures become 39.06 (tt, code 4), 40.97 (ss_cold, code 1),
+     38.92 (ss_hot, code 1), 39.97 (ff_cold, code 7) and 40.44 MHz (ff_hot, code 6).
+
+   The second change costs noise at 85 C, where tt now trims to code 3: 448.6 uVrms against the
+   450 uVrms limit (437.5 on the schematic cell). The row is met with
+   0.3% to spare. Without the second change ss_hot kept 1% to spare on the -3 dB frequency.
+
+MIM capacitors in the extraction
+   Magic's extraction of a lone 22.44 um MIM gives 44.8 fF of wiring capacitance between its
+   plates beside the device's 1.02 pF, about 0.09 fF/um2, which is the metal4-to-metal3 coupling
+   over the plate. The top plate lies between those two metals, so this is probably counted
+   twice. It makes the extracted nodes about 2% heavier than drawn, which the trim takes up. It
+   was seen on that one extraction and not checked further.
+
+Rows on the extracted cell
+   The whole ``signoff run signoff/bessel.toml`` of this release, with the four node cells
+   extracted and the CMFF OTAs, terminations and bias schematic, against the schematic run of the
+   release before it:
+
+   ============================ ============================== ==============================
+   row                          schematic cell                 extracted cell
+   ============================ ============================== ==============================
+   -3 dB frequency, trimmed     39.01 to 41.84 MHz             38.92 to 40.97 MHz
+   untrimmed (code 3)           29.1 to 61.5 MHz               30.7 to 65.7 MHz
+   group delay deviation        3.12% (ff_cold)                2.98% (ff_hot)
+   HD3, nominal                 -41.9 dBc (ss_hot)             -41.5 dBc (ss_hot)
+   HD2, worst of 16             -34.5 dBc (ss_cold)            -33.1 dBc (ss_cold)
+   HD3, worst of 16             -35.2 dBc (ss_cold)            -35.5 dBc (ss_cold)
+   output DC common mode        14.5 mV (ss_cold)              19.4 mV (ss_cold)
+   CM phase margin (cmloop)     63.4 deg (ff_cold, node 1)     63.2 deg (ff_cold, node 1)
+   node cell alone (nodeloop)   63.3 deg (ff_cold)             63.1 deg (ff_cold)
+   noise, 27 and 85 C           420.4 and 437.5 uVrms          416.6 and 448.6 uVrms
+   supply current               5.54 mA                        5.54 mA
+   start-up                     0.65 us (ss_hot)               0.65 us (ss_hot)
+   function, every corner       -34.4 dB (ss_cold)             -36.1 dB (ss_cold)
+   ============================ ============================== ==============================
+
+   The mismatch rows are new draws: the extracted netlist gives each drawn finger its own
+   mismatch draw where the schematic gave each multi-finger device one, so the same seeds pick
+   other dies of the same spread. HD2 worst of 16 per corner is now -43.6 (tt), -33.1 (ss_cold),
+   -47.9 (ss_hot), -38.7 (ff_cold) and -53.0 dBc (ff_hot), 13 of the 80 samples outside the
+   limit; HD3 worst of 16 is -43.2, -35.5, -40.8, -41.5 and -47.4 dBc, 8 samples outside, all
+   at ss_cold. The nodeloop row of ``signoff/ota_node.toml`` reads 68.4 (tt), 71.1 (ss_cold),
+   73.7 (ss_hot), 63.1 (ff_cold) and 67.6 deg (ff_hot), from the whole run of that
+   configuration, against 69.5, 71.7, 74.4, 63.3 and 67.7 deg on the schematic cell
+   (``signoff sim signoff/ota_node.toml nodeloop --schematic``).
+
 Rows not met yet
 ----------------
 
-HD2 with mismatch: -34.5 dBc worst of 16 at ss_cold, against -45
-   After the three attempts above, the worst of 16 samples per corner is -46.0 (tt), -34.5
-   (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot), from the sign-off run of
-   this release. The row stays pending with that figure, and the limit stands.
+HD2 with mismatch: -33.1 dBc worst of 16 at ss_cold, against -45
+   After the three attempts above, the worst of 16 samples per corner on the schematic cell was
+   -46.0 (tt), -34.5 (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot). On the
+   extracted cells it is -43.6, -33.1, -47.9, -38.7 and -53.0 dBc (sign-off run of this
+   release), with new draws of the same spread (`Rows on the extracted cell`_). The row stays
+   pending with that figure, and the limit stands.
 
    *Analysis:* HD2 in a reader is Vcm / (2 Vov), where Vcm is its input's common mode at f. At
    ss_cold the drivers' Vov is about 0.27 V, so 1 mV of common mode at f gives -54.6 dBc, and
@@ -347,16 +464,17 @@ HD2 with mismatch: -34.5 dBc worst of 16 at ss_cold, against -45
    about 60% of tt, which raises every device's gm/Id and so the conversion, and because the
    drivers' Vov is lowest there.
 
-HD3 with mismatch: -35.2 dBc worst of 16 at ss_cold, against -40
-   The project's row hd3_mismatch is met at tt (-43.8), ss_hot (-40.7), ff_cold (-41.4) and
-   ff_hot (-47.6 dBc), same run. At ss_cold 4 of 16 samples miss it, the same samples whose HD2
-   is worst (common mode at f of 13 to 20 mV on nodes 1 and 3 before attempt 3), so this row
-   moves with the HD2 row. Nominal HD3 is -42.0 dBc there.
+HD3 with mismatch: -35.5 dBc worst of 16 at ss_cold, against -40
+   The project's row hd3_mismatch is met on the extracted cells at tt (-43.2), ss_hot (-40.8),
+   ff_cold (-41.5) and ff_hot (-47.4 dBc), same run. At ss_cold 8 of 16 samples miss it (4 on
+   the schematic cell), the samples whose HD2 is worst, so this row moves with the HD2 row.
+   Nominal HD3 is -41.7 dBc there.
 
 Node DC common mode at the inner nodes
-   The output row out_dc_mismatch is met at every corner (14.5 mV worst at ss_cold). The inner
-   nodes reach 23.2 to 27.4 mV at tt, ss_cold and ss_hot against the plan's target of 20 mV,
-   which is no row. The spread left is that of the comparison, sigma 9 to 11 mV, mostly detload
+   The output row out_dc_mismatch is met at every corner (19.4 mV worst at ss_cold on the
+   extracted cells, 14.5 mV on the schematic cell). The inner nodes reach 22.0 (ff_cold) to
+   27.0 mV (ss_cold) on the extracted cells, 23.2 to 27.4 mV at tt, ss_cold and ss_hot on the
+   schematic cell, against the plan's target of 20 mV, which is no row. The spread left is that of the comparison, sigma 9 to 11 mV, mostly detload
    against its copy. Doubling the copy and the reference device would bring it to about 8 mV
    (an estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor
    would grow to about 25 pF, and loads detect, the CMFF pole.
@@ -364,8 +482,8 @@ Node DC common mode at the inner nodes
 Model agreement on HD3
    The Python model is not built yet.
 
-Group delay at the ff_cold_rchigh crossing: 8.28% against 6%
-   From ``make crossings`` on the schematic: fast transistors with high resistors and capacitors
+Group delay at three crossings: up to 8.14% against 6%
+   From ``make crossings`` on the schematic node cell, the release before this one: fast transistors with high resistors and capacitors
    at -40 C and 1.98 V trim to code 2, and the group delay peaks 8.28% above its DC value. The
    OTAs' output conductance is the ladder's only loss at nodes 2 and 3, and it is lowest at cold,
    high supply and low current (high R). The drivers' gm there is also 327 uS, about 8% above
@@ -383,11 +501,18 @@ Group delay at the ff_cold_rchigh crossing: 8.28% against 6%
    20% below 2/g   2.85             3.29        12.05      12.21   8.27
    =============== ================ =========== ========== ======= =======
 
-   Group delay deviation in %. More damping mends the cold fast crossings and makes the hot
-   low-supply ones droop by as much, so no fixed termination serves both, and the terminations
-   stay 10% below 2/g. The mend is a loss that tracks the OTAs' output conductance, or a
-   replica whose drain sits at the loads' level. The case stays listed under crossings in
-   ``signoff/pending``.
+   Group delay deviation in %, the largest departure from the DC value over 1 to 40 MHz. More
+   damping mends the cold fast crossings and moves the hot low-supply ones away by as much, so
+   no fixed termination serves both, and the terminations stay 10% below 2/g.
+
+   On the extracted node cells (``make crossings`` of this release) the group delay peaks above
+   its DC value at three crossings: 8.14% at ff_cold_rchigh (code 3), 7.25% at ff_hot_lv (code 5)
+   and 6.16% at sf_hot (code 3). Terminations 15% below 2/g, tried on the ac bench, give 5.68,
+   9.85 and 9.56%, again peaks, and 5.76% at ff_hot (2.98% now), so the terminations stay. The
+   hot crossings' figure also follows the trim code, because a corner that trims well below
+   40 MHz puts the filter's own edge inside the 1 to 40 MHz band. The mend is a loss that
+   tracks the OTAs' output conductance, or a replica whose drain sits at the loads' level. The
+   case stays listed under crossings in ``signoff/pending``.
 
 Crossings
 ---------
@@ -399,7 +524,8 @@ sign-off configuration and is kept out of ``signoff/`` so that CI does not run i
 crossings`` runs ``scripts/crossings.py``, which simulates each block's shortest bench, the bias
 start-up and the filter's ac bench once at every crossing with ``signoff sim``, adds the ac bench
 at the five sign-off corners for the trim range, and writes the table below. Every figure in it
-is from the schematic.
+is from the filter with its node cells extracted and the rest schematic, from ``make crossings``
+of this release.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -498,12 +624,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_hv
      - capbank_ac
-     - worst step error 0.90 %, code 7 / code 0 1.803, decoder errors 0
+     - worst step error 0.31 %, code 7 / code 0 1.909, decoder errors 0
      - yes
      - no row
    * - ss_cold_hv
      - ac
-     - code 1, f3db 41.02 MHz, untrimmed 34.53 MHz, group delay 5.56 %
+     - code 2, f3db 40.00 MHz, untrimmed 36.39 MHz, group delay 5.52 %
      - yes
      - f3db met, group_delay met
    * - ff_hot_lv
@@ -528,14 +654,14 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_lv
      - capbank_ac
-     - worst step error 0.48 %, code 7 / code 0 1.935, decoder errors 0
+     - worst step error 1.59 %, code 7 / code 0 2.049, decoder errors 0
      - yes
      - no row
    * - ff_hot_lv
      - ac
-     - code 5, f3db 40.87 MHz, untrimmed 51.99 MHz, group delay 5.33 %
+     - code 5, f3db 42.20 MHz, untrimmed 54.60 MHz, group delay 7.25 %
      - yes
-     - f3db met, group_delay met
+     - f3db met, group_delay missed
    * - ss_cold_rclow
      - bias_op
      - vcm 0.982 V, M1 29.6 uA, driver gm 355 uS
@@ -558,12 +684,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - capbank_ac
-     - worst step error 0.44 %, code 7 / code 0 1.847, decoder errors 0
+     - worst step error 0.55 %, code 7 / code 0 1.949, decoder errors 0
      - yes
      - no row
    * - ss_cold_rclow
      - ac
-     - code 5, f3db 41.22 MHz, untrimmed 51.30 MHz, group delay 1.00 %
+     - code 6, f3db 37.89 MHz, untrimmed 53.65 MHz, group delay 0.96 %
      - yes
      - f3db met, group_delay met
    * - ss_hot_rclow
@@ -588,12 +714,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_hot_rclow
      - capbank_ac
-     - worst step error 0.27 %, code 7 / code 0 1.907, decoder errors 0
+     - worst step error 1.35 %, code 7 / code 0 2.016, decoder errors 0
      - yes
      - no row
    * - ss_hot_rclow
      - ac
-     - code 4, f3db 39.09 MHz, untrimmed 43.70 MHz, group delay 2.23 %
+     - code 4, f3db 40.09 MHz, untrimmed 45.11 MHz, group delay 3.58 %
      - yes
      - f3db met, group_delay met
    * - ff_cold_rchigh
@@ -618,12 +744,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_cold_rchigh
      - capbank_ac
-     - worst step error 0.22 %, code 7 / code 0 1.904, decoder errors 0
+     - worst step error 1.29 %, code 7 / code 0 2.024, decoder errors 0
      - yes
      - no row
    * - ff_cold_rchigh
      - ac
-     - code 2, f3db 41.44 MHz, untrimmed 37.50 MHz, group delay 8.28 %
+     - code 3, f3db 39.82 MHz, untrimmed 39.82 MHz, group delay 8.14 %
      - yes
      - f3db met, group_delay missed
    * - ff_hot_rchigh
@@ -648,12 +774,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_rchigh
      - capbank_ac
-     - worst step error 0.23 %, code 7 / code 0 1.912, decoder errors 0
+     - worst step error 1.41 %, code 7 / code 0 2.033, decoder errors 0
      - yes
      - no row
    * - ff_hot_rchigh
      - ac
-     - code 2, f3db 38.33 MHz, untrimmed 34.41 MHz, group delay 3.92 %
+     - code 2, f3db 41.42 MHz, untrimmed 36.72 MHz, group delay 4.01 %
      - yes
      - f3db met, group_delay met
    * - sf_cold
@@ -678,12 +804,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_cold
      - capbank_ac
-     - worst step error 0.97 %, code 7 / code 0 1.797, decoder errors 0
+     - worst step error 0.26 %, code 7 / code 0 1.897, decoder errors 0
      - yes
      - no row
    * - sf_cold
      - ac
-     - code 4, f3db 39.83 MHz, untrimmed 43.45 MHz, group delay 1.01 %
+     - code 5, f3db 38.11 MHz, untrimmed 46.22 MHz, group delay 2.02 %
      - yes
      - f3db met, group_delay met
    * - sf_hot
@@ -708,14 +834,14 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_hot
      - capbank_ac
-     - worst step error 0.09 %, code 7 / code 0 1.897, decoder errors 0
+     - worst step error 1.20 %, code 7 / code 0 2.011, decoder errors 0
      - yes
      - no row
    * - sf_hot
      - ac
-     - code 3, f3db 37.93 MHz, untrimmed 37.93 MHz, group delay 4.02 %
+     - code 3, f3db 40.00 MHz, untrimmed 40.00 MHz, group delay 6.16 %
      - yes
-     - f3db met, group_delay met
+     - f3db met, group_delay missed
    * - fs_cold
      - bias_op
      - vcm 0.942 V, M1 21.7 uA, driver gm 318 uS
@@ -738,12 +864,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - capbank_ac
-     - worst step error 0.23 %, code 7 / code 0 1.910, decoder errors 0
+     - worst step error 1.36 %, code 7 / code 0 2.026, decoder errors 0
      - yes
      - no row
    * - fs_cold
      - ac
-     - code 4, f3db 37.95 MHz, untrimmed 42.38 MHz, group delay 3.50 %
+     - code 4, f3db 39.91 MHz, untrimmed 45.07 MHz, group delay 1.80 %
      - yes
      - f3db met, group_delay met
    * - fs_hot
@@ -768,37 +894,37 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_hot
      - capbank_ac
-     - worst step error 0.36 %, code 7 / code 0 1.916, decoder errors 0
+     - worst step error 1.50 %, code 7 / code 0 2.032, decoder errors 0
      - yes
      - no row
    * - fs_hot
      - ac
-     - code 3, f3db 39.11 MHz, untrimmed 39.11 MHz, group delay 1.49 %
+     - code 3, f3db 41.41 MHz, untrimmed 41.41 MHz, group delay 3.46 %
      - yes
      - f3db met, group_delay met
    * - tt
      - ac
-     - code 3, f3db 41.54 MHz, untrimmed 41.54 MHz, group delay 1.01 %
+     - code 4, f3db 39.06 MHz, untrimmed 44.02 MHz, group delay 0.75 %
      - yes
      - f3db met, group_delay met
    * - ss_cold
      - ac
-     - code 0, f3db 41.84 MHz, untrimmed 31.40 MHz, group delay 2.33 %
+     - code 1, f3db 40.97 MHz, untrimmed 33.17 MHz, group delay 2.10 %
      - yes
      - f3db met, group_delay met
    * - ss_hot
      - ac
-     - code 0, f3db 40.23 MHz, untrimmed 29.09 MHz, group delay 0.57 %
+     - code 1, f3db 38.92 MHz, untrimmed 30.74 MHz, group delay 1.59 %
      - yes
      - f3db met, group_delay met
    * - ff_cold
      - ac
-     - code 7, f3db 39.01 MHz, untrimmed 61.54 MHz, group delay 3.12 %
+     - code 7, f3db 39.97 MHz, untrimmed 65.70 MHz, group delay 2.58 %
      - yes
      - f3db met, group_delay met
    * - ff_hot
      - ac
-     - code 6, f3db 39.29 MHz, untrimmed 56.35 MHz, group delay 1.33 %
+     - code 6, f3db 40.44 MHz, untrimmed 59.74 MHz, group delay 2.98 %
      - yes
      - f3db met, group_delay met
 

@@ -7,12 +7,13 @@ and common-mode feedback (CMFB). It takes a differential input from a 100 ohm so
 300 fF per output side, runs from one 1.62 to 1.98 V supply at -40 to 85 C, and is tuned by a
 static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
 
-This release is the whole filter on transistors (schematic), with its common-mode control
-worked over the fixed-seed mismatch samples. At all five corners it meets every transistor row
-of the specification but HD2 with mismatch, which is met at tt, ss_hot and ff_hot and missed at
-ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. The Python
-model and the layout come next. What is not met or not built yet is listed in `signoff/pending`,
-which CI prints.
+This release has its node cell drawn in Magic from the kit's device generators and extracted:
+all four node cells of the filter simulate the extracted netlist, while the CMFF-only OTAs, the
+terminations and the bias stay schematic. At all five corners the filter meets every transistor
+row of the specification but HD2 with mismatch, which is met at ss_hot and ff_hot and missed at
+tt, ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. The
+Python model comes next. What is not met or not built yet is listed in `signoff/pending`, which
+CI prints.
 
 ## Block diagram
 
@@ -24,7 +25,8 @@ which CI prints.
                       ota_node       ota_node       ota_node       ota_node
                                                                            
    ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
-                                     node, + capbank (trimmed MIM pair, code t2 t1 t0)
+                                     node, + capbank (trimmed MIM pair, code t2 t1 t0); the
+                                     drawn cell (layout/ota_node.tcl), extracted in the filter
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
                                      detector copy against a reference at vcm, integrated on
                                      cmc -> CMFB sources against fixed sinks
@@ -39,63 +41,95 @@ which CI prints.
                                      common-mode conductance at node 1
 ```
 
-Every node has the same capacitance, 2.07 pF per side at code 3, of which 0.494 pF is untrimmed
-and equalised with MIM top-ups. The couplings follow the element values of the equally
+Every node has the same capacitance, 2.03 pF per side at code 3 on the extracted cell
+(`benches/blocks/node_cap.sp`), of which 0.66 pF is untrimmed (the node cell's extracted wiring,
+the readers' gates, the writers' drains, the load at node 4) and equalised with MIM top-ups at
+nodes 1 to 3. The couplings follow the element values of the equally
 terminated ladder. The full OTA of each node is 1.35 unit OTAs (409 uS at tt); the unit's gm
 follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-All figures are from the schematic (kit transistors with junction areas and estimated wire
-loads, no extraction), from the run `signoff run signoff/bessel.toml` of this release (the run
-that CI makes), at the best trim code of each corner. Corners: tt 1.8 V 27 C; ss_cold 1.62 V
--40 C, high R and C; ss_hot 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C;
-ff_hot 1.98 V 85 C, low R and C.
+The figures are from the run `signoff run signoff/bessel.toml` of this release (the run that CI
+makes), with the four node cells extracted (capacitance only, Magic) and the rest schematic (kit
+transistors with junction areas and estimated wire loads for the routing between the cells), at
+the best trim code of each corner. signoff prints them as "on the schematic", because the CMFF
+OTAs and the bias have no layout. The schematic column is the release before this one, whose
+node cell was schematic. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C; ss_hot
+1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R and C.
 
-| row | limit | tt | worst corner | status |
-|---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 41.54 MHz (code 3) | 39.01 MHz at ff_cold (code 7), 41.84 at ss_cold (code 0) | met |
-| group delay deviation, 1 to 40 MHz | at most 6 % | 1.01 % | 3.12 % at ff_cold | met |
-| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -46.4 dBc | -41.9 dBc at ss_hot | met |
-| HD3 stretch | at most -45 dBc | -46.4 dBc | -41.9 dBc at ss_hot | stretch, missed |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -46.0 dBc | -34.5 dBc at ss_cold (sample 6), -41.1 at ff_cold | pending |
-| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -43.8 dBc | -35.2 dBc at ss_cold (sample 6), -40.7 at ss_hot | pending |
-| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.5 mV | 14.5 mV at ss_cold (sample 2) | met |
-| common-mode phase margin, worst node, trimmed code | at least 50 deg | 69.6 deg | 63.4 deg at ff_cold (node 1, code 7) | met |
-| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 420.4 (27 C), 437.5 (85 C) | tt only | met |
-| supply current | at most 6 mA | 5.54 mA | tt only | met |
-| start-up settle | at most 1 us | 0.51 us | 0.65 us at ss_hot | met |
-| function: 160 MHz against 10 MHz | at most -30 dB | -36.4 dB | -34.4 dB at ss_cold | met |
-| model HD3 against transistors | within 3 dB | model not built | | pending |
+| row | limit | tt | worst corner, extracted cells | schematic cell, worst | status |
+|---|---|---|---|---|---|
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.06 MHz (code 4) | 38.92 MHz at ss_hot (code 1), 40.97 at ss_cold (code 1) | 39.01 to 41.84 MHz | met |
+| group delay deviation, 1 to 40 MHz | at most 6 % | 0.75 % | 2.98 % at ff_hot | 3.12 % | met |
+| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -45.9 dBc | -41.5 dBc at ss_hot | -41.9 dBc | met |
+| HD3 stretch | at most -45 dBc | -45.9 dBc | -41.5 dBc at ss_hot | -41.9 dBc | stretch, missed |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -43.6 dBc | -33.1 dBc at ss_cold (sample 16), -38.7 at ff_cold | -34.5 dBc | pending |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -43.2 dBc | -35.5 dBc at ss_cold (sample 6), -40.8 at ss_hot | -35.2 dBc | pending |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 16.0 mV | 19.4 mV at ss_cold (sample 1) | 14.5 mV | met |
+| common-mode phase margin, worst node, trimmed code | at least 50 deg | 68.6 deg | 63.2 deg at ff_cold (node 1, code 7) | 63.4 deg | met |
+| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 416.6 (27 C), 448.6 (85 C) | tt only | 420.4, 437.5 | met |
+| supply current | at most 6 mA | 5.54 mA | tt only | 5.54 mA | met |
+| start-up settle | at most 1 us | 0.51 us | 0.65 us at ss_hot | 0.65 us | met |
+| function: 160 MHz against 10 MHz | at most -30 dB | -39.3 dB | -36.1 dB at ss_cold | -34.4 dB | met |
+| model HD3 against transistors | within 3 dB | model not built | | | pending |
 
-Worst of 16 per corner for the two mismatch rows, same run: HD2 -46.0 (tt), -34.5 (ss_cold),
--46.2 (ss_hot), -41.1 (ff_cold), -52.7 dBc (ff_hot); HD3 -43.8, -35.2, -40.7, -41.4 and -47.6 dBc.
-The inner nodes' DC common mode stays within 27.4 mV of vcm over the samples. The untrimmed -3 dB
-frequency (code 3) spans 29.1 MHz (ss_hot) to 61.5 MHz (ff_cold), same run; ss_hot and ss_cold
-use code 0 and ff_cold code 7, the ends of the trim range, each with half a step to spare. The
-planted fault that removes the bias start-up leg fails the startup row, as it must (same run).
-`doc/design_notes.rst` gives each design failure with its cause and fix, the changes from the
-plan, the three attempts on HD2 with their figures and the analysis of the miss, and the
-crossings table; `doc/design_review.rst` maps each review finding to the bench that covers it.
+Worst of 16 per corner for the two mismatch rows, same run: HD2 -43.6 (tt), -33.1 (ss_cold),
+-47.9 (ss_hot), -38.7 (ff_cold), -53.0 dBc (ff_hot); HD3 -43.2, -35.5, -40.8, -41.5 and -47.4
+dBc. The extracted netlist gives each drawn finger its own mismatch draw, where the schematic gave
+each multi-finger device one, so these samples are new draws of the same spread, not the same
+dies. The inner nodes' DC common mode stays within 27.0 mV of vcm over the samples. The
+untrimmed -3 dB frequency (code 3) spans 30.7 MHz (ss_hot) to 65.7 MHz (ff_cold), same run. The
+noise at 85 C is met with 0.3% to spare, because the trim map was lifted 1.5% to centre the
+corners on 40 MHz and tt then trims to code 3 at 85 C. The planted fault that removes the bias
+start-up leg fails the startup row, as it must (same run).
+
+### Drawn node cell
+
+![node cell layout](doc/ota_node_layout.png)
+
+The node cell (`ota_node`: the full OTA over its trimmed capacitor pair) is 77.0 by 140.1 um,
+10,756 um2, with the bank below and the OTA above. Its drivers and detector, each side's PMOS
+load and mirror, and the feedback and CMFF devices are interdigitated in common-centroid rows
+between dummies, and the two sides are mirror images, so the extracted wiring of each p and n
+pair agrees within 1%. `signoff run signoff/ota_node.toml` of this release gives zero DRC errors
+in the kit's KLayout deck and Magic's rules, an LVS match (111 devices, 13 ports), and the node
+cell's own common-mode phase margin, 63.1 deg worst (ff_cold) against 50 deg, with the node cell
+extracted and its neighbours schematic CMFF OTAs. The planted layout fault, two driver fingers
+wired to the other side's input, fails its LVS, as it must (same run). The picture is drawn by
+`scripts/layout_png.py` (`make doc/ota_node_layout.png`) from the GDS that `make layout` writes.
+
+`doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
+from the plan, the three attempts on HD2 with their figures and the analysis of the miss, the
+rows before and after extraction, and the crossings table; `doc/design_review.rst` maps each
+review finding to the bench that covers it.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It
-runs every bench of `signoff/bessel.toml` at the five corners, with the fixed-seed mismatch
-samples, and holds each figure to the locked limits in `signoff/bessel.limits.toml`. Its last line
-is the verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that
-failed is on the pending list, `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and
+Magic, netgen and KLayout, which it runs on the layout. There are two configurations:
+
+| configuration | kind | what it judges |
+|---|---|---|
+| `signoff/bessel.toml` | models | every row of the specification, on the whole filter with the extracted node cells, at the five corners and over the fixed-seed mismatch samples, against `signoff/bessel.limits.toml` |
+| `signoff/ota_node.toml` | analog | the drawn node cell: DRC, LVS and extraction, and its own common-mode loop (`benches/nodeloop.sp`), against `signoff/ota_node.limits.toml` |
+
+The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
+means that everything that failed is on the pending list, `signoff/pending`. This release's
+verdicts are SIGNOFF OPEN for the filter and SIGNOFF PASS for the node cell.
 
 ## Use
 
-Set-up needs Python 3 with numpy and pytest, ngspice, `signoff`, and the SKY130 kit
-under `PDK_ROOT`. Two commands do everything from a clean clone:
+Set-up needs Python 3 with numpy and pytest, ngspice, Magic, netgen, KLayout, `signoff`, and the
+SKY130 kit under `PDK_ROOT`. Two commands do everything from a clean clone:
 
     make tt      # the main job: the whole filter at the typical corner (two tones from power-up)
     make test    # the unit tests, then the whole sign-off run
 
-`make tt` installs the Python packages if they are missing and runs the lowpass bench at tt;
-`make test` runs `pytest` on `tests/` and `signoff run signoff/bessel.toml` whole. `.ci/run` does
+Both first run `make layout`, which draws the node cell with Magic into `build/layout/` (the
+GDS is never committed). `make tt` installs the Python packages if they are missing and runs the
+lowpass bench at tt; `make test` runs `pytest` on `tests/` and `signoff run` whole on both
+configurations. `.ci/run` does
 the same in CI, after installing what it uses and checking that the capacitor bank's generated
 netlist is current.
 
@@ -123,12 +157,15 @@ failures included. Run it again after a change to the cells. `JOBS=N` sets the c
 - `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass), `benches/blocks/` the
   block benches, and `benches/crossings.toml`, the crossing corners for `signoff sim` (kept out of
   `signoff/`, so CI does not run it).
-- `signoff/` the sign-off configuration, its locked limits and the pending list.
+- `layout/` the Magic Tcl scripts of the node cell (`ota_node.tcl`) and its two parts
+  (`ota_full.tcl`, `capbank.tcl`, which reads its sizes from `cells/capbank.spice`).
+- `signoff/` the two sign-off configurations, their locked limits and the pending list.
 - `bessel/` the measurement code that the benches' post scripts call: coherent DFT and
   harmonics, group delay, phase margin, settle time.
-- `scripts/` the capacitor bank's generator and `scripts/crossings.py`, which writes the
-  crossings table.
+- `scripts/` the capacitor bank's generator, `scripts/crossings.py`, which writes the crossings
+  table, and `scripts/layout_png.py`, which draws the layout picture.
 - `tests/` the tests of that code and of the crossings table, and DC sign and balance checks of
   the OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`); inputs in
-  `tests/cases/`, and the planted fault in `tests/faults/`.
-- `doc/` design notes, with the generated crossings table, and the design review table.
+  `tests/cases/`, and the planted faults (one in the bias, one in the layout) in `tests/faults/`.
+- `doc/` design notes, with the generated crossings table, the design review table and the
+  layout picture.
