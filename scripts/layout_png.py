@@ -11,8 +11,7 @@ def main():
     parser = argparse.ArgumentParser(description="draw a GDS file as a PNG picture")
     parser.add_argument("gds")
     parser.add_argument("png")
-    parser.add_argument("--width", type=int, default=900)
-    parser.add_argument("--height", type=int, default=700)
+    parser.add_argument("--width", type=int, default=560, help="picture width in pixels")
     arguments = parser.parse_args()
 
     # Use the kit's layer colours, so the picture reads like the kit's own views
@@ -30,7 +29,11 @@ def main():
     view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(arguments.png, arguments.width, arguments.height)
+
+    # Keep the cell's own aspect ratio
+    box = view.cellview(0).layout().top_cell().dbbox()
+    height = round(arguments.width * box.height() / box.width())
+    view.save_image(arguments.png, arguments.width, height)
     print(f"layout_png: wrote {arguments.png}", flush=True)
     return 0
 
