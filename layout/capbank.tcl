@@ -1,6 +1,7 @@
 # Capacitor bank layout
 
 drc off
+source [file join [file dirname [info script]] ntap.tcl]
 load capbank -force
 box 0 0 0 0
 
@@ -150,15 +151,7 @@ foreach {k w l pmos_finger nmos_finger} $units {
 
     rect metal1 -$half [expr {$base + $vdd_y - 0.24}] $half [expr {$base + $vdd_y + 0.24}]
     box [um [expr {0.3 - $half}]] [um [expr {$base + $vdd_y - 0.085}]] [um [expr {$half - 0.3}]] [um [expr {$base + $vdd_y + 0.085}]]
-    paint nsc
-    box grow e 0.08um
-    box grow w 0.08um
-    paint li
-    box grow e 0.04um
-    box grow w 0.04um
-    paint nsd
-    box grow e -0.12um
-    box grow w -0.12um
+    ntap_draw
     sky130::mcon_draw
     rect nwell -$half [expr {$base + [lindex $well 0]}] $half [expr {$base + [lindex $well 1]}]
 }

@@ -1,6 +1,7 @@
 # Full OTA with CMFB, size 1.35
 
 drc off
+source [file join [file dirname [info script]] ntap.tcl]
 units internal
 snap internal
 load ota_full -force
@@ -120,15 +121,7 @@ proc rail {net y} {
     if {$net eq "vss"} {
         sky130::subconn_draw
     } else {
-        paint nsc
-        box grow e 0.08um
-        box grow w 0.08um
-        paint li
-        box grow e 0.04um
-        box grow w 0.04um
-        paint nsd
-        box grow e -0.12um
-        box grow w -0.12um
+        ntap_draw
     }
     sky130::mcon_draw
     rect metal1 -$edge [expr {$y - 0.4}] $edge [expr {$y + 0.4}]
