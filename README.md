@@ -164,8 +164,9 @@ failures included. Run it again after a change to the cells. `JOBS=N` sets the c
   harmonics, group delay, phase margin, settle time.
 - `scripts/` the capacitor bank's generator, `scripts/crossings.py`, which writes the crossings
   table, and `scripts/layout_png.py`, which draws the layout picture.
-- `tests/` the tests of that code and of the crossings table, and DC sign and balance checks of
-  the OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`); inputs in
+- `tests/` the tests of that code and of the crossings table, DC sign and balance checks of the
+  OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`), and a check that the
+  nodeloop bench repeats the filter's node networks exactly; inputs in
   `tests/cases/`, and the planted faults (one in the bias, one in the layout) in `tests/faults/`.
 - `doc/` design notes, with the generated crossings table, the design review table and the
   layout picture.
