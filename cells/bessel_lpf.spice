@@ -63,7 +63,7 @@ XCcm4 cmr4 vss sky130_fd_pr__cap_mim_m3_1 w=42.4 l=42.4
 
 * top-up pairs that give nodes 1 to 3 the untrimmed capacitance of node 4 (load, wiring, readers'
 * gates and writers' drains). Set on the extracted node cell, whose output wiring (30 fF a side)
-* lands on nodes 2 and 3 twice; benches/blocks/node_cap.sp then reads 2.07 pF a side at code 3 at
+* lands on nodes 2 and 3 twice; benches/blocks/node_cap.sp then reads 2.03 pF a side at code 3 at
 * all four nodes
 * node 1: 389 fF
 XCt1p x1p vss sky130_fd_pr__cap_mim_m3_1 w=13.79 l=13.79

@@ -7,7 +7,7 @@ box 0 0 0 0
 
 # Read the sizes from the generated netlist
 # The finger widths are half the schematic w, which is the total of both fingers.
-set netlist [open ../../cells/capbank.spice]
+set netlist [open [file join [file dirname [info script]] .. cells capbank.spice]]
 set text [read $netlist]
 close $netlist
 
