@@ -9,8 +9,11 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 BLOCKS = $(sort $(basename $(notdir $(wildcard benches/blocks/*.sp))))
 JOBS ?= 2
+RUN ?= build/signoff/bessel
+RUN_LABEL ?= $(RUN)
+DATASHEET = doc/datasheet
 
-.PHONY: deps tt test pytest layout signoff blocks crossings clean
+.PHONY: deps tt test pytest layout signoff blocks crossings plots clean
 
 # Install the Python packages that the measurement code and tests import
 deps:
@@ -58,6 +61,18 @@ blocks: layout
 # write the table into the design notes
 crossings: deps layout
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
+
+# Draw the datasheet's plots and tables from a whole sign-off run, and the layout picture.
+# matplotlib is installed here only, since neither CI nor the tests need it.
+plots: doc/ota_node_layout.png
+	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet numpy matplotlib
+	mkdir -p $(DATASHEET)
+	$(PYTHON) scripts/plot_response.py $(RUN) $(DATASHEET)/response.png --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_trim.py $(RUN) $(DATASHEET)/trim.png --table $(DATASHEET)/trim.rst \
+		--label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_spectrum.py $(RUN) $(DATASHEET)/spectrum.png --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/datasheet_table.py $(RUN) $(DATASHEET)/performance.rst --label "$(RUN_LABEL)"
 
 clean:
 	rm -rf build
