@@ -323,7 +323,7 @@ The node cell is drawn as three Magic Tcl scripts under ``layout/``: ``capbank.t
 ``ota_full.tcl`` place the kit's generated devices (``magic::gencell``) and wire them with straight
 metal runs and the kit's via procedures, and ``ota_node.tcl`` places the bank below the OTA and
 joins them. ``make layout`` runs Magic on the three in an emptied ``build/layout/``, because
-Magic loads any stale .mag file that it finds there. The cell is 77.0 by 140.1 um (10,756 um2,
+Magic loads any stale .mag file that it finds there. The cell is 77.0 by 139.7 um (10,756 um2,
 the area figure of ``signoff run signoff/ota_node.toml``), and ``doc/ota_node_layout.png`` shows
 it. The bank reads its sizes from ``cells/capbank.spice``, so the drawing follows the generator.
 Each node's cmc network and top-up pair stay in the filter, since they differ from node to node.

@@ -1,0 +1,338 @@
+40 MHz Bessel-Thomson lowpass on SKY130
+=======================================
+
+This IP is a fourth-order linear-phase Bessel-Thomson lowpass with a 40 MHz cutoff, meant as the
+anti-alias and equalizer stage ahead of the ADC in a read-channel receiver. It is an OTA-C
+simulation of a doubly terminated LC ladder with four integrating nodes. Every transconductor is a
+fully balanced pseudo-differential OTA whose detector branch senses the common mode of its own
+inputs, and that one branch gives both common-mode feedforward inside the OTA and common-mode
+feedback for the node that the OTA reads. The cutoff is set by a static 3-bit capacitor trim
+code. The circuits are hand-written SPICE on the kit's devices, and the top cell is
+``bessel_lpf``.
+
+Each of the four nodes is one node cell (``ota_node``), a full OTA over its trimmed MIM capacitor
+pair. The node cell is drawn in Magic and extracted. The CMFF-only OTAs, the terminations, the
+common-mode loop networks and the bias block are not drawn and are simulated as schematic.
+
+Unless a figure names another run, it is from the sign-off run signoff-bessel-0634
+(``signoff run signoff/bessel.toml``, 2026-12-25 06:34 UTC), in which the four node cells were
+extracted with capacitance only and every other block was schematic. signoff labels such a run
+"schematic" because some blocks have no layout. No figure here comes from the model, which is not
+built yet.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - function
+   * - inp, inn
+     - input
+     - Differential signal input. It is the gates of the input OTA (g_in) and draws no DC
+       current. Its common mode must be vcm.
+   * - outp, outn
+     - output
+     - Differential output, non-inverting (outp rises with inp). It is node 4 of the ladder and
+       drives the 300 fF per side of the ADC input.
+   * - t0, t1, t2
+     - input
+     - Trim code, t0 the least significant bit. Each pin is a static CMOS input held at vss or
+       vdd.
+   * - vcm
+     - output
+     - Common-mode reference from the bias block (the gate voltage of a replica of the OTA
+       driver), about 3.3 kohm. The stage that drives the filter sets its output common mode to
+       it.
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V.
+   * - vss
+     - ground
+     - Ground and NMOS body.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - condition
+     - value
+   * - supply vdd
+     - 1.62 to 1.98 V, one supply
+   * - temperature
+     - -40 to 85 C
+   * - source
+     - 100 ohm differential (50 ohm a side), common mode at vcm
+   * - load
+     - 300 fF per output side
+   * - signal level
+     - 300 mVpp differential at the output
+   * - trim code
+     - static on t2 t1 t0, chosen for the die
+
+The corners of the sign-off run pair slow transistors with low supply and high resistors and
+capacitors, and fast transistors with high supply and low ones:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - transistors
+     - vdd
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - tt
+     - 1.8 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.62 V
+     - 85 C
+     - high
+   * - ff_cold
+     - ff
+     - 1.98 V
+     - -40 C
+     - low
+   * - ff_hot
+     - ff
+     - 1.98 V
+     - 85 C
+     - low
+
+Input common mode
+   vcm is a reference, not a supply. Load it with gates only, because any DC current shifts it
+   through its 3.3 kohm. In the testbenches the source is referred to vcm and its 50 ohm
+   resistors carry no DC current. vcm is 0.951 V at tt and 0.908 (ss_cold) to 1.031 V (ff_hot)
+   over the corners, and every node's common-mode loop holds its node near it.
+
+Trim code
+   Each code step adds about 9.5% to the capacitance of every node, so a higher code gives a
+   lower cutoff. The filter has no tuning loop of its own, so you must choose the code for each
+   die and hold it on t2 t1 t0. The testbenches choose it with an AC sweep at every code and take
+   the code whose -3 dB frequency is nearest 40 MHz, the lower code on a tie. The code is decoded
+   to a thermometer by static gates inside each capacitor bank, so it needs no clock and draws
+   no current once settled. Every figure here was simulated with the code held from power-up.
+   Changing the code while the filter runs was not simulated.
+
+Performance
+-----------
+
+The table gives each row of the specification and the project's own rows, with the minimum, the
+tt figure and the maximum over the five corners, the place of the worst figure and whether the
+row is met.
+
+.. include:: datasheet/performance.rst
+
+Three rows are missed. HD2 over the 16 fixed-seed mismatch samples misses -45 dBc at tt, ss_cold
+and ff_cold (13 of 80 samples outside). The worst sample at each corner gives -43.6 (tt), -33.1
+(ss_cold), -47.9 (ss_hot), -38.7 (ff_cold) and -53.0 dBc (ff_hot). The project's HD3 row over the
+same samples is missed at ss_cold alone (-35.5 dBc, 8 of 16 samples outside), in the samples
+whose HD2 is worst. The stretch row for HD3 is missed at ss_cold and ss_hot (-41.7 and -41.5
+dBc), and a stretch row gates nothing. The limits stand, and the analysis of the HD2 miss is in
+the design notes (Rows not met yet).
+
+The five corners are the ones that the specification's rows judge. At the crossing corners
+(slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
+transistors), ``make crossings`` of this release, with the node cells extracted and the other
+blocks schematic, misses the group delay row at three of them. It reads 8.14% at
+ff_cold_rchigh, 7.25% at ff_hot_lv and 6.16% at sf_hot, against 6%. The design notes give these
+figures and the reason why no fixed termination mends both ends (Crossings, and Rows not met
+yet).
+
+The nominal HD2 of the spectrum below is -115.5 dBc, because a die without mismatch has no
+common mode at the signal frequency. On a real die HD2 is set by mismatch, as the sample rows
+show.
+
+Cutoff, untrimmed spread and drift
+----------------------------------
+
+After trim the -3 dB frequency lies within 38.92 (ss_hot) to 40.97 MHz (ss_cold), inside the
+specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.74 MHz at ss_hot to 65.70 MHz
+at ff_cold, or 0.77 to 1.64 times 40 MHz, because the resistors and MIM capacitors move with
+the corner, and the OTAs' excess phase raises the cutoff further.
+
+.. include:: datasheet/trim.rst
+
+The drift from -40 to 85 C at a fixed code is read from the corner pairs that differ in
+temperature alone. At the slow corners it is -3.6% (code 0) to -10.5% (code 7), and -5.0% at
+their trimmed code 1. At the fast corners it is -9.0% to -14.2%, and -10.0% at code 6 and
+-10.3% at code 7.
+
+Note that the specification judges every corner at its own best code. A fast die trimmed at one
+end of the temperature range leaves the window at the other end (code 7 gives 39.97 MHz at -40 C
+and 35.84 MHz at 85 C, code 6 gives 44.96 and 40.44 MHz). If your die must hold 40 MHz within 6%
+over the whole range, you must choose the code again when the temperature has moved.
+
+Gain, delay and supply current
+------------------------------
+
+Passband gain and group delay
+   The passband gain is -2.67 dB at tt, and -1.77 (ff_cold) to -3.75 dB (ss_hot) over the
+   corners, a spread of 2.0 dB. It is set by the OTAs' output conductance, the only loss at
+   the inner nodes. The DC group delay is 10.27 ns at tt, and 9.51 (ss_cold) to 10.58 ns
+   (ss_hot) over the corners.
+
+Supply current
+   The idle supply current after power-up is 5.54 mA at tt, the only corner that the
+   specification bounds. The startup testbench reads 3.43 (ss_cold), 5.26 (ss_hot), 5.58
+   (ff_cold) and 8.65 mA (ff_hot) at the other corners. The constant-gm bias holds gm and not
+   current, so the current is highest where the resistors are low and the mobility is low, and
+   you should size the supply for about 8.7 mA.
+
+Area
+----
+
+The node cell is drawn and measures 77.0 by 139.7 um (10,756 um2), with the capacitor bank below
+and the OTA above. The rest of the filter is not drawn. The figures for it below are estimates,
+summed from the device sizes in the netlists (the MIM plate w by l, each transistor finger's gate
+plus its source and drain areas, each resistor's body).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 36
+
+   * - part
+     - area, um2
+     - source
+   * - node cell
+     - 10,756
+     - drawn, from its GDS
+   * - four node cells
+     - 43,023
+     - drawn
+   * - MIM capacitors outside the node cells (cmc networks 22,815, node-1 midpoint 4,998,
+       top-ups 706)
+     - 28,500
+     - estimate, plate area
+   * - transistors outside the node cells (five CMFF-only OTAs 1,562, bias 364)
+     - 1,930
+     - estimate, active area
+   * - resistor bodies (terminations, cmc networks, bias)
+     - 75
+     - estimate
+   * - whole filter
+     - at least 73,500
+     - drawn cells plus the estimates
+
+The same sum for the node cell gives 2,144 um2 (1,509 um2 of MIM and 635 um2 of transistors),
+against its drawn 10,756 um2, which adds the wiring, spacing, wells, taps and dummies. The rest
+of the filter is mostly a few large MIM plates, which pack far more densely than the node cell's
+small devices, so its drawn area is expected to lie much nearer its summed area than the node
+cell's does. That is an expectation, not a layout figure.
+
+Plots
+-----
+
+.. figure:: datasheet/response.png
+   :width: 100%
+
+   Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code.
+   Sign-off run signoff-bessel-0634, node cells extracted, other blocks schematic.
+
+.. figure:: datasheet/trim.png
+   :width: 100%
+
+   -3 dB frequency of every trim code at each corner, with the specification's window and the
+   chosen code of each corner ringed. Sign-off run signoff-bessel-0634, node cells extracted,
+   other blocks schematic.
+
+.. figure:: datasheet/spectrum.png
+   :width: 100%
+
+   Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
+   by a coherent DFT of the last eight periods of the hd testbench's transient. Sign-off run
+   signoff-bessel-0634, node cells extracted, other blocks schematic.
+
+.. figure:: ota_node_layout.png
+   :width: 45%
+
+   The drawn node cell, 77.0 by 139.7 um, from the layout scripts of this release (a layout, not
+   a simulated figure).
+
+Changes from the published design
+---------------------------------
+
+The architecture is that of Nonlinear Effects in Pseudo Differential OTAs With CMFB (IEEE
+Transactions on Circuits and Systems II, vol. 50, no. 10, October 2003), whose filter was built
+in a 0.5 um process on a +-1.65 V supply. The changes below were made to carry it into SKY130 at
+1.8 V or to meet the specification. The design notes give the measurements behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - change
+     - reason
+   * - Tuning moved from the common-mode voltage to a 3-bit capacitor trim.
+     - The published OTA is tuned by its input common mode (Section IV), which costs too much
+       headroom at 1.62 V and changes the OTA's linearity with the tuning. Here a constant-gm
+       bias holds every gm to one res_high_po resistor, and eight geometric capacitor steps move
+       the cutoff.
+   * - One 1.62 to 1.98 V supply in place of +-1.65 V.
+     - The kit's 1.8 V devices. The drivers' sources are at vss, and the common mode (vcm, about
+       0.95 V) is the gate voltage of a replica driver at the bias current, so each driver's gm
+       tracks the resistor and not the supply.
+   * - Channel length chosen against the mobility term.
+     - The short-channel HD3 of the OTA comes from mobility degradation, whose field term falls as
+       1/L (Section III-C). The NMOS drivers, detectors, references and sinks are 1 um long, which
+       also lowers their flicker noise, and the drivers' Vov (2 Id / gm) is 0.38 V at tt. Every
+       PMOS finger is a low-threshold 2.73/0.6 um device, because the regular-threshold one has
+       no headroom at 1.62 V and 0.6 um balances matching against the mirror pole.
+   * - The terminations g_11 and g_44 are resistors.
+     - Self-connected CMFF-only OTAs gave the end nodes a positive common-mode feedback from
+       their CMFF residue, their noise and about 2.2 mA. A res_high_po resistor of 2/g across the
+       node gives the same differential conductance with none of these, and follows the bias
+       resistor over the corners. Both are 10% below 2/g to damp the OTAs' excess phase, which
+       had peaked the group delay.
+   * - The filter is scaled by 1.35.
+     - Every transconductance and capacitance is 1.35 times the first design, against the 450
+       uVrms noise limit, paid for with the current that the resistor terminations freed.
+   * - Common-mode control over mismatch.
+     - The first built filter's mismatch samples gave HD2 of -27.2 dBc at ss_cold and output
+       common modes up to 111 mV from vcm. Four changes followed. The common-mode feedback became
+       an integrating comparison at cmc, for DC loop gains of 10 to 100. The PMOS fingers went
+       from 0.5 to 0.6 um, against the load-to-mirror threshold error. Node 1's termination was
+       split at a midpoint held by 10 pF, for a common-mode conductance at the signal frequency.
+       Each driver became four 1 um fingers with one such finger per detector device, so the
+       CMFF ratio holds over the corners. The drawn cell then placed the drivers, detectors,
+       loads and mirrors in common-centroid rows. HD2 is still missed (see Performance).
+
+Logic
+-----
+
+The filter contains no synthesised logic. The trim code is a static pin, decoded in each
+capacitor bank by that bank's own CMOS gates, and nothing is clocked or stored. There is
+therefore no logic testbench, no logic flow and no logic fault.
+
+Model
+-----
+
+The model's figures will be added here together with the model.
+
+Regenerating the tables and plots
+---------------------------------
+
+The tables and plots of this datasheet are generated from a whole sign-off run by
+``make plots``, which installs matplotlib if it is missing and also redraws the layout picture.
+It reads ``build/signoff/bessel`` unless you name another run:
+
+.. code-block:: sh
+
+   make plots RUN=build/signoff/bessel RUN_LABEL="a name for the run"
+
+Every generated file starts with a line that names its script and its run, and every plot and
+table says which blocks were extracted.
