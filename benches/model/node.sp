@@ -1,0 +1,65 @@
+* Model characterisation: the node cell at the filter's bias
+
+.include $ROOT/cells/ota_node.spice
+.include $ROOT/benches/code.inc
+Vdd vdd 0 {vdd}
+Xbias vcm vdd 0 bias
+
+* drives and holds from a copy of vcm, so that no load moves the bias block
+Ecm cm 0 vcm 0 1
+Vd d 0 dc 0 ac 1
+Vc c 0 dc 0 ac 0
+Edp dp cm d 0 0.5
+Edn dn cm d 0 -0.5
+Ecc cc cm c 0 1
+
+* node cell, differential drive, feedback outputs held as well
+Xnd dp dn nfp nfn ncmc ndp ndn t0 t1 t2 vcm vdd 0 ota_node
+Vndp ndp cm 0
+Vndn ndn cm 0
+Vnfp nfp cm 0
+Vnfn nfn cm 0
+XRcm ncmc ncmr 0 sky130_fd_pr__res_high_po w=0.69 l=2.2
+XCcm ncmr 0 sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+
+* node cell, common-mode drive
+Xnc cc cc ncfp ncfn nccmc ncp ncn t0 t1 t2 vcm vdd 0 ota_node
+Vncp ncp cm 0
+Vncn ncn cm 0
+Vncfp ncfp cm 0
+Vncfn ncfn cm 0
+XRcmc nccmc nccmr 0 sky130_fd_pr__res_high_po w=0.69 l=2.2
+XCcmc nccmr 0 sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+
+* differential output currents as voltages, 1 V per A, for the noise runs
+Hn nn 0 poly(2) Vndp Vndn 0 1 -1
+Hf nf 0 poly(2) Vnfp Vnfn 0 1 -1
+Rnn nn 0 1meg
+Rnf nf 0 1meg
+
+.control
+set wr_singlescale
+
+* transconductance and common-mode residue against frequency
+ac dec 20 1k 2g
+let gm = i(vndp) - i(vndn)
+wrdata gm.dat gm
+alter vd acmag = 0
+alter vc acmag = 1
+ac dec 20 1k 2g
+let residue = (i(vncp) + i(vncn)) / 2
+wrdata residue.dat residue
+alter vc acmag = 0
+alter vd acmag = 1
+
+* output current noise of the main and the feedback outputs
+noise v(nn) vd dec 10 1k 1g
+setplot previous
+let current_noise = onoise_spectrum
+wrdata noise.dat current_noise
+noise v(nf) vd dec 10 1k 1g
+setplot previous
+let feedback_noise = onoise_spectrum
+wrdata noise_feedback.dat feedback_noise
+.endc
+.end

@@ -1,0 +1,116 @@
+"""The model bench: block runs, the model, and its comparison with a transistor transient.
+
+Run by signoff as a command bench (`python3 -m model.bench`), once per corner, in $SIGNOFF_DIR.
+`python3 -m model.bench --parameters FILE` runs the model alone on a parameter file.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bessel import response, waves
+
+from . import effects, spice
+from .characterise import characterise
+from .filter import Filter
+from .ladder import interpolate
+from .params import ParameterError, read
+
+TONE = 10e6
+GROUP = 16
+
+
+def show(name, value):
+    print(f"model.{name} = {value:.6g}", flush=True)
+
+
+def db(ratio):
+    return 20 * np.log10(ratio)
+
+
+def worst_of(values, group=GROUP):
+    """Median over groups of `group` draws of the largest draw in each group."""
+    count = len(values) // group
+    return float(np.median(np.max(values[: count * group].reshape(count, group), axis=1)))
+
+
+def evaluate(parameters):
+    """Every figure of the model at the parameters' corner, as {name: value}."""
+    model = Filter(parameters)
+    reference = parameters["transistor"]
+    amplitude = reference["fundamental_v"]
+    figures = {}
+
+    # linear response
+    frequency = np.logspace(6, np.log10(300e6), 400)
+    figures["f3db_mhz"] = response.corner_frequency(frequency, model.response(frequency)) / 1e6
+
+    # block parameters
+    node = parameters["node"]
+    driver = model.ladder.blocks[node["size"]]["driver"]
+    figures["vov_v"] = driver["vov"]
+    figures["theta_per_v"] = driver["theta"]
+    figures["ota_hd3_eq13_dbc"] = db(effects.short_channel_hd3(amplitude, driver["vov"],
+                                                                driver["theta"]))
+    gm_40 = interpolate(node["frequency"], node["gm"], 40e6)[0]
+    figures["node_gm_us"] = abs(node["gm"][0]) * 1e6
+    figures["node_excess_phase_40mhz_deg"] = float(effects.excess_phase_deg(gm_40))
+    figures["node_pole_mhz"] = float(effects.equivalent_pole_hz(40e6, gm_40)) / 1e6
+    held = model.ladder.held_couplings(TONE)
+    built, _ = model.ladder.admittance(TONE)
+    off = ~np.eye(len(held), dtype=bool) & (np.abs(held) > 0.01 * np.abs(held).max())
+    figures["coupling_error_pct"] = 100 * np.max(np.abs(built[off] / held[off] - 1))
+    for node, gain in enumerate(model.ladder.loop_gain(2 * TONE), 1):
+        figures[f"loop{node}_2f"] = abs(gain)
+
+    # third harmonic against the transistors
+    harmonic = model.harmonic_distortion(TONE, amplitude)
+    figures["hd3_dbc"] = db(harmonic["hd3"])
+    for part in ("short_channel", "common_mode", "drain_modulation"):
+        figures[f"hd3_{part}_dbc"] = db(harmonic[part])
+    for node, level in enumerate(harmonic["node_common_mode_2f"], 1):
+        figures[f"cm{node}_2f_mv"] = 1e3 * level
+        figures[f"transistor_cm{node}_2f_mv"] = 1e3 * reference["cm_2f_v"][node - 1]
+    figures["transistor_hd3_dbc"] = reference["hd3_dbc"]
+    figures["hd3_error_db"] = abs(figures["hd3_dbc"] - reference["hd3_dbc"])
+
+    # second harmonic over mismatch draws
+    mismatch = model.mismatch_hd2(TONE, amplitude)
+    figures["hd2_median_dbc"] = db(np.median(mismatch["hd2"]))
+    figures["hd2_worst16_dbc"] = db(worst_of(mismatch["hd2"]))
+    share = np.mean(mismatch["common_mode"] ** 2) / np.mean(mismatch["hd2"] ** 2)
+    figures["hd2_common_mode_share"] = share
+
+    # noise and dynamic range
+    noise = model.noise_rms()
+    figures["noise_uvrms"] = noise * 1e6
+    limit = model.amplitude_at_thd(TONE, amplitude, np.median(mismatch["hd2"]))
+    figures["thd1pct_mvpk"] = limit * 1e3
+    figures["dr_db"] = effects.signal_to_noise_db(limit / np.sqrt(2), noise)
+    return figures
+
+
+def main(argv):
+    try:
+        if len(argv) == 3 and argv[1] == "--parameters":
+            parameters = read(argv[2])
+        elif len(argv) == 1:
+            folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
+            parameters = read(characterise(folder))
+        else:
+            print("usage: python3 -m model.bench [--parameters FILE]", file=sys.stderr)
+            return 2
+        figures = evaluate(parameters)
+    except (ParameterError, spice.SimulationError, waves.WaveError, ValueError,
+            np.linalg.LinAlgError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        show(name, value)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

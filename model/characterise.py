@@ -1,0 +1,264 @@
+"""Block runs of the model bench, reduced to the model's parameter file."""
+
+import json
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from bessel import post, response, spectrum, waves
+
+from . import netlist, spice
+from .params import ParameterError, write
+
+ROOT = spice.ROOT
+CELLS = {"ota_node", "ota_cmff", "capbank", "bias"}
+PDK_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
+DRIVER_WINDOW = 0.2
+
+
+def complex_columns(path, count):
+    """Frequency and `count` complex columns of an AC wrdata file."""
+    data = waves.read_columns(path, 1 + 2 * count)
+    return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
+
+
+def transistor_run(folder):
+    """Run the hd bench's own deck: the reference transient, with its trim search."""
+    log = spice.run("benches/hd.sp", folder, CELLS)
+    code = re.search(r"trim: code\s+(\d)", log)
+    if not code:
+        raise spice.SimulationError("hd.sp: no trim code in the log")
+    tone, cycles, points = 10e6, 8, 1024
+    output, *modes, _ = post.window(folder, "hd.dat", 7, 1 / tone, cycles, points)
+    levels = spectrum.amplitudes(output, cycles, 3)
+    common = [spectrum.amplitudes(mode, cycles, 2)[1] for mode in modes]
+    return {"code": int(code.group(1)), "fundamental_v": levels[0],
+            "hd2_dbc": 20 * np.log10(levels[1] / levels[0]),
+            "hd3_dbc": 20 * np.log10(levels[2] / levels[0]), "cm_2f_v": common}
+
+
+def fit_driver(gate, current, vcm):
+    """beta, Vt and theta of the mobility-degradation law, fitted around vcm (eq. 9).
+
+    sqrt-free form: u^2 beta / 2 = Id (1 + theta u) is linear in beta and theta for a given Vt,
+    so Vt is searched and the other two solved by least squares.
+    """
+    near = np.abs(gate - vcm) <= DRIVER_WINDOW
+    gate, current = gate[near], current[near]
+    if len(gate) < 10:
+        raise ParameterError("driver sweep: too few points near vcm")
+
+    best = None
+    for vt in np.arange(vcm - 0.6, vcm - 0.02, 0.0005):
+        u = gate - vt
+        if np.any(u <= 0):
+            continue
+        matrix = np.column_stack([u**2 / 2, -current * u])
+        (beta, theta), *_ = np.linalg.lstsq(matrix, current, rcond=None)
+        error = np.sum((matrix @ [beta, theta] - current) ** 2)
+        if best is None or error < best[0]:
+            best = (error, beta, vt, theta)
+    if best is None:
+        raise ParameterError("driver sweep: no threshold fits")
+    _, beta, vt, theta = best
+    return {"beta": beta, "vt": vt, "theta": theta, "vov": vcm - vt}
+
+
+SURFACE_WINDOW = 0.2
+SURFACE_TERMS = [(i, j) for i in range(4) for j in range(4) if i + j <= 3]
+
+
+def fit_surface(vd, vo, common, difference):
+    """Polynomial of each output current in the input vd and the output vo, to third order.
+
+    Keys are "common_IJ" and "difference_IJ" for the coefficient of vd^I vo^J.
+    """
+    near = (np.abs(vd) <= SURFACE_WINDOW + 1e-9) & (np.abs(vo) <= SURFACE_WINDOW + 1e-9)
+    if np.count_nonzero(near) < 4 * len(SURFACE_TERMS):
+        raise ParameterError("surface sweep: too few points")
+    matrix = np.column_stack([vd[near] ** i * vo[near] ** j for i, j in SURFACE_TERMS])
+    found = {}
+    for name, current in (("common", common), ("difference", difference)):
+        values, *_ = np.linalg.lstsq(matrix, current[near], rcond=None)
+        found.update({f"{name}_{i}{j}": value for (i, j), value in zip(SURFACE_TERMS, values)})
+    return found
+
+
+def node_size():
+    """Size of the full OTA inside the node cell, in unit OTAs."""
+    for line in netlist.subcircuit((ROOT / "cells" / "ota_node.spice").read_text(), "ota_node"):
+        if "ota_full" in line.split():
+            found = re.search(r"size=([\d.eE+-]+)", line)
+            if found:
+                return float(found.group(1))
+    raise ParameterError("ota_node.spice: no ota_full with a size")
+
+
+def block_runs(folder, size):
+    """One CMFF OTA of `size` units: operating point, driver law, gm, CMFF residue, noise."""
+    log = spice.run("benches/model/ota.sp", folder, CELLS, {"osize": size})
+    names = ["vcm_v", "drv_id", "drv_gm", "load_id", "load_gm", "mirror_id", "mirror_gm",
+             "detector_id", "detector_gm", "detload_id", "detload_gm", "detcopy_id",
+             "detcopy_gm", "leg_id", "leg_gm", "sink_id", "sink_gm"]
+    printed = dict(re.findall(r"^(\w+) = ([-\d.eE+]+)\s*$", log, re.MULTILINE))
+    missing = [name for name in names if name not in printed]
+    if missing:
+        raise ParameterError(f"ota.sp: no operating point for {missing}")
+    op = {name: abs(float(printed[name])) for name in names}
+
+    sweep = waves.read_columns(folder / "driver.dat", 4)
+    driver = fit_driver(sweep[:, 1], sweep[:, 2], op["vcm_v"])
+    surface = waves.read_columns(folder / "surface.dat", 5)
+    block = {"size": size, "op": op, "driver": driver,
+             "surface": fit_surface(surface[:, 1], surface[:, 2], surface[:, 3], surface[:, 4])}
+    block.update(small_signal(folder))
+    return block
+
+
+def small_signal(folder):
+    """gm, CMFF residue and output current noise written by ota.sp or node.sp."""
+    frequency, (gm,) = complex_columns(folder / "gm.dat", 1)
+    check, (residue,) = complex_columns(folder / "residue.dat", 1)
+    if not np.array_equal(frequency, check):
+        raise ParameterError(f"{folder}: gm.dat and residue.dat have different sweeps")
+    noise = waves.read_columns(folder / "noise.dat", 2)
+    return {"frequency": frequency, "gm": gm, "residue": residue,
+            "noise_frequency": noise[:, 0], "noise": noise[:, 1] ** 2}
+
+
+def node_runs(folder, code):
+    """The drawn node cell: gm, residue and noise of its outputs and its feedback outputs."""
+    spice.run("benches/model/node.sp", folder, CELLS, {"code": code})
+    node = {"size": node_size()}
+    node.update(small_signal(folder))
+    feedback = waves.read_columns(folder / "noise_feedback.dat", 2)
+    if not np.array_equal(feedback[:, 0], node["noise_frequency"]):
+        raise ParameterError(f"{folder}: the two noise runs have different sweeps")
+    node["feedback_noise"] = feedback[:, 1] ** 2
+    return node
+
+
+def ladder_runs(folder, code):
+    spice.run("benches/model/ladder.sp", folder, CELLS, {"code": code})
+    held, common = [], []
+    for node in range(1, 5):
+        frequency, currents = complex_columns(folder / f"held{node}.dat", 4)
+        held.append([-current for current in currents])
+        check, voltages = complex_columns(folder / f"cm{node}.dat", 4)
+        if not np.array_equal(frequency, check):
+            raise ParameterError(f"held{node}.dat and cm{node}.dat have different sweeps")
+        common.append(voltages)
+
+    # admittance[j][k]: current that node j draws per volt at node k; impedance likewise
+    admittance = np.transpose(np.array(held), (2, 1, 0))
+    impedance = np.transpose(np.array(common), (2, 1, 0))
+    return {"frequency": frequency, "admittance": admittance, "common_impedance": impedance}
+
+
+def loop_runs(folder):
+    """Each node's common-mode loop gain from the node cell's own loop bench."""
+    log = spice.run("benches/nodeloop.sp", folder, CELLS)
+    code = re.search(r"trim: code\s+(\d)", log)
+    gains = []
+    for node in range(1, 5):
+        frequency, (node_side, feedback_side) = complex_columns(folder / f"cm{node}_v.dat", 2)
+        check, (into_node,) = complex_columns(folder / f"cm{node}_i.dat", 1)
+        if not np.array_equal(frequency, check):
+            raise ParameterError(f"cm{node}_i.dat: its sweep differs from cm{node}_v.dat")
+        voltage_ratio = -feedback_side / node_side
+        current_ratio = (1 - into_node) / into_node
+        gains.append(response.loop_gain(voltage_ratio, current_ratio))
+    return {"frequency": frequency, "gain": np.array(gains).T,
+            "code": int(code.group(1)) if code else -1}
+
+
+def termination_runs(folder):
+    """Resistance of each termination, from its own instance at the corner."""
+    resistors = netlist.terminations()
+    lines = ["* Terminations of the ladder, one at a time", "Vr a 0 dc 1"]
+    for index, resistor in enumerate(resistors):
+        words = resistor.line.split()
+        lines.append(f"Vs{index} a s{index} 0")
+        lines.append(" ".join([words[0], f"s{index}", "0", "0", *words[4:]]))
+    lines.append(".control")
+    lines.append("op")
+    for index in range(len(resistors)):
+        lines.append(f"let r{index} = 1 / i(vs{index})")
+        lines.append(f"echo termination {index} = $&r{index}")
+    lines += [".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "terminations.sp").write_text("\n".join(lines) + "\n")
+    log = spice.run(str(folder / "terminations.sp"), folder, CELLS)
+    found = dict(re.findall(r"termination (\d+) = ([-\d.eE+]+)", log))
+    if len(found) != len(resistors):
+        raise ParameterError("terminations: a resistance is missing from the log")
+    return [{"name": resistor.name, "ends": list(resistor.ends), "ohms": float(found[str(i)])}
+            for i, resistor in enumerate(resistors)]
+
+
+def source_ohms():
+    """Source resistance of one side, from the benches' filter fixture."""
+    text = (ROOT / "benches" / "filter.inc").read_text()
+    found = re.search(r"^Rsp\s+\S+\s+\S+\s+([\d.eE+-]+)\s*$", text, re.MULTILINE)
+    if not found:
+        raise ParameterError("filter.inc: no source resistor Rsp")
+    return float(found.group(1))
+
+
+def mismatch_coefficients():
+    """Threshold matching constants of the kit, V um, by device."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / PDK_GLOBAL
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ParameterError(f"{path}: {error}") from error
+    found = dict(re.findall(r"sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([\d.eE+-]+)", text))
+    wanted = ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_lvt"]
+    if any(name not in found for name in wanted):
+        raise ParameterError(f"{path}: no matching constant for {wanted}")
+    return {name: float(found[name]) for name in wanted}
+
+
+def devices(cell="ota_cmff"):
+    """Model, W, L and finger count of each device of a unit-size cell."""
+    found = {}
+    for line in netlist.subcircuit((ROOT / "cells" / f"{cell}.spice").read_text(), cell):
+        words = line.split()
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        width = float(re.sub(r"[{}]|size\*", "", values["w"]))
+        found[words[0].lower()] = {"model": model, "w": width, "l": float(values["l"]),
+                                   "fingers": int(values.get("mult", "1"))}
+    return found
+
+
+def characterise(folder):
+    """Run every block of the model at this corner and write its parameter file."""
+    folder = Path(folder)
+    reference = transistor_run(folder / "transistor")
+    code = reference["code"]
+    print(f"model: trim code {code}, transistor HD3 {reference['hd3_dbc']:.2f} dBc", flush=True)
+
+    couplings = netlist.couplings()
+    sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
+    parameters = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
+        "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
+        "code": code,
+        "transistor": reference,
+        "blocks": [block_runs(folder / f"ota_{size:g}", size) for size in sizes],
+        "node": node_runs(folder / "node", code),
+        "ladder": ladder_runs(folder / "ladder", code),
+        "loop": loop_runs(folder / "loop"),
+        "terminations": termination_runs(folder / "terminations"),
+        "source_ohms": source_ohms(),
+        "mismatch": {"coefficients": mismatch_coefficients(), "devices": devices()},
+        "couplings": [coupling.__dict__ for coupling in couplings],
+    }
+    path = folder / "params.json"
+    write(parameters, path)
+    return path

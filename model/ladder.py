@@ -1,0 +1,118 @@
+"""State-space ladder of the filter, ideal and as built."""
+
+import numpy as np
+
+# equally terminated Bessel-Thomson ladder, shunt capacitor first, -3 dB at 1 rad/s
+PROTOTYPE = {"C1": 2.2404, "L2": 1.0815, "C3": 0.6725, "L4": 0.2334}
+NODES = 4
+
+
+def prototype_state_space(elements=PROTOTYPE, termination=1.0):
+    """A, B, C of the doubly terminated ladder with states (V1, I2, V3, I4)."""
+    c1, l2, c3, l4 = (elements[name] for name in ("C1", "L2", "C3", "L4"))
+    g = 1 / termination
+    a = np.array([
+        [-g / c1, -1 / c1, 0, 0],
+        [1 / l2, 0, -1 / l2, 0],
+        [0, 1 / c3, 0, -1 / c3],
+        [0, 0, 1 / l4, -termination / l4],
+    ])
+    b = np.array([g / c1, 0, 0, 0])
+    c = np.array([0, 0, 0, termination])
+    return a, b, c
+
+
+def bessel_polynomial(order):
+    """Coefficients of the reverse Bessel polynomial, highest power first."""
+    from math import factorial
+    return np.array([factorial(2 * order - k) / (2 ** (order - k) * factorial(k)
+                                                 * factorial(order - k))
+                     for k in range(order, -1, -1)])
+
+
+def state_space_response(a, b, c, frequency):
+    """C (sI - A)^-1 B at each frequency in rad/s."""
+    identity = np.eye(len(a))
+    return np.array([c @ np.linalg.solve(1j * w * identity - a, b) for w in frequency])
+
+
+def interpolate(frequency, values, at):
+    """Values of a sampled complex response at other frequencies, linear in log frequency."""
+    at = np.atleast_1d(np.asarray(at, dtype=float))
+    if np.any(at < frequency[0]) or np.any(at > frequency[-1]):
+        raise ValueError(f"frequency {at.min():.4g} to {at.max():.4g} Hz lies outside the "
+                         f"characterised {frequency[0]:.4g} to {frequency[-1]:.4g} Hz")
+    axis = np.log(frequency)
+    flat = values.reshape(len(frequency), -1)
+    result = np.array([np.interp(np.log(at), axis, flat[:, k].real)
+                       + 1j * np.interp(np.log(at), axis, flat[:, k].imag)
+                       for k in range(flat.shape[1])]).T
+    return result.reshape((len(at),) + values.shape[1:])
+
+
+class Ladder:
+    """The built ladder: node admittances measured in place, couplings from the OTA blocks."""
+
+    def __init__(self, parameters):
+        self.parameters = parameters
+        self.couplings = parameters["couplings"]
+        self.held = parameters["ladder"]
+        self.blocks = {block["size"]: block for block in parameters["blocks"]}
+
+    def small_signal(self, coupling):
+        """The block run of one coupling's OTA: the node cell, or a CMFF OTA of its size."""
+        if coupling["kind"] == "node":
+            return self.parameters["node"]
+        return self.blocks[coupling["size"]]
+
+    def block(self, coupling):
+        """The CMFF block at the coupling's size, whose drivers and copies match its OTA."""
+        if coupling["kind"] == "node":
+            return self.blocks[self.parameters["node"]["size"]]
+        return self.blocks[coupling["size"]]
+
+    def transconductance(self, coupling, frequency):
+        """gm of one coupling's OTA against frequency, excess phase included (eq. 26)."""
+        run = self.small_signal(coupling)
+        return interpolate(run["frequency"], run["gm"], frequency)
+
+    def residue(self, coupling, frequency):
+        """Common-mode output current a side per volt of input common mode (CMFF residue)."""
+        run = self.small_signal(coupling)
+        return interpolate(run["frequency"], run["residue"], frequency)
+
+    def admittance(self, frequency):
+        """Nodal matrix Y (nodes 1 to 4) and input vector at one frequency: Y x = b vin."""
+        held = interpolate(self.held["frequency"], self.held["admittance"], frequency)[0]
+        matrix = np.diag(np.diag(held))
+        drive = np.zeros(NODES, dtype=complex)
+        for coupling in self.couplings:
+            gm = coupling["sign"] * self.transconductance(coupling, frequency)[0]
+            target = coupling["target"] - 1
+            if coupling["source"] == 0:
+                drive[target] += gm
+            else:
+                matrix[target, coupling["source"] - 1] -= gm
+        return matrix, drive
+
+    def held_couplings(self, frequency):
+        """The couplings as measured in place, for comparison with the blocks'."""
+        return interpolate(self.held["frequency"], self.held["admittance"], frequency)[0]
+
+    def transimpedance(self, frequency):
+        """Z = Y^-1: node voltages per current injected at each node."""
+        matrix, _ = self.admittance(frequency)
+        return np.linalg.inv(matrix)
+
+    def nodes(self, frequency, vin=1.0):
+        """Differential voltages of the input and nodes 1 to 4 for an input vin."""
+        matrix, drive = self.admittance(frequency)
+        return np.concatenate([[vin], np.linalg.solve(matrix, drive * vin)])
+
+    def common_impedance(self, frequency):
+        """Closed-loop common-mode transimpedance between nodes, per side (volts per amp)."""
+        return interpolate(self.held["frequency"], self.held["common_impedance"], frequency)[0]
+
+    def loop_gain(self, frequency):
+        loop = self.parameters["loop"]
+        return interpolate(loop["frequency"], loop["gain"], frequency)[0]

@@ -1,0 +1,109 @@
+"""Known answers of the Python model."""
+
+import json
+
+import numpy as np
+import pytest
+
+from model import characterise, effects, ladder, netlist
+from model.filter import product
+from model.params import ParameterError, read
+
+
+def test_ideal_ladder_is_bessel_thomson():
+    print("ideal ladder: characteristic polynomial against the fourth-order Bessel polynomial")
+    a, b, c = ladder.prototype_state_space()
+    poly = np.poly(a).real
+    bessel = ladder.bessel_polynomial(4)
+    assert list(bessel) == [1, 10, 45, 105, 105]
+    scale = poly[1] / bessel[1]
+    for power in range(2, 5):
+        assert poly[power] / scale**power == pytest.approx(bessel[power], rel=2e-3)
+
+
+def test_ideal_ladder_gain_and_corner():
+    a, b, c = ladder.prototype_state_space()
+    dc = ladder.state_space_response(a, b, c, [1e-6])[0]
+    corner = ladder.state_space_response(a, b, c, [1.0])[0]
+    assert dc.real == pytest.approx(0.5, rel=1e-6)
+    assert 20 * np.log10(abs(corner / dc)) == pytest.approx(-3.01, abs=0.02)
+
+
+def test_known_cubic_gives_known_hd3():
+    print("pure cubic i = v + c3 v^3: HD3 = c3 V^2 / 4")
+    c3, amplitude, cycles, points = -0.05, 0.3, 4, 256
+    t = np.arange(points) / points * cycles
+    v = amplitude * np.cos(2 * np.pi * t)
+    spectrum = np.abs(np.fft.rfft(v + c3 * v**3))
+    measured = spectrum[3 * cycles] / spectrum[cycles]
+    exact = abs(c3) * amplitude**2 / 4 / (1 + 0.75 * c3 * amplitude**2)
+    assert measured == pytest.approx(exact, rel=1e-9)
+
+    signal = {1.0: np.array([amplitude + 0j])}
+    third = product(product(signal, signal), signal)
+    assert abs(c3 * third[3.0][0]) / amplitude == pytest.approx(abs(c3) * amplitude**2 / 4)
+    assert third[1.0][0] == pytest.approx(0.75 * amplitude**3)
+
+
+def test_product_gives_two_tone_im3():
+    first, second = 0.2 * np.exp(0.3j), 0.1 * np.exp(-1.1j)
+    signal = {10.0: np.array([first]), 11.0: np.array([second])}
+    cube = product(product(signal, signal), signal)
+    assert cube[9.0][0] == pytest.approx(0.75 * first**2 * np.conj(second))
+
+    # check against the time domain
+    t = np.arange(1000) / 1000
+    v = (first * np.exp(2j * np.pi * 10 * t)).real + (second * np.exp(2j * np.pi * 11 * t)).real
+    bins = np.fft.fft(v**3) * 2 / len(t)
+    assert bins[9] == pytest.approx(cube[9.0][0], abs=1e-12)
+
+
+def test_short_channel_hd3_matches_the_law():
+    print("eq. 13 against a DFT of the mobility-degradation law")
+    beta, vov, theta, peak, points = 1e-3, 0.36, 0.4, 0.05, 512
+    vd = peak * np.cos(2 * np.pi * np.arange(points) / points)
+    current = effects.law(vov + vd / 2, beta, theta) - effects.law(vov - vd / 2, beta, theta)
+    spectrum = np.abs(np.fft.rfft(current))
+    assert spectrum[3] / spectrum[1] == pytest.approx(
+        effects.short_channel_hd3(peak, vov, theta), rel=0.01)
+    c3 = effects.cubic_coefficient(vov, theta)
+    assert abs(c3) * peak**2 / 4 == pytest.approx(effects.short_channel_hd3(peak, vov, theta))
+
+
+def test_driver_fit_recovers_the_law():
+    gate = np.linspace(0.7, 1.2, 201)
+    current = effects.law(gate - 0.58, 1.1e-3, 0.35)
+    fit = characterise.fit_driver(gate, current, 0.95)
+    assert fit["vt"] == pytest.approx(0.58, abs=1e-3)
+    assert fit["beta"] == pytest.approx(1.1e-3, rel=0.01)
+    assert fit["theta"] == pytest.approx(0.35, rel=0.02)
+
+
+def test_couplings_follow_the_ladder():
+    print("couplings read from the filter netlist")
+    found = {c.name: c for c in netlist.couplings()}
+    assert (found["Xin"].source, found["Xin"].target, found["Xin"].sign) == (0, 1, 1)
+    assert (found["Xg21"].source, found["Xg21"].target, found["Xg21"].sign) == (2, 1, -1)
+    assert (found["Xnode3"].source, found["Xnode3"].target, found["Xnode3"].sign) == (3, 2, -1)
+    assert (found["Xnode4"].source, found["Xnode4"].target, found["Xnode4"].sign) == (4, 3, -1)
+    assert found["Xg34"].size == pytest.approx(6.252)
+    assert {r.name for r in netlist.terminations()} == {"XR11p", "XR11n", "XR44"}
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(ParameterError, match="No such file"):
+        read(tmp_path / "params.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text('{"corner": "tt", "code": 4,')
+    with pytest.raises(ParameterError, match="not a parameter file"):
+        read(path)
+
+
+def test_incomplete_parameter_file_fails(tmp_path):
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"corner": "tt", "temperature_c": 27, "code": 4}))
+    with pytest.raises(ParameterError, match="no transistor"):
+        read(path)
