@@ -23,7 +23,7 @@ GROUP = 16
 
 
 def show(name, value):
-    print(f"model.{name} = {value:.6g}", flush=True)
+    print(f"{name} = {value:.6g}", flush=True)
 
 
 def db(ratio):
