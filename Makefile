@@ -13,7 +13,7 @@ RUN ?= build/signoff/bessel
 RUN_LABEL ?= $(RUN)
 DATASHEET = doc/datasheet
 
-.PHONY: deps tt test pytest layout signoff blocks crossings plots clean
+.PHONY: deps tt test pytest layout signoff blocks crossings plots sweeps clean
 
 # Install the Python packages that the measurement code and tests import
 deps:
@@ -73,6 +73,20 @@ plots: doc/ota_node_layout.png
 		--label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_spectrum.py $(RUN) $(DATASHEET)/spectrum.png --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/datasheet_table.py $(RUN) $(DATASHEET)/performance.rst --label "$(RUN_LABEL)"
+
+# Run the model bench at every corner, then the model's long records: harmonics against
+# frequency and amplitude, two-tone IM3 and dynamic range, with the datasheet's plot and table.
+# signoff sim exits non-zero where the model row is missed (it is judged at tt alone), so its
+# verdict is printed and the records go on; a corner without a parameter file fails the records.
+SWEEPS = build/sweeps
+CORNERS = tt ss_cold ss_hot ff_cold ff_hot
+sweeps: deps layout
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	rm -rf $(SWEEPS)
+	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \
+		sh -c 'signoff sim $(CONFIG) model --corner CORNER --out $(SWEEPS)/CORNER > $(SWEEPS)-CORNER.log 2>&1; tail -n 3 $(SWEEPS)-CORNER.log'
+	$(PYTHON) -m model.sweeps $(SWEEPS)/records $(foreach corner,$(CORNERS),$(SWEEPS)/$(corner)/spec/model/$(corner)) \
+		--datasheet $(DATASHEET) --label "make sweeps"
 
 clean:
 	rm -rf build

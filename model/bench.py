@@ -58,6 +58,9 @@ def evaluate(parameters):
     figures["node_gm_us"] = abs(node["gm"][0]) * 1e6
     figures["node_excess_phase_40mhz_deg"] = float(effects.excess_phase_deg(gm_40))
     figures["node_pole_mhz"] = float(effects.equivalent_pole_hz(40e6, gm_40)) / 1e6
+    density = np.exp(np.interp(np.log(TONE), np.log(node["noise_frequency"]), np.log(node["noise"])))
+    figures["node_input_noise_nv"] = 1e9 * np.sqrt(effects.input_noise_density(
+        density, interpolate(node["frequency"], node["gm"], TONE)[0]))
     held = model.ladder.held_couplings(TONE)
     built, _ = model.ladder.admittance(TONE)
     off = ~np.eye(len(held), dtype=bool) & (np.abs(held) > 0.01 * np.abs(held).max())

@@ -86,6 +86,34 @@ def fit_surface(vd, vo, common, difference):
     return found
 
 
+TONES = ["0.5e6", "1e6", "2e6", "5e6", "10e6", "15e6", "20e6", "25e6"]
+TONE_CYCLES, TONE_POINTS = 4, 512
+
+
+def tone_runs(folder):
+    """Square-law common mode and cube of the held outputs, per tone, from ota.sp's transients.
+
+    square_common is the common-mode current a side at 2f per unit of the vd^2 phasor at 2f
+    (V^2 / 2); cube_difference is the differential current at 3f per unit of the vd^3 phasor
+    at 3f (V^3 / 4).
+    """
+    frequency, square, cube = [], [], []
+    for name in TONES:
+        tone = float(name)
+        data = waves.read_columns(folder / f"tone_{name}.dat", 4)
+        period = TONE_CYCLES / tone
+        start = data[-1, 0] - period
+        samples = [spectrum.resample(data[:, 0], data[:, k], start, period, TONE_POINTS)
+                   for k in (1, 2, 3)]
+        bins = [np.fft.rfft(x) * 2 / TONE_POINTS for x in samples]
+        drive = bins[0][TONE_CYCLES]
+        frequency.append(tone)
+        square.append(bins[1][2 * TONE_CYCLES] / (drive**2 / 2))
+        cube.append(bins[2][3 * TONE_CYCLES] / (drive**3 / 4))
+    return {"frequency": np.array(frequency), "square_common": np.array(square),
+            "cube_difference": np.array(cube)}
+
+
 def node_size():
     """Size of the full OTA inside the node cell, in unit OTAs."""
     for line in netlist.subcircuit((ROOT / "cells" / "ota_node.spice").read_text(), "ota_node"):
@@ -112,7 +140,8 @@ def block_runs(folder, size):
     driver = fit_driver(sweep[:, 1], sweep[:, 2], op["vcm_v"])
     surface = waves.read_columns(folder / "surface.dat", 5)
     block = {"size": size, "op": op, "driver": driver,
-             "surface": fit_surface(surface[:, 1], surface[:, 2], surface[:, 3], surface[:, 4])}
+             "surface": fit_surface(surface[:, 1], surface[:, 2], surface[:, 3], surface[:, 4]),
+             "tones": tone_runs(folder)}
     block.update(small_signal(folder))
     return block
 
@@ -131,7 +160,7 @@ def small_signal(folder):
 def node_runs(folder, code):
     """The drawn node cell: gm, residue and noise of its outputs and its feedback outputs."""
     spice.run("benches/model/node.sp", folder, CELLS, {"code": code})
-    node = {"size": node_size()}
+    node = {"size": node_size(), "tones": tone_runs(folder)}
     node.update(small_signal(folder))
     feedback = waves.read_columns(folder / "noise_feedback.dat", 2)
     if not np.array_equal(feedback[:, 0], node["noise_frequency"]):

@@ -4,6 +4,7 @@ import numpy as np
 
 from . import effects
 from .ladder import NODES, Ladder
+from .netlist import SIDES as NETS
 
 OUTPUT = NODES
 BAND = (1e3, 100e6)
@@ -50,7 +51,6 @@ class Filter:
             self.law.append((driver["vov"], driver["theta"]))
             self.ratio.append(effects.curvature_ratio(driver["vov"], driver["theta"]))
             self.c3.append(effects.cubic_coefficient(driver["vov"], driver["theta"]))
-        self.low = parameters["node"]["frequency"][0]
 
     # linear part
 
@@ -77,8 +77,9 @@ class Filter:
         """Common mode of nodes 0 to 4 at every second-order frequency of `signal`.
 
         Every OTA's drivers turn vd^2 into the gate common mode q of eq. 20 to 22.  A writer
-        leaves at its output the CMFF residue of q, the static part of vd^2 that the residue
-        does not explain, and the drain-modulation terms in vd vo and vo^2.  The node cell's
+        leaves at its output what its CMFF does not cancel of that square-law current, as its
+        block transients measure it, and the drain-modulation terms in vd vo and vo^2.  The
+        node cell's
         loop, gain A, writes back the share A / (1 + A) of its own detector's q (eq. 23 and 24),
         which acts as a common-mode current -Yfb q into the node, with Yfb = A / ((1 + A) Zcm),
         so that every node's common mode follows from the measured closed-loop impedances.
@@ -89,17 +90,16 @@ class Filter:
             square, mixed, output_square = (product(source, source), product(source, output),
                                             product(output, output))
             surface = self.ladder.block(coupling)["surface"]
-            static = surface["common_20"] - (self.ladder.residue(coupling, self.low)[0].real
-                                             * self.ratio[index] / 8)
             for f in set(square) | set(mixed) | set(output_square):
                 if f == 0:
                     continue
-                q = effects.detector_common_mode(square.get(f, 0), *self.law[index])
-                value = (self.ladder.residue(coupling, f)[0] * q + static * square.get(f, 0)
+                residue = self.ladder.square_law_residue(coupling, f / 2)
+                value = (residue * square.get(f, 0)
                          + effects.drain_modulation_common_mode(surface, mixed.get(f, 0),
                                                                 output_square.get(f, 0)))
                 currents.setdefault(f, np.zeros(NODES, dtype=complex))[coupling["target"] - 1] += value
                 if coupling["kind"] == "node":
+                    q = effects.detector_common_mode(square.get(f, 0), *self.law[index])
                     detectors.setdefault(f, np.zeros(NODES, dtype=complex))[coupling["source"] - 1] = q
 
         modes = {}
@@ -186,8 +186,9 @@ class Filter:
             sigma = mismatch["coefficients"][device["model"]] / np.sqrt(area)
             threshold[name] = generator.normal(0, sigma, draws)
 
-        mirror = op["mirror_gm"] / op["mirror_id"]
-        sink = op["sink_gm"] / op["sink_id"]
+        # a copy's small-signal gain moves with its threshold as (gm / Id) / 2, half its DC ratio
+        mirror = op["mirror_gm"] / op["mirror_id"] / 2
+        sink = op["sink_gm"] / op["sink_id"] / 2
         copy = {s: mirror * (threshold[f"xload{s}"] - threshold[f"xmir{s}"]) for s in SIDES}
         driver = threshold["xdrvn"] - threshold["xdrvp"]
         detector = threshold["xdetn"] - threshold["xdetp"]
@@ -197,8 +198,7 @@ class Filter:
 
     def mismatch_coefficients(self, frequency, signal):
         """Output at 2f per unit of each OTA's kappa and epsilon."""
-        f, double = round(frequency, 3), round(2 * frequency, 3)
-        x = signal[f]
+        x = signal[round(frequency, 3)]
         couplings = self.ladder.couplings
         impedance = self.ladder.common_impedance(frequency)
         transfer = self.ladder.transimpedance(2 * frequency)[OUTPUT - 1]
@@ -207,8 +207,9 @@ class Filter:
             total = 0
             for index, reader in enumerate(couplings):
                 gm = reader["sign"] * self.ladder.transconductance(reader, 2 * frequency)[0]
-                term = self.ratio[index] * mode[reader["source"]] * x[reader["source"]] / 2
-                total += transfer[reader["target"] - 1] * gm * term
+                mixed = mode[reader["source"]] * x[reader["source"]] / 2
+                total += transfer[reader["target"] - 1] * effects.common_mode_mixing(
+                    gm, mixed, *self.law[index])
             return total
 
         kappa_weights, epsilon_weights = [], []
@@ -221,8 +222,8 @@ class Filter:
 
             square = x[writer["source"]] ** 2 / 2
             gm_double = writer["sign"] * self.ladder.transconductance(writer, 2 * frequency)[0]
-            epsilon_weights.append(transfer[writer["target"] - 1] * gm_double
-                                   * self.ratio[index] * square / 8)
+            epsilon_weights.append(transfer[writer["target"] - 1] * effects.mismatch_direct(
+                gm_double, square, 1.0, *self.law[index]))
         return np.array(kappa_weights), np.array(epsilon_weights)
 
     def mismatch_hd2(self, frequency, amplitude, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED):
@@ -270,7 +271,6 @@ class Filter:
     @staticmethod
     def termination_density(resistor, temperature):
         """Differential current noise that one termination puts on each node."""
-        from .netlist import SIDES as NETS
         density = np.zeros(NODES)
         ends = [NETS.get(end) for end in resistor["ends"]]
         single = effects.thermal_current_density(resistor["ohms"], temperature)

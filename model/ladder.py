@@ -81,6 +81,16 @@ class Ladder:
         run = self.small_signal(coupling)
         return interpolate(run["frequency"], run["residue"], frequency)
 
+    def square_law_residue(self, coupling, tone):
+        """Common-mode current a side at 2f per unit of the vd^2 phasor, for a tone at `tone`.
+
+        It is what the OTA's CMFF leaves of its drivers' square-law current, read from the
+        block's transients.  The small-signal residue of a common-mode input gives only about
+        half of its quadrature part at 10 MHz, so it is not used for this.
+        """
+        tones = self.small_signal(coupling)["tones"]
+        return interpolate(tones["frequency"], tones["square_common"], tone)[0]
+
     def admittance(self, frequency):
         """Nodal matrix Y (nodes 1 to 4) and input vector at one frequency: Y x = b vin."""
         held = interpolate(self.held["frequency"], self.held["admittance"], frequency)[0]

@@ -93,6 +93,13 @@ def read(path):
             raise ParameterError(f"{path}: no block of size {coupling['size']}")
     if parameters["node"].get("size") not in sizes:
         raise ParameterError(f"{path}: no block at the node cell's size")
+    for block in parameters["blocks"] + [parameters["node"]]:
+        tones = block.get("tones", {})
+        for name in ("frequency", "square_common", "cube_difference"):
+            array = np.asarray(tones.get(name, []))
+            if array.size < 2 or not np.all(np.isfinite(array)):
+                raise ParameterError(f"{path}: no tones.{name} at size {block.get('size')}")
+            tones[name] = array
     for block in parameters["blocks"]:
         surface = block.get("surface", {})
         for name in SURFACE:

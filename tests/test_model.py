@@ -107,3 +107,30 @@ def test_incomplete_parameter_file_fails(tmp_path):
     path.write_text(json.dumps({"corner": "tt", "temperature_c": 27, "code": 4}))
     with pytest.raises(ParameterError, match="no transistor"):
         read(path)
+
+
+def test_surface_fit_recovers_a_known_polynomial():
+    vd, vo = np.meshgrid(np.linspace(-0.3, 0.3, 31), np.linspace(-0.3, 0.3, 31))
+    vd, vo = vd.ravel(), vo.ravel()
+    common = 2e-5 * vd**2 - 9e-5 * vd * vo + 3e-7 * vo**2
+    difference = 2e-3 * vd - 1.3e-4 * vo - 2.4e-4 * vd**3 - 4e-5 * vd**2 * vo
+    fit = characterise.fit_surface(vd, vo, common, difference)
+    assert fit["common_11"] == pytest.approx(-9e-5, rel=1e-6)
+    assert fit["common_20"] == pytest.approx(2e-5, rel=1e-6)
+    assert fit["difference_10"] == pytest.approx(2e-3, rel=1e-6)
+    assert fit["difference_21"] == pytest.approx(-4e-5, rel=1e-6)
+
+
+def test_tone_runs_read_a_known_square_and_cube(tmp_path):
+    print("block transients: square-law and cube coefficients of known signals")
+    for name in characterise.TONES:
+        tone = float(name)
+        time = np.linspace(2 / tone, 6.5 / tone, 2000)
+        drive = 0.15 * np.sin(2 * np.pi * tone * time)
+        common = 3e-5 * drive**2
+        difference = 1e-3 * drive - 2e-4 * drive**3
+        rows = np.column_stack([time, drive, common, difference])
+        np.savetxt(tmp_path / f"tone_{name}.dat", rows)
+    found = characterise.tone_runs(tmp_path)
+    assert np.allclose(found["square_common"], 3e-5, rtol=1e-3)
+    assert np.allclose(found["cube_difference"], -2e-4, rtol=1e-3)

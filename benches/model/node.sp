@@ -7,7 +7,7 @@ Xbias vcm vdd 0 bias
 
 * drives and holds from a copy of vcm, so that no load moves the bias block
 Ecm cm 0 vcm 0 1
-Vd d 0 dc 0 ac 1
+Vd d 0 dc 0 ac 1 sin(0 0 1)
 Vc c 0 dc 0 ac 0
 Edp dp cm d 0 0.5
 Edn dn cm d 0 -0.5
@@ -51,6 +51,21 @@ let residue = (i(vncp) + i(vncn)) / 2
 wrdata residue.dat residue
 alter vc acmag = 0
 alter vd acmag = 1
+
+* square-law common mode and cube of the main outputs in time, tone by tone
+save v(d) i(vndp) i(vndn)
+foreach tone 0.5e6 1e6 2e6 5e6 10e6 15e6 20e6 25e6
+  alter @vd[sin] = [ 0 0.15 $tone ]
+  let step = 1 / $tone / 200
+  let stop = 6.5 / $tone
+  let start = 2 / $tone
+  tran $&step $&stop $&start $&step
+  let common = (i(vndp) + i(vndn)) / 2
+  let difference = i(vndp) - i(vndn)
+  wrdata tone_{$tone}.dat v(d) common difference
+end
+alter @vd[sin] = [ 0 0 1 ]
+save all
 
 * output current noise of the main and the feedback outputs
 noise v(nn) vd dec 10 1k 1g
