@@ -56,6 +56,8 @@ def evaluate(parameters):
                                                                 driver["theta"]))
     gm_40 = interpolate(node["frequency"], node["gm"], 40e6)[0]
     figures["node_gm_us"] = abs(node["gm"][0]) * 1e6
+    residue = interpolate(node["frequency"], node["residue"], 2 * TONE)[0]
+    figures["node_cmff_residue_20mhz_pct"] = 100 * abs(residue / node["gm"][0])
     figures["node_excess_phase_40mhz_deg"] = float(effects.excess_phase_deg(gm_40))
     figures["node_pole_mhz"] = float(effects.equivalent_pole_hz(40e6, gm_40)) / 1e6
     density = np.exp(np.interp(np.log(TONE), np.log(node["noise_frequency"]), np.log(node["noise"])))

@@ -45,11 +45,10 @@ class Filter:
     def __init__(self, parameters):
         self.parameters = parameters
         self.ladder = Ladder(parameters)
-        self.law, self.ratio, self.c3 = [], [], []
+        self.law, self.c3 = [], []
         for coupling in self.ladder.couplings:
             driver = self.ladder.block(coupling)["driver"]
             self.law.append((driver["vov"], driver["theta"]))
-            self.ratio.append(effects.curvature_ratio(driver["vov"], driver["theta"]))
             self.c3.append(effects.cubic_coefficient(driver["vov"], driver["theta"]))
 
     # linear part

@@ -76,11 +76,6 @@ class Ladder:
         run = self.small_signal(coupling)
         return interpolate(run["frequency"], run["gm"], frequency)
 
-    def residue(self, coupling, frequency):
-        """Common-mode output current a side per volt of input common mode (CMFF residue)."""
-        run = self.small_signal(coupling)
-        return interpolate(run["frequency"], run["residue"], frequency)
-
     def square_law_residue(self, coupling, tone):
         """Common-mode current a side at 2f per unit of the vd^2 phasor, for a tone at `tone`.
 
