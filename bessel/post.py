@@ -116,6 +116,21 @@ def startup(folder):
     return 0
 
 
+def loop_gain(folder, node):
+    """Frequency and return ratio of one node's common-mode loop from its two injections."""
+    data = waves.read_columns(folder / f"cm{node}_v.dat", 5)
+    frequency = data[:, 0]
+    node_side, feedback_side = data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
+    voltage_ratio = -feedback_side / node_side
+
+    data = waves.read_columns(folder / f"cm{node}_i.dat", 3)
+    if not np.array_equal(data[:, 0], frequency):
+        raise waves.WaveError(f"cm{node}_i.dat: its sweep differs from cm{node}_v.dat")
+    into_node = data[:, 1] + 1j * data[:, 2]
+    current_ratio = (1 - into_node) / into_node
+    return frequency, response.loop_gain(voltage_ratio, current_ratio)
+
+
 def cmloop(folder):
     # The deck measures at the code of its own trim search
     try:
@@ -128,19 +143,7 @@ def cmloop(folder):
 
     margins, gains = [], []
     for node in range(1, 5):
-        data = waves.read_columns(folder / f"cm{node}_v.dat", 5)
-        frequency = data[:, 0]
-        node_side, feedback_side = data[:, 1] + 1j * data[:, 2], data[:, 3] + 1j * data[:, 4]
-        voltage_ratio = -feedback_side / node_side
-
-        data = waves.read_columns(folder / f"cm{node}_i.dat", 3)
-        if not np.array_equal(data[:, 0], frequency):
-            raise waves.WaveError(f"cm{node}_i.dat: its sweep differs from cm{node}_v.dat")
-        into_node = data[:, 1] + 1j * data[:, 2]
-        current_ratio = (1 - into_node) / into_node
-
-        # Return ratio, with the margin where it falls through unity
-        gain = response.loop_gain(voltage_ratio, current_ratio)
+        frequency, gain = loop_gain(folder, node)
         margins.append(response.phase_margin(frequency, gain))
         gains.append(np.interp(20e6, frequency, np.abs(gain)))
         show(f"pm{node}_deg", margins[-1])

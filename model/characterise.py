@@ -1,13 +1,12 @@
 """Block runs of the model bench, reduced to the model's parameter file."""
 
-import json
 import os
 import re
 from pathlib import Path
 
 import numpy as np
 
-from bessel import post, response, spectrum, waves
+from bessel import post, spectrum, waves
 
 from . import netlist, spice
 from .params import ParameterError, write
@@ -16,6 +15,10 @@ ROOT = spice.ROOT
 CELLS = {"ota_node", "ota_cmff", "capbank", "bias"}
 PDK_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
 DRIVER_WINDOW = 0.2
+SURFACE_WINDOW = 0.2
+SURFACE_TERMS = [(i, j) for i in range(4) for j in range(4) if i + j <= 3]
+TONES = ["0.5e6", "1e6", "2e6", "5e6", "10e6", "15e6", "20e6", "25e6"]
+TONE_CYCLES, TONE_POINTS = 4, 512
 
 
 def complex_columns(path, count):
@@ -66,10 +69,6 @@ def fit_driver(gate, current, vcm):
     return {"beta": beta, "vt": vt, "theta": theta, "vov": vcm - vt}
 
 
-SURFACE_WINDOW = 0.2
-SURFACE_TERMS = [(i, j) for i in range(4) for j in range(4) if i + j <= 3]
-
-
 def fit_surface(vd, vo, common, difference):
     """Polynomial of each output current in the input vd and the output vo, to third order.
 
@@ -84,10 +83,6 @@ def fit_surface(vd, vo, common, difference):
         values, *_ = np.linalg.lstsq(matrix, current[near], rcond=None)
         found.update({f"{name}_{i}{j}": value for (i, j), value in zip(SURFACE_TERMS, values)})
     return found
-
-
-TONES = ["0.5e6", "1e6", "2e6", "5e6", "10e6", "15e6", "20e6", "25e6"]
-TONE_CYCLES, TONE_POINTS = 4, 512
 
 
 def tone_runs(folder):
@@ -186,21 +181,18 @@ def ladder_runs(folder, code):
     return {"frequency": frequency, "admittance": admittance, "common_impedance": impedance}
 
 
-def loop_runs(folder):
+def loop_runs(folder, code):
     """Each node's common-mode loop gain from the node cell's own loop bench."""
     log = spice.run("benches/nodeloop.sp", folder, CELLS)
-    code = re.search(r"trim: code\s+(\d)", log)
-    gains = []
-    for node in range(1, 5):
-        frequency, (node_side, feedback_side) = complex_columns(folder / f"cm{node}_v.dat", 2)
-        check, (into_node,) = complex_columns(folder / f"cm{node}_i.dat", 1)
-        if not np.array_equal(frequency, check):
-            raise ParameterError(f"cm{node}_i.dat: its sweep differs from cm{node}_v.dat")
-        voltage_ratio = -feedback_side / node_side
-        current_ratio = (1 - into_node) / into_node
-        gains.append(response.loop_gain(voltage_ratio, current_ratio))
-    return {"frequency": frequency, "gain": np.array(gains).T,
-            "code": int(code.group(1)) if code else -1}
+    found = re.search(r"trim: code\s+(\d)", log)
+    if not found or int(found.group(1)) != code:
+        raise ParameterError(f"nodeloop.sp: trim code {found.group(1) if found else 'missing'}"
+                             f" where the transient trimmed to {code}")
+    gains = [post.loop_gain(folder, node) for node in range(1, 5)]
+    frequency = gains[0][0]
+    if any(not np.array_equal(other, frequency) for other, _ in gains):
+        raise ParameterError("nodeloop.sp: the nodes have different sweeps")
+    return {"frequency": frequency, "gain": np.array([gain for _, gain in gains]).T}
 
 
 def termination_runs(folder):
@@ -282,7 +274,7 @@ def characterise(folder):
         "blocks": [block_runs(folder / f"ota_{size:g}", size) for size in sizes],
         "node": node_runs(folder / "node", code),
         "ladder": ladder_runs(folder / "ladder", code),
-        "loop": loop_runs(folder / "loop"),
+        "loop": loop_runs(folder / "loop", code),
         "terminations": termination_runs(folder / "terminations"),
         "source_ohms": source_ohms(),
         "mismatch": {"coefficients": mismatch_coefficients(), "devices": devices()},

@@ -130,14 +130,21 @@ def summary(row, figures, corners, bench_ran):
             "max": number(max(figures.values())), "worst": worst, "status": status}
 
 
+def source(row):
+    """Whether a row's figure comes from the model or from the transistors."""
+    if row["figure"].startswith("model."):
+        return "model against transistors" if row["name"] == "model_hd3" else "model"
+    return "transistors"
+
+
 def render(config, values, run, label):
     corners = {corner["name"]: corner for corner in config["corners"]}
     lines = [generated_line("datasheet_table.py", run, label), "",
              f".. list-table:: Performance, {caption(run, label)}",
              "   :header-rows: 1",
-             "   :widths: 34 12 7 9 9 9 10 10", "",
+             "   :widths: 30 11 6 8 8 8 10 10 9", "",
              "   * - row", "     - limit", "     - unit", "     - min", "     - typical (tt)",
-             "     - max", "     - worst at", "     - status"]
+             "     - max", "     - worst at", "     - status", "     - from"]
 
     sampled = []
     for row in config["rows"]:
@@ -147,6 +154,7 @@ def render(config, values, run, label):
         name += ", project row)" if row["project"] else ")"
         lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {row['unit']}"]
         lines += [f"     - {cells[key]}".rstrip() for key in ("min", "typical", "max", "worst", "status")]
+        lines.append(f"     - {source(row)}")
         if "samples" in row:
             sampled.append(row["samples"])
 
@@ -154,7 +162,8 @@ def render(config, values, run, label):
         counts = " or ".join(sorted({str(count) for count in sampled}))
         lines += ["", f"A row over mismatch samples ({counts} fixed-seed samples at each of its corners) "
                   "gives its min and max over every sample, and its worst tt sample as typical. "
-                  "A stretch row gates nothing."]
+                  "A stretch row gates nothing. The model's figures take their parameters from "
+                  "block runs at the same corner, on the same netlists as the transistors."]
     return "\n".join(lines) + "\n"
 
 
