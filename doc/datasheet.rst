@@ -14,11 +14,11 @@ Each of the four nodes is one node cell (``ota_node``), a full OTA over its trim
 pair. The node cell is drawn in Magic and extracted. The CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-0634
-(``signoff run signoff/bessel.toml``, 2026-12-25 06:34 UTC), in which the four node cells were
+Unless a figure names another run, it is from the sign-off run signoff-bessel-0910
+(``signoff run signoff/bessel.toml``, 2026-12-25 09:10 UTC), in which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
-"schematic" because some blocks have no layout. No figure here comes from the model, which is not
-built yet.
+"schematic" because some blocks have no layout. The figures of the Model section come from the
+Python model and say so.
 
 Pins
 ----
@@ -117,7 +117,9 @@ Input common mode
    vcm is a reference, not a supply. Load it with gates only, because any DC current shifts it
    through its 3.3 kohm. In the testbenches the source is referred to vcm and its 50 ohm
    resistors carry no DC current. vcm is 0.951 V at tt and 0.908 (ss_cold) to 1.031 V (ff_hot)
-   over the corners, and every node's common-mode loop holds its node near it.
+   over the corners, and every node's common-mode loop holds its node near it. Every row was
+   simulated with the input common mode at vcm. No testbench moved it, so no range around vcm
+   is given over which the rows hold. Drive the input with its common mode at vcm.
 
 Trim code
    Each code step adds about 9.5% to the capacitance of every node, so a higher code gives a
@@ -241,13 +243,13 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code.
-   Sign-off run signoff-bessel-0634, node cells extracted, other blocks schematic.
+   Sign-off run signoff-bessel-0910, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed. Sign-off run signoff-bessel-0634, node cells extracted,
+   chosen code of each corner ringed. Sign-off run signoff-bessel-0910, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -255,7 +257,7 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient. Sign-off run
-   signoff-bessel-0634, node cells extracted, other blocks schematic.
+   signoff-bessel-0910, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
@@ -321,7 +323,32 @@ therefore no logic testbench, no logic flow and no logic fault.
 Model
 -----
 
-The model's figures will be added here together with the model.
+The Python model (``model/``) takes its parameters from block runs at the same corner and applies
+the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
+ladder. Its bench, ``model``, also runs the hd testbench's transient and compares the two. At tt
+the model gives HD3 of -46.97 dBc against -45.93 dBc on the transistors, an error of
+1.03 dB against the specification's 3 dB, and a dynamic range of 51.4 dB at 1% THD
+against its 409.5 uVrms of integrated noise (stretch goal 48 dB). These figures are from
+the sign-off run signoff-bessel-0910 (``signoff run signoff/bessel.toml``, 2026-12-25 09:10 UTC), model bench at tt.
+
+``make sweeps`` runs the model bench at the five corners and then the model's long records: HD2
+and HD3 from 1 to 20 MHz at 300 mVpp and against amplitude at 10 MHz, two-tone IM3 with tones
+1 MHz apart, and the dynamic range. The table applies the specification's HD limits to every
+frequency of the records and lists each check, met or missed. HD2 there is the median, over
+4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare with the
+16-sample rows. The model bench at each corner (``make sweeps`` of this release) puts the
+model's HD3 within 1.0 dB of the transistors at tt, 1.9 dB at ss_hot, 0.1 dB at ff_cold and 1.6
+dB at ff_hot, and 4.5 dB optimistic at ss_cold (the design notes give the comparison), so read
+its records at ss_cold with that margin.
+
+.. include:: datasheet/model_sweeps.rst
+
+.. figure:: datasheet/model_harmonics.png
+   :width: 100%
+
+   HD3 and HD2 (worst of 16 mismatch draws, dashed) against output amplitude at 10 MHz and
+   against frequency at 300 mVpp, from the model, ``make sweeps`` of this release. The model's
+   parameters come from the node cells extracted and the other blocks schematic.
 
 Regenerating the tables and plots
 ---------------------------------

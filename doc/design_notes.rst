@@ -479,9 +479,6 @@ Node DC common mode at the inner nodes
    (an estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor
    would grow to about 25 pF, and loads detect, the CMFF pole.
 
-Model agreement on HD3
-   The Python model is not built yet.
-
 Group delay at three crossings: up to 8.14% against 6%
    From ``make crossings`` on the schematic node cell, the release before this one: fast transistors with high resistors and capacitors
    at -40 C and 1.98 V trim to code 2, and the group delay peaks 8.28% above its DC value. The
@@ -513,6 +510,123 @@ Group delay at three crossings: up to 8.14% against 6%
    40 MHz puts the filter's own edge inside the 1 to 40 MHz band. The mend is a loss that
    tracks the OTAs' output conductance, or a replica whose drain sits at the loads' level. The
    case stays listed under crossings in ``signoff/pending``.
+
+Python model
+------------
+
+The model (``model/``) is one command bench, ``model``, of ``signoff/bessel.toml``. At its
+corner it runs the hd bench's own deck for the transistor reference, then its block runs:
+``benches/model/ota.sp`` once for every CMFF OTA size of the ladder and for the node cell's OTA
+size (operating point, driver law, a DC surface of both output currents against input and
+output voltage, gm and CMFF residue against frequency, eight tone transients, output noise),
+``benches/model/node.sp`` for the drawn node cell (gm, the tone transients, the noise of its
+outputs and of its feedback outputs), ``benches/model/ladder.sp`` for each node's admittance
+with the others held and the closed-loop common-mode impedances, ``benches/nodeloop.sp`` for
+each node's common-mode loop gain, and a deck of the terminations. It writes them into
+``params.json`` and applies, on a nodal state-space form of the ladder, the short-channel HD3
+of the mobility term (eq. 13), the CMFB deterioration A / (1 + A) with A read at 2f (eq. 22 to
+24), the mixing of each node's common mode into its readers (eq. 7, 8 and 19), the drain
+modulation of the output copies, both mismatch paths of HD2 (eq. 4 and 8), each OTA's excess
+phase (eq. 26) and the noise of every OTA and resistor (eq. 27 and 28).
+``python3 -m model.bench --parameters FILE`` runs the model alone on a parameter file.
+
+The figures below are from ``signoff sim signoff/bessel.toml model --corner C`` on this
+release (node cells extracted, everything else schematic), unless the sign-off run is named.
+
+Coupling gm from one unit OTA times its size
+   *Seen:* the first model put the -3 dB frequency at 41.5 MHz where the transistors give
+   39.06 MHz (tt, code 4).
+
+   *Cause:* the kit's models are binned by width, so an OTA whose fingers are 6.25 um wide is
+   not 6.25 unit OTAs. Against the couplings measured in place, g_34 came out 12% low and the
+   node cell 4% low.
+
+   *Fix:* every size of the ladder has its own block run. The model then gives 38.87 MHz.
+
+Common mode at 2f too small: HD3 6.3 dB better than the transistors
+   *Seen:* with the CMFF residue of the square-law term and the CMFB deterioration alone, the
+   model's node common modes at 2f were 0.80, 1.68, 2.16 and 2.29 mV against 1.62, 2.65, 3.83
+   and 6.27 mV in the transient (tt), and its HD3 -52.3 dBc against -45.9.
+
+   *Cause:* each output copy carries its side's current and moves with its side's output
+   voltage (the channel-length term of eq. 9 to 12). The product of input and output comes out
+   alike on both sides, a common-mode current at 2f that no common-mode loop input sees. For
+   g_34 at tt it is -87 uA/V2 of vd vo, against 18 uA/V2 of vd^2 that its CMFF leaves.
+
+   *Fix:* a DC surface of each OTA's output currents against vd and vo (-0.3 to 0.3 V),
+   fitted to third order over +-0.2 V, gives the vd vo and vo^2 terms and the third-order cross
+   terms. HD3 came to -47.9 dBc, 1.9 dB from the transistors.
+
+Square-law residue at 2f from the small-signal run
+   *Seen:* a transient of g_34 alone with held outputs gave 0.91 uA of common mode at 20 MHz
+   for a 0.2 V tone at 10 MHz, where the residue of a small-signal common-mode drive predicts
+   0.56 uA. At 0.1 MHz the two agree within 2%.
+
+   *Cause:* a common-mode gate drive is not the same input as the drivers' square-law current:
+   the quadrature part at 10 MHz differs by a factor of about two. The run did not separate
+   why further.
+
+   *Fix:* the block runs measure the square-law common mode per tone (0.5 to 25 MHz) in a
+   transient of each OTA and of the node cell, and the model interpolates it. The node common
+   modes at 2f then agree within 4% at tt (1.64, 2.74, 3.83 and 6.07 mV), and HD3 within 1.0 dB.
+
+Conversion terms of the output copies twice too large
+   *Seen:* the model's common mode at node 2 per mV of threshold on Xnode1's PMOS load was
+   1.02 mV, where the measured decomposition gave 0.54 mV (HD2 decomposition: common mode at f
+   from threshold mismatch, section 2), and its HD2 median at tt was -47.0 dBc against -56.1 dBc over the
+   16 samples.
+
+   *Cause:* a threshold step moves a copy's DC ratio by gm / Id, but its small-signal gain only
+   by half of that in square law, and the signal is what converts.
+
+   *Fix:* (gm / Id) / 2. The sensitivity then matches the decomposition within 6%.
+
+Kit model check at the cold corners
+   The model's own ngspice runs stopped at ss_cold on the kit's parameter check (Pclm of a
+   binned PMOS model not positive). They now run with the settings under which signoff runs its
+   decks (``ng_nomodcheck`` and HSPICE parameter rules), so both see the same models.
+
+Agreement with the transistors
+   From the model bench at each corner (``make sweeps`` of this release, whose tt run gives the
+   same figures as the sign-off run):
+
+   ============================ ======= ======= ======= ======= =======
+   figure                       tt      ss_cold ss_hot  ff_cold ff_hot
+   ============================ ======= ======= ======= ======= =======
+   HD3, model, dBc              -46.97  -46.21  -43.44  -45.71  -46.70
+   HD3, transistor, dBc         -45.93  -41.69  -41.52  -45.66  -48.26
+   HD3 error, dB                1.03    4.51    1.92    0.05    1.56
+   HD2 median, model, dBc       -52.4   -45.7   -55.5   -48.2   -58.3
+   HD2 median of 16 seeds, dBc  -56.1   -45.3   -56.6   -51.2   -64.0
+   HD2 worst of 16, model, dBc  -44.1   -37.7   -47.3   -39.9   -49.8
+   HD2 worst of 16 seeds, dBc   -43.6   -33.1   -47.9   -38.7   -53.0
+   noise, model, uVrms          409.5   428.4   481.3   338.0   369.8
+   -3 dB frequency, model, MHz  38.87   41.07   39.04   39.58   39.75
+   -3 dB frequency, transistor  39.06   40.97   38.92   39.97   40.44
+   dynamic range, model, dB     51.4    49.6    48.3    52.1    52.4
+   ============================ ======= ======= ======= ======= =======
+
+   The node common modes at 2f at tt are 1.64, 2.74, 3.83 and 6.07 mV in the model against
+   1.62, 2.65, 3.83 and 6.27 mV in the transient, and at ss_cold 1.84, 3.67, 5.00 and 7.88 mV
+   against 2.16, 3.88, 5.30 and 8.47 mV. The model's HD2 is taken over 4,000 draws of the kit's
+   threshold mismatch, and its worst of 16 is the median of the largest in groups of 16 draws.
+   The transistor HD2 figures are the 16 fixed-seed samples of the sign-off run. The transistor
+   noise is 416.6 uVrms at tt (noise bench). The model's row (``model_hd3``, at most 3 dB at tt)
+   is met. At ss_cold the model is still 4.5 dB optimistic, with the common modes at 2f 6 to 15%
+   low. Two things were not tried there: a dynamic measurement of the drain-modulation terms,
+   which the model takes from the DC surface, and the block's measured cube in place of the
+   mobility law's, which is 11% smaller at tt.
+
+Second planted circuit fault
+   ``tests/faults/detector_at_driver_width.patch`` gives the CMFF OTA's detector pair the
+   drivers' four fingers each. At tt (``signoff sim ... model --corner tt`` on a patched copy)
+   it moves the model's HD3 from -47.0 to -43.6 dBc, its dynamic range from 51.4 to 46.5 dB and
+   its noise from 410 to 551 uVrms, while the transistor transient falls to -21.2 dBc with the
+   output 160 mV below vcm. The model's block runs hold every output at vcm, so they do not see
+   the nodes' DC collapse, and the model misses by 22.4 dB. Two ``[[fault]]`` entries plant it.
+   In the sign-off run of this release the hd3 row fails at four corners (-21.2 at tt, -12.0 at
+   ss_cold, -39.6 at ss_hot, -12.2 dBc at ff_cold) and holds at ff_hot (-41.0 dBc), and the
+   model's row fails by 22.4 dB.
 
 Crossings
 ---------

@@ -11,9 +11,14 @@ This release has its node cell drawn in Magic from the kit's device generators a
 all four node cells of the filter simulate the extracted netlist, while the CMFF-only OTAs, the
 terminations and the bias stay schematic. At all five corners the filter meets every transistor
 row of the specification but HD2 with mismatch, which is met at ss_hot and ff_hot and missed at
-tt, ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. The
-Python model comes next. What is not met or not built yet is listed in `signoff/pending`, which
-CI prints.
+tt, ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. A
+Python model, with parameters from block runs at the same corner, agrees with the transistors'
+HD3 at tt within the specification's 3 dB and runs the long records that CI cannot. The
+datasheet is `doc/datasheet.rst`. What is not met or not built yet is listed in
+`signoff/pending`, which CI prints.
+
+The filter has no synthesised logic: the trim code is a static pin, decoded by each capacitor
+bank's own transistor gates, so there is no logic testbench, logic flow or logic fault.
 
 ## Block diagram
 
@@ -72,7 +77,8 @@ node cell was schematic. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R an
 | supply current | at most 6 mA | 5.54 mA | tt only | 5.54 mA | met |
 | start-up settle | at most 1 us | 0.51 us | 0.65 us at ss_hot | 0.65 us | met |
 | function: 160 MHz against 10 MHz | at most -30 dB | -39.3 dB | -36.1 dB at ss_cold | -34.4 dB | met |
-| model HD3 against transistors | within 3 dB | model not built | | | pending |
+| model HD3 against transistors (model) | within 3 dB | 1.03 dB (-46.97 against -45.93 dBc) | tt only | | met |
+| dynamic range at 1% THD (model, stretch) | at least 48 dB | 51.4 dB | tt only | | stretch, met |
 
 Worst of 16 per corner for the two mismatch rows, same run: HD2 -43.6 (tt), -33.1 (ss_cold),
 -47.9 (ss_hot), -38.7 (ff_cold), -53.0 dBc (ff_hot); HD3 -43.2, -35.5, -40.8, -41.5 and -47.4
@@ -98,6 +104,31 @@ cell's own common-mode phase margin, 63.1 deg worst (ff_cold) against 50 deg, wi
 extracted and its neighbours schematic CMFF OTAs. The planted layout fault, two driver fingers
 wired to the other side's input, fails its LVS, as it must (same run). The picture is drawn by
 `scripts/layout_png.py` (`make doc/ota_node_layout.png`) from the GDS that `make layout` writes.
+
+### Python model
+
+The model (`model/`, numpy) is the `model` bench of `signoff/bessel.toml`, a command bench that
+lists its blocks in `cell`. At its corner it runs the hd bench's deck itself for the transistor
+reference, then block runs through signoff's header and netlist: every CMFF OTA size of the
+ladder and the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the
+CMFF residue of the square-law current from tone transients, the output copies' drain
+modulation from a DC surface, output noise), each node's admittance and closed-loop
+common-mode impedance, each node's common-mode loop gain from the nodeloop deck, and the
+terminations. It applies the short-channel HD3 (eq. 13), the CMFB deterioration with A at 2f
+(eq. 22 to 24), the mixing of node common mode into the readers, both mismatch paths of HD2
+(eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and 28) to a nodal state-space ladder.
+At tt its HD3 is -46.97 dBc against -45.93 dBc on the transistors (1.03 dB,
+limit 3 dB), its noise 409.5 uVrms against the noise bench's 416.6, and its dynamic range
+at 1% THD 51.4 dB (stretch row, at least 48), all from the sign-off run of this release. At
+ss_cold, where no row judges it, it is 4.5 dB optimistic. `tests/test_model.py` checks it on
+known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel
+polynomial, a known cubic and the mobility law give their known HD3, and a missing, garbled or
+incomplete parameter file fails.
+
+The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
+(`tests/faults/detector_at_driver_width.patch`), moves the model's HD3 at tt from -47.0 to
+-43.6 dBc and its dynamic range from 51.4 to 46.5 dB, and the transistors' HD3 to -21.2 dBc
+(model bench on a patched copy). It fails the nominal HD3 row and the model's row (whole sign-off run of this release).
 
 `doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
 from the plan, the three attempts on HD2 with their figures and the analysis of the miss, the
@@ -149,10 +180,19 @@ corners of `benches/crossings.toml`, and rewrites the crossings table in `doc/de
 failures included. Run it again after a change to the cells. `JOBS=N` sets the cores that each
 `signoff sim` uses (2 by default).
 
+The model runs inside the sign-off run as the `model` bench. On its own:
+
+    signoff sim signoff/bessel.toml model --corner tt --out build/model   # about 8 minutes
+    python3 -m model.bench --parameters build/model/spec/model/tt/params.json
+    make sweeps JOBS=3   # the model bench at five corners, then the long records
+
+`make sweeps` writes its records and checks (met or missed) into `build/sweeps/records/`, and the
+datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, which it installs.
+
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-0634 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-0910 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
@@ -168,6 +208,10 @@ run signoff-bessel-0634 of this release. `tests/test_datasheet.py` tests the tab
 - `signoff/` the two sign-off configurations, their locked limits and the pending list.
 - `bessel/` the measurement code that the benches' post scripts call: coherent DFT and
   harmonics, group delay, phase margin, settle time.
+- `model/` the Python model: its block runs (`characterise.py`, with the decks in
+  `benches/model/`), the parameter file (`params.py`), the ladder (`ladder.py`), the effects of
+  the OTA, one function each (`effects.py`), their sum on the ladder (`filter.py`), the bench
+  (`bench.py`) and the long records (`sweeps.py`).
 - `scripts/` the capacitor bank's generator, `scripts/crossings.py`, which writes the crossings
   table, `scripts/layout_png.py`, which draws the layout picture, and the datasheet's generators
   (`plot_response.py`, `plot_trim.py`, `plot_spectrum.py`, `datasheet_table.py`, with
@@ -175,6 +219,7 @@ run signoff-bessel-0634 of this release. `tests/test_datasheet.py` tests the tab
 - `tests/` the tests of that code and of the crossings table, DC sign and balance checks of the
   OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`), and a check that the
   nodeloop bench repeats the filter's node networks exactly; inputs in
-  `tests/cases/`, and the planted faults (one in the bias, one in the layout) in `tests/faults/`.
+  `tests/cases/`, the model's known answers (`tests/test_model.py`), and the planted faults (one
+  in the bias, one in the CMFF OTA's detector, one in the layout) in `tests/faults/`.
 - `doc/` design notes, with the generated crossings table, the design review table, the
   layout picture, and the datasheet with its generated plots and tables in `doc/datasheet/`.
