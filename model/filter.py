@@ -78,10 +78,10 @@ class Filter:
         Every OTA's drivers turn vd^2 into the gate common mode q of eq. 20 to 22.  A writer
         leaves at its output what its CMFF does not cancel of that square-law current, as its
         block transients measure it, and the drain-modulation terms in vd vo and vo^2.  The
-        node cell's
-        loop, gain A, writes back the share A / (1 + A) of its own detector's q (eq. 23 and 24),
-        which acts as a common-mode current -Yfb q into the node, with Yfb = A / ((1 + A) Zcm),
-        so that every node's common mode follows from the measured closed-loop impedances.
+        node cell's loop, gain A, writes back the share A / (1 + A) of its own detector's q
+        (eq. 23 and 24), which acts as a common-mode current -Yfb q into the node, with
+        Yfb = A / ((1 + A) Zcm), so that every node's common mode follows from the measured
+        closed-loop impedances.
         """
         currents, detectors = {}, {}
         for index, coupling in enumerate(self.ladder.couplings):
@@ -149,7 +149,8 @@ class Filter:
         return {part: self.output(currents) for part, currents in parts.items()}, modes
 
     def harmonic_distortion(self, frequency, amplitude):
-        """HD3 of one tone at `amplitude` volts peak at the output, with its two parts, dBc."""
+        """HD3 of one tone at `amplitude` volts peak at the output, as a ratio, with each part's
+        share and every node's common mode at 2f."""
         signal = self.tones([(frequency, self.input_for_output(frequency, amplitude))])
         parts, modes = self.third_order(signal)
         third = round(3 * frequency, 3)

@@ -56,7 +56,7 @@ class Ladder:
     def __init__(self, parameters):
         self.parameters = parameters
         self.couplings = parameters["couplings"]
-        self.held = parameters["ladder"]
+        self.runs = parameters["ladder"]
         self.blocks = {block["size"]: block for block in parameters["blocks"]}
 
     def small_signal(self, coupling):
@@ -88,7 +88,7 @@ class Ladder:
 
     def admittance(self, frequency):
         """Nodal matrix Y (nodes 1 to 4) and input vector at one frequency: Y x = b vin."""
-        held = interpolate(self.held["frequency"], self.held["admittance"], frequency)[0]
+        held = interpolate(self.runs["frequency"], self.runs["admittance"], frequency)[0]
         matrix = np.diag(np.diag(held))
         drive = np.zeros(NODES, dtype=complex)
         for coupling in self.couplings:
@@ -102,7 +102,7 @@ class Ladder:
 
     def held_couplings(self, frequency):
         """The couplings as measured in place, for comparison with the blocks'."""
-        return interpolate(self.held["frequency"], self.held["admittance"], frequency)[0]
+        return interpolate(self.runs["frequency"], self.runs["admittance"], frequency)[0]
 
     def transimpedance(self, frequency):
         """Z = Y^-1: node voltages per current injected at each node."""
@@ -116,7 +116,7 @@ class Ladder:
 
     def common_impedance(self, frequency):
         """Closed-loop common-mode transimpedance between nodes, per side (volts per amp)."""
-        return interpolate(self.held["frequency"], self.held["common_impedance"], frequency)[0]
+        return interpolate(self.runs["frequency"], self.runs["common_impedance"], frequency)[0]
 
     def loop_gain(self, frequency):
         loop = self.parameters["loop"]
