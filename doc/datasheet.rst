@@ -341,6 +341,11 @@ model's HD3 within 1.0 dB of the transistors at tt, 1.9 dB at ss_hot, 0.1 dB at 
 dB at ff_hot, and 4.5 dB optimistic at ss_cold (the design notes give the comparison), so read
 its records at ss_cold with that margin.
 
+The specification's HD rows are at 10 MHz. Applied over 1 to 20 MHz, the model's records miss
+them towards 20 MHz: HD3 reaches -36.5 dBc at ss_cold, -39.1 at ss_hot and -38.6 dBc at
+ff_cold, and the worst-of-16 HD2 misses -45 dBc at every corner but ff_hot. Two-tone IM3 stays
+under -40 dBc, and the dynamic range at 1% THD is 48.3 (ss_hot) to 52.4 dB (ff_hot).
+
 .. include:: datasheet/model_sweeps.rst
 
 .. figure:: datasheet/model_harmonics.png
