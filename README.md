@@ -117,10 +117,10 @@ common-mode impedance, each node's common-mode loop gain from the nodeloop deck,
 terminations. It applies the short-channel HD3 (eq. 13), the CMFB deterioration with A at 2f
 (eq. 22 to 24), the mixing of node common mode into the readers, both mismatch paths of HD2
 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and 28) to a nodal state-space ladder.
-At tt its HD3 is -46.97 dBc against -45.93 dBc on the transistors (1.03 dB,
-limit 3 dB), its noise 409.5 uVrms against the noise bench's 416.6, and its dynamic range
-at 1% THD 51.4 dB (stretch row, at least 48), all from the sign-off run of this release. At
-ss_cold, where no row judges it, it is 4.5 dB optimistic. `tests/test_model.py` checks it on
+At tt its HD3 is -46.97 dBc against -45.93 dBc on the transistors (1.03 dB, limit 3 dB), its
+noise 409.5 uVrms against the noise bench's 416.6, and its dynamic range at 1% THD 51.4 dB
+(stretch row, at least 48), all from the sign-off run of this release. At ss_cold, where no row
+judges it, it is 4.5 dB optimistic (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
 known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel
 polynomial, a known cubic and the mobility law give their known HD3, and a missing, garbled or
 incomplete parameter file fails.
@@ -128,7 +128,8 @@ incomplete parameter file fails.
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
 (`tests/faults/detector_at_driver_width.patch`), moves the model's HD3 at tt from -47.0 to
 -43.6 dBc and its dynamic range from 51.4 to 46.5 dB, and the transistors' HD3 to -21.2 dBc
-(model bench on a patched copy). It fails the nominal HD3 row and the model's row (whole sign-off run of this release).
+(model bench on a patched copy). It fails the nominal HD3 row and the model's row (whole
+sign-off run of this release).
 
 `doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
 from the plan, the three attempts on HD2 with their figures and the analysis of the miss, the
