@@ -15,7 +15,7 @@ from bessel import response, waves
 from . import effects, spice
 from .characterise import characterise
 from .filter import Filter
-from .ladder import interpolate
+from .ladder import interpolate, interpolate_density
 from .params import ParameterError, read
 
 TONE = 10e6
@@ -60,7 +60,7 @@ def evaluate(parameters):
     figures["node_cmff_residue_20mhz_pct"] = 100 * abs(residue / node["gm"][0])
     figures["node_excess_phase_40mhz_deg"] = float(effects.excess_phase_deg(gm_40))
     figures["node_pole_mhz"] = float(effects.equivalent_pole_hz(40e6, gm_40)) / 1e6
-    density = np.exp(np.interp(np.log(TONE), np.log(node["noise_frequency"]), np.log(node["noise"])))
+    density = interpolate_density(node["noise_frequency"], node["noise"], TONE)
     figures["node_input_noise_nv"] = 1e9 * np.sqrt(effects.input_noise_density(
         density, interpolate(node["frequency"], node["gm"], TONE)[0]))
     held = model.ladder.held_couplings(TONE)
@@ -89,11 +89,10 @@ def evaluate(parameters):
     figures["hd2_common_mode_share"] = share
 
     # noise and dynamic range
-    noise = model.noise_rms()
-    figures["noise_uvrms"] = noise * 1e6
-    limit = model.amplitude_at_thd(TONE, amplitude, np.median(mismatch["hd2"]))
-    figures["thd1pct_mvpk"] = limit * 1e3
-    figures["dr_db"] = effects.signal_to_noise_db(limit / np.sqrt(2), noise)
+    dynamic = model.dynamic_range(TONE, amplitude)
+    figures["noise_uvrms"] = dynamic["noise"] * 1e6
+    figures["thd1pct_mvpk"] = dynamic["amplitude"] * 1e3
+    figures["dr_db"] = dynamic["dr_db"]
     return figures
 
 

@@ -3,7 +3,7 @@
 import numpy as np
 
 from . import effects
-from .ladder import NODES, Ladder
+from .ladder import NODES, Ladder, interpolate_density
 from .netlist import SIDES as NETS
 
 OUTPUT = NODES
@@ -246,8 +246,7 @@ class Filter:
     def noise_density(self, frequency):
         """Differential output noise density, V^2/Hz, from every node's current noise (eq. 27)."""
         def spectrum(run, name, at):
-            axis = np.log(run["noise_frequency"])
-            return np.exp(np.interp(np.log(at), axis, np.log(run[name])))
+            return interpolate_density(run["noise_frequency"], run[name], at)
 
         temperature = self.parameters["temperature_c"]
         source = effects.thermal_voltage_density(2 * self.parameters["source_ohms"], temperature)
@@ -289,6 +288,17 @@ class Filter:
         return np.sqrt(np.trapezoid(self.noise_density(frequency), frequency))
 
     # dynamic range
+
+    def dynamic_range(self, frequency, reference):
+        """Output amplitude at 1% THD, volts peak, and its ratio to the noise (eq. 28), dB.
+
+        HD2 is the median die's, from the mismatch draws at `reference` volts peak.
+        """
+        hd2 = np.median(self.mismatch_hd2(frequency, reference)["hd2"])
+        amplitude = self.amplitude_at_thd(frequency, reference, hd2)
+        noise = self.noise_rms()
+        return {"amplitude": amplitude, "noise": noise,
+                "dr_db": effects.signal_to_noise_db(amplitude / np.sqrt(2), noise)}
 
     def amplitude_at_thd(self, frequency, reference, hd2_at_reference, limit=0.01):
         """Output amplitude, volts peak, at which THD reaches `limit` (HD2 ~ V, HD3 ~ V^2)."""

@@ -50,6 +50,11 @@ def interpolate(frequency, values, at):
     return result.reshape((len(at),) + values.shape[1:])
 
 
+def interpolate_density(frequency, density, at):
+    """A sampled noise density at other frequencies, linear in log density and log frequency."""
+    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+
+
 class Ladder:
     """The built ladder: node admittances measured in place, couplings from the OTA blocks."""
 

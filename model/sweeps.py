@@ -56,10 +56,9 @@ def sweep(model, corner):
                                                    amplitude / 2))}
         rows["two_tone"].append(two)
 
-    median = np.median(model.mismatch_hd2(TONE, LEVEL)["hd2"])
-    limit = model.amplitude_at_thd(TONE, LEVEL, median)
-    summary = {"corner": corner, "noise_uvrms": 1e6 * noise, "thd1pct_mvpp": 2e3 * limit,
-               "dr_db": db(limit / np.sqrt(2) / noise)}
+    dynamic = model.dynamic_range(TONE, LEVEL)
+    summary = {"corner": corner, "noise_uvrms": 1e6 * dynamic["noise"],
+               "thd1pct_mvpp": 2e3 * dynamic["amplitude"], "dr_db": dynamic["dr_db"]}
     return rows, summary
 
 
