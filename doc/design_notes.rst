@@ -581,6 +581,15 @@ Conversion terms of the output copies twice too large
 
    *Fix:* (gm / Id) / 2. The sensitivity then matches the decomposition within 6%.
 
+Two-tone record at 1 MHz written as minus infinity
+   *Seen:* ``make sweeps`` wrote IM3 of -inf dBc for the 1 and 2 MHz tone pair at every corner.
+
+   *Cause:* 2 f1 - f2 of tones 1 MHz apart at 1 MHz lies at 0 Hz, where no product is kept, so
+   the level read as zero.
+
+   *Fix:* the model refuses a product at or below 0 Hz, and the records take IM3 from 2 to 19
+   MHz. The check was never the worst point, so no verdict changed.
+
 Kit model check at the cold corners
    The model's own ngspice runs stopped at ss_cold on the kit's parameter check (Pclm of a
    binned PMOS model not positive). They now run with the settings under which signoff runs its

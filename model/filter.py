@@ -162,9 +162,11 @@ class Filter:
 
     def intermodulation(self, first, second, amplitude):
         """IM3 at 2 f1 - f2 of two equal tones, each `amplitude` volts peak at the output."""
+        product_frequency = round(2 * first - second, 3)
+        if product_frequency <= 0:
+            raise ValueError(f"2 f1 - f2 of {first:g} and {second:g} Hz is not above 0 Hz")
         signal = self.tones([(f, self.input_for_output(f, amplitude)) for f in (first, second)])
         parts, _ = self.third_order(signal)
-        product_frequency = round(2 * first - second, 3)
         level = abs(sum(part.get(product_frequency, 0) for part in parts.values()))
         return level / abs(signal[round(first, 3)][OUTPUT])
 

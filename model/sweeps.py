@@ -39,7 +39,8 @@ def sweep(model, corner):
         print(f"sweeps {corner}: {frequency / 1e6:.0f} MHz", flush=True)
         row = {"corner": corner, "frequency_mhz": frequency / 1e6, "out_mvpp": 2e3 * LEVEL}
         row.update(harmonics(model, frequency, LEVEL))
-        if frequency + SPACING <= 20e6:
+        # the product 2 f1 - f2 of tones 1 MHz apart lies above 0 Hz from 2 MHz on
+        if SPACING < frequency and frequency + SPACING <= FREQUENCIES[-1]:
             row["im3_dbc"] = db(model.intermodulation(frequency, frequency + SPACING, LEVEL / 2))
         rows["frequency"].append(row)
 
@@ -68,7 +69,8 @@ def checks(rows, summary):
     for name, limit in LIMITS.items():
         points = [row for row in rows["frequency"] if name in row]
         worst = max(points, key=lambda row: row[name])
-        found.append({"corner": summary["corner"], "check": f"{name} over 1 to 20 MHz at 300 mVpp",
+        span = f"{points[0]['frequency_mhz']:.0f} to {points[-1]['frequency_mhz']:.0f} MHz"
+        found.append({"corner": summary["corner"], "check": f"{name} over {span} at 300 mVpp",
                       "limit": limit, "worst": worst[name],
                       "where": f"{worst['frequency_mhz']:.0f} MHz",
                       "met": worst[name] <= limit})

@@ -134,3 +134,9 @@ def test_tone_runs_read_a_known_square_and_cube(tmp_path):
     found = characterise.tone_runs(tmp_path)
     assert np.allclose(found["square_common"], 3e-5, rtol=1e-3)
     assert np.allclose(found["cube_difference"], -2e-4, rtol=1e-3)
+
+
+def test_intermodulation_refuses_a_product_at_or_below_zero():
+    from model.filter import Filter
+    with pytest.raises(ValueError, match="not above 0 Hz"):
+        Filter.intermodulation(object(), 1e6, 2e6, 0.075)
