@@ -1,5 +1,5 @@
 * Constant-gm bias
-.subckt bias vcm vdd vss
+.subckt bias vcm vbn vdd vss
 
 * beta-multiplier core
 * half a driver (two of its 1 um fingers), so M1 runs at driver density near 30 uA and its
@@ -21,6 +21,11 @@ XM4 ref pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=4 m=4 ad=2.32 as=
 XM5 vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=8 m=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * one driver, four 1 um fingers, so vcm sees about 3.3 kohm
 XM6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* common-mode stage bias
+* a quarter of M3, 7.5 uA, into one finger of the stages' input devices
+XM10 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * start-up leg
 * always on at 0.3 to 1 uA, overpowered by XM8 once the loop is live

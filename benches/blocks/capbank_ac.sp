@@ -15,7 +15,8 @@ Cup p 0 {untrimmed}
 Cun n 0 {untrimmed}
 Vprobep p bankp 0
 Vproben n bankn 0
-Xbank bankp bankn t0 t1 t2 vdd 0 capbank
+* q and m carry only common mode, so they are grounded here
+Xbank bankp bankn 0 0 t0 t1 t2 vdd 0 capbank
 
 .control
 * loop state before the first analysis, so that it outlives each analysis's plot

@@ -10,7 +10,7 @@ Vt2 t2 0 {vdd}
 * node drive
 Vp p 0 dc 0.95 ac 1
 Vn n 0 dc 0.95 ac 1
-Xbank p n t0 t1 t2 vdd 0 capbank
+Xbank p n 0 0 t0 t1 t2 vdd 0 capbank
 
 .control
 * loop state before the first analysis, so that it outlives each analysis's plot
