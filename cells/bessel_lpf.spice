@@ -10,7 +10,7 @@ Xladder inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n outp outn outp o
 * testbench can open each loop there
 .subckt bessel_ladder inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n
 + t0 t1 t2 vcm vdd vss
-Xbias vcm vbn vdd vss bias
+Xbias vcm vcas vbp vdd vss bias
 
 * node cells: each reads its node and writes the next
 Xnode1 x1p x1n c1p c1n cmc1 x2p x2n q1 m1 t0 t1 t2 vcm vdd vss ota_node
@@ -19,10 +19,10 @@ Xnode3 x3p x3n c3p c3n cmc3 x2n x2p q3 m3 t0 t1 t2 vcm vdd vss ota_node
 Xnode4 outp outn c4p c4n cmc4 x3n x3p q4 m4 t0 t1 t2 vcm vdd vss ota_node
 
 * common-mode admittance stages, one a node
-Xamp1 m1 q1 vbn vdd vss cmamp
-Xamp2 m2 q2 vbn vdd vss cmamp
-Xamp3 m3 q3 vbn vdd vss cmamp
-Xamp4 m4 q4 vbn vdd vss cmamp
+Xamp1 m1 q1 vcas vbp vdd vss cmamp fingers=10
+Xamp2 m2 q2 vcas vbp vdd vss cmamp fingers=11
+Xamp3 m3 q3 vcas vbp vdd vss cmamp fingers=11
+Xamp4 m4 q4 vcas vbp vdd vss cmamp fingers=10
 
 * couplings without common-mode feedback, sizes in unit OTAs (303 uS at tt): g / g0 / 0.925 x 1.35,
 * since the full OTA of each node, GF = 0.925 g0, is 1.35 units
@@ -94,7 +94,8 @@ Cw4n outn vss 30f
 Cwinp inp vss 10f
 Cwinn inn vss 10f
 Cwcm vcm vss 60f
-Cwbn vbn vss 60f
+Cwbp vbp vss 60f
+Cwcas vcas vss 60f
 Cwq1 q1 vss 15f
 Cwq2 q2 vss 15f
 Cwq3 q3 vss 15f

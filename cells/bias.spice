@@ -1,5 +1,5 @@
 * Constant-gm bias
-.subckt bias vcm vbn vdd vss
+.subckt bias vcm vcas vbp vdd vss
 
 * beta-multiplier core
 * half a driver (two of its 1 um fingers), so M1 runs at driver density near 30 uA and its
@@ -23,9 +23,30 @@ XM5 vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=8 m=8 ad=2.32 as=
 XM6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode stage bias
-* a quarter of M3, 7.5 uA, into one finger of the stages' input devices
-XM10 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM11 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* A Vgs / R reference: XS1's Vgs across XRS sets the current. The stages' gm, in weak inversion,
+* then rises at ss_cold, where the node common mode needs it, instead of falling with the main
+* core's current to 59% of tt.
+XRS vbn vss vss sky130_fd_pr__res_high_po w=0.35 l=100
+XS1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+* cascoded as the stages' inputs are, so that they copy its current exactly
+XS1C sdrv vcas s1 vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XS2 sgate sdrv vbn vss sky130_fd_pr__nfet_01v8_lvt w=3.4 l=0.25 mult=8 m=8 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XS3 sgate sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4 sdrv sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* its start-up leg: XS9 lifts the follower gate until XS8 sees current
+XS7 skick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS8 skick vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XS9 vdd skick sdrv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* cascode gate, 0.25 V above a reference finger
+XS5 vcas sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRC vcas cfoot vss sky130_fd_pr__res_high_po w=0.35 l=36
+XS6 cfoot cfoot vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+
+* the reference current into one finger of the stages' PMOS load
+XM12 sbp vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XM12C vbp vcas sbp vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
+XM13 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
 * start-up leg
 * always on at 0.3 to 1 uA, overpowered by XM8 once the loop is live
