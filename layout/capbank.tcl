@@ -26,6 +26,13 @@ for {set k 1} {$k <= 7} {incr k} {
 }
 set base_w [size XCP0 w]
 set base_l [size XCP0 l]
+set sense_w [size XCPS w]
+set sense_l [size XCPS l]
+foreach {device key value} [list XCN0 w $base_w XCN0 l $base_l XCNS w $sense_w XCNS l $sense_l] {
+    if {[size $device $key] != $value} {
+        error "capbank: $device $key differs from side p, so the sides cannot mirror"
+    }
+}
 
 # Decoder strips of the t2, t1 and t0 columns: N left, N right, P left, P right.
 # Net y is en_k_b and e is en_k; a and b join two neighbouring strips in place, c runs on a track.
@@ -60,6 +67,7 @@ set gate_x 4.8
 set spine_x 23.2
 set unit_x 24.4
 set mim_edge 34.2
+set sense_gap 1.3
 set tie_x 37.4
 set vdd_x 38.1
 set half 38.5
@@ -130,6 +138,7 @@ foreach {k w l pmos_finger nmos_finger} $units {
     set nfet($k) [generate nfet_01v8_lvt w $nmos_finger l 0.15 nf 2 guard 0 topc 0 botc 1]
 }
 set mim(0) [generate cap_mim_m3_1 w $base_w l $base_l]
+set mim(s) [generate cap_mim_m3_1 w $sense_w l $sense_l]
 
 # Stack the rows so that neighbouring bottom plates keep the 1.2 um of capm.2b.
 set y 0
@@ -139,6 +148,13 @@ foreach {k w l pmos_finger nmos_finger} $units {
 }
 set base_bottom [expr {$y + 0.85}]
 set top [expr {$base_bottom + $base_l + 0.8}]
+
+# The sensing MIMs sit inside the bases with their contacts facing the centre line, where m joins
+# them. Their plates keep sense_gap from the base plates.
+set sense_outer [expr {$mim_edge - $base_w - 0.4 - $sense_gap}]
+set sense_inner [expr {$sense_outer - $sense_w}]
+set sense_y [expr {$base_bottom + $base_l - $sense_l / 2}]
+set m_x [expr {$sense_inner - 1.16}]
 
 # draw rails, taps and wells
 puts "capbank: rails"
@@ -254,6 +270,7 @@ foreach side {-1 1} {
     puts "capbank: side [expr {$side < 0 ? "p" : "n"}]"
     set rotated [expr {$side < 0 ? "90h" : "90"}]
     set upright [expr {$side < 0 ? "h" : "0"}]
+    set flipped [expr {$side < 0 ? "0" : "h"}]
 
     foreach {k w l pmos_finger nmos_finger} $units {
         set base $row($k)
@@ -307,10 +324,7 @@ foreach side {-1 1} {
         rect metal4 [expr {$unit_x - 0.2}] [expr {$y_unit - 0.25}] [expr {$mim_edge - $w + 0.7}] [expr {$y_unit + 0.25}]
 
         # tie rails to the straps
-        set y_tie [expr {$base + 0.24}]
-        stack $tie_x $y_tie {via1 via2 via3}
-        rect metal3 [expr {$tie_x - 0.26}] $base [expr {$tie_x + 0.26}] [expr {$base + 0.48}]
-        rect metal4 [expr {$mim_edge + 1.4}] [expr {$y_tie - 0.2}] [expr {$tie_x + 0.165}] [expr {$y_tie + 0.2}]
+        via via1 $tie_x [expr {$base + 0.24}]
         via via1 $vdd_x [expr {$base + $vdd_y}]
     }
 
@@ -320,17 +334,31 @@ foreach side {-1 1} {
     rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$base_bottom + 1.5}]
     rect metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
 
-    # Strap vss on metal4 over the bottom plate contacts, since other metal3 keeps 1.2 um from a bottom plate.
+    # place the sensing MIM and join its top plate to the base's
+    lassign $mim(s) cell
+    place $cell [expr {$sense_inner + $sense_w / 2 - 0.73}] $sense_y $flipped
+    rect metal4 [expr {$sense_outer - 0.5}] [expr {$sense_y - 0.5}] [expr {$mim_edge - $base_w + 0.5}] [expr {$sense_y + 0.5}]
+
+    # Strap q on metal4 over the bottom plate contacts, since other metal3 keeps 1.2 um from a bottom plate.
     rect metal4 [expr {$mim_edge + 1.16}] 0 [expr {$mim_edge + 1.64}] [expr {$base_bottom + 3.0}]
+
+    # strap the rails
+    rect metal2 [expr {$tie_x - 0.2}] 0 [expr {$tie_x + 0.2}] $top
     rect metal2 [expr {$vdd_x - 0.2}] [expr {$row(1) + $vdd_y - 0.24}] [expr {$vdd_x + 0.2}] [expr {$row(7) + $vdd_y + 0.24}]
 }
 
-# label the ports
+# join the two sides' q straps and sensing plates
 set side 1
+rect metal4 [expr {-$mim_edge - 1.64}] 0 [expr {$mim_edge + 1.64}] 0.6
+rect metal4 -$m_x [expr {$sense_y + $sense_l / 2 - 0.6}] $m_x $top
+
+# label the ports
 port p metal4 [expr {-$spine_x - 1.0}] [expr {$top - 1.8}] [expr {-$spine_x + 1.0}] $top
 port n metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
 port vss metal1 -$half 0 $half 0.48
 port vdd metal1 -$half [expr {$vdd_y - 0.24}] $half [expr {$vdd_y + 0.24}]
+port q metal4 -1.0 0 1.0 0.6
+port m metal4 -1.0 [expr {$top - 1.4}] 1.0 $top
 
 select top cell
 puts "capbank: bounding box [lmap v [box values] {expr {$v * 0.005}}] um"

@@ -57,21 +57,19 @@ foreach name {inp inn} sign {-1 1} {
 }
 
 # Join the supplies on both sides, so both halves see the same rails
-# vss: the bank's metal4 edge strap up to the OTA's lowest vss rail, onto its metal2 edge strap.
-# vdd: the bank's metal2 edge strap up to the OTA's lowest vdd rail.
+# vss: the bank's metal2 strap at 37.4 um up to the OTA's lowest vss rail, onto its metal2 edge strap.
+# vdd: the bank's metal2 strap at 38.1 um up to the OTA's lowest vdd rail.
+# The bank's metal4 edge straps carry q, so vss joins on metal2.
 puts "ota_node: supplies"
 set vss_y [expr {$ota_y + 6.09}]
 set vdd_y [expr {$ota_y + 29.19}]
 foreach sign {-1 1} {
-    rect metal4 [expr {$sign * 35.36}] [expr {$bank_top - 1.3}] [expr {$sign * 36.36}] [expr {$vss_y + 0.4}]
-    rect metal4 [expr {$sign * 14.8}] [expr {$vss_y - 0.4}] [expr {$sign * 36.36}] [expr {$vss_y + 0.4}]
-    via 2 [expr {$sign * 15.0}] $vss_y
-    via 3 [expr {$sign * 15.0}] $vss_y
-    rect metal3 [expr {$sign * 14.7}] [expr {$vss_y - 0.3}] [expr {$sign * 15.3}] [expr {$vss_y + 0.3}]
+    rect metal2 [expr {$sign * 37.2}] [expr {$bank_top - 1.0}] [expr {$sign * 37.6}] [expr {$vss_y + 0.4}]
+    rect metal2 [expr {$sign * 15.0}] [expr {$vss_y - 0.4}] [expr {$sign * 37.6}] [expr {$vss_y + 0.4}]
     rect metal2 [expr {$sign * 37.9}] 55.0 [expr {$sign * 38.3}] [expr {$vdd_y + 0.4}]
     rect metal2 [expr {$sign * 15.0}] [expr {$vdd_y - 0.4}] [expr {$sign * 38.3}] [expr {$vdd_y + 0.4}]
 }
-pin vss metal4 35.36 [expr {$vss_y - 0.4}] 36.36 [expr {$vss_y + 0.4}]
+pin vss metal2 37.2 [expr {$vss_y - 0.4}] 37.6 [expr {$vss_y + 0.4}]
 pin vdd metal2 37.9 [expr {$vdd_y - 0.4}] 38.3 [expr {$vdd_y + 0.4}]
 
 # Label the ports on the parts' own pins
@@ -83,6 +81,8 @@ foreach {name x1 y1 x2 y2} {
 } {
     pin $name metal3 $x1 $y1 $x2 $y2
 }
+pin q metal4 -1.0 0 1.0 0.6
+pin m metal4 -1.0 [expr {$bank_top - 1.4}] 1.0 $bank_top
 foreach {name x1 y1 x2 y2} {
     outp 0 27.99 0.6 28.59
     outn 30.2 27.99 30.8 28.59
