@@ -1,9 +1,10 @@
 * nodeloop bench: common-mode loop of one node cell at each node's place in the filter
 
-* The node cells are the drawn ones. The other writers and readers of each node, the bias blocks
-* and the trim filter's CMFF OTAs are schematic, the bench's own loads.
+* The node cells are the drawn ones. The other writers and readers of each node, the bias blocks,
+* the common-mode stages and the trim filter's CMFF OTAs are schematic, the bench's own loads.
 .include $ROOT/cells/ota_cmff.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/cmamp.spice
 
 * filter for the trim search only
 .include $ROOT/benches/filter.inc
@@ -14,9 +15,10 @@ Vsn b vcm dc 0 ac 0.5 180
 * references of the cells under test and of their loads
 * The loads get a reference of their own, so that their currents do not move the vcm that the
 * loops compare against.
-Xbiasref vref vdd 0 bias
-Xbiasload vload vdd 0 bias
+Xbiasref vref vbn vdd 0 bias
+Xbiasload vload vbnload vdd 0 bias
 Cwref vref 0 60f
+Cwbn vbn 0 60f
 
 * Node networks, top-ups and routing estimates are the filter's. At nodes 2 and 3 the wiring adds
 * the drawn output wiring of the two writing cells (30 fF a side each, extracted), which their
@@ -31,7 +33,10 @@ XCn n vss sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
 .ends nextnode
 
 * node 1: written by the input OTA and g_21, read by its cell alone
-Xcell1 s1p s1n f1p f1n cmc1 o1p o1n t0 t1 t2 vref vdd 0 ota_node
+Xcell1 s1p s1n f1p f1n cmc1 o1p o1n q1 m1 t0 t1 t2 vref vdd 0 ota_node
+Xamp1 m1 q1 vbn vdd 0 cmamp
+Cwq1 q1 0 15f
+Cwm1 m1 0 10f
 Xnext1 o1p o1n vload 0 nextnode
 Xw1in vref vref s1p s1n vdd 0 ota_cmff size=1.303
 Xw1g21 vref vref s1p s1n vdd 0 ota_cmff size=0.651
@@ -46,7 +51,10 @@ Cw1p s1p 0 20f
 Cw1n s1n 0 20f
 
 * node 2: written by the cells of nodes 1 and 3, read by its cell, g_12 and g_32
-Xcell2 s2p s2n f2p f2n cmc2 o2p o2n t0 t1 t2 vref vdd 0 ota_node
+Xcell2 s2p s2n f2p f2n cmc2 o2p o2n q2 m2 t0 t1 t2 vref vdd 0 ota_node
+Xamp2 m2 q2 vbn vdd 0 cmamp
+Cwq2 q2 0 15f
+Cwm2 m2 0 10f
 Xnext2 o2p o2n vload 0 nextnode
 Xw2node1 vref vref s2p s2n vdd 0 ota_cmff size=1.35
 Xw2node3 vref vref s2n s2p vdd 0 ota_cmff size=1.35
@@ -62,7 +70,10 @@ Cw2p s2p 0 80f
 Cw2n s2n 0 80f
 
 * node 3: written by the cells of nodes 2 and 4, g_23 and g_43, read by its cell and g_34
-Xcell3 s3p s3n f3p f3n cmc3 o3p o3n t0 t1 t2 vref vdd 0 ota_node
+Xcell3 s3p s3n f3p f3n cmc3 o3p o3n q3 m3 t0 t1 t2 vref vdd 0 ota_node
+Xamp3 m3 q3 vbn vdd 0 cmamp
+Cwq3 q3 0 15f
+Cwm3 m3 0 10f
 Xnext3 o3p o3n vload 0 nextnode
 Xw3node2 vref vref s3p s3n vdd 0 ota_cmff size=1.35
 Xw3node4 vref vref s3n s3p vdd 0 ota_cmff size=1.35
@@ -78,7 +89,10 @@ Cw3p s3p 0 85f
 Cw3n s3n 0 85f
 
 * node 4: the output, written by g_34, read by its cell and g_43, loaded by the ADC
-Xcell4 s4p s4n f4p f4n cmc4 o4p o4n t0 t1 t2 vref vdd 0 ota_node
+Xcell4 s4p s4n f4p f4n cmc4 o4p o4n q4 m4 t0 t1 t2 vref vdd 0 ota_node
+Xamp4 m4 q4 vbn vdd 0 cmamp
+Cwq4 q4 0 15f
+Cwm4 m4 0 10f
 Xnext4 o4p o4n vload 0 nextnode
 Xw4g34 vref vref s4p s4n vdd 0 ota_cmff size=6.252
 Xr4g43 s4p s4n r43p r43n vdd 0 ota_cmff size=0.821
