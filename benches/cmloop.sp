@@ -13,8 +13,8 @@ Vsn b vcm dc 0 ac 0.5 180
 Rsp a inp 50
 Rsn b inn 50
 
-Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n t0 t1 t2 vcm
-+ vdd 0 bessel_ladder
+Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n
++ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 vcm vdd 0 bessel_ladder
 Cloadp outp 0 300f
 Cloadn outn 0 300f
 
@@ -36,6 +36,16 @@ Ib3p 0 c3p 0
 Ib3n 0 c3n 0
 Ib4p 0 c4p 0
 Ib4n 0 c4n 0
+
+* the same at each common-mode stage's output, against its bank's return
+Vbq1 q1 d1 0
+Vbq2 q2 d2 0
+Vbq3 q3 d3 0
+Vbq4 q4 d4 0
+Ibq1 0 d1 0
+Ibq2 0 d2 0
+Ibq3 0 d3 0
+Ibq4 0 d4 0
 
 .include $ROOT/benches/trim.inc
 
@@ -72,6 +82,19 @@ foreach node 1 2 3 4
   wrdata cm{$node}_i.dat ix
   alter ib{$node}p acmag = 0
   alter ib{$node}n acmag = 0
+
+  * stage loop: voltage injection, then current injection
+  alter vbq{$node} acmag = 1
+  ac dec 40 10k 2g
+  let vx = v(q{$node})
+  let vy = v(d{$node})
+  wrdata cmq{$node}_v.dat vx vy
+  alter vbq{$node} acmag = 0
+  alter ibq{$node} acmag = 1
+  ac dec 40 10k 2g
+  let ix = -i(vbq{$node})
+  wrdata cmq{$node}_i.dat ix
+  alter ibq{$node} acmag = 0
 end
 .endc
 .end

@@ -15,10 +15,11 @@ Vsn b vcm dc 0 ac 0.5 180
 * references of the cells under test and of their loads
 * The loads get a reference of their own, so that their currents do not move the vcm that the
 * loops compare against.
-Xbiasref vref vbn vdd 0 bias
-Xbiasload vload vbnload vdd 0 bias
+Xbiasref vref vcas vbp vdd 0 bias
+Xbiasload vload vcasload vbpload vdd 0 bias
 Cwref vref 0 60f
-Cwbn vbn 0 60f
+Cwcas vcas 0 60f
+Cwbp vbp 0 60f
 
 * Node networks, top-ups and routing estimates are the filter's. At nodes 2 and 3 the wiring adds
 * the drawn output wiring of the two writing cells (30 fF a side each, extracted), which their
@@ -34,7 +35,7 @@ XCn n vss sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
 
 * node 1: written by the input OTA and g_21, read by its cell alone
 Xcell1 s1p s1n f1p f1n cmc1 o1p o1n q1 m1 t0 t1 t2 vref vdd 0 ota_node
-Xamp1 m1 q1 vbn vdd 0 cmamp
+Xamp1 m1 d1 vcas vbp vdd 0 cmamp fingers=10
 Cwq1 q1 0 15f
 Cwm1 m1 0 10f
 Xnext1 o1p o1n vload 0 nextnode
@@ -52,7 +53,7 @@ Cw1n s1n 0 20f
 
 * node 2: written by the cells of nodes 1 and 3, read by its cell, g_12 and g_32
 Xcell2 s2p s2n f2p f2n cmc2 o2p o2n q2 m2 t0 t1 t2 vref vdd 0 ota_node
-Xamp2 m2 q2 vbn vdd 0 cmamp
+Xamp2 m2 d2 vcas vbp vdd 0 cmamp fingers=11
 Cwq2 q2 0 15f
 Cwm2 m2 0 10f
 Xnext2 o2p o2n vload 0 nextnode
@@ -71,7 +72,7 @@ Cw2n s2n 0 80f
 
 * node 3: written by the cells of nodes 2 and 4, g_23 and g_43, read by its cell and g_34
 Xcell3 s3p s3n f3p f3n cmc3 o3p o3n q3 m3 t0 t1 t2 vref vdd 0 ota_node
-Xamp3 m3 q3 vbn vdd 0 cmamp
+Xamp3 m3 d3 vcas vbp vdd 0 cmamp fingers=11
 Cwq3 q3 0 15f
 Cwm3 m3 0 10f
 Xnext3 o3p o3n vload 0 nextnode
@@ -90,7 +91,7 @@ Cw3n s3n 0 85f
 
 * node 4: the output, written by g_34, read by its cell and g_43, loaded by the ADC
 Xcell4 s4p s4n f4p f4n cmc4 o4p o4n q4 m4 t0 t1 t2 vref vdd 0 ota_node
-Xamp4 m4 q4 vbn vdd 0 cmamp
+Xamp4 m4 d4 vcas vbp vdd 0 cmamp fingers=10
 Cwq4 q4 0 15f
 Cwm4 m4 0 10f
 Xnext4 o4p o4n vload 0 nextnode
@@ -124,6 +125,16 @@ Ib3n 0 f3n 0
 Ib4p 0 f4p 0
 Ib4n 0 f4n 0
 
+* the same at each common-mode stage's output, against its bank's return
+Vbq1 q1 d1 0
+Vbq2 q2 d2 0
+Vbq3 q3 d3 0
+Vbq4 q4 d4 0
+Ibq1 0 d1 0
+Ibq2 0 d2 0
+Ibq3 0 d3 0
+Ibq4 0 d4 0
+
 .include $ROOT/benches/trim.inc
 
 .control
@@ -154,6 +165,19 @@ foreach node 1 2 3 4
   wrdata cm{$node}_i.dat ix
   alter ib{$node}p acmag = 0
   alter ib{$node}n acmag = 0
+
+  * stage loop: voltage injection, then current injection
+  alter vbq{$node} acmag = 1
+  ac dec 40 10k 2g
+  let vx = v(q{$node})
+  let vy = v(d{$node})
+  wrdata cmq{$node}_v.dat vx vy
+  alter vbq{$node} acmag = 0
+  alter ibq{$node} acmag = 1
+  ac dec 40 10k 2g
+  let ix = -i(vbq{$node})
+  wrdata cmq{$node}_i.dat ix
+  alter ibq{$node} acmag = 0
 end
 .endc
 .end

@@ -2,14 +2,15 @@
 
 .subckt bessel_lpf inp inn outp outn t0 t1 t2 vcm vdd vss
 * each node's feedback outputs close on the node itself
-Xladder inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n outp outn outp outn t0 t1 t2 vcm
-+ vdd vss bessel_ladder
+Xladder inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n outp outn outp outn
++ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 vcm vdd vss bessel_ladder
 .ends bessel_lpf
 
-* The ladder with the common-mode feedback outputs of its nodes (c1p to c4n) as pins, so that a
-* testbench can open each loop there
+* The ladder with the common-mode feedback outputs of its nodes (c1p to c4n) and its common-mode
+* stages' outputs (d1 to d4, against the banks' returns q1 to q4) as pins, so that a testbench can
+* open each loop there
 .subckt bessel_ladder inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n
-+ t0 t1 t2 vcm vdd vss
++ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 vcm vdd vss
 Xbias vcm vcas vbp vdd vss bias
 
 * node cells: each reads its node and writes the next
@@ -19,10 +20,10 @@ Xnode3 x3p x3n c3p c3n cmc3 x2n x2p q3 m3 t0 t1 t2 vcm vdd vss ota_node
 Xnode4 outp outn c4p c4n cmc4 x3n x3p q4 m4 t0 t1 t2 vcm vdd vss ota_node
 
 * common-mode admittance stages, one a node
-Xamp1 m1 q1 vcas vbp vdd vss cmamp fingers=10
-Xamp2 m2 q2 vcas vbp vdd vss cmamp fingers=11
-Xamp3 m3 q3 vcas vbp vdd vss cmamp fingers=11
-Xamp4 m4 q4 vcas vbp vdd vss cmamp fingers=10
+Xamp1 m1 d1 vcas vbp vdd vss cmamp fingers=10
+Xamp2 m2 d2 vcas vbp vdd vss cmamp fingers=11
+Xamp3 m3 d3 vcas vbp vdd vss cmamp fingers=11
+Xamp4 m4 d4 vcas vbp vdd vss cmamp fingers=10
 
 * couplings without common-mode feedback, sizes in unit OTAs (303 uS at tt): g / g0 / 0.925 x 1.35,
 * since the full OTA of each node, GF = 0.925 g0, is 1.35 units

@@ -38,9 +38,9 @@ XS7 skick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd
 XS8 skick vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 XS9 vdd skick sdrv vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode gate, 0.25 V above a reference finger
-XS5 vcas sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 mult=3 m=3 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRC vcas cfoot vss sky130_fd_pr__res_high_po w=0.35 l=36
+* cascode gate, 0.25 V above a reference finger, at a third of the reference current
+XS5 vcas sgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRC vcas cfoot vss sky130_fd_pr__res_high_po w=0.35 l=108
 XS6 cfoot cfoot vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 
 * the reference current into one finger of the stages' PMOS load

@@ -4,6 +4,7 @@
 .include $ROOT/cells/ota_cmff.spice
 .include $ROOT/cells/capbank.spice
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/cmamp.spice
 .include $ROOT/cells/ota_node.spice
 .include $ROOT/cells/bessel_lpf.spice
 
@@ -15,8 +16,8 @@ Rsp vcm inp 50
 Rsn vcm inn 50
 
 * every node held at vcm, its feedback outputs closed on it
-Xdut inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n x4p x4n x4p x4n t0 t1 t2 vcm
-+ vdd 0 bessel_ladder
+Xdut inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n x4p x4n x4p x4n
++ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 vcm vdd 0 bessel_ladder
 Cloadp x4p 0 300f
 Cloadn x4n 0 300f
 Vh1p x1p vcm 0

@@ -10,8 +10,8 @@ Vsp hvcm hinp dc 0 ac 0
 Vsn hvcm hinn dc 0 ac 0
 Rsp hinp hin_p 50
 Rsn hinn hin_n 50
-Xheld hin_p hin_n h1p h1n h1p h1n h2p h2n h2p h2n h3p h3n h3p h3n h4p h4n h4p h4n t0 t1 t2 hvcm
-+ vdd 0 bessel_ladder
+Xheld hin_p hin_n h1p h1n h1p h1n h2p h2n h2p h2n h3p h3n h3p h3n h4p h4n h4p h4n
++ hq1 hq1 hq2 hq2 hq3 hq3 hq4 hq4 t0 t1 t2 hvcm vdd 0 bessel_ladder
 Chlp h4p 0 300f
 Chln h4n 0 300f
 Vh1p h1p hvcm 0
@@ -26,8 +26,8 @@ Vh4n h4n hvcm 0
 * the whole ladder with its loops closed, input at vcm, for common-mode injections
 Rcp cvcm cin_p 50
 Rcn cvcm cin_n 50
-Xclosed cin_p cin_n c1p c1n c1p c1n c2p c2n c2p c2n c3p c3n c3p c3n c4p c4n c4p c4n t0 t1 t2
-+ cvcm vdd 0 bessel_ladder
+Xclosed cin_p cin_n c1p c1n c1p c1n c2p c2n c2p c2n c3p c3n c3p c3n c4p c4n c4p c4n
++ cq1 cq1 cq2 cq2 cq3 cq3 cq4 cq4 t0 t1 t2 cvcm vdd 0 bessel_ladder
 Cclp c4p 0 300f
 Ccln c4n 0 300f
 I1p 0 c1p dc 0 ac 0

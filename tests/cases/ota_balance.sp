@@ -6,7 +6,7 @@
 .include $ROOT/cells/ota_cmff.spice
 
 Vdd vdd 0 {vdd}
-Xbias vcm vbn vdd 0 bias
+Xbias vcm vcas vbp vdd 0 bias
 
 * inputs split about vcm, outputs held at vcm
 Vip inp vcm 0.005

@@ -6,7 +6,7 @@
 
 .param step=0.01
 Vdd vdd 0 {vdd}
-Xbias vcm vbn vdd 0 bias
+Xbias vcm vcas vbp vdd 0 bias
 
 * inputs split about vcm, outputs held at vcm
 Vip inp vcm {step/2}
