@@ -150,12 +150,16 @@ def cmloop(folder):
         show(f"t{node}_dc", abs(gain[0]))
         show(f"t{node}_20mhz", gains[-1])
 
-    # Each node's common-mode stage closes a loop of its own through the bank
+    # Each node's common-mode stage closes a loop of its own through the bank. Where its gain stays
+    # below unity at every frequency the loop has no crossover and no margin to read, so its peak
+    # gain is printed instead.
     for node in range(1, 5):
         frequency, gain = loop_gain(folder, f"q{node}")
-        margins.append(response.phase_margin(frequency, gain))
-        show(f"pmq{node}_deg", margins[-1])
         show(f"tq{node}_10mhz", np.interp(10e6, frequency, np.abs(gain)))
+        show(f"tq{node}_peak", np.max(np.abs(gain)))
+        if np.max(np.abs(gain)) >= 1:
+            margins.append(response.phase_margin(frequency, gain))
+            show(f"pmq{node}_deg", margins[-1])
 
     show("pm_deg", response.worst(margins, limit_is_max=False))
     return 0
