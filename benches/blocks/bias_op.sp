@@ -1,13 +1,19 @@
 Bias operating point
 .include $ROOT/cells/bias.spice
+.include $ROOT/cells/cmamp.spice
 
 * supply and bias
 Vsupply vdd 0 {vdd}
-Xbias vcm vdd 0 bias
+Xbias vcm vcas vbp vdd 0 bias
 
 * filter driver with its gate at vcm
 Vdrain drain 0 0.7
 XD drain vcm 0 0 sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* node 1's common-mode stage, self-biased through its pseudo-resistor
+* It has a supply of its own, so that idd_ua stays the bias block's and Vstage reads the stage.
+Vstage vstage 0 {vdd}
+Xamp m q vcas vbp vstage 0 cmamp fingers=10
 
 .control
 op
@@ -46,5 +52,27 @@ let m5_vdsat = abs(@m.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m2_vdsat = @m.xbias.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 echo "headroom"
 print m2_vds m2_vdsat m4_vsd m5_vsd m5_vdsat v(xbias.kick)
+
+* stage reference, cascode gate and load bias
+let s1_ua = @m.xbias.xs1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let s1_vgs = v(xbias.vbn)
+let rs_kohm = s1_vgs / s1_ua * 1e3
+let vcas_v = v(vcas)
+let vbp_v = v(vbp)
+let vbp_vsg = v(vdd) - v(vbp)
+let s1_vds = v(xbias.s1)
+let s1_vdsat = @m.xbias.xs1.msky130_fd_pr__nfet_01v8[vdsat]
+let stage_kick_v = v(xbias.skick)
+echo "stage reference"
+print s1_ua s1_vgs rs_kohm vcas_v vbp_v vbp_vsg s1_vds s1_vdsat stage_kick_v
+
+* one stage at ten fingers of the reference
+let stage_ua = -i(vstage) * 1e6
+let stage_finger_ratio = stage_ua / (10 * s1_ua)
+let stage_q_v = v(q)
+let stage_m_v = v(m)
+let stage_gm_us = @m.xamp.xinn.msky130_fd_pr__nfet_01v8[gm] * 1e6
+echo "common-mode stage"
+print stage_ua stage_finger_ratio stage_q_v stage_m_v stage_gm_us
 .endc
 .end
