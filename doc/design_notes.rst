@@ -521,7 +521,8 @@ size (operating point, driver law, a DC surface of both output currents against 
 output voltage, gm and CMFF residue against frequency, eight tone transients, output noise),
 ``benches/model/node.sp`` for the drawn node cell (gm, the tone transients, the noise of its
 outputs and of its feedback outputs), ``benches/model/ladder.sp`` for each node's admittance
-with the others held and the closed-loop common-mode impedances, ``benches/nodeloop.sp`` for
+with the others held and the closed-loop common-mode impedances, with the common-mode stages on
+their banks and again off them, ``benches/nodeloop.sp`` for
 each node's common-mode loop gain, and a deck of the terminations. It writes them into
 ``params.json`` and applies, on a nodal state-space form of the ladder, the short-channel HD3
 of the mobility term (eq. 13), the CMFB deterioration A / (1 + A) with A read at 2f (eq. 22 to
@@ -594,6 +595,36 @@ Kit model check at the cold corners
    The model's own ngspice runs stopped at ss_cold on the kit's parameter check (Pclm of a
    binned PMOS model not positive). They now run with the settings under which signoff runs its
    decks (``ng_nomodcheck`` and HSPICE parameter rules), so both see the same models.
+
+Common-mode stages
+   The stages reach the model through its in-place runs. ``benches/model/ladder.sp`` closes each
+   node's stage on its bank in the ladder whose common-mode impedances it measures, and
+   ``benches/nodeloop.sp`` reads each node's loop gain with its stage in place, so the impedance
+   Zcm and the loop gain A of eq. 23 and 24 both carry the stage. The deck also measures a third
+   ladder, with each stage's output off its bank and the bank's return on ground. The difference
+   of the two inverse impedance matrices is the admittance that the stages add (the matrix, not
+   its diagonal, since all four nodes gain one at once), and the model runs its HD3 on both.
+
+   At tt (model bench, ``signoff sim signoff/bessel.toml model --corner tt``) the stages add
+   468, 504, 504 and 468 uS a side at 20 MHz, and the closed-loop common-mode impedances at 20
+   MHz fall from 2.19, 3.84, 3.93 and 2.61 kohm to 1.21, 1.58, 1.52 and 1.18 kohm. The loop
+   gains at 20 MHz, with the stages, are 0.11, 0.09, 0.08 and 0.41. The model's node common
+   modes at 2f are 0.93, 1.04, 1.23 and 2.72 mV against 0.93, 1.01, 1.22 and 2.80 mV in the
+   transient, and its HD3 is -48.59 dBc against -48.07 dBc, 0.53 dB apart. With the stages off
+   their banks the model gives -46.75 dBc.
+
+   The added conductance is about 80% of k gm / 2 at the stages' operating point (an operating
+   point of the same deck at tt: gm of 1.37 mS at nodes 1 and 4 and 1.51 mS at nodes 2 and 3,
+   and k near 0.85 from the 150 fF sensing capacitors against about 53 fF at m). The run did not
+   separate the rest, and the model does not need it, since it reads the admittance in place.
+
+   The held ladder's differential admittances do not move when the stages come off (within 0.01%
+   from 1 to 100 MHz, a copy of the ladder deck with the held ladder's stages off as well, tt),
+   because the differential signal sees q and m as ground. The stages' noise reaches both sides
+   of a node through equal capacitors, as common mode, so the model gives them no noise term.
+   Its noise is 409.4 uVrms against 416.5 uVrms on the noise bench at tt (``signoff sim
+   signoff/bessel.toml noise --corner tt``), where the release before the stages gave 409.5 and
+   416.6.
 
 Agreement with the transistors
    From the model bench at each corner (``make sweeps`` of this release, whose tt run gives the

@@ -81,6 +81,12 @@ def evaluate(parameters):
     figures["transistor_hd3_dbc"] = reference["hd3_dbc"]
     figures["hd3_error_db"] = abs(figures["hd3_dbc"] - reference["hd3_dbc"])
 
+    # common-mode stages: conductance a side at 2f, and HD3 with the stages off their banks
+    for node, admittance in enumerate(model.ladder.stage_admittance(2 * TONE), 1):
+        figures[f"stage{node}_2f_us"] = 1e6 * admittance.real
+    bare = model.harmonic_distortion(TONE, amplitude, stages=False)
+    figures["hd3_without_stages_dbc"] = db(bare["hd3"])
+
     # second harmonic over mismatch draws
     mismatch = model.mismatch_hd2(TONE, amplitude)
     figures["hd2_median_dbc"] = db(np.median(mismatch["hd2"]))

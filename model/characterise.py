@@ -12,7 +12,7 @@ from . import netlist, spice
 from .params import ParameterError, write
 
 ROOT = spice.ROOT
-CELLS = {"ota_node", "ota_cmff", "capbank", "bias"}
+CELLS = {"ota_node", "ota_cmff", "capbank", "bias", "cmamp"}
 PDK_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
 DRIVER_WINDOW = 0.2
 SURFACE_WINDOW = 0.2
@@ -165,20 +165,25 @@ def node_runs(folder, code):
 
 
 def ladder_runs(folder, code):
+    """Held admittances and closed-loop common-mode impedances, with the stages on their banks
+    and off them."""
     spice.run("benches/model/ladder.sp", folder, CELLS, {"code": code})
-    held, common = [], []
+    held, common, bare = [], [], []
     for node in range(1, 5):
         frequency, currents = complex_columns(folder / f"held{node}.dat", 4)
         held.append([-current for current in currents])
-        check, voltages = complex_columns(folder / f"cm{node}.dat", 4)
-        if not np.array_equal(frequency, check):
-            raise ParameterError(f"held{node}.dat and cm{node}.dat have different sweeps")
-        common.append(voltages)
+        for name, into in (("cm", common), ("bare", bare)):
+            check, voltages = complex_columns(folder / f"{name}{node}.dat", 4)
+            if not np.array_equal(frequency, check):
+                raise ParameterError(f"held{node}.dat and {name}{node}.dat have different sweeps")
+            into.append(voltages)
 
-    # admittance[j][k]: current that node j draws per volt at node k; impedance likewise
+    # admittance[j][k]: current that node j draws per volt at node k; impedances likewise
     admittance = np.transpose(np.array(held), (2, 1, 0))
     impedance = np.transpose(np.array(common), (2, 1, 0))
-    return {"frequency": frequency, "admittance": admittance, "common_impedance": impedance}
+    bare_impedance = np.transpose(np.array(bare), (2, 1, 0))
+    return {"frequency": frequency, "admittance": admittance, "common_impedance": impedance,
+            "bare_impedance": bare_impedance}
 
 
 def loop_runs(folder, code):

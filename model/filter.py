@@ -72,7 +72,7 @@ class Filter:
         output = {f: coupling["sign"] * value[coupling["target"]] for f, value in signal.items()}
         return source, output
 
-    def node_common_mode(self, signal):
+    def node_common_mode(self, signal, stages=True):
         """Common mode of nodes 0 to 4 at every second-order frequency of `signal`.
 
         Every OTA's drivers turn vd^2 into the gate common mode q of eq. 20 to 22.  A writer
@@ -81,7 +81,10 @@ class Filter:
         node cell's loop, gain A, writes back the share A / (1 + A) of its own detector's q
         (eq. 23 and 24), which acts as a common-mode current -Yfb q into the node, with
         Yfb = A / ((1 + A) Zcm), so that every node's common mode follows from the measured
-        closed-loop impedances.
+        closed-loop impedances.  A (nodeloop) and Zcm (ladder) are both measured with the
+        node's common-mode stage on its bank, so Yfb = A / Zopen is the loop's own
+        transconductance, and it stays so with stages=False, where the currents see the ladder
+        with its stages off their banks.
         """
         currents, detectors = {}, {}
         for index, coupling in enumerate(self.ladder.couplings):
@@ -106,7 +109,7 @@ class Filter:
             impedance = self.ladder.common_impedance(f)
             share = effects.cmfb_deterioration(self.ladder.loop_gain(f))
             total = current - share / np.diag(impedance) * detectors.get(f, 0)
-            modes[f] = np.concatenate([[0], impedance @ total])
+            modes[f] = np.concatenate([[0], self.ladder.common_impedance(f, stages) @ total])
         return modes
 
     # output of distortion currents
@@ -116,10 +119,10 @@ class Filter:
         return {f: (self.ladder.transimpedance(f) @ value)[OUTPUT - 1]
                 for f, value in currents.items() if f > 0}
 
-    def third_order(self, signal):
+    def third_order(self, signal, stages=True):
         """Output of every third-order term: the short-channel cubic (eq. 13), the mixing of
         node common mode into each reader (eq. 19 and 24) and the drain-modulation terms."""
-        modes = self.node_common_mode(signal)
+        modes = self.node_common_mode(signal, stages)
         parts = {"short_channel": {}, "common_mode": {}, "drain_modulation": {}}
 
         def add(part, f, coupling, value):
@@ -148,11 +151,11 @@ class Filter:
                     terms["input_by_square"].get(f, 0), terms["output_cube"].get(f, 0)))
         return {part: self.output(currents) for part, currents in parts.items()}, modes
 
-    def harmonic_distortion(self, frequency, amplitude):
+    def harmonic_distortion(self, frequency, amplitude, stages=True):
         """HD3 of one tone at `amplitude` volts peak at the output, as a ratio, with each part's
         share and every node's common mode at 2f."""
         signal = self.tones([(frequency, self.input_for_output(frequency, amplitude))])
-        parts, modes = self.third_order(signal)
+        parts, modes = self.third_order(signal, stages)
         third = round(3 * frequency, 3)
         fundamental = abs(signal[round(frequency, 3)][OUTPUT])
         result = {name: abs(part.get(third, 0)) / fundamental for name, part in parts.items()}

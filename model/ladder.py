@@ -50,6 +50,12 @@ def interpolate(frequency, values, at):
     return result.reshape((len(at),) + values.shape[1:])
 
 
+def added_admittance(impedance, bare):
+    """Admittance a side that a network adds at each node: the diagonal of Z^-1 - Zbare^-1,
+    from the nodal common-mode impedances with it and without it."""
+    return np.diag(np.linalg.inv(impedance) - np.linalg.inv(bare))
+
+
 def interpolate_density(frequency, density, at):
     """A sampled noise density at other frequencies, linear in log density and log frequency."""
     return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
@@ -119,9 +125,16 @@ class Ladder:
         matrix, drive = self.admittance(frequency)
         return np.concatenate([[vin], np.linalg.solve(matrix, drive * vin)])
 
-    def common_impedance(self, frequency):
-        """Closed-loop common-mode transimpedance between nodes, per side (volts per amp)."""
-        return interpolate(self.runs["frequency"], self.runs["common_impedance"], frequency)[0]
+    def common_impedance(self, frequency, stages=True):
+        """Closed-loop common-mode transimpedance between nodes, per side (volts per amp), with
+        the common-mode stages on their banks, or off them for stages=False."""
+        name = "common_impedance" if stages else "bare_impedance"
+        return interpolate(self.runs["frequency"], self.runs[name], frequency)[0]
+
+    def stage_admittance(self, frequency):
+        """Common-mode admittance a side that each node's stage adds, siemens."""
+        return added_admittance(self.common_impedance(frequency),
+                                self.common_impedance(frequency, stages=False))
 
     def loop_gain(self, frequency):
         loop = self.parameters["loop"]

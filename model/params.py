@@ -13,7 +13,7 @@ REQUIRED = {
 SMALL_SIGNAL = ["frequency", "gm", "residue", "noise_frequency", "noise"]
 ARRAYS = {
     "node": SMALL_SIGNAL + ["feedback_noise"],
-    "ladder": ["frequency", "admittance", "common_impedance"],
+    "ladder": ["frequency", "admittance", "common_impedance", "bare_impedance"],
     "loop": ["frequency", "gain"],
 }
 DRIVER = ("beta", "vt", "theta", "vov")

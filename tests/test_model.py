@@ -70,6 +70,26 @@ def test_short_channel_hd3_matches_the_law():
     assert abs(c3) * peak**2 / 4 == pytest.approx(effects.short_channel_hd3(peak, vov, theta))
 
 
+def test_added_conductance_lowers_the_common_mode_impedance():
+    print("common-mode network: a conductance added at a node lowers it to Z / (1 + G Z)")
+    w = 2 * np.pi * 20e6
+    bare_admittance = np.array([[60e-6 + 1j * w * 2e-12, -15e-6],
+                                [-20e-6, 50e-6 + 1j * w * 2e-12]])
+    bare = np.linalg.inv(bare_admittance)
+
+    # one node's conductance alone
+    conductance = 470e-6
+    impedance = np.linalg.inv(bare_admittance + np.diag([conductance, 0]))
+    assert impedance[0, 0] == pytest.approx(bare[0, 0] / (1 + conductance * bare[0, 0]))
+    assert ladder.added_admittance(impedance, bare) == pytest.approx([conductance, 0], abs=1e-12)
+
+    # both nodes' conductances at once, which the diagonals alone do not give back
+    conductances = np.array([470e-6, 510e-6])
+    impedance = np.linalg.inv(bare_admittance + np.diag(conductances))
+    assert ladder.added_admittance(impedance, bare) == pytest.approx(conductances, rel=1e-9)
+    assert abs(1 / impedance[0, 0] - 1 / bare[0, 0] - conductances[0]) > 1e-7
+
+
 def test_driver_fit_recovers_the_law():
     gate = np.linspace(0.7, 1.2, 201)
     current = effects.law(gate - 0.58, 1.1e-3, 0.35)

@@ -39,6 +39,23 @@ I3n 0 c3n dc 0 ac 0
 I4p 0 c4p dc 0 ac 0
 I4n 0 c4n dc 0 ac 0
 
+* the same with each common-mode stage off its bank and the bank's return on ground, for the
+* admittance that the stages add; the sensing pairs stay on the stages' inputs
+Rbp bvcm bin_p 50
+Rbn bvcm bin_n 50
+Xbare bin_p bin_n b1p b1n b1p b1n b2p b2n b2p b2n b3p b3n b3p b3n b4p b4n b4p b4n
++ bd1 0 bd2 0 bd3 0 bd4 0 t0 t1 t2 bvcm vdd 0 bessel_ladder
+Cblp b4p 0 300f
+Cbln b4n 0 300f
+Ib1p 0 b1p dc 0 ac 0
+Ib1n 0 b1n dc 0 ac 0
+Ib2p 0 b2p dc 0 ac 0
+Ib2n 0 b2n dc 0 ac 0
+Ib3p 0 b3p dc 0 ac 0
+Ib3n 0 b3n dc 0 ac 0
+Ib4p 0 b4p dc 0 ac 0
+Ib4n 0 b4n dc 0 ac 0
+
 .control
 set wr_singlescale
 
@@ -57,18 +74,27 @@ foreach node 1 2 3 4
   alter vh{$node}n acmag = 0
 end
 
-* inject 1 A of common-mode current a side into one node at a time
+* inject 1 A of common-mode current a side into one node at a time, in both closed ladders
 foreach node 1 2 3 4
   alter i{$node}p acmag = 1
   alter i{$node}n acmag = 1
+  alter ib{$node}p acmag = 1
+  alter ib{$node}n acmag = 1
   ac dec 20 1k 1g
   let m1 = (v(c1p) + v(c1n)) / 2
   let m2 = (v(c2p) + v(c2n)) / 2
   let m3 = (v(c3p) + v(c3n)) / 2
   let m4 = (v(c4p) + v(c4n)) / 2
   wrdata cm{$node}.dat m1 m2 m3 m4
+  let b1 = (v(b1p) + v(b1n)) / 2
+  let b2 = (v(b2p) + v(b2n)) / 2
+  let b3 = (v(b3p) + v(b3n)) / 2
+  let b4 = (v(b4p) + v(b4n)) / 2
+  wrdata bare{$node}.dat b1 b2 b3 b4
   alter i{$node}p acmag = 0
   alter i{$node}n acmag = 0
+  alter ib{$node}p acmag = 0
+  alter ib{$node}n acmag = 0
 end
 .endc
 .end

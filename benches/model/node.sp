@@ -3,7 +3,7 @@
 .include $ROOT/cells/ota_node.spice
 .include $ROOT/benches/code.inc
 Vdd vdd 0 {vdd}
-Xbias vcm vdd 0 bias
+Xbias vcm vcas vbp vdd 0 bias
 
 * drives and holds from a copy of vcm, so that no load moves the bias block
 Ecm cm 0 vcm 0 1
@@ -14,7 +14,9 @@ Edn dn cm d 0 -0.5
 Ecc cc cm c 0 1
 
 * node cell, differential drive, feedback outputs held as well
-Xnd dp dn nfp nfn ncmc ndp ndn t0 t1 t2 vcm vdd 0 ota_node
+* Its bank returns q and m to ground: the ideal drives take whatever the bank draws, so the
+* output currents are those of the cell with its common-mode stage in place.
+Xnd dp dn nfp nfn ncmc ndp ndn 0 0 t0 t1 t2 vcm vdd 0 ota_node
 Vndp ndp cm 0
 Vndn ndn cm 0
 Vnfp nfp cm 0
@@ -23,7 +25,7 @@ XRcm ncmc ncmr 0 sky130_fd_pr__res_high_po w=0.69 l=2.2
 XCcm ncmr 0 sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 
 * node cell, common-mode drive
-Xnc cc cc ncfp ncfn nccmc ncp ncn t0 t1 t2 vcm vdd 0 ota_node
+Xnc cc cc ncfp ncfn nccmc ncp ncn 0 0 t0 t1 t2 vcm vdd 0 ota_node
 Vncp ncp cm 0
 Vncn ncn cm 0
 Vncfp ncfp cm 0

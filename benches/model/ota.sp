@@ -3,7 +3,7 @@
 .include $ROOT/cells/ota_cmff.spice
 Vdd vdd 0 {vdd}
 .param osize=1
-Xbias vcm vdd 0 bias
+Xbias vcm vcas vbp vdd 0 bias
 
 * drives and holds from a copy of vcm, so that no load moves the bias block
 Ecm cm 0 vcm 0 1
