@@ -2,8 +2,8 @@
 
 .include $ROOT/benches/filter.inc
 Vdd vdd 0 {vdd}
-Vsp a vcm dc 0 ac 0.5
-Vsn b vcm dc 0 ac 0.5 180
+Vsp a vcm dc {cm_offset} ac 0.5
+Vsn b vcm dc {cm_offset} ac 0.5 180
 
 .control
 * write the response of every code for the post script

@@ -7,6 +7,9 @@
 .include $ROOT/benches/code.inc
 
 * 100 ohm differential source, fed from a and b, common mode on vcm
+* The benches that use cm_offset set it as the DC level of both source halves, so the default
+* of 0 leaves their circuit unchanged.
+.param cm_offset=0
 Rsp a inp 50
 Rsn b inn 50
 

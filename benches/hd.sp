@@ -3,8 +3,8 @@
 .include $ROOT/benches/filter.inc
 .param amplitude=0.075
 Vdd vdd 0 {vdd}
-Vsp a vcm dc 0 ac 0.5 sin(0 {amplitude} 10meg)
-Vsn b vcm dc 0 ac 0.5 180 sin(0 {amplitude} 10meg 0 0 180)
+Vsp a vcm dc {cm_offset} ac 0.5 sin({cm_offset} {amplitude} 10meg)
+Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} 10meg 0 0 180)
 
 .include $ROOT/benches/trim.inc
 
