@@ -20,10 +20,14 @@ Xnode3 x3p x3n c3p c3n cmc3 x2n x2p q3 m3 t0 t1 t2 vcm vdd vss ota_node
 Xnode4 outp outn c4p c4n cmc4 x3n x3p q4 m4 t0 t1 t2 vcm vdd vss ota_node
 
 * common-mode admittance stages, one a node
+* Nodes 2 and 3 have no termination, so they take the most fingers. Node 1 keeps ten beside its
+* split termination. Node 4 keeps four: its common mode at 2f cancels part of the readers' own
+* third-order term: each step down from ten fingers there raised HD3 at ss_cold, nominal and
+* worst of 16, with HD2 within 0.1 dB (hd, 16 samples, extracted node cells; design notes).
 Xamp1 m1 d1 vcas vbp vdd vss cmamp fingers=10
-Xamp2 m2 d2 vcas vbp vdd vss cmamp fingers=11
-Xamp3 m3 d3 vcas vbp vdd vss cmamp fingers=11
-Xamp4 m4 d4 vcas vbp vdd vss cmamp fingers=10
+Xamp2 m2 d2 vcas vbp vdd vss cmamp fingers=13
+Xamp3 m3 d3 vcas vbp vdd vss cmamp fingers=13
+Xamp4 m4 d4 vcas vbp vdd vss cmamp fingers=4
 
 * couplings without common-mode feedback, sizes in unit OTAs (303 uS at tt): g / g0 / 0.925 x 1.35,
 * since the full OTA of each node, GF = 0.925 g0, is 1.35 units
