@@ -12,9 +12,13 @@ NETWORK = re.compile(r"^(X(?:R11[pn]|Cm1|R44|Ct[123][pn]|Rcm[1-4]|Ccm[1-4]))\s+(
                      r"(sky130_fd_pr__\w+)\s+(.*)$", re.M | re.I)
 
 
+# Common-mode stages that it repeats, with their finger counts
+STAGE = re.compile(r"^(Xamp[1-4])\s+(?:\S+\s+){6}(cmamp)\s+(.*)$", re.M | re.I)
+
+
 def networks(text):
     found = {}
-    for name, model, sizes in NETWORK.findall(text):
+    for name, model, sizes in NETWORK.findall(text) + STAGE.findall(text):
         if name in found:
             raise ValueError(f"{name} is written twice")
         found[name] = (model, sizes.split())
@@ -32,5 +36,5 @@ def test_nodeloop_networks_are_the_filters():
     print("comparing benches/nodeloop.sp with cells/bessel_lpf.spice")
     filter_networks = networks((ROOT / "cells" / "bessel_lpf.spice").read_text())
     bench_networks = networks((ROOT / "benches" / "nodeloop.sp").read_text())
-    assert len(filter_networks) == 18
+    assert len(filter_networks) == 22
     assert bench_networks == filter_networks

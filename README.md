@@ -32,14 +32,18 @@ bank's own transistor gates, so there is no logic testbench, logic flow or logic
    ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
                                      node, + capbank (trimmed MIM pair, code t2 t1 t0); the
                                      drawn cell (layout/ota_node.tcl), extracted in the filter
+   cmamp    (cells/cmamp.spice)    = one a node: senses the node's common mode at m and drives
+                                     the bank's return q, a linear common-mode admittance
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
                                      detector copy against a reference at vcm, integrated on
                                      cmc -> CMFB sources against fixed sinks
    ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
    capbank  (cells/capbank.spice)  = base MIM + seven geometric MIM units behind low-threshold
-                                     transmission gates, 3-bit code decoded to a thermometer
+                                     transmission gates, 3-bit code decoded to a thermometer;
+                                     bottom plates return to q, a 150 fF sensing pair to m
    bias     (cells/bias.spice)     = beta-multiplier on res_high_po, start-up leg, driver replica
-                                     whose gate is vcm
+                                     whose gate is vcm; a Vgs/R reference with its own start-up
+                                     leg for the cmamp stages, their cascode and load bias
    R11, R44                        = res_high_po between the two sides of nodes 1 and 4: the
                                      terminations g_11 and g_44 of the ladder; R11 is split in
                                      two halves whose midpoint a 10 pF MIM holds at AC, for
@@ -219,7 +223,7 @@ run signoff-bessel-0910 of this release. `tests/test_datasheet.py` tests the tab
   `run_files.py`, which reads a sign-off run).
 - `tests/` the tests of that code and of the crossings table, DC sign and balance checks of the
   OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`), and a check that the
-  nodeloop bench repeats the filter's node networks exactly; inputs in
+  nodeloop bench repeats the filter's node networks and common-mode stages exactly; inputs in
   `tests/cases/`, the model's known answers (`tests/test_model.py`), and the planted faults (one
   in the bias, one in the CMFF OTA's detector, one in the layout) in `tests/faults/`.
 - `doc/` design notes, with the generated crossings table, the design review table, the
