@@ -23,9 +23,9 @@ XM5 vcm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 mult=8 m=8 ad=2.32 as=
 XM6 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=1 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode stage bias
-* A Vgs / R reference: XS1's Vgs across XRS sets the current. The stages' gm, in weak inversion,
-* then rises at ss_cold, where the node common mode needs it, instead of falling with the main
-* core's current to 59% of tt.
+* A Vgs / R reference: XS1's Vgs across XRS sets the current, 7.0 uA at tt and 5.7 uA at ss_cold
+* (bias_op), where the stages' gm/Id in weak inversion rises, so their gm nearly holds where the
+* node common mode needs it, instead of falling with the main core's current to 59% of tt.
 XRS vbn vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XS1 s1 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 ad=0.986 as=0.986 pd=7.38 ps=7.38
 * cascoded as the stages' inputs are, so that they copy its current exactly

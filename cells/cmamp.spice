@@ -9,9 +9,9 @@
 
 * NMOS input
 * Fingers of the bias block's reference finger, at its current density, in weak inversion: gm/Id
-* is 19 at tt and 22 at ss_cold (7 uA a finger), and a finger's gate is 4.1 fF, so m keeps about
-* 0.8 of the sensed common mode. The PMOS load is not driven as well: a coupling capacitor to its
-* gate loaded m by about 100 fF and cost more than the load's gm gave back.
+* is 19 at tt and 22 at ss_cold (7.4 and 5.7 uA a finger, bias_op), and a finger's gate is 4.1 fF,
+* so m keeps about 0.8 of the sensed common mode. The PMOS load is not driven as well: a coupling
+* capacitor to its gate loaded m by about 100 fF and cost more than the load's gm gave back.
 xinn dn m vss vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 mult={fingers} m={fingers} ad=0.986 as=0.986 pd=7.38 ps=7.38
 * cascode, so that q sees a current source and m no Miller load
 xcas q vcas dn vss sky130_fd_pr__nfet_01v8 w=3.4 l=0.25 mult={fingers} m={fingers} ad=0.986 as=0.986 pd=7.38 ps=7.38

@@ -11,11 +11,12 @@ code. The circuits are hand-written SPICE on the kit's devices, and the top cell
 ``bessel_lpf``.
 
 Each of the four nodes is one node cell (``ota_node``), a full OTA over its trimmed MIM capacitor
-pair. The node cell is drawn in Magic and extracted. The CMFF-only OTAs, the terminations, the
+pair, and one common-mode admittance stage (``cmamp``) that drives the return of that pair. The
+node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-0910
-(``signoff run signoff/bessel.toml``, 2026-12-25 09:10 UTC), in which the four node cells were
+Unless a figure names another run, it is from the sign-off run signoff-bessel-1522
+(``signoff run signoff/bessel.toml``, 2026-12-25 15:22 UTC), in which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
 Python model and say so.
@@ -118,8 +119,96 @@ Input common mode
    through its 3.3 kohm. In the testbenches the source is referred to vcm and its 50 ohm
    resistors carry no DC current. vcm is 0.951 V at tt and 0.908 (ss_cold) to 1.031 V (ff_hot)
    over the corners, and every node's common-mode loop holds its node near it. Every row was
-   simulated with the input common mode at vcm. No testbench moved it, so no range around vcm
-   is given over which the rows hold. Drive the input with its common mode at vcm.
+   simulated with the input common mode at vcm. The input OTA is pseudo-differential, so its gm,
+   and with it the passband gain, follows the input common mode. With the source's common mode
+   50 mV below and above vcm (``signoff sim signoff/bessel.toml hd ac --corner tt,ss_hot
+   --samples 0 --at cm_offset=-0.05,0.05``, node cells extracted, other blocks schematic, no
+   mismatch):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 11 11 11 11 11 11
+
+      * - figure
+        - tt, -50 mV
+        - tt, at vcm
+        - tt, +50 mV
+        - ss_hot, -50 mV
+        - ss_hot, at vcm
+        - ss_hot, +50 mV
+      * - passband gain, dB
+        - -3.57
+        - -2.67
+        - -1.95
+        - -4.43
+        - -3.75
+        - -3.22
+      * - -3 dB frequency at the trimmed code, MHz
+        - 38.77
+        - 39.03
+        - 39.30
+        - 38.52
+        - 38.82
+        - 39.12
+      * - group delay deviation, %
+        - 0.68
+        - 0.75
+        - 0.82
+        - 1.22
+        - 1.57
+        - 1.94
+      * - HD3 at 10 MHz, 300 mVpp out, dBc
+        - -47.9
+        - -49.8
+        - -50.8
+        - -43.5
+        - -44.6
+        - -45.0
+      * - output DC common mode from vcm, mV
+        - 3.1
+        - 3.1
+        - 3.1
+        - 3.4
+        - 3.4
+        - 3.4
+
+   The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
+   does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
+   the sign-off run signoff-bessel-1522. No limit applies to these figures. Drive the input
+   with its common mode at vcm; 50 mV away costs about 0.8 dB of gain and up to 1.9 dB of HD3.
+
+Supply
+   The supply's path to the output was read with a 1 V AC source in series with vdd and the
+   signal source silent, at the trimmed code at tt, over the 16 fixed-seed mismatch samples
+   (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, node cells extracted,
+   other blocks schematic). Gain from the supply to the output, best and worst sample:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - to
+        - 1 MHz, dB
+        - 10 MHz, dB
+        - release before the stages, 10 MHz, dB
+      * - differential output
+        - -57.6 to -31.0
+        - -53.4 to -32.9
+        - -32.9 to -22.9
+      * - output common mode
+        - -11.3 to -9.8
+        - -4.6 to -2.7
+        - +4.3 to +6.5
+      * - vcm
+        - -27.9 to -27.3
+        - -28.9 to -28.8
+        - -25.9 to -25.2
+
+   Without mismatch the differential path is -103 dB at 1 MHz and -114 dB at 10 MHz, so the
+   differential figures are set by mismatch. The output common mode follows the supply at 10
+   MHz to within -2.7 dB; the admittance stages lowered it by about 9 dB there. The column of the release before the stages is the same bench on that
+   release (its node cells extracted), run for this comparison. No limit applies; a following
+   stage that rejects common mode sees the differential figures.
 
 Trim code
    Each code step adds about 9.5% to the capacitance of every node, so a higher code gives a
@@ -139,13 +228,14 @@ row is met.
 
 .. include:: datasheet/performance.rst
 
-Three rows are missed. HD2 over the 16 fixed-seed mismatch samples misses -45 dBc at tt, ss_cold
-and ff_cold (13 of 80 samples outside). The worst sample at each corner gives -43.6 (tt), -33.1
-(ss_cold), -47.9 (ss_hot), -38.7 (ff_cold) and -53.0 dBc (ff_hot). The project's HD3 row over the
-same samples is missed at ss_cold alone (-35.5 dBc, 8 of 16 samples outside), in the samples
-whose HD2 is worst. The stretch row for HD3 is missed at ss_cold and ss_hot (-41.7 and -41.5
-dBc), and a stretch row gates nothing. The limits stand, and the analysis of the HD2 miss is in
-the design notes (Rows not met yet).
+Every row of the specification is met at the five corners. HD2 over the 16 fixed-seed mismatch
+samples gives, worst sample at each corner, -55.7 (tt), -47.9 (ss_cold), -51.2 (ss_hot), -56.1
+(ff_cold) and -59.3 dBc (ff_hot), against -45 dBc. The project's HD3 row over the same samples
+gives -48.0, -41.1, -43.7, -48.6 and -50.6 dBc, against -40 dBc. The stretch row for HD3 is
+missed at ss_hot alone (-44.6 dBc against -45), and a stretch row gates nothing. The
+common-mode phase margin is the worst of every loop at every node, the detector's loop and the
+admittance stage's loop, and its worst, 52.8 degrees at ff_cold, leaves 2.8 degrees above the
+row.
 
 The five corners are the ones that the specification's rows judge. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
@@ -162,8 +252,8 @@ show.
 Cutoff, untrimmed spread and drift
 ----------------------------------
 
-After trim the -3 dB frequency lies within 38.92 (ss_hot) to 40.97 MHz (ss_cold), inside the
-specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.74 MHz at ss_hot to 65.70 MHz
+After trim the -3 dB frequency lies within 38.82 (ss_hot) to 40.86 MHz (ss_cold), inside the
+specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.68 MHz at ss_hot to 65.76 MHz
 at ff_cold, or 0.77 to 1.64 times 40 MHz, because the resistors and MIM capacitors move with
 the corner, and the OTAs' excess phase raises the cutoff further.
 
@@ -171,12 +261,12 @@ the corner, and the OTAs' excess phase raises the cutoff further.
 
 The drift from -40 to 85 C at a fixed code is read from the corner pairs that differ in
 temperature alone. At the slow corners it is -3.6% (code 0) to -10.5% (code 7), and -5.0% at
-their trimmed code 1. At the fast corners it is -9.0% to -14.2%, and -10.0% at code 6 and
+their trimmed code 1. At the fast corners it is -9.0% to -14.3%, and -10.0% at code 6 and
 -10.3% at code 7.
 
 Note that the specification judges every corner at its own best code. A fast die trimmed at one
-end of the temperature range leaves the window at the other end (code 7 gives 39.97 MHz at -40 C
-and 35.84 MHz at 85 C, code 6 gives 44.96 and 40.44 MHz). If your die must hold 40 MHz within 6%
+end of the temperature range leaves the window at the other end (code 7 gives 39.99 MHz at -40 C
+and 35.85 MHz at 85 C, code 6 gives 44.98 and 40.46 MHz). If your die must hold 40 MHz within 6%
 over the whole range, you must choose the code again when the temperature has moved.
 
 Gain, delay and supply current
@@ -185,20 +275,22 @@ Gain, delay and supply current
 Passband gain and group delay
    The passband gain is -2.67 dB at tt, and -1.77 (ff_cold) to -3.75 dB (ss_hot) over the
    corners, a spread of 2.0 dB. It is set by the OTAs' output conductance, the only loss at
-   the inner nodes. The DC group delay is 10.27 ns at tt, and 9.51 (ss_cold) to 10.58 ns
+   the inner nodes. The DC group delay is 10.27 ns at tt, and 9.53 (ss_cold) to 10.60 ns
    (ss_hot) over the corners.
 
 Supply current
-   The idle supply current after power-up is 5.54 mA at tt, the only corner that the
-   specification bounds. The startup testbench reads 3.43 (ss_cold), 5.26 (ss_hot), 5.58
-   (ff_cold) and 8.65 mA (ff_hot) at the other corners. The constant-gm bias holds gm and not
-   current, so the current is highest where the resistors are low and the mobility is low, and
-   you should size the supply for about 8.7 mA.
+   The idle supply current after power-up is 5.88 mA at tt, the only corner that the
+   specification bounds, 0.34 mA above the release before the common-mode stages (5.54 mA),
+   which is what the four stages and their bias add.
+   The startup testbench reads 3.70 (ss_cold), 5.54 (ss_hot), 5.97 (ff_cold) and 9.05 mA
+   (ff_hot) at the other corners. The constant-gm bias holds gm and not current, so the
+   current is highest where the resistors are low and the mobility is low, and you should size
+   the supply for about 9.1 mA.
 
 Area
 ----
 
-The node cell is drawn and measures 77.0 by 139.7 um (10,756 um2), with the capacitor bank below
+The node cell is drawn and measures 77.0 by 137.8 um (10,609 um2), with the capacitor bank below
 and the OTA above. The rest of the filter is not drawn. The figures for it below are estimates,
 summed from the device sizes in the netlists (the MIM plate w by l, each transistor finger's gate
 plus its source and drain areas, each resistor's body).
@@ -211,27 +303,28 @@ plus its source and drain areas, each resistor's body).
      - area, um2
      - source
    * - node cell
-     - 10,756
+     - 10,609
      - drawn, from its GDS
    * - four node cells
-     - 43,023
+     - 42,436
      - drawn
    * - MIM capacitors outside the node cells (cmc networks 22,815, node-1 midpoint 4,998,
        top-ups 706)
      - 28,500
      - estimate, plate area
-   * - transistors outside the node cells (five CMFF-only OTAs 1,562, bias 364)
-     - 1,930
+   * - transistors outside the node cells (five CMFF-only OTAs 1,562, four common-mode stages
+       705, bias 514)
+     - 2,781
      - estimate, active area
    * - resistor bodies (terminations, cmc networks, bias)
-     - 75
+     - 148
      - estimate
    * - whole filter
-     - at least 73,500
+     - at least 73,900
      - drawn cells plus the estimates
 
-The same sum for the node cell gives 2,144 um2 (1,509 um2 of MIM and 635 um2 of transistors),
-against its drawn 10,756 um2, which adds the wiring, spacing, wells, taps and dummies. The rest
+The same sum for the node cell gives 2,140 um2 (1,505 um2 of MIM and 635 um2 of transistors),
+against its drawn 10,609 um2, which adds the wiring, spacing, wells, taps and dummies. The rest
 of the filter is mostly a few large MIM plates, which pack far more densely than the node cell's
 small devices, so its drawn area is expected to lie much nearer its summed area than the node
 cell's does. That is an expectation, not a layout figure.
@@ -243,13 +336,13 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code.
-   Sign-off run signoff-bessel-0910, node cells extracted, other blocks schematic.
+   Sign-off run signoff-bessel-1522, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed. Sign-off run signoff-bessel-0910, node cells extracted,
+   chosen code of each corner ringed. Sign-off run signoff-bessel-1522, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -257,12 +350,12 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient. Sign-off run
-   signoff-bessel-0910, node cells extracted, other blocks schematic.
+   signoff-bessel-1522, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
 
-   The drawn node cell, 77.0 by 139.7 um, from the layout scripts of this release (a layout, not
+   The drawn node cell, 77.0 by 137.8 um, from the layout scripts of this release (a layout, not
    a simulated figure).
 
 Changes from the published design
@@ -311,7 +404,19 @@ in a 0.5 um process on a +-1.65 V supply. The changes below were made to carry i
        split at a midpoint held by 10 pF, for a common-mode conductance at the signal frequency.
        Each driver became four 1 um fingers with one such finger per detector device, so the
        CMFF ratio holds over the corners. The drawn cell then placed the drivers, detectors,
-       loads and mirrors in common-centroid rows. HD2 is still missed (see Performance).
+       loads and mirrors in common-centroid rows. HD2 over the samples was still missed, -33.1
+       dBc at ss_cold, until the next change.
+   * - A linear common-mode admittance at every node, from the capacitor bank's own plates.
+     - The published OTA's only common-mode control is its square-law detector, which writes a
+       common mode at 2f and so must stay slow at the signal frequency; the mismatch of the
+       writers then leaves a common mode at f on the nodes, which the readers turn into HD2.
+       Here the bank's MIM capacitors of both sides return to a point q, a 150 fF sensing pair
+       from each side feeds a point m, and a small cascoded weak-inversion stage drives q
+       against m, so that each node gains 0.21 to 0.57 mS a side of common-mode conductance at
+       20 MHz (model bench at tt, node 4 the least), with no capacitance added and its noise
+       common mode. It took HD2 worst of
+       16 from -33.1 to -47.9 dBc at ss_cold and HD3 worst of 16 from -35.5 to -41.1 dBc, for
+       0.34 mA. The detector keeps the CMFF and the integrating DC loop.
 
 Logic
 -----
@@ -326,10 +431,13 @@ Model
 The Python model (``model/``) takes its parameters from block runs at the same corner and applies
 the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
 ladder. Its bench, ``model``, also runs the hd testbench's transient and compares the two. At tt
-the model gives HD3 of -46.97 dBc against -45.93 dBc on the transistors, an error of
-1.03 dB against the specification's 3 dB, and a dynamic range of 51.4 dB at 1% THD
-against its 409.5 uVrms of integrated noise (stretch goal 48 dB). These figures are from
-the sign-off run signoff-bessel-0910 (``signoff run signoff/bessel.toml``, 2026-12-25 09:10 UTC), model bench at tt.
+the model gives HD3 of -50.39 dBc against -49.79 dBc on the transistors, an error of 0.59 dB
+against the specification's 3 dB, and a dynamic range of 53.3 dB at 1% THD against its 409.4
+uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in place,
+from the ladder's common-mode impedances with the stages on their banks and off them: they add
+468, 571, 571 and 212 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3 would be
+-46.78 dBc. These figures are from the sign-off run signoff-bessel-1522 (``signoff run
+signoff/bessel.toml``, 2026-12-25 15:22 UTC), model bench at tt.
 
 ``make sweeps`` runs the model bench at the five corners and then the model's long records: HD2
 and HD3 from 1 to 20 MHz at 300 mVpp and against amplitude at 10 MHz, two-tone IM3 with tones

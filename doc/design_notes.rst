@@ -8,7 +8,8 @@ figures are from the schematic (kit transistors, junction areas and estimated wi
 only) and everything else schematic, unless a figure says schematic. A figure "at tt" is from
 ``signoff sim signoff/bessel.toml BENCH --corner tt``, for a filter bench or a block bench of
 ``benches/blocks/`` as named; corner figures are from the whole ``signoff run`` of the release.
-Rows still missed, with their attempts, are under `Rows not met yet`_.
+Rows still missed are under `Rows not met yet`_, and the attempts of each change in its own
+section.
 
 Failures and fixes
 ------------------
@@ -316,17 +317,52 @@ Candidates not kept
      dBc there (-44.7), because the stacked detector no longer cancels the drivers' 2f current
      and the nodes' 2f common modes doubled, and the output DC common mode reached 25.1 mV.
 
+Analysis after the three attempts
+   On the extracted cells the worst of 16 samples per corner was then -43.6 (tt), -33.1
+   (ss_cold), -47.9 (ss_hot), -38.7 (ff_cold) and -53.0 dBc (ff_hot) for HD2, and HD3 worst of 16
+   reached -35.5 dBc at ss_cold (`Rows on the extracted cell`_). `Common-mode admittance at
+   every node`_ closes both rows.
+
+   HD2 in a reader is Vcm / (2 Vov), where Vcm is its input's common mode at f. At
+   ss_cold the drivers' Vov is about 0.27 V, so 1 mV of common mode at f gives -54.6 dBc, and
+   -45 dBc leaves about 3 mV a node with two or three nodes adding (review finding M7). The
+   worst samples at ss_cold still carry 15.8 mV at node 2 and 19.3 mV at node 3, 14 to 16 dB
+   above that. Three ways to close it were measured or bounded:
+
+   - *Matching.* The common mode at f at nodes 2 and 3 comes from every writer's threshold
+     mismatch (the PMOS load and mirror about two thirds of the variance after attempt 2, the
+     detector pair a fifth, the drivers the rest), so every term must shrink about six times
+     in sigma. For the PMOS that takes about six times the length, where 0.75 um already broke
+     the ac rows (attempt 2); the regular-threshold device has no headroom at 1.62 V. For the
+     drivers and detectors it takes about 36 times the gate area, whose capacitance at node 3
+     alone would exceed the node's whole capacitance.
+   - *Driver Vov.* HD2 per mV falls as 1/Vov, but at the gm that the constant-gm bias holds the
+     drivers' current grows with Vov. Twice the Vov at ss_cold (6 dB) costs about twice the
+     drivers' current, near 10 mA at tt against the 6 mA limit.
+   - *Common-mode admittance at 10 MHz.* Nodes 1 and 4 can take a linear conductance from their
+     terminations: node 1 has it (attempt 3), node 4 loses 5 dB of nominal HD3 with it
+     (candidates not kept). Nodes 2 and 3 have no termination, and their only common-mode
+     admittance beyond the node capacitance is the detector loop, which must keep a gain near
+     0.2 at 20 MHz, because its square-law detector writes the common mode at 2f behind HD3
+     (review finding M8).
+
+   ss_cold is the worst corner because the constant-gm bias holds gm while the current falls to
+   about 60% of tt, which raises every device's gm/Id and so the conversion, and because the
+   drivers' Vov is lowest there.
+
 Drawn node cell
 ---------------
 
 The node cell is drawn as three Magic Tcl scripts under ``layout/``: ``capbank.tcl`` and
 ``ota_full.tcl`` place the kit's generated devices (``magic::gencell``) and wire them with straight
 metal runs and the kit's via procedures, and ``ota_node.tcl`` places the bank below the OTA and
-joins them. ``make layout`` runs Magic on the three in an emptied ``build/layout/``, because
-Magic loads any stale .mag file that it finds there. The cell is 77.0 by 139.7 um (10,756 um2,
-the area figure of ``signoff run signoff/ota_node.toml``), and ``doc/ota_node_layout.png`` shows
-it. The bank reads its sizes from ``cells/capbank.spice``, so the drawing follows the generator.
-Each node's cmc network and top-up pair stay in the filter, since they differ from node to node.
+joins them. ``make layout`` runs Magic on the three in an emptied ``build/layout/``, because Magic
+loads any stale .mag file that it finds there. The cell was 77.0 by 139.7 um (10,756 um2, the area
+figure of ``signoff run signoff/ota_node.toml``) when first drawn; with the bank's return to q
+(`Common-mode admittance at every node`_) it is 77.0 by 137.8 um (10,609 um2, the same figure of
+this release's run), and ``doc/ota_node_layout.png`` shows it. The bank reads its sizes from
+``cells/capbank.spice``, so the drawing follows the generator. Each node's cmc network and top-up
+pair stay in the filter, since they differ from node to node.
 
 The matching follows the HD2 decomposition, in which the writers' PMOS load and mirror are the
 largest term and the drivers and detectors the next. Every finger is its own device, D is a
@@ -342,15 +378,19 @@ loads and mirrors, two rows    D L M M L M L L M D, then its mirror for the n si
 detector loads and copies      D C L F L C C L F L C D (L detload, C detcopy, F fbcopy)
 feedback sources               D A B B A B A A B D (A fbsrcp, B fbsrcn)
 capacitor bank                 side p left, side n right as mirror images, decoder on the
-                               centre line, enable lines straight out to both sides
+                               centre line, enable lines straight out to both sides; every
+                               bottom plate on a metal4 q strap joined across the bottom,
+                               the sensing pair inside the bases with m on the centre line,
+                               vss on metal2
 ============================== =============================================================
 
-Where p and n fingers interleave in one row, their metal2 tracks change halves through a
-crossover on the centre line; its p jumper runs on metal3 and its mirror on metal4, the only
-difference between the two sides. ``signoff extract signoff/ota_node.toml ota_node`` gives these
-wiring capacitances, each the total to every other net: inp and inn 104.5 and 104.6 fF (49.6 fF
-of each to vss), outp and outn 30.1 and 30.0 fF, cmp and cmn 20.3 and 20.4 fF, cmc 34.8 fF and vcm
-29.2 fF. The nominal HD2 of the filter on the extracted cells is -110.6 dBc at ss_cold (hd).
+Where p and n fingers interleave in one row, their metal2 tracks change halves through a crossover
+on the centre line; its p jumper runs on metal3 and its mirror on metal4, the only difference
+between the two sides. ``signoff extract signoff/ota_node.toml ota_node`` gave these wiring
+capacitances on the first drawing, before the bank returned to q, each the total to every other net:
+inp and inn 104.5 and 104.6 fF (49.6 fF of each to vss), outp and outn 30.1 and 30.0 fF, cmp and cmn
+20.3 and 20.4 fF, cmc 34.8 fF and vcm 29.2 fF. The nominal HD2 of the filter on the extracted cells
+is -110.6 dBc at ss_cold (hd).
 
 Layout failures and fixes
    - *inp open in LVS.* The top cell's metal4 run from the OTA's input to the bank stopped
@@ -427,57 +467,165 @@ Rows on the extracted cell
    configuration, against 69.5, 71.7, 74.4, 63.3 and 67.7 deg on the schematic cell
    (``signoff sim signoff/ota_node.toml nodeloop --schematic``).
 
+Common-mode admittance at every node
+------------------------------------
+
+The release with the drawn node cell met every nominal row at the five corners, but not over
+the 16 fixed-seed samples: HD2 worst of 16 was -33.1 dBc at ss_cold, -38.7 at ff_cold and -43.6
+at tt, and HD3 -35.5 dBc at ss_cold (`Rows on the extracted cell`_). An ideal common-mode-only
+conductance of 0.6 mS a side at every node, AC only, in a bench copy of the hd deck, had given
+-46.1 dBc HD2 and -40.0 dBc HD3 over the ss_cold samples on that release, and nodes 2 and 3
+alone -37.2 dBc, so every node needs one.
+
+The loop
+   The bank's base and unit MIM capacitors of both sides return to a point q instead of vss
+   (``scripts/capbank.py``). For the differential signal q carries no current, so the
+   differential capacitance and the trim are unchanged. A sensing pair of 150 fF split from each
+   base returns to a point m, and one inverting stage (``cells/cmamp.spice``) drives q from m.
+   Above the stage's pole at q the bank then carries a common-mode conductance of about k gm / 2
+   a side, with k = 2 Cs / (2 Cs + Cm) near 0.85. It was chosen over other linear loops because
+   it adds no node capacitance (the injection capacitors are the bank's own, and the sensing pair
+   is taken from the base, so the untrimmed part keeps its 0.659 pF), because its noise reaches
+   both sides of a node through equal capacitors and so stays common mode, because it senses
+   the node's common mode linearly and so writes no 2f term as the square-law detector does
+   (review finding M8), and because the same return works in a mode with half the capacitance.
+   The inherent detector keeps the CMFF and the integrating DC loop.
+
+   The stage is a cascoded NMOS input (3.4/0.25 um fingers in weak inversion, gm/Id 19 at tt and
+   22 at ss_cold) with a PMOS current-source load (pfet_01v8_lvt 7.5/1 um). A back-to-back PMOS
+   pseudo-resistor from q to m makes the input a diode at DC, so the input takes exactly the
+   load's current and q and m need no other bias. The bias block gains a Vgs / R reference (one
+   input finger across 100 kohm of res_high_po), whose current falls only to 0.82 of tt at
+   ss_cold, where the stages' gm/Id rises, so their gm nearly holds where the node common mode
+   needs it; it also sets the cascode gate and the load bias, and has its own start-up leg. A stage
+   takes 7.4 uA a finger at tt and 5.7 uA at ss_cold (``benches/blocks/bias_op.sp``, ten fingers).
+
+   The bank's layout returns every bottom plate to a metal4 q strap and puts the sensing pair
+   inside the bases, with m on the centre line (`Drawn node cell`_, the capacitor bank's row of
+   the table). ``signoff run signoff/ota_node.toml`` of this release gives zero DRC errors and an
+   LVS match of 128 devices and 15 ports. The stage
+   and the bias stay schematic, outside the node cell.
+
+Attempts
+   Each attempt was read with ``signoff sim signoff/bessel.toml hd --corner ss_cold --samples
+   16`` on the schematic node cell, the corner where the rows missed most, with supply current
+   from the startup bench at tt; where an attempt failed at ss_cold, tt and ss_hot were not run,
+   and the figures say so.
+
+   1. *Inverter stage through a coupling capacitor, PMOS diode bias of q through 200 kohm.* The
+      node's common-mode admittance, read with an AC current into both sides of one node of a
+      bench copy of the filter, had a negative real part from 10 to 16 MHz: the coupling
+      capacitor, the diode's resistance and q's capacitance made a second pole and a resonance,
+      and the sensing divider gave k of only 0.28 against the gate load. Dropped before an hd
+      run.
+   2. *Complementary stage through a coupling capacitor, q held by 40 kohm to a decoupled vq.*
+      HD2 worst of 16 -42.0 dBc at ss_cold, and -42.4 with the stage's current doubled at nodes
+      2 and 3; the coupling capacitor on the PMOS gate loaded m with about 100 fF.
+   3. *NMOS input alone, PMOS current-source load at L = 1 um, bias from the main core.* HD2
+      -45.07 dBc at ss_cold at 5.93 mA. The stage's gm followed the main core's current, which
+      falls to 59% of tt at ss_cold.
+   4. *A weak-inversion beta-multiplier for the stages.* HD2 -46.0 dBc at ss_cold at 5.98 mA,
+      with q held by R_q from a decoupled vq. Cascoding the input, to keep its Miller load off
+      m, then showed q moving 0.3 to 0.6 V over the samples: two current sources faced each
+      other at q, the load and the input, and their mismatch (about 14% at ss_cold with
+      single-finger references) had only R_q against it; vq itself rose when a stage pushed more
+      than 7 uA into it.
+
+   The kept design replaces R_q with the pseudo-resistor diode and the beta-multiplier with the
+   Vgs / R reference. Removing R_q (80 kohm) also raised the conductance that a node sees at 10
+   MHz from about 0.39 to 0.66 mS a side (a bench copy of the filter with an AC current into
+   both sides of node 2, code 0, tt), since R_q had carried the stage's own current away from
+   the bank. With ten, eleven, eleven and ten fingers the schematic gave HD2 -44.5 dBc worst of
+   16 at ss_cold and HD3 worst of 16 -42.6 dBc; with the node cells extracted HD2 -47.2 dBc and
+   HD3 -39.6 dBc (2 of 16 outside), nominal HD3 -43.1 dBc.
+
+   The fingers were then shared out again at the same current, extracted cells, ss_cold, 16
+   samples (HD2 worst, HD3 nominal, HD3 worst):
+
+   ================ ============ ============ ============
+   fingers, node    HD2          HD3          HD3 worst
+   1, 2, 3, 4       dBc          dBc          dBc
+   ================ ============ ============ ============
+   10 11 11 10      -47.2        -43.1        -39.6
+   9 11 11 11       -47.2        (not read)   -39.5
+   10 11 11 8       -47.2        -43.5        -39.9
+   10 12 12 8       -47.5        -43.7        -40.1
+   10 12 12 6       -47.6        -44.3        -40.5
+   10 13 13 6       -47.8        -44.5        -40.7
+   8 14 14 6        -48.3        -44.5        -40.8
+   10 13 13 4       -47.9        -45.3        -41.1
+   ================ ============ ============ ============
+
+   Fewer fingers at node 4 raise its common mode at 2f, which cancels part of the readers' own
+   third-order term, as node 4's split termination had shown the other way round (Candidates
+   not kept, above); the fingers taken from node 4 do more at nodes 2 and 3, which have no
+   termination.
+
+Result
+   The whole ``signoff run signoff/bessel.toml`` of this release, node cells extracted, the
+   stages, bias, CMFF OTAs and terminations schematic (worst of 16 samples where a row has
+   samples; the release before the stages in parentheses):
+
+   ====================== ========== ========== ========== ========== ==========
+   figure                 tt         ss_cold    ss_hot     ff_cold    ff_hot
+   ====================== ========== ========== ========== ========== ==========
+   HD2 worst of 16, dBc   -55.7      -47.9      -51.2      -56.1      -59.3
+                          (-43.6)    (-33.1)    (-47.9)    (-38.7)    (-53.0)
+   HD3 nominal, dBc       -49.8      -45.3      -44.6      -51.4      -51.1
+                          (-45.9)    (-41.7)    (-41.5)
+   HD3 worst of 16, dBc   -48.0      -41.1      -43.7      -48.6      -50.6
+                          (-43.2)    (-35.5)    (-40.8)    (-41.5)    (-47.4)
+   output DC CM, mV       11.5       12.5       12.5       9.8        14.9
+   inner DC CM, mV        27.5       31.1       29.2       26.6       25.1
+   CM phase margin, deg   56.9       53.4       61.3       52.8       64.1
+   start-up, us           0.52       0.57       0.64       0.49       0.45
+   ====================== ========== ========== ========== ========== ==========
+
+   Supply current is 5.88 mA at tt (5.54 before; limit 6, design target 5.9), and noise 416.5
+   and 448.5 uVrms at 27 and 85 C (416.6 and 448.6). The worst common mode at f over the
+   samples at ss_cold is 2.5, 2.5, 3.0 and 5.4 mV at nodes 1 to 4 (up to 19.3 mV at node 3
+   before). The inner nodes' DC common mode, no row, moved from 27.0 to 31.1 mV worst at
+   ss_cold: the stages hold each node's common mode at 10 MHz, not at DC, where the detector's
+   integrating loop still sets it.
+
+   The detector loops lost margin with the stages in place: the worst is 52.8 degrees at
+   ff_cold, node 2 (63.2 before), 2.8 degrees above the row. The stages lower each node's
+   common-mode impedance, so the detector loops' gain at 20 MHz at nodes 1 to 3 fell from 0.18
+   to 0.22 to 0.07 to 0.12 (cmloop, five corners); the run does not separate why the phase at
+   the crossover fell with it, and the cmc networks were not sized again. The stages' own
+   loops keep 75.4 degrees or more (ss_cold, node 3), and node 4's stage, with four fingers,
+   peaks at a loop gain of 0.48 to 0.71 and never reaches one.
+
+Failures and fixes of the loop
+   - *Stage reference stuck off at tt.* The Vgs / R reference has a zero-current state, and its
+     first start-up leg clamped the follower's gate, so the startup bench stayed there at tt.
+     XS9 now lifts the follower's drain from a weak always-on pull-up until XS8 sees the
+     reference's current, and the startup bench settles at every corner.
+   - *Reference out of headroom at ss_cold.* The reference's follower and PMOS mirror left its
+     input finger in triode at 1.62 V and -40 C; a low-threshold follower of eight fingers and
+     PMOS mirror fingers of 8/1 um, three each, give it room.
+   - *q at the rails on some samples.* Attempt 4 above; fixed by the diode-connected input.
+   - *The loop's margin.* cmloop and nodeloop open each stage's loop at q as well as the
+     detector loop at each feedback output, and pm_deg is the worst of all. A stage loop whose
+     gain never reaches one prints its peak gain in place of a margin.
+
+Degeneration
+   PMOS source degeneration (review findings N2 and N5) was not tried: HD2 is met at every
+   corner without it, and it would have cost output conductance at nodes 2 and 3 and with it the
+   noise at 85 C and the group delay at the cold fast crossings.
+
 Rows not met yet
 ----------------
 
-HD2 with mismatch: -33.1 dBc worst of 16 at ss_cold, against -45
-   After the three attempts above, the worst of 16 samples per corner on the schematic cell was
-   -46.0 (tt), -34.5 (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot). On the
-   extracted cells it is -43.6, -33.1, -47.9, -38.7 and -53.0 dBc (sign-off run of this
-   release), with new draws of the same spread (`Rows on the extracted cell`_). The row stays
-   pending with that figure, and the limit stands.
-
-   *Analysis:* HD2 in a reader is Vcm / (2 Vov), where Vcm is its input's common mode at f. At
-   ss_cold the drivers' Vov is about 0.27 V, so 1 mV of common mode at f gives -54.6 dBc, and
-   -45 dBc leaves about 3 mV a node with two or three nodes adding (review finding M7). The
-   worst samples at ss_cold still carry 15.8 mV at node 2 and 19.3 mV at node 3, 14 to 16 dB
-   above that. Three ways to close it were measured or bounded:
-
-   - *Matching.* The common mode at f at nodes 2 and 3 comes from every writer's threshold
-     mismatch (the PMOS load and mirror about two thirds of the variance after attempt 2, the
-     detector pair a fifth, the drivers the rest), so every term must shrink about six times
-     in sigma. For the PMOS that takes about six times the length, where 0.75 um already broke
-     the ac rows (attempt 2); the regular-threshold device has no headroom at 1.62 V. For the
-     drivers and detectors it takes about 36 times the gate area, whose capacitance at node 3
-     alone would exceed the node's whole capacitance.
-   - *Driver Vov.* HD2 per mV falls as 1/Vov, but at the gm that the constant-gm bias holds the
-     drivers' current grows with Vov. Twice the Vov at ss_cold (6 dB) costs about twice the
-     drivers' current, near 10 mA at tt against the 6 mA limit.
-   - *Common-mode admittance at 10 MHz.* Nodes 1 and 4 can take a linear conductance from their
-     terminations: node 1 has it (attempt 3), node 4 loses 5 dB of nominal HD3 with it
-     (candidates not kept). Nodes 2 and 3 have no termination, and their only common-mode
-     admittance beyond the node capacitance is the detector loop, which must keep a gain near
-     0.2 at 20 MHz, because its square-law detector writes the common mode at 2f behind HD3
-     (review finding M8).
-
-   ss_cold is the worst corner because the constant-gm bias holds gm while the current falls to
-   about 60% of tt, which raises every device's gm/Id and so the conversion, and because the
-   drivers' Vov is lowest there.
-
-HD3 with mismatch: -35.5 dBc worst of 16 at ss_cold, against -40
-   The project's row hd3_mismatch is met on the extracted cells at tt (-43.2), ss_hot (-40.8),
-   ff_cold (-41.5) and ff_hot (-47.4 dBc), same run. At ss_cold 8 of 16 samples miss it (4 on
-   the schematic cell), the samples whose HD2 is worst, so this row moves with the HD2 row.
-   Nominal HD3 is -41.7 dBc there.
-
 Node DC common mode at the inner nodes
-   The output row out_dc_mismatch is met at every corner (19.4 mV worst at ss_cold on the
-   extracted cells, 14.5 mV on the schematic cell). The inner nodes reach 22.0 (ff_cold) to
-   27.0 mV (ss_cold) on the extracted cells, 23.2 to 27.4 mV at tt, ss_cold and ss_hot on the
-   schematic cell, against the plan's target of 20 mV, which is no row. The spread left is that of the comparison, sigma 9 to 11 mV, mostly detload
-   against its copy. Doubling the copy and the reference device would bring it to about 8 mV
-   (an estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor
-   would grow to about 25 pF, and loads detect, the CMFF pole.
+   The output row out_dc_mismatch is met at every corner (14.9 mV worst at ff_hot, sign-off run of
+   this release). The inner nodes reach 25.1 (ff_hot) to 31.1 mV (ss_cold), same run, against the
+   plan's target of 20 mV, which is no row; before the common-mode stages they reached 22.0 to 27.0
+   mV on the extracted cells. The stages act on the common mode at the signal frequency, not at DC.
+   The spread left is that of the comparison, sigma 9 to 11 mV before the stages, mostly detload
+   against its copy. Doubling the copy and the reference device would bring it to about 8 mV (an
+   estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor would
+   grow to about 25 pF, and loads detect, the CMFF pole.
 
 Group delay at three crossings: up to 8.14% against 6%
    From ``make crossings`` on the schematic node cell, the release before this one: fast transistors with high resistors and capacitors
@@ -605,26 +753,27 @@ Common-mode stages
    of the two inverse impedance matrices is the admittance that the stages add (the matrix, not
    its diagonal, since all four nodes gain one at once), and the model runs its HD3 on both.
 
-   At tt (model bench, ``signoff sim signoff/bessel.toml model --corner tt``) the stages add
-   468, 504, 504 and 468 uS a side at 20 MHz, and the closed-loop common-mode impedances at 20
-   MHz fall from 2.19, 3.84, 3.93 and 2.61 kohm to 1.21, 1.58, 1.52 and 1.18 kohm. The loop
-   gains at 20 MHz, with the stages, are 0.11, 0.09, 0.08 and 0.41. The model's node common
-   modes at 2f are 0.93, 1.04, 1.23 and 2.72 mV against 0.93, 1.01, 1.22 and 2.80 mV in the
-   transient, and its HD3 is -48.59 dBc against -48.07 dBc, 0.53 dB apart. With the stages off
-   their banks the model gives -46.75 dBc.
+   At tt (model bench of the sign-off run of this release, fingers 10, 13, 13 and 4) the stages
+   add 468, 571, 571 and 212 uS a side at 20 MHz, and the closed-loop common-mode impedances at
+   20 MHz fall from 2.19, 3.83, 3.92 and 2.61 kohm to 1.21, 1.43, 1.38 and 1.69 kohm. The
+   detector loop gains at 20 MHz, with the stages, are 0.11, 0.08, 0.08 and 0.68. The model's
+   node common modes at 2f are 0.93, 0.93, 1.16 and 3.86 mV against 0.93, 0.90, 1.16 and 3.96 mV
+   in the transient, and its HD3 is -50.39 dBc against -49.79 dBc, 0.59 dB apart. With the
+   stages off their banks the model gives -46.78 dBc.
 
-   The added conductance is about 80% of k gm / 2 at the stages' operating point (an operating
-   point of the same deck at tt: gm of 1.37 mS at nodes 1 and 4 and 1.51 mS at nodes 2 and 3,
-   and k near 0.85 from the 150 fF sensing capacitors against about 53 fF at m). The run did not
-   separate the rest, and the model does not need it, since it reads the admittance in place.
+   With ten, eleven, eleven and ten fingers (model bench at tt, an earlier run of this release's
+   work) the stages added 468, 504, 504 and 468 uS, and the added conductance was about 80% of
+   k gm / 2 at the stages' operating point (gm of 1.37 mS at nodes 1 and 4 and 1.51 mS at nodes
+   2 and 3, and k near 0.85 from the 150 fF sensing capacitors against about 53 fF at m). The
+   run did not separate the rest, and the model does not need it, since it reads the admittance
+   in place.
 
    The held ladder's differential admittances do not move when the stages come off (within 0.01%
    from 1 to 100 MHz, a copy of the ladder deck with the held ladder's stages off as well, tt),
    because the differential signal sees q and m as ground. The stages' noise reaches both sides
    of a node through equal capacitors, as common mode, so the model gives them no noise term.
-   Its noise is 409.4 uVrms against 416.5 uVrms on the noise bench at tt (``signoff sim
-   signoff/bessel.toml noise --corner tt``), where the release before the stages gave 409.5 and
-   416.6.
+   Its noise is 409.4 uVrms against 416.5 uVrms on the noise bench at tt (sign-off run of this
+   release), where the release before the stages gave 409.5 and 416.6.
 
 Agreement with the transistors
    From the model bench at each corner (``make sweeps`` of this release, whose tt run gives the

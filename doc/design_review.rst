@@ -5,7 +5,9 @@ The plan of the filter was reviewed twice by reading, before any transistor was 
 first review raised findings R1 to R10. The second raised four cases, entered here as C1 to C4,
 each of which held for the plan. The filter built from that plan was then reviewed by reading its
 cells, benches and sign-off records, and the revised plan for common-mode control over mismatch
-by reading and small numpy models, which raised findings M1 to M11. This table gives each
+by reading and small numpy models, which raised findings M1 to M11. The plan for a linear
+common-mode admittance at every node and for a second cutoff mode was reviewed by reading and
+measured probes, which raised findings N1 to N5. This table gives each
 finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -191,3 +193,41 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks cm_phase_margin at ff_cold
      - New cmc networks: 1.15 kohm with 14 pF at nodes 1 to 3, 9 kohm with 3.6 pF at node 4.
      - cmloop at the trimmed code, and startup. 63.4 degrees or more; start-up at most 0.65 us.
+   * - N1
+     - Halving the capacitance cannot give 80 MHz: the built -3 dB frequency goes as C to the
+       power -1.2 to -2.4 near code 0, from the OTAs' excess phase.
+     - blocks the second mode's f3db and group delay
+     - The second mode starts from an excess-phase analysis.
+     - Not built yet: the second cutoff mode is not part of this release.
+   * - N2
+     - PMOS source degeneration's drop follows the bias current, 1.5 to 1.9 times larger at the
+       hot corners, so 0.1 V at ss_cold puts hot-crossing devices into triode.
+     - blocks HD3 at ss_hot, ota_op at hot crossings
+     - Degeneration only sized at the worst hot crossing, as a secondary lever.
+     - Not built: HD2 is met at every corner over the samples without degeneration (hd, sign-off
+       run of this release), so the lever was not tried and no degeneration is in the cells.
+   * - N3
+     - The supply current pays for about 0.6 mS a side and no more, and a stage biased like the
+       drivers loses a quarter of its gm at ss_cold.
+     - blocks hd2 and supply_current
+     - Weak-inversion stages (gm/Id 19 to 22) from a Vgs / R reference whose current falls only to
+       0.82 of tt at ss_cold, bias branches counted, fingers shared out by node (10, 13, 13, 4).
+     - hd with 16 samples at all five corners and startup's idd at tt, sign-off run of this
+       release: HD2 worst of 16 -47.9 dBc (ss_cold) to -59.3 dBc (ff_hot), 5.88 mA at tt.
+   * - N4
+     - The second mode has no room for injection capacitors, so the loop must add no node
+       capacitance.
+     - blocks the second mode's HD2 row, or its current
+     - The bank's own capacitors return to q and are the injection; a 150 fF sensing pair is split
+       from each base, so the untrimmed part stays 0.659 pF.
+     - node_cap at tt (every node's capacitance a side, extracted cell); cmloop and nodeloop open
+       each stage's loop at q beside the detector loops, pm_deg the worst of all: 52.8 degrees
+       (ff_cold, node 2) and the nodeloop row of ``signoff/ota_node.toml``, sign-off runs of
+       this release. The second mode's hd is not built yet.
+   * - N5
+     - Degeneration roughly halves the PMOS output conductance, the only loss at nodes 2 and 3,
+       which raises the noise at 85 C and the group delay at ff_cold.
+     - blocks noise at 85 C and group delay at ff_cold
+     - Degeneration only with the loss put back on purpose.
+     - Not built, as N2. Noise at 85 C is 448.5 uVrms (limit 450) and the group delay deviation
+       at most 2.98% (ff_hot), sign-off run of this release.

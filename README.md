@@ -8,14 +8,16 @@ and common-mode feedback (CMFB). It takes a differential input from a 100 ohm so
 static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
 
 This release has its node cell drawn in Magic from the kit's device generators and extracted:
-all four node cells of the filter simulate the extracted netlist, while the CMFF-only OTAs, the
-terminations and the bias stay schematic. At all five corners the filter meets every transistor
-row of the specification but HD2 with mismatch, which is met at ss_hot and ff_hot and missed at
-tt, ss_cold and ff_cold, and the project's row of HD3 with mismatch, missed at ss_cold. A
-Python model, with parameters from block runs at the same corner, agrees with the transistors'
-HD3 at tt within the specification's 3 dB and runs the long records that CI cannot. The
-datasheet is `doc/datasheet.rst`. What is not met or not built yet is listed in
-`signoff/pending`, which CI prints.
+all four node cells of the filter simulate the extracted netlist, while the common-mode stages,
+the CMFF-only OTAs, the terminations and the bias stay schematic. Each node has a linear
+common-mode admittance: the capacitor bank's plates return to a point q that a small stage
+drives against the node's sensed common mode. With it the filter meets every row of the
+specification at all five corners, the HD2 and HD3 rows over the 16 fixed-seed mismatch samples
+as well; the stretch row of HD3 is missed at ss_hot (-44.6 dBc against -45). A Python model, with parameters
+from block runs at the same corner, agrees with the transistors' HD3 at tt within the
+specification's 3 dB and runs the long records that CI cannot. The datasheet is
+`doc/datasheet.rst`. What is not met or not built yet is listed in `signoff/pending`, which CI
+prints.
 
 The filter has no synthesised logic: the trim code is a static pin, decoded by each capacitor
 bank's own transistor gates, so there is no logic testbench, logic flow or logic fault.
@@ -62,52 +64,56 @@ follows the bias block's poly resistor, and so do the two terminations.
 The figures are from the run `signoff run signoff/bessel.toml` of this release (the run that CI
 makes), with the four node cells extracted (capacitance only, Magic) and the rest schematic (kit
 transistors with junction areas and estimated wire loads for the routing between the cells), at
-the best trim code of each corner. signoff prints them as "on the schematic", because the CMFF
-OTAs and the bias have no layout. The schematic column is the release before this one, whose
-node cell was schematic. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C; ss_hot
+the best trim code of each corner. signoff prints them as "on the schematic", because the
+common-mode stages, the CMFF OTAs and the bias have no layout. The column "before the stages" is
+the sign-off run of the release before this one, with the node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C; ss_hot
 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R and C.
 
-| row | limit | tt | worst corner, extracted cells | schematic cell, worst | status |
+| row | limit | tt | worst corner, extracted cells | before the stages, worst | status |
 |---|---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.06 MHz (code 4) | 38.92 MHz at ss_hot (code 1), 40.97 at ss_cold (code 1) | 39.01 to 41.84 MHz | met |
-| group delay deviation, 1 to 40 MHz | at most 6 % | 0.75 % | 2.98 % at ff_hot | 3.12 % | met |
-| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -45.9 dBc | -41.5 dBc at ss_hot | -41.9 dBc | met |
-| HD3 stretch | at most -45 dBc | -45.9 dBc | -41.5 dBc at ss_hot | -41.9 dBc | stretch, missed |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -43.6 dBc | -33.1 dBc at ss_cold (sample 16), -38.7 at ff_cold | -34.5 dBc | pending |
-| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -43.2 dBc | -35.5 dBc at ss_cold (sample 6), -40.8 at ss_hot | -35.2 dBc | pending |
-| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 16.0 mV | 19.4 mV at ss_cold (sample 1) | 14.5 mV | met |
-| common-mode phase margin, worst node, trimmed code | at least 50 deg | 68.6 deg | 63.2 deg at ff_cold (node 1, code 7) | 63.4 deg | met |
-| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 416.6 (27 C), 448.6 (85 C) | tt only | 420.4, 437.5 | met |
-| supply current | at most 6 mA | 5.54 mA | tt only | 5.54 mA | met |
-| start-up settle | at most 1 us | 0.51 us | 0.65 us at ss_hot | 0.65 us | met |
-| function: 160 MHz against 10 MHz | at most -30 dB | -39.3 dB | -36.1 dB at ss_cold | -34.4 dB | met |
-| model HD3 against transistors (model) | within 3 dB | 1.03 dB (-46.97 against -45.93 dBc) | tt only | | met |
-| dynamic range at 1% THD (model, stretch) | at least 48 dB | 51.4 dB | tt only | | stretch, met |
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.03 MHz (code 4) | 38.82 MHz at ss_hot (code 1), 40.86 at ss_cold (code 1) | 38.92 to 40.97 MHz | met |
+| group delay deviation, 1 to 40 MHz | at most 6 % | 0.75 % | 2.98 % at ff_hot | 2.98 % | met |
+| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -49.8 dBc | -44.6 dBc at ss_hot | -41.5 dBc | met |
+| HD3 stretch | at most -45 dBc | -49.8 dBc | -44.6 dBc at ss_hot, -45.3 at ss_cold | -41.5 dBc | stretch, missed at ss_hot |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -55.7 dBc | -47.9 dBc at ss_cold (sample 15) | -33.1 dBc | met |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -48.0 dBc | -41.1 dBc at ss_cold (sample 12) | -35.5 dBc | met |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.5 mV | 14.9 mV at ff_hot (sample 12) | 19.4 mV | met |
+| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.9 deg | 52.8 deg at ff_cold (node 2, code 7) | 63.2 deg | met |
+| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 416.5 (27 C), 448.5 (85 C) | tt only | 416.6, 448.6 | met |
+| supply current | at most 6 mA | 5.88 mA | tt only | 5.54 mA | met |
+| start-up settle | at most 1 us | 0.52 us | 0.64 us at ss_hot | 0.65 us | met |
+| function: 160 MHz against 10 MHz | at most -30 dB | -39.3 dB | -36.3 dB at ss_cold | -36.1 dB | met |
+| model HD3 against transistors (model) | within 3 dB | 0.59 dB (-50.39 against -49.79 dBc) | tt only | 1.03 dB | met |
+| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.3 dB | tt only | 51.4 dB | stretch, met |
 
-Worst of 16 per corner for the two mismatch rows, same run: HD2 -43.6 (tt), -33.1 (ss_cold),
--47.9 (ss_hot), -38.7 (ff_cold), -53.0 dBc (ff_hot); HD3 -43.2, -35.5, -40.8, -41.5 and -47.4
-dBc. The extracted netlist gives each drawn finger its own mismatch draw, where the schematic gave
-each multi-finger device one, so these samples are new draws of the same spread, not the same
-dies. The inner nodes' DC common mode stays within 27.0 mV of vcm over the samples. The
-untrimmed -3 dB frequency (code 3) spans 30.7 MHz (ss_hot) to 65.7 MHz (ff_cold), same run. The
-noise at 85 C is met with 0.3% to spare, because the trim map was lifted 1.5% to centre the
-corners on 40 MHz and tt then trims to code 3 at 85 C. The planted fault that removes the bias
-start-up leg fails the startup row, as it must (same run).
+Worst of 16 per corner for the two mismatch rows, same run: HD2 -55.7 (tt), -47.9 (ss_cold),
+-51.2 (ss_hot), -56.1 (ff_cold), -59.3 dBc (ff_hot); HD3 -48.0, -41.1, -43.7, -48.6 and -50.6
+dBc. The common-mode phase margin is the worst of every loop at every node, the detector's
+integrating loop and the new stage's loop; the stages' own loops keep 75 degrees or more. The
+inner nodes' DC common mode stays within 31.1 mV of vcm over the samples (ss_cold), against a
+plan target of 20 mV that is no row. The untrimmed -3 dB frequency (code 3) spans 30.7 MHz
+(ss_hot) to 65.8 MHz (ff_cold), same run. The noise at 85 C is met with 0.3% to spare, because
+the trim map was lifted 1.5% to centre the corners on 40 MHz and tt then trims to code 3 at 85
+C. The planted fault that removes the bias start-up leg fails the startup row, as it must (same
+run). The design notes give the attempts that led to the stages (Common-mode admittance at
+every node).
 
 ### Drawn node cell
 
 ![node cell layout](doc/ota_node_layout.png)
 
-The node cell (`ota_node`: the full OTA over its trimmed capacitor pair) is 77.0 by 139.7 um,
-10,756 um2, with the bank below and the OTA above. Its drivers and detector, each side's PMOS
-load and mirror, and the feedback and CMFF devices are interdigitated in common-centroid rows
-between dummies, and the two sides are mirror images, so the extracted wiring of each p and n
-pair agrees within 1%. `signoff run signoff/ota_node.toml` of this release gives zero DRC errors
-in the kit's KLayout deck and Magic's rules, an LVS match (111 devices, 13 ports), and the node
-cell's own common-mode phase margin, 63.1 deg worst (ff_cold) against 50 deg, with the node cell
-extracted and its neighbours schematic CMFF OTAs. The planted layout fault, two driver fingers
-wired to the other side's input, fails its LVS, as it must (same run). The picture is drawn by
-`scripts/layout_png.py` (`make doc/ota_node_layout.png`) from the GDS that `make layout` writes.
+The node cell (`ota_node`: the full OTA over its trimmed capacitor pair) is 77.0 by 137.8 um, 10,609
+um2, with the bank below and the OTA above; the bank returns every bottom plate to a metal4 q strap,
+and its sensing pair sits inside the bases with m on the centre line. Its drivers and detector, each
+side's PMOS load and mirror, and the feedback and CMFF devices are interdigitated in common-centroid
+rows between dummies, and the two sides are mirror images, so the extracted wiring of each p and n
+pair agreed within 1% on the first drawing. `signoff run signoff/ota_node.toml` of this release
+gives zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (128 devices, 15
+ports), and the node cell's own common-mode phase margin, 52.3 deg worst (ff_cold) against 50 deg,
+every loop of each node cell with its common-mode stage, the node cell extracted and its neighbours
+schematic CMFF OTAs. The planted layout fault, two driver fingers wired to the other side's input,
+fails its LVS, as it must (same run). The picture is drawn by `scripts/layout_png.py` (`make
+doc/ota_node_layout.png`) from the GDS that `make layout` writes.
 
 ### Python model
 
@@ -121,19 +127,19 @@ common-mode impedance, each node's common-mode loop gain from the nodeloop deck,
 terminations. It applies the short-channel HD3 (eq. 13), the CMFB deterioration with A at 2f
 (eq. 22 to 24), the mixing of node common mode into the readers, both mismatch paths of HD2
 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and 28) to a nodal state-space ladder.
-At tt its HD3 is -46.97 dBc against -45.93 dBc on the transistors (1.03 dB, limit 3 dB), its
-noise 409.5 uVrms against the noise bench's 416.6, and its dynamic range at 1% THD 51.4 dB
-(stretch row, at least 48), all from the sign-off run of this release. At ss_cold, where no row
+At tt its HD3 is -50.39 dBc against -49.79 dBc on the transistors (0.59 dB, limit 3 dB), its
+noise 409.4 uVrms against the noise bench's 416.5, and its dynamic range at 1% THD 53.3 dB
+(stretch row, at least 48), all from the sign-off run of this release. It reads the common-mode
+stages in place, from the ladder's common-mode impedances with them and without them. At ss_cold, where no row
 judges it, it is 4.5 dB optimistic (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
 known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel
 polynomial, a known cubic and the mobility law give their known HD3, and a missing, garbled or
 incomplete parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
-(`tests/faults/detector_at_driver_width.patch`), moves the model's HD3 at tt from -47.0 to
--43.6 dBc and its dynamic range from 51.4 to 46.5 dB, and the transistors' HD3 to -21.2 dBc
-(model bench on a patched copy). It fails the nominal HD3 row and the model's row (whole
-sign-off run of this release).
+(`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-9.1 dBc at
+ss_cold, 3 of 5 corners outside) and the model's row (model and transistors 21.5 dB apart at
+tt), whole sign-off run of this release.
 
 `doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
 from the plan, the three attempts on HD2 with their figures and the analysis of the miss, the
@@ -197,7 +203,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-0910 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-1522 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
