@@ -15,6 +15,9 @@ from . import response, settle, spectrum, waves
 
 TARGET_HZ = 40e6
 CODES = range(8)
+# A running common-mode stage reference holds one input finger's Vgs on its resistor, 0.71 V at
+# tt and 0.76 V at ss_cold (benches/blocks/bias_op.sp); off, it holds none
+STAGE_ON = 0.3
 
 
 def show(name, value):
@@ -95,14 +98,25 @@ def lowpass(folder):
 def startup(folder):
     times = {}
     for run in ("fast", "slow"):
-        data = waves.read_columns(folder / f"startup_{run}.dat", 9)
+        data = waves.read_columns(folder / f"startup_{run}.dat", 10)
         time, current, vcm, supply = data[:, 0], data[:, 1], data[:, 2], data[:, 8]
+        stage = data[:, 9]
         ramp_end = float((folder / f"startup_{run}.ramp").read_text())
         after = time >= ramp_end
         if np.count_nonzero(after) < 2:
             raise waves.WaveError(f"startup_{run}.dat: nothing after the ramp")
-        moment = settle.settle_time(time[after] - ramp_end, current[after], vcm[after],
-                                    [data[after, column] for column in range(3, 7)], supply[-1])
+        modes = [data[after, column] for column in range(3, 7)]
+        moment = settle.settle_time(time[after] - ramp_end, current[after], vcm[after], modes,
+                                    supply[-1])
+
+        # The common-mode stages' reference settles as the main bias must, and a reference
+        # that stayed off, under STAGE_ON volts on its resistor, has not started
+        show(f"stage_ref_{run}_v", stage[-1])
+        if stage[-1] < STAGE_ON:
+            moment = 99.0
+        elif moment < 99:
+            moment = max(moment, settle.settle_time(time[after] - ramp_end, stage[after],
+                                                    vcm[after], modes, supply[-1]))
         times[run] = moment if moment >= 99 else moment + (ramp_end if run == "fast" else 0)
         show(f"settle_{run}_us", times[run] * (1 if times[run] >= 99 else 1e6))
 

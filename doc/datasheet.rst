@@ -240,8 +240,8 @@ row.
 The five corners are the ones that the specification's rows judge. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
 transistors), ``make crossings`` of this release, with the node cells extracted and the other
-blocks schematic, misses the group delay row at three of them. It reads 8.14% at
-ff_cold_rchigh, 7.25% at ff_hot_lv and 6.16% at sf_hot, against 6%. The design notes give these
+blocks schematic, misses the group delay row at three of them. It reads 8.13% at
+ff_cold_rchigh, 7.24% at ff_hot_lv and 6.16% at sf_hot, against 6%. The design notes give these
 figures and the reason why no fixed termination mends both ends (Crossings, and Rows not met
 yet).
 
@@ -445,14 +445,15 @@ and HD3 from 1 to 20 MHz at 300 mVpp and against amplitude at 10 MHz, two-tone I
 frequency of the records and lists each check, met or missed. HD2 there is the median, over
 4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare with the
 16-sample rows. The model bench at each corner (``make sweeps`` of this release) puts the
-model's HD3 within 1.0 dB of the transistors at tt, 1.9 dB at ss_hot, 0.1 dB at ff_cold and 1.6
-dB at ff_hot, and 4.5 dB optimistic at ss_cold (the design notes give the comparison), so read
-its records at ss_cold with that margin.
+model's HD3 within 0.6 dB of the transistors at tt, 1.2 dB at ss_hot, 0.1 dB at ff_cold and 2.5
+dB at ff_hot, and 9.7 dB optimistic at ss_cold, where its parts partly cancel (the design notes
+give the comparison), so read its records at ss_cold with that margin.
 
 The specification's HD rows are at 10 MHz. Applied over 1 to 20 MHz, the model's records miss
-them towards 20 MHz: HD3 reaches -36.5 dBc at ss_cold, -39.1 at ss_hot and -38.6 dBc at
-ff_cold, and the worst-of-16 HD2 misses -45 dBc at every corner but ff_hot. Two-tone IM3 stays
-under -40 dBc, and the dynamic range at 1% THD is 48.3 (ss_hot) to 52.4 dB (ff_hot).
+them towards 20 MHz: HD3 reaches -37.2 dBc at ss_cold, -39.0 at ss_hot and -39.1 dBc at
+ff_cold, and the worst-of-16 HD2 reaches -40.3 dBc at ss_cold and -44.5 dBc at ff_cold. Two-tone
+IM3 stays under -40 dBc (-42.7 dBc worst, ff_cold at 19 MHz), and the dynamic range at 1% THD is
+49.6 (ss_hot) to 55.4 dB (ff_cold).
 
 .. include:: datasheet/model_sweeps.rst
 

@@ -600,7 +600,11 @@ Failures and fixes of the loop
    - *Stage reference stuck off at tt.* The Vgs / R reference has a zero-current state, and its
      first start-up leg clamped the follower's gate, so the startup bench stayed there at tt.
      XS9 now lifts the follower's drain from a weak always-on pull-up until XS8 sees the
-     reference's current, and the startup bench settles at every corner.
+     reference's current, and the startup bench settles at every corner. A copy of the final
+     bias without XS9 also starts at tt (startup bench, 0.52 us), since the clamp is gone; the
+     leg was kept, and the other corners were not run without it. The startup bench now also
+     reads the stages' reference, which must settle with the main bias and hold more than 0.3 V
+     on its resistor (one input finger's Vgs, 0.71 V at tt) at the end of both ramps.
    - *Reference out of headroom at ss_cold.* The reference's follower and PMOS mirror left its
      input finger in triode at 1.62 V and -40 C; a low-threshold follower of eight fingers and
      PMOS mirror fingers of 8/1 um, three each, give it room.
@@ -627,7 +631,7 @@ Node DC common mode at the inner nodes
    estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor would
    grow to about 25 pF, and loads detect, the CMFF pole.
 
-Group delay at three crossings: up to 8.14% against 6%
+Group delay at three crossings: up to 8.13% against 6%
    From ``make crossings`` on the schematic node cell, the release before this one: fast transistors with high resistors and capacitors
    at -40 C and 1.98 V trim to code 2, and the group delay peaks 8.28% above its DC value. The
    OTAs' output conductance is the ladder's only loss at nodes 2 and 3, and it is lowest at cold,
@@ -650,10 +654,12 @@ Group delay at three crossings: up to 8.14% against 6%
    damping mends the cold fast crossings and moves the hot low-supply ones away by as much, so
    no fixed termination serves both, and the terminations stay 10% below 2/g.
 
-   On the extracted node cells (``make crossings`` of this release) the group delay peaks above
-   its DC value at three crossings: 8.14% at ff_cold_rchigh (code 3), 7.25% at ff_hot_lv (code 5)
-   and 6.16% at sf_hot (code 3). Terminations 15% below 2/g, tried on the ac bench, give 5.68,
-   9.85 and 9.56%, again peaks, and 5.76% at ff_hot (2.98% now), so the terminations stay. The
+   On the extracted node cells (``make crossings`` of this release, with the common-mode stages)
+   the group delay peaks above its DC value at three crossings: 8.13% at ff_cold_rchigh (code
+   3), 7.24% at ff_hot_lv (code 5) and 6.16% at sf_hot (code 3), within 0.01% of the release
+   before the stages (8.14, 7.25 and 6.16%). Terminations 15% below 2/g, tried on the ac bench on
+   that release, gave 5.68, 9.85 and 9.56%, again peaks, and 5.76% at ff_hot (2.98% now), so the
+   terminations stay. The
    hot crossings' figure also follows the trim code, because a corner that trims well below
    40 MHz puts the filter's own edge inside the 1 to 40 MHz band. The mend is a loss that
    tracks the OTAs' output conductance, or a replica whose drain sits at the loads' level. The
@@ -777,45 +783,52 @@ Common-mode stages
 
 Agreement with the transistors
    From the model bench at each corner (``make sweeps`` of this release, whose tt run gives the
-   same figures as the sign-off run):
+   same figures as the sign-off run), with the common-mode stages:
 
    ============================ ======= ======= ======= ======= =======
    figure                       tt      ss_cold ss_hot  ff_cold ff_hot
    ============================ ======= ======= ======= ======= =======
-   HD3, model, dBc              -46.97  -46.21  -43.44  -45.71  -46.70
-   HD3, transistor, dBc         -45.93  -41.69  -41.52  -45.66  -48.26
-   HD3 error, dB                1.03    4.51    1.92    0.05    1.56
-   HD2 median, model, dBc       -52.4   -45.7   -55.5   -48.2   -58.3
-   HD2 median of 16 seeds, dBc  -56.1   -45.3   -56.6   -51.2   -64.0
-   HD2 worst of 16, model, dBc  -44.1   -37.7   -47.3   -39.9   -49.8
-   HD2 worst of 16 seeds, dBc   -43.6   -33.1   -47.9   -38.7   -53.0
-   noise, model, uVrms          409.5   428.4   481.3   338.0   369.8
-   -3 dB frequency, model, MHz  38.87   41.07   39.04   39.58   39.75
-   -3 dB frequency, transistor  39.06   40.97   38.92   39.97   40.44
-   dynamic range, model, dB     51.4    49.6    48.3    52.1    52.4
+   HD3, model, dBc              -50.39  -55.05  -45.72  -51.33  -48.60
+   HD3, transistor, dBc         -49.79  -45.31  -44.55  -51.38  -51.14
+   HD3 error, dB                0.59    9.74    1.17    0.05    2.54
+   HD2 median, model, dBc       -59.5   -53.0   -61.5   -56.7   -65.1
+   HD2 median of 16 seeds, dBc  -62.8   -54.8   -57.2   -61.4   -66.2
+   HD2 worst of 16, model, dBc  -51.4   -45.1   -53.5   -48.3   -56.8
+   HD2 worst of 16 seeds, dBc   -55.7   -47.9   -51.2   -56.1   -59.3
+   noise, model, uVrms          409.4   428.1   480.8   338.0   369.8
+   -3 dB frequency, model, MHz  38.84   40.96   38.93   39.60   39.77
+   -3 dB frequency, transistor  39.03   40.86   38.82   39.99   40.46
+   dynamic range, model, dB     53.3    54.6    49.5    55.3    53.4
    ============================ ======= ======= ======= ======= =======
 
-   The node common modes at 2f at tt are 1.64, 2.74, 3.83 and 6.07 mV in the model against
-   1.62, 2.65, 3.83 and 6.27 mV in the transient, and at ss_cold 1.84, 3.67, 5.00 and 7.88 mV
-   against 2.16, 3.88, 5.30 and 8.47 mV. The model's HD2 is taken over 4,000 draws of the kit's
+   The node common modes at 2f at tt are 0.93, 0.93, 1.16 and 3.86 mV in the model against 0.93,
+   0.90, 1.16 and 3.96 mV in the transient, and at ss_cold 1.00, 1.12, 1.34 and 4.98 mV against
+   1.20, 1.24, 1.47 and 5.36 mV. The model's HD2 is taken over 4,000 draws of the kit's
    threshold mismatch, and its worst of 16 is the median of the largest in groups of 16 draws.
    The transistor HD2 figures are the 16 fixed-seed samples of the sign-off run. The transistor
-   noise is 416.6 uVrms at tt (noise bench). The model's row (``model_hd3``, at most 3 dB at tt)
-   is met. At ss_cold the model is still 4.5 dB optimistic, with the common modes at 2f 6 to 15%
-   low. Two things were not tried there: a dynamic measurement of the drain-modulation terms,
-   which the model takes from the DC surface, and the block's measured cube in place of the
-   mobility law's, which is 11% smaller at tt.
+   noise is 416.5 uVrms at tt (noise bench). The model's row (``model_hd3``, at most 3 dB at tt)
+   is met.
+
+   At ss_cold the model is now 9.7 dB optimistic (4.5 dB before the stages). There its three
+   parts are of similar size, -60.8 dBc short-channel, -59.2 dBc common-mode mixing and -55.0 dBc
+   drain modulation, and their sum, -55.0 dBc, is no larger than the largest, so they partly
+   cancel and the total is sensitive to each part's error; at tt the short-channel part, -54.6
+   dBc, leads the others by 3 to 9 dB. The model's node common modes at ss_cold are 7 to 17%
+   low, as before.
+   With the stages off their banks the model gives -45.86 dBc there. Read the model's records
+   at ss_cold as optimistic by that margin. The two things not tried before are still not
+   tried: a dynamic measurement of the drain-modulation terms, which the model takes from the
+   DC surface, and the block's measured cube in place of the mobility law's.
 
 Second planted circuit fault
    ``tests/faults/detector_at_driver_width.patch`` gives the CMFF OTA's detector pair the
-   drivers' four fingers each. At tt (``signoff sim ... model --corner tt`` on a patched copy)
-   it moves the model's HD3 from -47.0 to -43.6 dBc, its dynamic range from 51.4 to 46.5 dB and
+   drivers' four fingers each. At tt (``signoff sim ... model --corner tt`` on a patched copy of
+   the release before the common-mode stages) it moved the model's HD3 from -47.0 to -43.6 dBc, its dynamic range from 51.4 to 46.5 dB and
    its noise from 410 to 551 uVrms, while the transistor transient falls to -21.2 dBc with the
    output 160 mV below vcm. The model's block runs hold every output at vcm, so they do not see
    the nodes' DC collapse, and the model misses by 22.4 dB. Two ``[[fault]]`` entries plant it.
-   In the sign-off run of this release the hd3 row fails at four corners (-21.2 at tt, -12.0 at
-   ss_cold, -39.6 at ss_hot, -12.2 dBc at ff_cold) and holds at ff_hot (-41.0 dBc), and the
-   model's row fails by 22.4 dB.
+   In the sign-off run of this release, with the stages, the hd3 row fails at three of the five
+   corners (-9.1 dBc worst, at ss_cold), and the model's row by 21.5 dB.
 
 Crossings
 ---------
@@ -927,12 +940,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_hv
      - capbank_ac
-     - worst step error 0.31 %, code 7 / code 0 1.909, decoder errors 0
+     - worst step error 0.30 %, code 7 / code 0 1.907, decoder errors 0
      - yes
      - no row
    * - ss_cold_hv
      - ac
-     - code 2, f3db 40.00 MHz, untrimmed 36.39 MHz, group delay 5.52 %
+     - code 2, f3db 39.91 MHz, untrimmed 36.31 MHz, group delay 5.52 %
      - yes
      - f3db met, group_delay met
    * - ff_hot_lv
@@ -957,12 +970,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_lv
      - capbank_ac
-     - worst step error 1.59 %, code 7 / code 0 2.049, decoder errors 0
+     - worst step error 1.61 %, code 7 / code 0 2.050, decoder errors 0
      - yes
      - no row
    * - ff_hot_lv
      - ac
-     - code 5, f3db 42.20 MHz, untrimmed 54.60 MHz, group delay 7.25 %
+     - code 5, f3db 42.23 MHz, untrimmed 54.64 MHz, group delay 7.24 %
      - yes
      - f3db met, group_delay missed
    * - ss_cold_rclow
@@ -972,7 +985,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - bias_startup
-     - settle 100 ns ramp 0.0502 us, 1 ms ramp 0 us
+     - settle 100 ns ramp 0.0498 us, 1 ms ramp 0 us
      - yes
      - no row
    * - ss_cold_rclow
@@ -987,12 +1000,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - capbank_ac
-     - worst step error 0.55 %, code 7 / code 0 1.949, decoder errors 0
+     - worst step error 0.57 %, code 7 / code 0 1.950, decoder errors 0
      - yes
      - no row
    * - ss_cold_rclow
      - ac
-     - code 6, f3db 37.89 MHz, untrimmed 53.65 MHz, group delay 0.96 %
+     - code 6, f3db 37.91 MHz, untrimmed 53.69 MHz, group delay 0.96 %
      - yes
      - f3db met, group_delay met
    * - ss_hot_rclow
@@ -1017,12 +1030,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_hot_rclow
      - capbank_ac
-     - worst step error 1.35 %, code 7 / code 0 2.016, decoder errors 0
+     - worst step error 1.37 %, code 7 / code 0 2.018, decoder errors 0
      - yes
      - no row
    * - ss_hot_rclow
      - ac
-     - code 4, f3db 40.09 MHz, untrimmed 45.11 MHz, group delay 3.58 %
+     - code 4, f3db 40.12 MHz, untrimmed 45.14 MHz, group delay 3.58 %
      - yes
      - f3db met, group_delay met
    * - ff_cold_rchigh
@@ -1047,12 +1060,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_cold_rchigh
      - capbank_ac
-     - worst step error 1.29 %, code 7 / code 0 2.024, decoder errors 0
+     - worst step error 1.27 %, code 7 / code 0 2.022, decoder errors 0
      - yes
      - no row
    * - ff_cold_rchigh
      - ac
-     - code 3, f3db 39.82 MHz, untrimmed 39.82 MHz, group delay 8.14 %
+     - code 3, f3db 39.73 MHz, untrimmed 39.73 MHz, group delay 8.13 %
      - yes
      - f3db met, group_delay missed
    * - ff_hot_rchigh
@@ -1077,12 +1090,12 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_rchigh
      - capbank_ac
-     - worst step error 1.41 %, code 7 / code 0 2.033, decoder errors 0
+     - worst step error 1.39 %, code 7 / code 0 2.031, decoder errors 0
      - yes
      - no row
    * - ff_hot_rchigh
      - ac
-     - code 2, f3db 41.42 MHz, untrimmed 36.72 MHz, group delay 4.01 %
+     - code 2, f3db 41.31 MHz, untrimmed 36.63 MHz, group delay 4.01 %
      - yes
      - f3db met, group_delay met
    * - sf_cold
@@ -1112,7 +1125,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_cold
      - ac
-     - code 5, f3db 38.11 MHz, untrimmed 46.22 MHz, group delay 2.02 %
+     - code 5, f3db 38.09 MHz, untrimmed 46.19 MHz, group delay 2.02 %
      - yes
      - f3db met, group_delay met
    * - sf_hot
@@ -1142,7 +1155,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_hot
      - ac
-     - code 3, f3db 40.00 MHz, untrimmed 40.00 MHz, group delay 6.16 %
+     - code 3, f3db 39.97 MHz, untrimmed 39.97 MHz, group delay 6.16 %
      - yes
      - f3db met, group_delay missed
    * - fs_cold
@@ -1152,7 +1165,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - bias_startup
-     - settle 100 ns ramp 0.041 us, 1 ms ramp 0 us
+     - settle 100 ns ramp 0.0406 us, 1 ms ramp 0 us
      - yes
      - no row
    * - fs_cold
@@ -1172,7 +1185,7 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - ac
-     - code 4, f3db 39.91 MHz, untrimmed 45.07 MHz, group delay 1.80 %
+     - code 4, f3db 39.89 MHz, untrimmed 45.04 MHz, group delay 1.80 %
      - yes
      - f3db met, group_delay met
    * - fs_hot
@@ -1202,32 +1215,32 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_hot
      - ac
-     - code 3, f3db 41.41 MHz, untrimmed 41.41 MHz, group delay 3.46 %
+     - code 3, f3db 41.38 MHz, untrimmed 41.38 MHz, group delay 3.45 %
      - yes
      - f3db met, group_delay met
    * - tt
      - ac
-     - code 4, f3db 39.06 MHz, untrimmed 44.02 MHz, group delay 0.75 %
+     - code 4, f3db 39.03 MHz, untrimmed 43.98 MHz, group delay 0.75 %
      - yes
      - f3db met, group_delay met
    * - ss_cold
      - ac
-     - code 1, f3db 40.97 MHz, untrimmed 33.17 MHz, group delay 2.10 %
+     - code 1, f3db 40.86 MHz, untrimmed 33.10 MHz, group delay 2.13 %
      - yes
      - f3db met, group_delay met
    * - ss_hot
      - ac
-     - code 1, f3db 38.92 MHz, untrimmed 30.74 MHz, group delay 1.59 %
+     - code 1, f3db 38.82 MHz, untrimmed 30.68 MHz, group delay 1.57 %
      - yes
      - f3db met, group_delay met
    * - ff_cold
      - ac
-     - code 7, f3db 39.97 MHz, untrimmed 65.70 MHz, group delay 2.58 %
+     - code 7, f3db 39.99 MHz, untrimmed 65.76 MHz, group delay 2.58 %
      - yes
      - f3db met, group_delay met
    * - ff_hot
      - ac
-     - code 6, f3db 40.44 MHz, untrimmed 59.74 MHz, group delay 2.98 %
+     - code 6, f3db 40.46 MHz, untrimmed 59.79 MHz, group delay 2.98 %
      - yes
      - f3db met, group_delay met
 

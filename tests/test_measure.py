@@ -148,6 +148,43 @@ def test_settle_time_unsettled_at_end():
     assert settle.settle_time(time, current, vcm, modes, 1.8) == 99
 
 
+def startup_record(folder, stage_at, stage_level):
+    """Write both ramps of the startup deck: the main bias settles at 0.6 us after the fast
+    ramp, and the stages' reference reaches stage_level at stage_at."""
+    for run, ramp in (("fast", 100e-9), ("slow", 1e-3)):
+        time, current, vcm, modes = power_up(0.6e-6)
+        stage = np.where(time >= stage_at, stage_level, stage_level * time / stage_at)
+        columns = [time + ramp, current, vcm, *modes, -5.9e-3 * np.ones_like(time),
+                   1.8 * np.ones_like(time), stage]
+        np.savetxt(folder / f"startup_{run}.dat", np.column_stack(columns))
+        (folder / f"startup_{run}.ramp").write_text(f"{ramp}\n")
+
+
+def figures_of(capsys):
+    lines = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+
+
+def test_startup_waits_for_the_stage_reference(tmp_path, capsys):
+    print("main bias settled at 0.6 us after the ramp, stage reference at 0.8 us")
+    startup_record(tmp_path, 0.8e-6, 0.71)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    figures = figures_of(capsys)
+    # within 10% of its final value at 0.72 us after the fast ramp's 0.1 us, later than the bias
+    assert figures["settle_fast_us"] == pytest.approx(0.1 + 0.72, abs=0.01)
+    assert figures["stage_ref_fast_v"] == pytest.approx(0.71)
+    assert figures["settle_us"] == pytest.approx(0.82, abs=0.01)
+
+
+def test_startup_with_the_stage_reference_off_has_not_settled(tmp_path, capsys):
+    print("main bias settled, stage reference left at 20 mV")
+    startup_record(tmp_path, 0.1e-6, 0.02)
+    assert post.main(["post", "startup", str(tmp_path)]) == 0
+    figures = figures_of(capsys)
+    assert figures["settle_fast_us"] == 99
+    assert figures["settle_us"] == 99
+
+
 # Files
 
 def test_missing_file():
@@ -273,6 +310,14 @@ def cmloop_record(folder, code):
         np.savetxt(folder / f"cm{node}_v.dat", np.column_stack(
             [frequency, node_side.real, node_side.imag, (-gain).real, (-gain).imag]))
         np.savetxt(folder / f"cm{node}_i.dat", np.column_stack([frequency, into_node.real, into_node.imag]))
+    # the common-mode stages' loops: 4 / (1 + s / 1 MHz) at nodes 1 to 3, and at node 4 a loop
+    # whose gain never reaches one
+    for node, stage in ((1, 4), (2, 4), (3, 4), (4, 0.5)):
+        loop = stage / (1 + 1j * frequency / 1e6)
+        np.savetxt(folder / f"cmq{node}_v.dat", np.column_stack(
+            [frequency, node_side.real, node_side.imag, (-loop).real, (-loop).imag]))
+        into = 1 / (1 + 1e9 * loop)
+        np.savetxt(folder / f"cmq{node}_i.dat", np.column_stack([frequency, into.real, into.imag]))
     if code is not None:
         (folder / "code.txt").write_text(f"{code}\n")
     return frequency, gain
@@ -289,6 +334,11 @@ def test_cmloop_figures_at_the_trimmed_code(tmp_path, capsys):
     assert figures["t4_20mhz"] == pytest.approx(abs(10 / (1 + 10j) / (1 + 0.2j)), rel=1e-2)
     assert figures["pm_deg"] == pytest.approx(response.phase_margin(frequency, gain), abs=1e-3)
     assert 80 < figures["pm3_deg"] < 86
+    # a single-pole stage loop of DC gain 4 crosses at sqrt(15) MHz with 180 - atan(sqrt(15))
+    # degrees; node 4's has no crossover, only a peak
+    assert figures["pmq1_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(15))), abs=0.2)
+    assert figures["tq4_peak"] == pytest.approx(0.5, rel=1e-3)
+    assert "pmq4_deg" not in figures
 
 
 @pytest.mark.parametrize("code", [None, 8, "x"])

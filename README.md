@@ -119,22 +119,22 @@ doc/ota_node_layout.png`) from the GDS that `make layout` writes.
 
 The model (`model/`, numpy) is the `model` bench of `signoff/bessel.toml`, a command bench that
 lists its blocks in `cell`. At its corner it runs the hd bench's deck itself for the transistor
-reference, then block runs through signoff's header and netlist: every CMFF OTA size of the
-ladder and the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the
-CMFF residue of the square-law current from tone transients, the output copies' drain
-modulation from a DC surface, output noise), each node's admittance and closed-loop
-common-mode impedance, each node's common-mode loop gain from the nodeloop deck, and the
-terminations. It applies the short-channel HD3 (eq. 13), the CMFB deterioration with A at 2f
-(eq. 22 to 24), the mixing of node common mode into the readers, both mismatch paths of HD2
-(eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and 28) to a nodal state-space ladder.
-At tt its HD3 is -50.39 dBc against -49.79 dBc on the transistors (0.59 dB, limit 3 dB), its
-noise 409.4 uVrms against the noise bench's 416.5, and its dynamic range at 1% THD 53.3 dB
-(stretch row, at least 48), all from the sign-off run of this release. It reads the common-mode
-stages in place, from the ladder's common-mode impedances with them and without them. At ss_cold, where no row
-judges it, it is 4.5 dB optimistic (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
-known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel
-polynomial, a known cubic and the mobility law give their known HD3, and a missing, garbled or
-incomplete parameter file fails.
+reference, then block runs through signoff's header and netlist: every CMFF OTA size of the ladder
+and the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the CMFF residue
+of the square-law current from tone transients, the output copies' drain modulation from a DC
+surface, output noise), each node's admittance and closed-loop common-mode impedance, each node's
+common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
+(eq. 13), the CMFB deterioration with A at 2f (eq. 22 to 24), the mixing of node common mode into
+the readers, both mismatch paths of HD2 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and
+28) to a nodal state-space ladder. At tt its HD3 is -50.39 dBc against -49.79 dBc on the transistors
+(0.59 dB, limit 3 dB), its noise 409.4 uVrms against the noise bench's 416.5, and its dynamic range
+at 1% THD 53.3 dB (stretch row, at least 48), all from the sign-off run of this release. It reads
+the common-mode stages in place, from the ladder's common-mode impedances with them and without
+them. At ss_cold, where no row judges it, it is 9.7 dB optimistic, where its three parts partly
+cancel (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
+known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel polynomial, a
+known cubic and the mobility law give their known HD3, and a missing, garbled or incomplete
+parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
 (`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-9.1 dBc at
