@@ -500,6 +500,13 @@ The loop
    needs it; it also sets the cascode gate and the load bias, and has its own start-up leg. A stage
    takes 7.4 uA a finger at tt and 5.7 uA at ss_cold (``benches/blocks/bias_op.sp``, ten fingers).
 
+   The loop was first read at one node: a bench copy of the filter with an AC current into both
+   sides of node 2 gave the node's common-mode admittance, about 0.64 to 0.69 mS a side from 10
+   to 20 MHz at code 0 and tt with eleven fingers, with no negative real part at any frequency
+   (attempt 1 below had one). The stages' loop margins come from cmloop and nodeloop, their
+   current from ``benches/blocks/bias_op.sp`` and the startup bench, and their noise from the
+   noise bench, all in the result below.
+
    The bank's layout returns every bottom plate to a metal4 q strap and puts the sensing pair
    inside the bases, with m on the centre line (`Drawn node cell`_, the capacitor bank's row of
    the table). ``signoff run signoff/ota_node.toml`` of this release gives zero DRC errors and an

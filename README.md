@@ -142,8 +142,8 @@ ss_cold, 3 of 5 corners outside) and the model's row (model and transistors 21.5
 tt), whole sign-off run of this release.
 
 `doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
-from the plan, the three attempts on HD2 with their figures and the analysis of the miss, the
-rows before and after extraction, and the crossings table; `doc/design_review.rst` maps each
+from the plan, the attempts on HD2 with their figures, the common-mode admittance loop that met
+it with its own attempts, the rows before and after extraction, and the crossings table; `doc/design_review.rst` maps each
 review finding to the bench that covers it.
 
 ## Sign-off
