@@ -502,8 +502,8 @@ The loop
 
    The loop was first read at one node: a bench copy of the filter with an AC current into both
    sides of node 2 gave the node's common-mode admittance, about 0.64 to 0.69 mS a side from 10
-   to 20 MHz at code 0 and tt with eleven fingers, with no negative real part at any frequency
-   (attempt 1 below had one). The stages' loop margins come from cmloop and nodeloop, their
+   to 20 MHz at code 0 and tt with eleven fingers, with no resonance (attempt 1 below had a
+   negative real part from 10 to 16 MHz). The stages' loop margins come from cmloop and nodeloop, their
    current from ``benches/blocks/bias_op.sp`` and the startup bench, and their noise from the
    noise bench, all in the result below.
 
