@@ -35,27 +35,27 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Slow loops at nodes 1 to 3 (series resistor and capacitor at cmc), a fast loop at node 4,
        driver Vov near 0.40 V.
      - hd prints each node's common mode at 2f, and cmloop each loop's gain at 20 MHz, at all
-       five corners in the sign-off run. HD3 is -41.9 (ss_hot) to -48.7 dBc over the corners
-       (met).
+       five corners in the sign-off run. HD3 is -44.6 (ss_hot) to -51.4 dBc (ff_cold) over the
+       corners (met, sign-off run of this release).
    * - R3
      - The constant-gm bias holds gm, so driver Vov falls at the cold fast-mobility corners and
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov (2 Id / gm) 0.38 V at tt.
-     - hd at ss_cold and ff_cold in the sign-off run: -42.0 and -46.2 dBc (met).
+     - hd at ss_cold and ff_cold in the sign-off run of this release: -45.3 and -51.4 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
      - blocks hd2
      - Fast node-4 loop, matched writers, higher Vov.
      - hd with 16 mismatch samples at all five corners, node common modes at f printed. Node 4
-       carries at most 7.7 mV at f at ss_cold; the misses come from nodes 2 and 3 (pending, see
-       M1).
+       carries at most 5.4 mV at f at ss_cold over the samples, and the hd2 row is met at every
+       corner with the common-mode admittance stages (sign-off run of this release; see M1).
    * - R5
      - Mismatch between an output mirror and its sink gives HD2 through the output error.
      - blocks hd2
      - Full OTA of 0.925 g0, mirrors and sinks at higher Vov and larger area.
-     - The hd2 row. Pending (M1, M10).
+     - The hd2 row, met at every corner over the samples (M1, M10).
    * - R6
      - Flicker noise left out of the budget, and long drivers load node 4 with gate capacitance.
      - blocks noise
@@ -73,7 +73,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The supply current budget missed the detector and sink legs.
      - costs margin
      - Branch count in the budget.
-     - startup prints idd_ma at tt: 5.54 mA (met). The count also missed the feedback branches;
+     - startup prints idd_ma at tt: 5.88 mA with the common-mode stages (met). The count also missed the feedback branches;
        the resistor terminations paid for them (design notes).
    * - R9
      - Excess phase from the OTA poles raises fc, so tt would not land on the middle code.
@@ -98,15 +98,15 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd2
      - The locked hd2 row now draws its 16 fixed-seed samples at each of the five corners, and
        the project's interim row for it is gone.
-     - The hd2 row. It shows the case: -34.5 dBc at ss_cold against -46.0 dBc at tt. Pending
-       (M1).
+     - The hd2 row. It showed the case: -34.5 dBc at ss_cold against -46.0 dBc at tt, before the
+       common-mode admittance stages; now -47.9 dBc at ss_cold and -55.7 dBc at tt (M1).
    * - C2
      - With gm held, driver and mirror Vov are highest at ss_hot, so the headroom at 1.62 V is
        worst there, not at ss_cold.
      - blocks hd3, function at ss_hot
      - Headroom checked at ss_hot and ss_cold, low-threshold PMOS loads chosen from it.
      - HD3 at ss_hot was the worst corner, -40.0 dBc, and met the limit only once every PMOS
-       finger was made 30% wider (-40.2 dBc in the sign-off run, 0.2 dB inside). The function
+       finger was made 30% wider (-40.2 dBc in the sign-off run of that release, 0.2 dB inside; -44.6 dBc in this release's). The function
        row holds at ss_hot (-36.6 dB). ``benches/blocks/ota_op.sp`` prints each device's margin,
        but holds the outputs at the input common mode that gives 302 uS, not at the bias
        block's vcm, so its ss_hot margins read low.
@@ -117,7 +117,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - A kit resistor in series with each cmc capacitor. With the integrating comparison (M2) the
        network's zero sets the margin: near 4.4 MHz at node 1 and 7 MHz at nodes 2 and 3.
      - cmloop prints the margin and the 20 MHz loop gain of every node at the trimmed code, at
-       all five corners: the worst node keeps 63.4 degrees or more.
+       all five corners: 63.4 degrees or more before the common-mode stages, 52.8 degrees or more
+       with them (ff_cold, node 2, sign-off run of this release).
    * - C4
      - A 100 ns supply ramp can start the bias through displacement current even when the
        start-up leg fails, and benches that start from a DC point may find the live state.
@@ -129,29 +130,32 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        samples were drawn at tt only. The worst samples carry 20 to 23 mV of common mode at f on
        nodes 2 and 3.
      - blocks hd2
-     - Matching of the conversion terms, then the loop admittance at 10 MHz. Three attempts are
-       recorded in the design notes, with the analysis of the miss.
+     - Matching of the conversion terms, then a linear common-mode admittance at every node (N3,
+       N4). The attempts of both are recorded in the design notes, with the analysis.
      - The hd2 row draws its samples at all five corners. hd prints each node's common mode at f.
-       Pending: -46.0 (tt), -34.5 (ss_cold), -46.2 (ss_hot), -41.1 (ff_cold) and -52.7 dBc (ff_hot) worst of 16 in the sign-off run.
+       Met: -55.7 (tt), -47.9 (ss_cold), -51.2 (ss_hot), -56.1 (ff_cold) and -59.3 dBc (ff_hot)
+       worst of 16 in the sign-off run of this release.
    * - M2
      - The node DC common mode moves up to 111 mV from vcm over the samples (the output at
        ss_cold), so such a die misses the start-up window although the nominal row passes.
      - blocks startup on real dies, headroom
      - An integrating comparison at cmc gives every common-mode loop a DC gain of 10 to 100.
      - hd prints each node's DC offset from vcm, and the project's row out_dc_mismatch holds the
-       output within 30 mV over 16 samples at all five corners. Met: 14.5 mV worst at ss_cold.
+       output within 30 mV over 16 samples at all five corners. Met: 14.9 mV worst at ff_hot
+       (sign-off run of this release).
    * - M3
      - HD3 over the samples falls to -30.6 dBc at ss_cold and -38.8 dBc at ss_hot, while the
        nominal row passes.
      - blocks hd3 on real dies
      - The M1 and M2 fixes, with HD3 read at every attempt.
-     - The project's row hd3_mismatch, 16 samples at all five corners. Met at four corners, pending at ss_cold with -35.2 dBc.
+     - The project's row hd3_mismatch, 16 samples at all five corners. Met at every corner:
+       -41.1 dBc worst, at ss_cold (sign-off run of this release).
    * - M4
      - The common-mode loops have DC gains of 1.6 to 4.9, so the CMFF residue's mismatch reaches
        the nodes nearly unsuppressed.
      - cause of M1 to M3
      - As M2.
-     - cmloop prints each node's DC loop gain and its gain at 20 MHz. 22 to 131 at DC over the nodes and corners.
+     - cmloop prints each node's DC loop gain and its gain at 20 MHz. 19 to 130 at DC over the nodes and corners (sign-off run of this release).
    * - M5
      - cmloop ran at code 3, while ss_hot and ss_cold trim to code 0 and ff_cold to code 7.
      - the row can miss its worst case
@@ -174,7 +178,9 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        detector writes more common mode at 2f and HD3 at ss_cold falls to -37 to -40 dBc.
      - blocks hd3 at ss_cold
      - Not used as a lever. The loop gain at 20 MHz stays near 0.2 at nodes 1 and 2.
-     - cmloop prints t1_20mhz and t2_20mhz at every corner. 0.18 to 0.22.
+     - cmloop prints t1_20mhz and t2_20mhz at every corner. 0.18 to 0.22 before the common-mode
+       stages, 0.07 to 0.12 with them (sign-off run of this release), whose linear sensing writes
+       no 2f term.
    * - M9
      - An integrating comparison moves the DC offset into the comparison, and PMOS copies as
        small as today's give 39 to 55 mV worst of 16 at ss_cold.
@@ -192,7 +198,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        ff_cold's code 7.
      - blocks cm_phase_margin at ff_cold
      - New cmc networks: 1.15 kohm with 14 pF at nodes 1 to 3, 9 kohm with 3.6 pF at node 4.
-     - cmloop at the trimmed code, and startup. 63.4 degrees or more; start-up at most 0.65 us.
+     - cmloop at the trimmed code, and startup. 63.4 degrees or more before the common-mode
+       stages, 52.8 degrees with them; start-up at most 0.64 us (sign-off run of this release).
    * - N1
      - Halving the capacitance cannot give 80 MHz: the built -3 dB frequency goes as C to the
        power -1.2 to -2.4 near code 0, from the OTAs' excess phase.
