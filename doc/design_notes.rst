@@ -491,33 +491,33 @@ The loop
    (review finding M8), and because the same return works in a mode with half the capacitance.
    The inherent detector keeps the CMFF and the integrating DC loop.
 
-   The stage is a cascoded NMOS input (3.4/0.25 um fingers in weak inversion, gm/Id 19 at tt and
-   22 at ss_cold) with a PMOS current-source load (pfet_01v8_lvt 7.5/1 um). A back-to-back PMOS
-   pseudo-resistor from q to m makes the input a diode at DC, so the input takes exactly the
-   load's current and q and m need no other bias. The bias block gains a Vgs / R reference (one
-   input finger across 100 kohm of res_high_po), whose current falls only to 0.82 of tt at
-   ss_cold, where the stages' gm/Id rises, so their gm nearly holds where the node common mode
-   needs it; it also sets the cascode gate and the load bias, and has its own start-up leg. A stage
-   takes 7.4 uA a finger at tt and 5.7 uA at ss_cold (``benches/blocks/bias_op.sp``, ten fingers).
+   The stage is a cascoded NMOS input (3.4/0.25 um fingers in weak inversion, gm/Id 19 at tt and 22
+   at ss_cold) with a PMOS current-source load (pfet_01v8_lvt 7.5/1 um). A back-to-back PMOS
+   pseudo-resistor from q to m makes the input a diode at DC, so the input takes exactly the load's
+   current and q and m need no other bias. The bias block gains a Vgs / R reference (one input
+   finger across 100 kohm of res_high_po), whose current falls only to 0.82 of tt at ss_cold, where
+   the stages' gm/Id rises, so their gm nearly holds where the node common mode needs it; it also
+   sets the cascode gate and the load bias, and has its own start-up leg. A stage takes 7.4 uA a
+   finger at tt and 5.7 uA at ss_cold (``benches/blocks/bias_op.sp``, ten fingers).
 
    The loop was first read at one node: a bench copy of the filter with an AC current into both
-   sides of node 2 gave the node's common-mode admittance, about 0.64 to 0.69 mS a side from 10
-   to 20 MHz at code 0 and tt with eleven fingers, with no resonance (attempt 1 below had a
-   negative real part from 10 to 16 MHz). The stages' loop margins come from cmloop and nodeloop, their
-   current from ``benches/blocks/bias_op.sp`` and the startup bench, and their noise from the
-   noise bench, all in the result below.
+   sides of node 2 gave the node's common-mode admittance, about 0.64 to 0.69 mS a side from 10 to
+   20 MHz at code 0 and tt with eleven fingers, with no resonance (attempt 1 below had a negative
+   real part from 10 to 16 MHz). The stages' loop margins come from cmloop and nodeloop, their
+   current from ``benches/blocks/bias_op.sp`` and the startup bench, and their noise from the noise
+   bench, all in the result below.
 
-   The bank's layout returns every bottom plate to a metal4 q strap and puts the sensing pair
-   inside the bases, with m on the centre line (`Drawn node cell`_, the capacitor bank's row of
-   the table). ``signoff run signoff/ota_node.toml`` of this release gives zero DRC errors and an
-   LVS match of 128 devices and 15 ports. The stage
-   and the bias stay schematic, outside the node cell.
+   The bank's layout returns every bottom plate to a metal4 q strap and puts the sensing pair inside
+   the bases, with m on the centre line (`Drawn node cell`_, the capacitor bank's row of the table).
+   ``signoff run signoff/ota_node.toml`` of this release gives zero DRC errors and an LVS match of
+   128 devices and 15 ports. The stage and the bias stay schematic, outside the node cell.
 
 Attempts
    Each attempt was read with ``signoff sim signoff/bessel.toml hd --corner ss_cold --samples
    16`` on the schematic node cell, the corner where the rows missed most, with supply current
-   from the startup bench at tt; where an attempt failed at ss_cold, tt and ss_hot were not run,
-   and the figures say so.
+   from the startup bench at tt. Attempts 2 to 4 were read for HD2 at ss_cold and current at tt
+   only, and each was replaced before a fuller reading: their HD3, DC common mode and noise, and
+   their figures at tt and ss_hot, were not run. The kept design was read at every corner.
 
    1. *Inverter stage through a coupling capacitor, PMOS diode bias of q through 200 kohm.* The
       node's common-mode admittance, read with an AC current into both sides of one node of a
@@ -546,8 +546,8 @@ Attempts
    16 at ss_cold and HD3 worst of 16 -42.6 dBc; with the node cells extracted HD2 -47.2 dBc and
    HD3 -39.6 dBc (2 of 16 outside), nominal HD3 -43.1 dBc.
 
-   The fingers were then shared out again at the same current, extracted cells, ss_cold, 16
-   samples (HD2 worst, HD3 nominal, HD3 worst):
+   The fingers were then shared out again at about the same current (40 to 42 fingers),
+   extracted cells, ss_cold, 16 samples (HD2 worst, HD3 nominal, HD3 worst):
 
    ================ ============ ============ ============
    fingers, node    HD2          HD3          HD3 worst
@@ -639,14 +639,14 @@ Node DC common mode at the inner nodes
    grow to about 25 pF, and loads detect, the CMFF pole.
 
 Group delay at three crossings: up to 8.13% against 6%
-   From ``make crossings`` on the schematic node cell, the release before this one: fast transistors with high resistors and capacitors
-   at -40 C and 1.98 V trim to code 2, and the group delay peaks 8.28% above its DC value. The
-   OTAs' output conductance is the ladder's only loss at nodes 2 and 3, and it is lowest at cold,
-   high supply and low current (high R). The drivers' gm there is also 327 uS, about 8% above
-   the 304 uS that the bias sets (``benches/blocks/ota_ac.sp`` and ``bias_op.sp``), probably
-   because the replica's drain sits at vcm and the drivers' at the loads' level. Damping both
-   terminations
-   further was tried on the ac bench at the five corners and at the crossings:
+   From ``make crossings`` on the schematic node cell, the release before the drawn cell: fast
+   transistors with high resistors and capacitors at -40 C and 1.98 V trim to code 2, and the group
+   delay peaks 8.28% above its DC value. The OTAs' output conductance is the ladder's only loss at
+   nodes 2 and 3, and it is lowest at cold, high supply and low current (high R). The drivers' gm
+   there is also 327 uS, about 8% above the 304 uS that the bias sets (``benches/blocks/ota_ac.sp``
+   and ``bias_op.sp``), probably because the replica's drain sits at vcm and the drivers' at the
+   loads' level. Damping both terminations further was tried on the ac bench at the five corners and
+   at the crossings:
 
    =============== ================ =========== ========== ======= =======
    terminations    ff_cold_rchigh   ss_cold_hv  ff_hot_lv  sf_hot  ff_hot
@@ -828,14 +828,14 @@ Agreement with the transistors
    DC surface, and the block's measured cube in place of the mobility law's.
 
 Second planted circuit fault
-   ``tests/faults/detector_at_driver_width.patch`` gives the CMFF OTA's detector pair the
-   drivers' four fingers each. At tt (``signoff sim ... model --corner tt`` on a patched copy of
-   the release before the common-mode stages) it moved the model's HD3 from -47.0 to -43.6 dBc, its dynamic range from 51.4 to 46.5 dB and
-   its noise from 410 to 551 uVrms, while the transistor transient falls to -21.2 dBc with the
-   output 160 mV below vcm. The model's block runs hold every output at vcm, so they do not see
-   the nodes' DC collapse, and the model misses by 22.4 dB. Two ``[[fault]]`` entries plant it.
-   In the sign-off run of this release, with the stages, the hd3 row fails at three of the five
-   corners (-9.1 dBc worst, at ss_cold), and the model's row by 21.5 dB.
+   ``tests/faults/detector_at_driver_width.patch`` gives the CMFF OTA's detector pair the drivers'
+   four fingers each. At tt (``signoff sim ... model --corner tt`` on a patched copy of the release
+   before the common-mode stages) it moved the model's HD3 from -47.0 to -43.6 dBc, its dynamic
+   range from 51.4 to 46.5 dB and its noise from 410 to 551 uVrms, while the transistor transient
+   falls to -21.2 dBc with the output 160 mV below vcm. The model's block runs hold every output at
+   vcm, so they do not see the nodes' DC collapse, and the model misses by 22.4 dB. Two
+   ``[[fault]]`` entries plant it. In the sign-off run of this release, with the stages, the hd3 row
+   fails at three of the five corners (-9.1 dBc worst, at ss_cold), and the model's row by 21.5 dB.
 
 Crossings
 ---------
