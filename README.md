@@ -158,7 +158,11 @@ Magic, netgen and KLayout, which it runs on the layout. There are two configurat
 
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`. This release's
-verdicts are SIGNOFF OPEN for the filter and SIGNOFF PASS for the node cell.
+verdicts are SIGNOFF PASS for the filter and SIGNOFF PASS for the node cell. The pending list
+still holds the project's own items: the group delay at three crossing corners, which no row of
+`signoff run` judges, and a listed miss among the unit tests. CI (`.ci/run`) takes about 40
+minutes on 8 cores, about two thirds of it in the hd bench's 85 transient runs (16 samples and
+the nominal die at five corners).
 
 ## Use
 
