@@ -109,7 +109,8 @@ class Filter:
             impedance = self.ladder.common_impedance(f)
             share = effects.cmfb_deterioration(self.ladder.loop_gain(f))
             total = current - share / np.diag(impedance) * detectors.get(f, 0)
-            modes[f] = np.concatenate([[0], self.ladder.common_impedance(f, stages) @ total])
+            applied = impedance if stages else self.ladder.common_impedance(f, stages=False)
+            modes[f] = np.concatenate([[0], applied @ total])
         return modes
 
     # output of distortion currents
