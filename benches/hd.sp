@@ -8,6 +8,10 @@ Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} 10meg 0 0 180)
 
 .include $ROOT/benches/trim.inc
 
+* KLU solves the same equations as the default solver, faster on the extracted cells; it
+* breaks .noise, so the noise bench keeps the default
+.options klu
+
 .control
 * scale the tone to 150 mV peak differential at the output
 let amplitude = 0.075 / bestgain

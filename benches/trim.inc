@@ -3,9 +3,17 @@
 .control
 let corners = 0 * vector(8)
 let gains = 0 * vector(8)
+let bit0 = 0
+let bit1 = 0
+let bit2 = 0
 foreach c 0 1 2 3 4 5 6 7
-  alterparam code = $c
-  reset
+  * Set the trim pins with alter, since a reset parses the whole netlist again.
+  let bit0 = $c - 2 * floor($c / 2)
+  let bit1 = floor($c / 2) - 2 * floor($c / 4)
+  let bit2 = floor($c / 4)
+  alter @et0[gain] = bit0
+  alter @et1[gain] = bit1
+  alter @et2[gain] = bit2
   ac dec 50 1meg 300meg
   let h = mag(v(outp) - v(outn))
   let relative = h / h[0]
@@ -26,6 +34,13 @@ foreach c 0 1 2 3 4 5 6 7
 end
 let bestgain = gains[best]
 echo "trim: code $&best"
+
+* set the best code, and keep it as the parameter for a later reset
+let bit0 = best - 2 * floor(best / 2)
+let bit1 = floor(best / 2) - 2 * floor(best / 4)
+let bit2 = floor(best / 4)
+alter @et0[gain] = bit0
+alter @et1[gain] = bit1
+alter @et2[gain] = bit2
 alterparam code = $&best
-reset
 .endc

@@ -246,6 +246,19 @@ def test_phase_margin_past_minus_180():
     assert response.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.3)
 
 
+def test_phase_margin_of_a_leading_crossing():
+    # A loop whose phase leads at the crossing is as far from -180 degrees as one that lags by
+    # as much
+    frequency = np.logspace(4, 9, 2001)
+    lag = 3 * np.exp(-1j * np.radians(30)) / (1 + 1j * frequency / 10e6)
+    unity = 10e6 * np.sqrt(3 ** 2 - 1)
+    expected = 180 - 30 - np.degrees(np.arctan(unity / 10e6))
+    assert response.phase_margin(frequency, lag) == pytest.approx(expected, abs=0.3)
+    leading = 3 * np.exp(1j * np.radians(30 + 90)) / (1 + 1j * frequency / 10e6)
+    phase = 30 + 90 - np.degrees(np.arctan(unity / 10e6))
+    assert response.phase_margin(frequency, leading) == pytest.approx(180 - phase, abs=0.3)
+
+
 def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(4, 9, 101)
     with pytest.raises(ValueError):
