@@ -625,8 +625,129 @@ Degeneration
    corner without it, and it would have cost output conductance at nodes 2 and 3 and with it the
    noise at 85 C and the group delay at the cold fast crossings.
 
+Second cutoff
+-------------
+
+A static mode pin was to select a second, faster cutoff f2 (aim 80 MHz, at least 60 MHz) with the
+same trim pins, keeping mode 0 and its rows as they are. A two-mode bank was designed, drawn and
+run through the sign-off benches (kept on the branch ``second-cutoff-trial``). It met the mode's
+-3 dB frequency at all five corners, but cost mode 0 about 2 dB of HD3 at ss_cold, which broke
+the HD2 and HD3 rows over the samples there. It was therefore not taken into this release, and
+the mode stays in ``signoff/pending``.
+
+Excess phase
+   Each OTA's non-dominant pole is its mirror node. ``benches/blocks/ota_ac.sp`` (schematic OTA,
+   biased at 302 uS by the replica) gives:
+
+   ========= =================== ================ ================ ======================
+   corner    full OTA pole, MHz  phase, 40 MHz    phase, 80 MHz    4.28-unit CMFF pole, MHz
+   ========= =================== ================ ================ ======================
+   tt        468                 -4.9 deg         -9.7 deg         521
+   ss_cold   522                 -4.4 deg         -8.7 deg         633
+   ss_hot    500                 -4.6 deg         -9.1 deg         559
+   ff_cold   457                 -5.0 deg         -10.0 deg        517
+   ff_hot    446                 -5.1 deg         -10.2 deg        469
+   ========= =================== ================ ================ ======================
+
+   A scratch copy of the filter whose bank was an ideal capacitor pair beside the sensing pair
+   (schematic, not kept in the project) shows what that allows. The response keeps its shape,
+   the group delay within about 6% of its DC value up to the -3 dB point, up to about 88 MHz at
+   tt, 82 at ss_hot, 95 at ff_cold and 73 MHz at ff_hot. Beyond that the delay departs by 14 to 53%
+   and the -3 dB point runs away (tt: 88 to 108 MHz for 0.1 pF less). Near 80 MHz the cutoff goes
+   as C^-1.7 at every corner, near 70 MHz as C^-1.2 (ss_cold) to C^-1.6 (tt). The corners need
+   0.94 (ss_cold) to 1.49 pF a side for 80 MHz, and 1.06 to 1.67 pF for 70 MHz (schematic totals).
+
+   In mode 1 the node keeps its untrimmed 0.709 pF, the sensing pair's 0.15 pF and about 0.13 pF
+   of off gates and switches, so code 0 cannot go below about 1.0 pF. 80 MHz is then out of reach
+   at the slow corners, and f2 was set to 70 MHz, with less capacitance and a step of its own
+   (1.099 per code against 1.095, since the cutoff goes as about C^-1.5 there). Compensation of the
+   excess phase was tried as the attempts below; none was kept.
+
+The two-mode bank
+   The thermometer lines gain the mode: a_k = en_k and not mode drives the transmission-gate units
+   of mode 0, and b_k = en_k and mode drives seven mode-1 units, each a MIM to a bottom-plate node
+   with an NMOS switch to q. The base is split into a part for both modes and a mode-0 share of
+   554 fF whose bottom plate returns to q through an NMOS switch on mode_b. q sits at 0.68 to 0.76
+   V, so the switches carry no signal swing and an NMOS alone is on; a node-side gate for the share
+   would have added about 78 fF of off junction to mode 1 (review finding N4). The drawn node cell
+   grew to 12,195 um2 against 10,609 (DRC clean, LVS matched). In its sign-off run
+   (``signoff run signoff/bessel.toml`` on the branch, 2026-12-25 19:17 UTC, node cells extracted,
+   stopped in its fault stage) mode 1 met its -3 dB frequency at all five corners (66.7 to 71.5
+   MHz), its nominal HD3 (-40.3 dBc worst, ss_cold), noise (537.5 and 591.9 uVrms against 595.3),
+   supply current (5.88 mA) and the mode change with a tone running (back within 30 mV in 12 ns at
+   most). It missed its group delay (13.0% at ff_hot, 11.5% at ss_hot, 7.7% at tt) and its HD2
+   over the samples at ss_cold (-44.4 dBc). Mode 0 missed HD2 (-44.2 dBc, ss_cold sample 13) and
+   HD3 (-38.5 dBc, sample 10) over the samples at ss_cold, against -47.9 and -41.1 in this
+   release; its nominal HD3 there fell from -45.3 to -43.4 dBc.
+
+Attempts at mode 0's HD3 with the two-mode bank
+   Nominal HD3 at ss_cold in mode 0 (hd bench, schematic), against -46.88 dBc for this release's
+   bank:
+
+   ================================================================ ==========
+   change                                                           HD3, dBc
+   ================================================================ ==========
+   two-mode bank as drawn                                           -45.02
+   1 Gohm from each floating bottom plate to q                      -45.05
+   mode-1 units removed                                             -45.17
+   share switch 10, 34 and 300 um wide (70 um drawn)                -44.42, -45.16, -44.49
+   share switch without its junctions                               -45.03
+   10 pF on mode_b, or a ten times stronger mode inverter           -45.02
+   common-mode stage fingers 16/16/16/5 (10/13/13/4)                -45.23
+   node 4's stage at 2 or 8 fingers                                 -45.45, -44.07
+   low-threshold stage inputs, q at 0.66 V in place of 0.76 V       -44.74
+   share switch replaced by an ideal 100 ohm resistor               -46.70
+   share switch replaced by a short                                 -46.71
+   node-side transmission gate for the share, calibrated            -49.72
+   ================================================================ ==========
+
+   The node common mode at 2f rose with the switch (node 2: 0.84 to 1.41 mV) and fell back with
+   the resistor or the short. So the loss is the switch's channel between the bank and q, not its
+   resistance, its junctions or its gate line. A transmission gate on the node side, as the
+   units have, calibrated by ``scripts/capbank.py`` (PMOS 68.3 um, NMOS 17.1 um, 257 fF of MIM,
+   the rest of the share in the gate) brings the node common mode at 2f back (0.82 mV at node
+   2) and trims to the same code 2, with cutoffs of 24.5 to 52.4 MHz over the codes. Its HD3 is
+   -49.72 dBc in mode 0 and -41.5 dBc in mode 1 there, on the schematic at one corner without
+   mismatch; a hand-sized gate without calibration gave -51.03 dBc. It costs mode 1 the gate's
+   off junction, about 35 fF a side. It is the next attempt: its drawn cell, the extracted rows
+   over the samples and the mode-1 rows are not run yet.
+
+Attempts at the group delay in mode 1
+   From the ac bench on the drawn trial bank, largest departure over 1 MHz to f2:
+
+   - A lead zero in the mode-1 units, their switches sized for 1.1, 0.3 and 0.15 GHz: 13.0,
+     11.6 and 10.1% at ff_hot, while the slow corners' switches, weakest there, moved ss_cold
+     out of the trim window.
+   - Terminations with 15% and 30% more conductance in mode 1: the slow corners' delay departs by
+     16 to 41%.
+   - Terminations at 2/g and 5% below it in mode 1: the hot corners mend (ff_hot 4.6, ss_hot 3.1,
+     tt 4.7%), but ff_cold rises to 7.8%; at 5% below, 5.7 (ff_cold) and 8.6% (ff_hot). As at
+     the crossings of mode 0, no fixed termination serves both ends.
+   - f2 = 60 or 65 MHz, read from the same trim maps: 8.4 and 10.4% at ff_hot.
+
+Failures and fixes of the trial
+   - *Mode switches sized at the wrong q.* Sized with q at 0.55 V, the switches met q at 0.76 V
+     at ss_cold, where body effect leaves them barely on: zeros of 0.05 to 0.38 GHz, and mode 0's
+     group delay at ss_cold code 0 drooped to 9.9% (schematic). The bank's benches now hold q at
+     its filter level.
+   - *Mode 0 slower.* The larger cell added 50 fF a node (2.080 pF at code 3 against 2.03), so
+     mode 0 trimmed 3 to 7% low until the untrimmed part was raised to 0.709 pF.
+   - *A stage loop read as unstable.* Node 1's stage loop in mode 1 at ss_cold crosses unity with
+     its phase 1 degree ahead, which the margin wrapped to -179.5 degrees. ``bessel/response.py``
+     now folds a leading crossing (179.5 degrees there); the figures of this release do not change.
+   - *Slow sign-off.* The trial's extracted node cell had 7,137 circuit equations against 4,795, and
+     an hd run took 1.6 to 2 times as long; its rows alone took over an hour. The trim searches
+     now set the trim pins with alter in place of a parameter and a reset, which parsed the whole
+     netlist again, and the transient benches use KLU. Both leave every figure unchanged (ac and hd
+     at tt, identical to five digits), and KLU saved 13% of an hd run on the trial bank.
+
 Rows not met yet
 ----------------
+
+Second cutoff, not built
+   The mode pin and its rows are not in this release: the two-mode bank broke mode 0's HD2 and HD3
+   rows over the samples at ss_cold (`Second cutoff`_), and the node-side transmission gate for the
+   base share is the next attempt.
 
 Node DC common mode at the inner nodes
    The output row out_dc_mismatch is met at every corner (14.9 mV worst at ff_hot, sign-off run of

@@ -205,7 +205,12 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        power -1.2 to -2.4 near code 0, from the OTAs' excess phase.
      - blocks the second mode's f3db and group delay
      - The second mode starts from an excess-phase analysis.
-     - Not built yet: the second cutoff mode is not part of this release.
+     - Analysed (design notes, Second cutoff): the OTAs' mirror pole sits at 446 to 522 MHz, 8.7
+       to 10.2 degrees at 80 MHz (ota_ac at the five corners), and the mode-1 floor of about 1.0
+       pF a side leaves 80 MHz out of reach at the slow corners, so f2 was set to 70 MHz. The
+       two-mode bank met its -3 dB frequency at all five corners but was not taken, since its
+       share switch broke mode 0's rows over the samples at ss_cold; its group delay missed at
+       the hot corners (13.0% at ff_hot).
    * - N2
      - PMOS source degeneration's drop follows the bias current, 1.5 to 1.9 times larger at the
        hot corners, so 0.1 V at ss_cold puts hot-crossing devices into triode.

@@ -160,9 +160,15 @@ The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. S
 means that everything that failed is on the pending list, `signoff/pending`. This release's
 verdicts are SIGNOFF PASS for the filter and SIGNOFF PASS for the node cell. The pending list
 still holds the project's own items: the group delay at three crossing corners, which no row of
-`signoff run` judges, and a listed miss among the unit tests. CI (`.ci/run`) takes about 40
-minutes on 8 cores, about two thirds of it in the hd bench's 85 transient runs (16 samples and
-the nominal die at five corners).
+`signoff run` judges, a listed miss among the unit tests, and the second cutoff with its planted
+fault, which are not built. A two-mode bank for a 70 MHz second cutoff was drawn and run through
+the sign-off benches, but its mode-0 share switch cost mode 0 about 2 dB of HD3 at ss_cold and broke the HD2 and HD3
+rows over the samples there, so it was not taken; the design notes give the analysis of the
+OTAs' excess phase that set f2, the trial's figures and its attempts (Second cutoff). CI (`.ci/run`) took 1,744 s (29
+minutes) on 8 cores for this release, most of it in the hd bench's 85 transient runs (16 samples
+and the nominal die at five corners). The trim searches set the trim pins with alter rather than
+a parameter and a reset, which parsed the netlist again for every code, and the transient benches
+use the KLU solver; both leave every figure as it was.
 
 ## Use
 
