@@ -709,8 +709,14 @@ Attempts at mode 0's HD3 with the two-mode bank
    2) and trims to the same code 2, with cutoffs of 24.5 to 52.4 MHz over the codes. Its HD3 is
    -49.72 dBc in mode 0 and -41.5 dBc in mode 1 there, on the schematic at one corner without
    mismatch; a hand-sized gate without calibration gave -51.03 dBc. It costs mode 1 the gate's
-   off junction, about 35 fF a side. It is the next attempt: its drawn cell, the extracted rows
-   over the samples and the mode-1 rows are not run yet.
+   off junction, about 35 fF a side. Drawn again (11,980 um2, 205 devices, DRC clean, LVS
+   matched) and run at ss_cold over the 16 samples on the extracted cell (``signoff sim
+   signoff/bessel.toml hd --corner ss_cold --samples 16`` on the branch, 2026-12-25 21:36 UTC),
+   mode 0 meets its rows there again: nominal HD3 -48.6 dBc, HD2 -45.4 dBc and HD3 -41.1 dBc
+   worst of 16, output DC common mode 15.2 mV, against -45.3, -47.9, -41.1 and 14.9 in this
+   release. HD2 keeps only 0.4 dB. Mode 1 meets its nominal HD3 (-40.5 dBc) and misses HD2 over
+   the samples (-41.9 dBc, 4 of 16 outside). The other corners, the mode-1 trim and CI are not
+   run on it; it is the next attempt.
 
 Attempts at the group delay in mode 1
    From the ac bench on the drawn trial bank, largest departure over 1 MHz to f2:
