@@ -637,7 +637,8 @@ the mode stays in ``signoff/pending``.
 
 Excess phase
    Each OTA's non-dominant pole is its mirror node. ``benches/blocks/ota_ac.sp`` (schematic OTA,
-   biased at 302 uS by the replica) gives:
+   biased at 302 uS by the replica; ``signoff sim signoff/bessel.toml ota_ac``, 2026-12-25 17:51
+   UTC) gives:
 
    ========= =================== ================ ================ ======================
    corner    full OTA pole, MHz  phase, 40 MHz    phase, 80 MHz    4.28-unit CMFF pole, MHz
@@ -650,7 +651,7 @@ Excess phase
    ========= =================== ================ ================ ======================
 
    A scratch copy of the filter whose bank was an ideal capacitor pair beside the sensing pair
-   (schematic, not kept in the project) shows what that allows. The response keeps its shape,
+   (schematic, run 2026-12-25 18:17 UTC, not kept in the project) shows what that allows. The response keeps its shape,
    the group delay within about 6% of its DC value up to the -3 dB point, up to about 88 MHz at
    tt, 82 at ss_hot, 95 at ff_cold and 73 MHz at ff_hot. Beyond that the delay departs by 14 to 53%
    and the -3 dB point runs away (tt: 88 to 108 MHz for 0.1 pF less). Near 80 MHz the cutoff goes
@@ -681,8 +682,9 @@ The two-mode bank
    release; its nominal HD3 there fell from -45.3 to -43.4 dBc.
 
 Attempts at mode 0's HD3 with the two-mode bank
-   Nominal HD3 at ss_cold in mode 0 (hd bench, schematic), against -46.88 dBc for this release's
-   bank:
+   Nominal HD3 at ss_cold in mode 0 (``signoff sim signoff/bessel.toml hd --schematic --corner
+   ss_cold --samples 0`` on copies of the branch, 2026-12-25 20:19 to 21:07 UTC), against -46.88
+   dBc for this release's bank in the same run form:
 
    ================================================================ ==========
    change                                                           HD3, dBc
@@ -719,7 +721,8 @@ Attempts at mode 0's HD3 with the two-mode bank
    run on it; it is the next attempt.
 
 Attempts at the group delay in mode 1
-   From the ac bench on the drawn trial bank, largest departure over 1 MHz to f2:
+   From ``signoff sim signoff/bessel.toml ac --at mode=1`` on copies of the branch with the trial
+   cell extracted (2026-12-25 19:07 to 19:20 UTC), largest departure over 1 MHz to f2:
 
    - A lead zero in the mode-1 units, their switches sized for 1.1, 0.3 and 0.15 GHz: 13.0,
      11.6 and 10.1% at ff_hot, while the slow corners' switches, weakest there, moved ss_cold
@@ -741,6 +744,10 @@ Failures and fixes of the trial
    - *A stage loop read as unstable.* Node 1's stage loop in mode 1 at ss_cold crosses unity with
      its phase 1 degree ahead, which the margin wrapped to -179.5 degrees. ``bessel/response.py``
      now folds a leading crossing (179.5 degrees there); the figures of this release do not change.
+   - *Bank benches that lost their state.* The capacitance bench's loop over the two modes kept its
+     counter in an analysis plot and ran mode 0 alone; it now loops with foreach. The zero bench
+     read the supply from an AC plot, where it is 0 V, and left the mode line low; it now reads it
+     after an operating point. Both were caught by the generator's count of printed lines.
    - *Slow sign-off.* The trial's extracted node cell had 7,137 circuit equations against 4,795, and
      an hd run took 1.6 to 2 times as long; its rows alone took over an hour. The trim searches
      now set the trim pins with alter in place of a parameter and a reset, which parsed the whole
