@@ -62,19 +62,22 @@ blocks: layout
 crossings: deps layout
 	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
-# Draw the datasheet's plots and tables from a whole sign-off run, and the layout picture.
+# Draw the datasheet's plots and tables of both modes from a whole sign-off run, and the layout picture.
 # matplotlib is installed here only, since neither CI nor the tests need it.
 plots: doc/ota_node_layout.png
 	@$(PYTHON) -c 'import numpy, matplotlib' 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet numpy matplotlib
 	mkdir -p $(DATASHEET)
 	$(PYTHON) scripts/plot_response.py $(RUN) $(DATASHEET)/response.png --label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_response.py $(RUN) $(DATASHEET)/response_mode1.png --mode 1 --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_trim.py $(RUN) $(DATASHEET)/trim.png --table $(DATASHEET)/trim.rst \
 		--label "$(RUN_LABEL)"
+	$(PYTHON) scripts/plot_trim.py $(RUN) $(DATASHEET)/trim_mode1.png --mode 1 \
+		--table $(DATASHEET)/trim_mode1.rst --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/plot_spectrum.py $(RUN) $(DATASHEET)/spectrum.png --label "$(RUN_LABEL)"
 	$(PYTHON) scripts/datasheet_table.py $(RUN) $(DATASHEET)/performance.rst --label "$(RUN_LABEL)"
 
-# Run the model bench at every corner, then the model's long records: harmonics against
+# Run the model bench at every corner, in both modes, then the model's long records of each mode: harmonics against
 # frequency and amplitude, two-tone IM3 and dynamic range, with the datasheet's plot and table.
 # signoff sim exits non-zero where the model row is missed (it is judged at tt alone), so its
 # verdict is printed and the records go on; a corner without a parameter file fails the records.
@@ -85,7 +88,8 @@ sweeps: deps layout
 	rm -rf $(SWEEPS)
 	echo $(CORNERS) | tr ' ' '\n' | xargs -P $(JOBS) -I CORNER \
 		sh -c 'signoff sim $(CONFIG) model --corner CORNER --out $(SWEEPS)/CORNER > $(SWEEPS)-CORNER.log 2>&1; tail -n 3 $(SWEEPS)-CORNER.log'
-	$(PYTHON) -m model.sweeps $(SWEEPS)/records $(foreach corner,$(CORNERS),$(SWEEPS)/$(corner)/spec/model/$(corner)) \
+	$(PYTHON) -m model.sweeps $(SWEEPS)/records \
+		$(foreach corner,$(CORNERS),$(SWEEPS)/$(corner)/spec/model/$(corner) $(SWEEPS)/$(corner)/spec/model/$(corner)_mode_1) \
 		--datasheet $(DATASHEET) --label "make sweeps"
 
 clean:

@@ -14,7 +14,7 @@ Rsp a inp 50
 Rsn b inn 50
 
 Xdut inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n
-+ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 vcm vdd 0 bessel_ladder
++ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 mode vcm vdd 0 bessel_ladder
 Cloadp outp 0 300f
 Cloadn outn 0 300f
 

@@ -13,7 +13,7 @@
 Rsp a inp 50
 Rsn b inn 50
 
-Xdut inp inn outp outn t0 t1 t2 vcm vdd 0 bessel_lpf
+Xdut inp inn outp outn t0 t1 t2 mode vcm vdd 0 bessel_lpf
 
 * ADC input
 Cloadp outp 0 300f

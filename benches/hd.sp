@@ -1,12 +1,17 @@
-* hd bench: 10 MHz tone at 300 mVpp differential output
+* hd bench: a tone at a quarter of the mode's cutoff (10 MHz in mode 0) at 300 mVpp differential output
 
 .include $ROOT/benches/filter.inc
 .param amplitude=0.075
+.param tone={target/4}
 Vdd vdd 0 {vdd}
-Vsp a vcm dc {cm_offset} ac 0.5 sin({cm_offset} {amplitude} 10meg)
-Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} 10meg 0 0 180)
+Vsp a vcm dc {cm_offset} ac 0.5 sin({cm_offset} {amplitude} {tone})
+Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} {tone} 0 0 180)
 
 .include $ROOT/benches/trim.inc
+
+* KLU solves the same equations as the default solver, faster on the extracted cells; it
+* breaks .noise, so the noise bench keeps the default
+.options klu
 
 .control
 * scale the tone to 150 mV peak differential at the output
@@ -15,7 +20,8 @@ alterparam amplitude = $&amplitude
 reset
 
 * settle for 0.8 us, then keep eight periods
-tran 0.2n 1.6u 0.79u 0.2n
+let tstop = 0.8e-6 + 8 / tone
+tran 0.2n $&tstop 0.79u 0.2n
 let out = v(outp) - v(outn)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2

@@ -11,6 +11,10 @@ Vhn bn vcm sin(0 0.0375 160meg 0.2u 0 180)
 
 .include $ROOT/benches/trim.inc
 
+* KLU solves the same equations as the default solver, faster on the extracted cells; it
+* breaks .noise, so the noise bench keeps the default
+.options klu
+
 .control
 * power up with both tones, then keep five periods of the low one
 tran 0.1n 1.5u 0.99u 0.1n uic

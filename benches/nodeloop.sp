@@ -34,7 +34,7 @@ XCn n vss sky130_fd_pr__cap_mim_m3_1 w=32.2 l=32.2
 .ends nextnode
 
 * node 1: written by the input OTA and g_21, read by its cell alone
-Xcell1 s1p s1n f1p f1n cmc1 o1p o1n q1 m1 t0 t1 t2 vref vdd 0 ota_node
+Xcell1 s1p s1n f1p f1n cmc1 o1p o1n q1 m1 t0 t1 t2 mode vref vdd 0 ota_node
 Xamp1 m1 d1 vcas vbp vdd 0 cmamp fingers=10
 Cwq1 q1 0 15f
 Cwm1 m1 0 10f
@@ -52,7 +52,7 @@ Cw1p s1p 0 20f
 Cw1n s1n 0 20f
 
 * node 2: written by the cells of nodes 1 and 3, read by its cell, g_12 and g_32
-Xcell2 s2p s2n f2p f2n cmc2 o2p o2n q2 m2 t0 t1 t2 vref vdd 0 ota_node
+Xcell2 s2p s2n f2p f2n cmc2 o2p o2n q2 m2 t0 t1 t2 mode vref vdd 0 ota_node
 Xamp2 m2 d2 vcas vbp vdd 0 cmamp fingers=13
 Cwq2 q2 0 15f
 Cwm2 m2 0 10f
@@ -71,7 +71,7 @@ Cw2p s2p 0 80f
 Cw2n s2n 0 80f
 
 * node 3: written by the cells of nodes 2 and 4, g_23 and g_43, read by its cell and g_34
-Xcell3 s3p s3n f3p f3n cmc3 o3p o3n q3 m3 t0 t1 t2 vref vdd 0 ota_node
+Xcell3 s3p s3n f3p f3n cmc3 o3p o3n q3 m3 t0 t1 t2 mode vref vdd 0 ota_node
 Xamp3 m3 d3 vcas vbp vdd 0 cmamp fingers=13
 Cwq3 q3 0 15f
 Cwm3 m3 0 10f
@@ -90,7 +90,7 @@ Cw3p s3p 0 85f
 Cw3n s3n 0 85f
 
 * node 4: the output, written by g_34, read by its cell and g_43, loaded by the ADC
-Xcell4 s4p s4n f4p f4n cmc4 o4p o4n q4 m4 t0 t1 t2 vref vdd 0 ota_node
+Xcell4 s4p s4n f4p f4n cmc4 o4p o4n q4 m4 t0 t1 t2 mode vref vdd 0 ota_node
 Xamp4 m4 d4 vcas vbp vdd 0 cmamp fingers=4
 Cwq4 q4 0 15f
 Cwm4 m4 0 10f

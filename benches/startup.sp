@@ -6,6 +6,10 @@ Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vsp a vcm 0
 Vsn b vcm 0
 
+* KLU solves the same equations as the default solver, faster on the extracted cells; it
+* breaks .noise, so the noise bench keeps the default
+.options klu
+
 .control
 set wr_singlescale
 

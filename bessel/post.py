@@ -13,7 +13,6 @@ import numpy as np
 
 from . import response, settle, spectrum, waves
 
-TARGET_HZ = 40e6
 CODES = range(8)
 # A running common-mode stage reference holds one input finger's Vgs on its resistor, 0.71 V at
 # tt and 0.76 V at ss_cold (benches/blocks/bias_op.sp); off, it holds none
@@ -24,13 +23,24 @@ def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+def target(folder):
+    """The cutoff that the deck's mode aims at, which the deck writes: 40 MHz in mode 0."""
+    try:
+        value = float((folder / "target.txt").read_text().split()[0])
+    except (OSError, IndexError, ValueError) as error:
+        raise waves.WaveError(f"target.txt: no target cutoff ({error})") from error
+    if not 10e6 <= value <= 200e6:
+        raise waves.WaveError(f"target.txt: a target of {value:g} Hz is no cutoff of this filter")
+    return value
+
+
 def trim(folder):
     """Read the AC run of every code and return the best code and each code's -3 dB frequency."""
     corners = {}
     for code in CODES:
         frequency, gain = waves.read_complex(folder / f"ac_code{code}.dat")
         corners[code] = response.corner_frequency(frequency, gain)
-    return response.best_code(corners, TARGET_HZ), corners
+    return response.best_code(corners, target(folder)), corners
 
 
 def ac(folder):
@@ -47,7 +57,7 @@ def ac(folder):
     show("code", code)
     show("f3db_mhz", corners[code] / 1e6)
     show("f3db_untrimmed_mhz", corners[3] / 1e6)
-    show("gd_dev_pct", response.delay_deviation_pct(frequency, gain, 1e6, 40e6))
+    show("gd_dev_pct", response.delay_deviation_pct(frequency, gain, 1e6, target(folder)))
     show("gd_dc_ns", delay[0] * 1e9)
     show("dc_gain_db", 20 * np.log10(abs(gain[0])))
     return 0
@@ -63,7 +73,8 @@ def window(folder, name, columns, period, cycles, points):
 
 
 def hd(folder):
-    tone, cycles, points = 10e6, 8, 1024
+    # the deck's tone is at a quarter of its target
+    tone, cycles, points = target(folder) / 4, 8, 1024
     output, *modes, reference = window(folder, "hd.dat", 7, 1 / tone, cycles, points)
     levels = spectrum.amplitudes(output, cycles, 3)
 
@@ -130,6 +141,33 @@ def startup(folder):
     return 0
 
 
+def modechange(folder):
+    # The deck raises the mode at 1 us and lowers it at 3 us; each edge has until the next to settle
+    data = waves.read_columns(folder / "modechange.dat", 7)
+    time, output, reference, step = data[:, 0], data[:, 1], data[:, 5], data[:, 6]
+    inner = data[:, 2:5]
+    edges = {"up": (1e-6, 3e-6), "down": (3e-6, np.inf)}
+    if time[-1] < 5e-6 - 1e-9 or not (step.min() < 0.5 < step.max()):
+        raise waves.WaveError("modechange.dat: the run does not hold both edges of the mode")
+
+    times = []
+    for name, (start, end) in edges.items():
+        window = (time >= start) & (time < end)
+        error = np.abs(output[window] - reference[window])
+        outside = error > 0.03
+        if outside[-1]:
+            moment = 99.0
+        else:
+            last = settle.last_violation(time[window] - start, outside)
+            moment = 0.0 if last is None else last * 1e6
+        times.append(moment)
+        show(f"settle_{name}_us", moment)
+        show(f"peak_{name}_mv", 1e3 * np.max(error))
+        show(f"inner_peak_{name}_mv", 1e3 * np.max(np.abs(inner[window] - reference[window, None])))
+    show("settle_us", max(times))
+    return 0
+
+
 def loop_gain(folder, node):
     """Frequency and return ratio of one node's common-mode loop from its two injections."""
     data = waves.read_columns(folder / f"cm{node}_v.dat", 5)
@@ -179,8 +217,8 @@ def cmloop(folder):
     return 0
 
 
-BENCHES = {"ac": ac, "cmloop": cmloop, "hd": hd, "lowpass": lowpass, "nodeloop": cmloop,
-           "startup": startup}
+BENCHES = {"ac": ac, "cmloop": cmloop, "hd": hd, "lowpass": lowpass, "modechange": modechange,
+           "nodeloop": cmloop, "startup": startup}
 
 
 def main(argv):

@@ -71,5 +71,8 @@ def phase_margin(frequency, gain):
         share = np.log(magnitude[index]) / np.log(magnitude[index] / magnitude[index + 1])
         margins.append(180 + phase[index] + share * (phase[index + 1] - phase[index]))
 
-    # Wrap into -180 to 180, so that a loop whose phase has run past -180 reads as negative
+    # A phase that leads at the crossing lies as far from -180 degrees as 360 less its margin, so
+    # fold those above 180. Then wrap into -180 to 180, so that a loop whose phase has run past
+    # -180 reads as negative.
+    margins = [360 - margin if 180 < margin < 360 else margin for margin in margins]
     return min((margin + 180) % 360 - 180 for margin in margins)

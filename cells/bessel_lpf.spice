@@ -1,23 +1,23 @@
 * Fourth-order Bessel-Thomson OTA-C lowpass
 
-.subckt bessel_lpf inp inn outp outn t0 t1 t2 vcm vdd vss
+.subckt bessel_lpf inp inn outp outn t0 t1 t2 mode vcm vdd vss
 * each node's feedback outputs close on the node itself
 Xladder inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n outp outn outp outn
-+ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 vcm vdd vss bessel_ladder
++ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 mode vcm vdd vss bessel_ladder
 .ends bessel_lpf
 
 * The ladder with the common-mode feedback outputs of its nodes (c1p to c4n) and its common-mode
 * stages' outputs (d1 to d4, against the banks' returns q1 to q4) as pins, so that a testbench can
 * open each loop there
 .subckt bessel_ladder inp inn x1p x1n c1p c1n x2p x2n c2p c2n x3p x3n c3p c3n outp outn c4p c4n
-+ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 vcm vdd vss
++ d1 q1 d2 q2 d3 q3 d4 q4 t0 t1 t2 mode vcm vdd vss
 Xbias vcm vcas vbp vdd vss bias
 
 * node cells: each reads its node and writes the next
-Xnode1 x1p x1n c1p c1n cmc1 x2p x2n q1 m1 t0 t1 t2 vcm vdd vss ota_node
-Xnode2 x2p x2n c2p c2n cmc2 x3p x3n q2 m2 t0 t1 t2 vcm vdd vss ota_node
-Xnode3 x3p x3n c3p c3n cmc3 x2n x2p q3 m3 t0 t1 t2 vcm vdd vss ota_node
-Xnode4 outp outn c4p c4n cmc4 x3n x3p q4 m4 t0 t1 t2 vcm vdd vss ota_node
+Xnode1 x1p x1n c1p c1n cmc1 x2p x2n q1 m1 t0 t1 t2 mode vcm vdd vss ota_node
+Xnode2 x2p x2n c2p c2n cmc2 x3p x3n q2 m2 t0 t1 t2 mode vcm vdd vss ota_node
+Xnode3 x3p x3n c3p c3n cmc3 x2n x2p q3 m3 t0 t1 t2 mode vcm vdd vss ota_node
+Xnode4 outp outn c4p c4n cmc4 x3n x3p q4 m4 t0 t1 t2 mode vcm vdd vss ota_node
 
 * common-mode admittance stages, one a node
 * Nodes 2 and 3 have no termination, so they take the most fingers. Node 1 keeps ten beside its

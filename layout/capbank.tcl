@@ -6,7 +6,6 @@ load capbank -force
 box 0 0 0 0
 
 # Read the sizes from the generated netlist
-# The finger widths are half the schematic w, which is the total of both fingers.
 set netlist [open [file join [file dirname [info script]] .. cells capbank.spice]]
 set text [read $netlist]
 close $netlist
@@ -19,58 +18,77 @@ proc size {device key} {
     return $value
 }
 
-set units {}
-for {set k 1} {$k <= 7} {incr k} {
-    lappend units $k [size XCP$k w] [size XCP$k l] \
-        [expr {[size XMP${k}P w] / 2.0}] [expr {[size XMP${k}N w] / 2.0}]
-}
-set base_w [size XCP0 w]
-set base_l [size XCP0 l]
-set sense_w [size XCPS w]
-set sense_l [size XCPS l]
-foreach {device key value} [list XCN0 w $base_w XCN0 l $base_l XCNS w $sense_w XCNS l $sense_l] {
-    if {[size $device $key] != $value} {
-        error "capbank: $device $key differs from side p, so the sides cannot mirror"
+# Check that side n repeats side p, since one is drawn as the other's mirror image
+foreach line [split $text \n] {
+    if {[regexp {^X([CM])P(\S*) } $line -> kind name]} {
+        set model [string range $line [string first sky130_fd_pr__ $line] end]
+        if {![regexp -line "^X${kind}N$name \[^\n\]*" $text other] || ![string match "*$model" $other]} {
+            error "capbank: X${kind}N$name differs from X${kind}P$name, so the sides cannot mirror"
+        }
     }
 }
 
-# Decoder strips of the t2, t1 and t0 columns: N left, N right, P left, P right.
-# Net y is en_k_b and e is en_k; a and b join two neighbouring strips in place, c runs on a track.
-set gates {
-    1 {{vss y y a} {y vss a b} {y vss b vdd}}
-    2 {{vss y y a} {y vss a vdd}}
-    3 {{vss y y c} {y a c vdd} {a vss c vdd}}
-    4 {{vss y y vdd}}
-    5 {{y c vdd y} {c vss y a} {c vss a vdd}}
-    6 {{y a vdd y} {a vss y vdd}}
-    7 {{y a vdd y} {a b y vdd} {b vss vdd y}}
+set units {}
+for {set k 1} {$k <= 7} {incr k} {
+    lappend units $k [size XCP$k w] [size XCP$k l] [size XCP${k}F w] [size XCP${k}F l]
 }
-set inverter {vss e vdd e}
+set base_w [size XCP0 w]
+set base_l [size XCP0 l]
+set share_w [size XCPB w]
+set share_l [size XCPB l]
+set sense_w [size XCPS w]
+set sense_l [size XCPS l]
+
+# Decoder strips of each column: N left, N right, P left, P right; the column's gate input comes first.
+# Net y is en_k_b, a is a_k, ab is a_k_b and b is b_k; c runs on a track, and d, e, i and j join two
+# neighbouring strips in place.
+set gates {
+    1 {{vss y y d} {y vss d e} {y vss e vdd}}
+    2 {{vss y y d} {y vss d vdd}}
+    3 {{vss y y c} {y d c vdd} {d vss c vdd}}
+    4 {{vss y y vdd}}
+    5 {{y c vdd y} {c vss y d} {c vss d vdd}}
+    6 {{y d vdd y} {d vss y vdd}}
+    7 {{y d vdd y} {d e y vdd} {e vss vdd y}}
+}
+set mode_gates {
+    {mode {vss a vdd i}}
+    {y {a vss i a}}
+    {y {vss b b j}}
+    {mode_b {b vss j vdd}}
+    {a {ab vss ab vdd}}
+}
+set mode_inverter {{} {} {} {mode {vss mode_b vdd mode_b}}}
 
 # row heights
+# Keep the P tracks 0.55 um apart: Magic stretches a via pad by 0.085 um one way, and at 0.5 um the
+# pads of a link and of a strip beside it come closer than the metal2 spacing.
 set switch_nmos_y 1.6
 set switch_pmos_y 3.9
 set logic_nmos_y 2.2
 set logic_pmos_y 3.45
 set tie_y 2.71
-set tracks(n) {c 0.84 y 1.34 e 1.84}
-set tracks(p) {y 3.9 e 4.4 c 4.9}
-set well {2.62 6.0}
-set vdd_y 5.49
+set tracks(n) {c 0.84 b 0.84 y 1.34 ab 1.34 mode_b 1.34 a 1.84}
+set tracks(p) {ab 3.9 y 4.45 mode_b 4.45 c 5.0 a 5.0 b 5.55}
+set well {2.62 6.75}
+set vdd_y 6.15
+set least_pitch 7.5
 
 # centre line distances
-set columns {-1.5 -0.5 0.5 1.5}
-set y_link 2.4
-set e_link 3.2
-set exit_x 4.0
-set gate_x 4.8
-set spine_x 23.2
-set unit_x 24.4
-set mim_edge 34.2
+set first_column -4.5
+set lines {t2 -4.5 t1 -3.5 t0 -2.5 mode -1.5 mode_b 1.5}
+set links {y 0.0 a 3.0 ab 3.7 b 4.4 mode_b 1.5}
+set exit_x 5.2
+set gate_x 6.0
+set drop_x 9.0
+set spine_x 24.4
+set unit_x 25.6
+set mode_edge 21.9
+set mim_edge 35.4
 set sense_gap 1.3
-set tie_x 37.4
-set vdd_x 38.1
-set half 38.5
+set tie_x 38.6
+set vdd_x 39.3
+set half 39.7
 
 set side 1
 set cells {}
@@ -117,6 +135,11 @@ proc generate {type args} {
     return [list $cell {*}[lmap v $bbox {expr {$v * 0.005}}]]
 }
 
+proc switch_cell {device type} {
+    set nf [size $device nf]
+    generate $type w [expr {[size $device w] / $nf}] l [size $device l] nf $nf guard 0 topc 0 botc 1
+}
+
 proc place {cell x y orient} {
     global side
     getcell $cell $orient child 0 0 parent [um [expr {$side * $x}]] [um $y]
@@ -128,42 +151,122 @@ proc port {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# Join the fingers of a turned NMOS in poly at its inner end, and widen its outer gate pads to the
+# metal1 minimum area; the generator alternates the gate contacts between the two ends.
+proc join_gates {inner outer y nf} {
+    if {$nf < 2} {
+        return
+    }
+    set top [expr {$y + 0.24 * ($nf - 1)}]
+    set inner_low [expr {$top - 0.96 * (($nf - 1) / 2)}]
+    set outer_low [expr {$top - 0.48 - 0.96 * (($nf - 2) / 2)}]
+    rect poly [expr {$inner + 0.15}] [expr {2 * $y - $top - 0.075}] [expr {$inner + 0.33}] [expr {$top + 0.165}]
+    rect metal1 [expr {$outer - 0.28}] [expr {$outer_low - 0.205}] [expr {$outer - 0.05}] [expr {$top - 0.275}]
+    if {$nf > 2} {
+        rect metal1 [expr {$inner + 0.05}] [expr {$inner_low - 0.145}] [expr {$inner + 0.28}] [expr {$top + 0.145}]
+    }
+}
+
+# Place a turned NMOS switch under a bottom plate contact: its odd strips drop from the plate at
+# x_w and its even strips join a q strap 0.6 um further out. Returns the inner end, the gate pad
+# height and the top q strip height.
+proc switch_at {name x_w y} {
+    global rotated fet
+    set nf [size XMP$name nf]
+    lassign $fet($name) cell x1 y1 x2 y2
+
+    # The strips of a one-finger device end at its poly cap, those of more fingers at a gate pad.
+    set pitch [expr {$nf == 1 ? 0.44 : 0.48}]
+    set origin [expr {$x_w + 0.85 - $y2 + ($nf == 1 ? 0.13 : 0.44)}]
+    place $cell $origin $y $rotated
+    join_gates [expr {$origin + $y1}] [expr {$origin + $y2}] $y $nf
+
+    set x_q [expr {$x_w + 0.6}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set y_strip [expr {$y + $pitch * ($nf / 2.0 - $i)}]
+        if {$i % 2} {
+            stack $x_w $y_strip {via1 via2}
+        } else {
+            via via1 $x_q $y_strip
+            set y_low $y_strip
+        }
+    }
+    set y_top [expr {$y + $pitch * $nf / 2.0}]
+    if {$y_low < $y_top} {
+        rect metal2 [expr {$x_q - 0.15}] $y_low [expr {$x_q + 0.15}] $y_top
+    }
+    return [list [expr {$origin + $y1}] [expr {$y + 0.24 * ($nf - 1)}] $y_top]
+}
+
+# Land a gate line arriving on metal2 on the inner gate pad
+proc gate_landing {inner y} {
+    via via1 [expr {$inner - 0.35}] $y
+    rect metal1 [expr {$inner - 0.35}] [expr {$y - 0.115}] [expr {$inner + 0.2}] [expr {$y + 0.115}]
+}
+
 # generate device cells
 puts "capbank: generating device cells"
 set logic_nfet [lindex [generate nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0] 0]
 set logic_pfet [lindex [generate pfet_01v8 w 0.84 l 0.15 nf 1 guard 0 topc 0 botc 1] 0]
-foreach {k w l pmos_finger nmos_finger} $units {
+foreach {k w l mode_w mode_l} $units {
     set mim($k) [generate cap_mim_m3_1 w $w l $l]
-    set pfet($k) [generate pfet_01v8_lvt w $pmos_finger l 0.35 nf 2 guard 0 topc 0 botc 1]
-    set nfet($k) [generate nfet_01v8_lvt w $nmos_finger l 0.15 nf 2 guard 0 topc 0 botc 1]
+    set mim(${k}F) [generate cap_mim_m3_1 w $mode_w l $mode_l]
+    set fet(${k}P) [switch_cell XMP${k}P pfet_01v8_lvt]
+    set fet(${k}N) [switch_cell XMP${k}N nfet_01v8_lvt]
+    set fet(${k}F) [switch_cell XMP${k}F nfet_01v8_lvt]
 }
 set mim(0) [generate cap_mim_m3_1 w $base_w l $base_l]
-set mim(s) [generate cap_mim_m3_1 w $sense_w l $sense_l]
+set mim(B) [generate cap_mim_m3_1 w $share_w l $share_l]
+set mim(S) [generate cap_mim_m3_1 w $sense_w l $sense_l]
+set fet(B) [switch_cell XMPB nfet_01v8_lvt]
 
 # Stack the rows so that neighbouring bottom plates keep the 1.2 um of capm.2b.
+# Every MIM sits 0.85 um above its row's base. The base MIM gets a row of its own, with the mode
+# inverter, and the share of mode 0 tops the bank with its switch beneath it.
 set y 0
-foreach {k w l pmos_finger nmos_finger} $units {
+foreach {k w l mode_w mode_l} $units {
     set row($k) $y
-    set y [expr {$y + $l + 1.7}]
+    set y [expr {$y + max($l + 1.7, $mode_l + 1.7, $least_pitch)}]
 }
-set base_bottom [expr {$y + 0.85}]
-set top [expr {$base_bottom + $base_l + 0.8}]
+set row(base) $y
+set row(share) [expr {$y + max($base_l + 1.7, $least_pitch)}]
+set share_bottom [expr {$row(share) + 0.85}]
+set top [expr {$share_bottom + $share_l + 0.8}]
+set share_y [expr {$row(share) + 1.1 + 0.24 * [size XMPB nf]}]
+set share_gate_y [expr {$share_y + 0.24 * ([size XMPB nf] - 1)}]
 
-# The sensing MIMs sit inside the bases with their contacts facing the centre line, where m joins
-# them. Their plates keep sense_gap from the base plates.
-set sense_outer [expr {$mim_edge - $base_w - 0.4 - $sense_gap}]
+# The sensing MIMs sit inside the share with their contacts facing the centre line, where m joins
+# them. Their plates keep sense_gap from the share's plates.
+set sense_outer [expr {$mim_edge - $share_w - 0.4 - $sense_gap}]
 set sense_inner [expr {$sense_outer - $sense_w}]
-set sense_y [expr {$base_bottom + $base_l - $sense_l / 2}]
+set sense_y [expr {$share_bottom + $share_l - $sense_l / 2}]
 set m_x [expr {$sense_inner - 1.16}]
+
+# Check that each MIM fits its place: a mode-1 MIM leaves room for its top plate's tap beside b's
+# drop, a unit MIM clears its node's via stack, and the share leaves the sensing pair apart.
+foreach {k w l mode_w mode_l} $units {
+    if {$mode_w > $mode_edge - $drop_x - 2.3} {
+        error "capbank: XCP${k}F is $mode_w um wide, over the [expr {$mode_edge - $drop_x - 2.3}] um in front of the spine"
+    }
+    if {$w > $mim_edge - $unit_x - 1.6} {
+        error "capbank: XCP$k is $w um wide, over the [expr {$mim_edge - $unit_x - 1.6}] um behind its node's stack"
+    }
+}
+if {$m_x < 1.0} {
+    error "capbank: XCPB is $share_w um wide, which leaves the sensing pair no room"
+}
 
 # draw rails, taps and wells
 puts "capbank: rails"
-foreach {k w l pmos_finger nmos_finger} $units {
+foreach k {1 2 3 4 5 6 7 base share} {
     set base $row($k)
     rect metal1 -$half $base $half [expr {$base + 0.48}]
     box [um [expr {0.3 - $half}]] [um [expr {$base + 0.155}]] [um [expr {$half - 0.3}]] [um [expr {$base + 0.325}]]
     sky130::subconn_draw
     sky130::mcon_draw
+    if {$k eq "share"} {
+        continue
+    }
 
     rect metal1 -$half [expr {$base + $vdd_y - 0.24}] $half [expr {$base + $vdd_y + 0.24}]
     box [um [expr {0.3 - $half}]] [um [expr {$base + $vdd_y - 0.085}]] [um [expr {$half - 0.3}]] [um [expr {$base + $vdd_y + 0.085}]]
@@ -174,18 +277,26 @@ foreach {k w l pmos_finger nmos_finger} $units {
 
 # draw each decoder row
 puts "capbank: decoder"
-foreach {k w l pmos_finger nmos_finger} $units {
+foreach k {1 2 3 4 5 6 7 base} {
     set base $row($k)
-    set row_gates [lrange [concat [dict get $gates $k] {{} {} {}}] 0 2]
-    lappend row_gates $inverter
+    if {$k eq "base"} {
+        set columns $mode_inverter
+    } else {
+        set columns {}
+        foreach line {t2 t1 t0} strips [dict get $gates $k] {
+            lappend columns [list $line $strips]
+        }
+        lappend columns {*}$mode_gates
+    }
     set vias [dict create]
 
-    for {set c 0} {$c < 4} {incr c} {
-        set x [lindex $columns $c]
-        if {[lindex $row_gates $c] eq {}} {
+    for {set c 0} {$c < [llength $columns]} {incr c} {
+        set x [expr {$first_column + $c}]
+        lassign [lindex $columns $c] input strips
+        if {$strips eq {}} {
             continue
         }
-        lassign [lindex $row_gates $c] n_left n_right p_left p_right
+        lassign $strips n_left n_right p_left p_right
         place $logic_nfet $x [expr {$base + $logic_nmos_y}] 0
         place $logic_pfet $x [expr {$base + $logic_pmos_y}] 0
 
@@ -205,37 +316,57 @@ foreach {k w l pmos_finger nmos_finger} $units {
             rect metal1 [expr {$x_strip - 0.115}] $y_end [expr {$x_strip + 0.115}] $band_edge
         }
 
-        # tie gates to the code line
+        # Tie the gates to their input: a line above the column, or a link beside it.
         rect poly [expr {$x - 0.165}] [expr {$base + 2.6}] [expr {$x + 0.165}] [expr {$base + 2.8}]
         rect metal1 [expr {$x - 0.145}] [expr {$base + 2.415}] [expr {$x + 0.145}] [expr {$base + 3.005}]
         via via1 $x [expr {$base + $tie_y}]
-        if {$c < 3} {
+        if {[dict exists $lines $input]} {
             via via2 $x [expr {$base + $tie_y}]
         } else {
-            rect metal2 [expr {$x - 0.13}] [expr {$base + $tie_y - 0.15}] [expr {$y_link + 0.14}] [expr {$base + $tie_y + 0.15}]
-            via via2 $y_link [expr {$base + $tie_y}]
+            set link [dict get $links $input]
+            rect metal2 $x [expr {$base + $tie_y - 0.15}] $link [expr {$base + $tie_y + 0.15}]
+            via via2 $link [expr {$base + $tie_y}]
         }
     }
 
     # join neighbouring strips in place
-    for {set c 0} {$c < 2} {incr c} {
-        set x1 [expr {[lindex $columns $c] + 0.105}]
-        set x2 [expr {[lindex $columns [expr {$c + 1}]] - 0.105}]
-        set left [lindex $row_gates $c]
-        set right [lindex $row_gates [expr {$c + 1}]]
-        if {[lindex $left 1] eq [lindex $right 0] && [lindex $left 1] in {a b}} {
+    for {set c 0} {$c < [llength $columns] - 1} {incr c} {
+        set x1 [expr {$first_column + $c + 0.105}]
+        set x2 [expr {$first_column + $c + 0.895}]
+        set left [lindex $columns $c 1]
+        set right [lindex $columns [expr {$c + 1}] 1]
+        if {[lindex $left 1] eq [lindex $right 0] && [lindex $left 1] ni {vss vdd {}}} {
             rect metal1 $x1 [expr {$base + 1.93}] $x2 [expr {$base + 2.16}]
         }
-        if {[lindex $left 3] eq [lindex $right 2] && [lindex $left 3] in {a b}} {
+        if {[lindex $left 3] eq [lindex $right 2] && [lindex $left 3] ni {vss vdd {}}} {
             rect metal1 $x1 [expr {$base + 3.285}] $x2 [expr {$base + 3.515}]
         }
     }
 
-    # Draw the channel tracks; en_k and en_k_b run on to both sides, the rest end at their last via.
-    dict lappend vias {n y} $y_link
-    dict lappend vias {p e} $e_link
-    dict lappend vias {n e} -$exit_x $exit_x
-    dict lappend vias {p y} -$exit_x $exit_x
+    # link each net that has strips in both channels
+    dict for {net x} $links {
+        if {![dict exists $vias [list n $net]] || ![dict exists $vias [list p $net]]} {
+            continue
+        }
+        set y1 [expr {$base + [dict get $tracks(n) $net]}]
+        set y2 [expr {$base + [dict get $tracks(p) $net]}]
+        dict lappend vias [list n $net] $x
+        dict lappend vias [list p $net] $x
+        via via2 $x $y1
+        via via2 $x $y2
+        rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
+    }
+
+    # Draw the channel tracks; the switch gate lines run on to both sides, the rest end at their last via.
+    if {$k ne "base"} {
+        dict lappend vias {n a} -$exit_x $exit_x
+        dict lappend vias {p ab} -$exit_x $exit_x
+        dict lappend vias {p b} -$drop_x $drop_x
+        foreach x [list -$exit_x $exit_x] {
+            via via1 $x [expr {$base + [dict get $tracks(n) a]}]
+            via via1 $x [expr {$base + [dict get $tracks(p) ab]}]
+        }
+    }
     dict for {key places} $vias {
         lassign $key channel net
         set y [expr {$base + [dict get $tracks($channel) $net]}]
@@ -243,27 +374,20 @@ foreach {k w l pmos_finger nmos_finger} $units {
         set x2 [expr {[tcl::mathfunc::max {*}$places] + 0.13}]
         rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     }
-
-    # link the channels
-    foreach {x net} [list $y_link y $e_link e] {
-        set y1 [expr {$base + [dict get $tracks(n) $net]}]
-        set y2 [expr {$base + [dict get $tracks(p) $net]}]
-        via via2 $x $y1
-        via via2 $x $y2
-        rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-    }
-    foreach x [list -$exit_x $exit_x] {
-        via via1 $x [expr {$base + [dict get $tracks(n) e]}]
-        via via1 $x [expr {$base + [dict get $tracks(p) y]}]
-    }
 }
 
-# run code lines from the bottom
+# Run the code and mode lines from the bottom; mode_b runs from the first row up to the share switch.
 set code_top [expr {$row(7) + $tie_y + 0.3}]
-foreach name {t2 t1 t0} x [lrange $columns 0 2] {
-    rect metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] $code_top
+foreach {name y1 y2} [list t2 0 $code_top t1 0 $code_top t0 0 $code_top mode 0 [expr {$row(base) + $tie_y + 0.3}] \
+    mode_b [expr {$row(1) + $tie_y - 0.3}] [expr {$share_gate_y + 0.3}]] {
+    set x [dict get $lines $name]
+    rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+foreach name {t2 t1 t0 mode} {
+    set x [dict get $lines $name]
     port $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
 }
+via via2 [dict get $lines mode_b] $share_gate_y
 
 # mirror side n into side p
 foreach side {-1 1} {
@@ -272,29 +396,24 @@ foreach side {-1 1} {
     set upright [expr {$side < 0 ? "h" : "0"}]
     set flipped [expr {$side < 0 ? "0" : "h"}]
 
-    foreach {k w l pmos_finger nmos_finger} $units {
+    foreach {k w l mode_w mode_l} $units {
         set base $row($k)
         set y_nmos [expr {$base + $switch_nmos_y}]
         set y_pmos [expr {$base + $switch_pmos_y}]
-        set y_enable [expr {$base + [dict get $tracks(n) e]}]
+        set y_enable [expr {$base + [dict get $tracks(n) a]}]
         set y_unit [expr {$y_pmos + 0.64}]
 
         # place the switch pair
-        lassign $pfet($k) cell x1 y1 x2 y2
+        lassign $fet(${k}P) cell x1 y1 x2 y2
         set origin [expr {$gate_x - 0.065 - $y1}]
         place $cell $origin $y_pmos $rotated
         set pmos_end [expr {$origin + $y2 - 0.31}]
-        lassign $nfet($k) cell x1 y1 x2 y2
+        lassign $fet(${k}N) cell x1 y1 x2 y2
         set origin [expr {$gate_x - 0.05 - $y1}]
         place $cell $origin $y_nmos $rotated
+        join_gates [expr {$origin + $y1}] [expr {$origin + $y2}] $y_nmos 2
 
-        # Widen the unused outer gate pad of the NMOS to the metal1 minimum area.
-        rect metal1 [expr {$origin + $y2 - 0.28}] [expr {$y_nmos - 0.445}] [expr {$origin + $y2 - 0.05}] [expr {$y_nmos - 0.035}]
-
-        # Join the two NMOS fingers in poly; the generator alternates their contacts at this length.
-        rect poly [expr {$gate_x + 0.1}] [expr {$y_nmos - 0.315}] [expr {$gate_x + 0.28}] [expr {$y_nmos + 0.405}]
-
-        # land enable lines on the pads
+        # land gate lines on the pads
         rect metal1 $exit_x [expr {$y_pmos - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_pmos + 0.115}]
         rect metal1 $gate_x [expr {$y_pmos - 0.475}] [expr {$gate_x + 0.23}] [expr {$y_pmos + 0.475}]
         rect metal1 $exit_x [expr {$y_enable - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_enable + 0.115}]
@@ -320,36 +439,78 @@ foreach side {-1 1} {
 
         # place the unit MIM
         lassign $mim($k) cell
-        place $cell [expr {$mim_edge - $w / 2 + 0.73}] [expr {$base + ($l + 1.7) / 2}] $upright
+        place $cell [expr {$mim_edge - $w / 2 + 0.73}] [expr {$base + 0.85 + $l / 2}] $upright
         rect metal4 [expr {$unit_x - 0.2}] [expr {$y_unit - 0.25}] [expr {$mim_edge - $w + 0.7}] [expr {$y_unit + 0.25}]
+
+        # Place the mode-1 MIM over the PMOS, and tap its top plate from the PMOS node strip.
+        lassign $mim(${k}F) cell
+        place $cell [expr {$mode_edge - $mode_w / 2 + 0.73}] [expr {$base + 0.85 + $mode_l / 2}] $upright
+        set x_top [expr {$mode_edge - $mode_w - 1.7}]
+        stack $x_top $y_pmos {via1 via2 via3}
+        rect metal3 [expr {$x_top - 0.25}] [expr {$y_pmos - 0.25}] [expr {$x_top + 0.25}] [expr {$y_pmos + 0.25}]
+        rect metal4 [expr {$x_top - 0.25}] [expr {$y_pmos - 0.25}] [expr {$mode_edge - $mode_w + 0.7}] [expr {$y_pmos + 0.25}]
+
+        # place its switch under the MIM contact
+        lassign [switch_at ${k}F [expr {$mode_edge + 0.75}] $y_nmos] inner y_gate y_q
+        if {$inner - 0.5 < $origin + $y2} {
+            error "capbank: XMP${k}F reaches the transmission-gate NMOS"
+        }
+
+        # bring b down from its track to the gate
+        rect metal2 [expr {$drop_x - 0.15}] $y_gate [expr {$drop_x + 0.15}] [expr {$base + [dict get $tracks(p) b]}]
+        rect metal2 $drop_x [expr {$y_gate - 0.15}] [expr {$inner - 0.35}] [expr {$y_gate + 0.15}]
+        gate_landing $inner $y_gate
+
+        # take q from the unit MIM's bottom plate
+        rect metal2 [expr {$mode_edge + 1.35}] [expr {$y_q - 0.15}] [expr {$mim_edge + 0.75}] [expr {$y_q + 0.15}]
+        via via2 [expr {$mim_edge + 0.75}] $y_q
 
         # tie rails to the straps
         via via1 $tie_x [expr {$base + 0.24}]
         via via1 $vdd_x [expr {$base + $vdd_y}]
     }
 
-    # place base MIM and port
+    # place the base MIM and join it to the spine
+    set y_base [expr {$row(base) + 0.85 + $base_l / 2}]
     lassign $mim(0) cell
-    place $cell [expr {$mim_edge - $base_w / 2 + 0.73}] [expr {$base_bottom + $base_l / 2}] $upright
-    rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$base_bottom + 1.5}]
-    rect metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
+    place $cell [expr {$mim_edge - $base_w / 2 + 0.73}] $y_base $upright
+    rect metal4 $spine_x [expr {$y_base - 0.25}] [expr {$mim_edge - $base_w + 0.7}] [expr {$y_base + 0.25}]
+    via via1 $tie_x [expr {$row(base) + 0.24}]
+    via via1 $vdd_x [expr {$row(base) + $vdd_y}]
 
-    # place the sensing MIM and join its top plate to the base's
-    lassign $mim(s) cell
+    # place the share MIM, its top plate on the spine and its contact over its switch
+    lassign $mim(B) cell
+    place $cell [expr {$mim_edge - $share_w / 2 + 0.73}] [expr {$share_bottom + $share_l / 2}] $upright
+    rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$share_bottom + 1.5}]
+    rect metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
+    via via1 $tie_x [expr {$row(share) + 0.24}]
+
+    # Take the share switch's q from the base MIM's bottom plate, and drive its gate from mode_b.
+    lassign [switch_at B [expr {$mim_edge + 0.35}] $share_y] inner y_gate y_q
+    set x_q [expr {$mim_edge + 0.95}]
+    set y_plate [expr {$row(base) + 0.85 + $base_l - 0.2}]
+    rect metal2 [expr {$x_q - 0.15}] $y_plate [expr {$x_q + 0.15}] $y_q
+    via via2 $x_q $y_plate
+    rect metal2 0 [expr {$y_gate - 0.15}] [expr {$inner - 0.35}] [expr {$y_gate + 0.15}]
+    gate_landing $inner $y_gate
+
+    # place the sensing MIM and join its top plate to the share's
+    lassign $mim(S) cell
     place $cell [expr {$sense_inner + $sense_w / 2 - 0.73}] $sense_y $flipped
-    rect metal4 [expr {$sense_outer - 0.5}] [expr {$sense_y - 0.5}] [expr {$mim_edge - $base_w + 0.5}] [expr {$sense_y + 0.5}]
+    rect metal4 [expr {$sense_outer - 0.5}] [expr {$sense_y - 0.5}] [expr {$mim_edge - $share_w + 0.5}] [expr {$sense_y + 0.5}]
 
     # Strap q on metal4 over the bottom plate contacts, since other metal3 keeps 1.2 um from a bottom plate.
-    rect metal4 [expr {$mim_edge + 1.16}] 0 [expr {$mim_edge + 1.64}] [expr {$base_bottom + 3.0}]
+    rect metal4 [expr {$mim_edge + 1.16}] 0 [expr {$mim_edge + 1.64}] [expr {$row(share) - 0.3}]
 
     # strap the rails
     rect metal2 [expr {$tie_x - 0.2}] 0 [expr {$tie_x + 0.2}] $top
-    rect metal2 [expr {$vdd_x - 0.2}] [expr {$row(1) + $vdd_y - 0.24}] [expr {$vdd_x + 0.2}] [expr {$row(7) + $vdd_y + 0.24}]
+    rect metal2 [expr {$vdd_x - 0.2}] [expr {$row(1) + $vdd_y - 0.24}] [expr {$vdd_x + 0.2}] [expr {$row(base) + $vdd_y + 0.24}]
 }
 
-# join the two sides' q straps and sensing plates
+# Join the two sides' q straps and sensing plates. The q bar stays 0.4 um high to keep the
+# metal4 spacing from the first mode-1 MIM's contact.
 set side 1
-rect metal4 [expr {-$mim_edge - 1.64}] 0 [expr {$mim_edge + 1.64}] 0.6
+rect metal4 [expr {-$mim_edge - 1.64}] 0 [expr {$mim_edge + 1.64}] 0.4
 rect metal4 -$m_x [expr {$sense_y + $sense_l / 2 - 0.6}] $m_x $top
 
 # label the ports
@@ -357,7 +518,7 @@ port p metal4 [expr {-$spine_x - 1.0}] [expr {$top - 1.8}] [expr {-$spine_x + 1.
 port n metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
 port vss metal1 -$half 0 $half 0.48
 port vdd metal1 -$half [expr {$vdd_y - 0.24}] $half [expr {$vdd_y + 0.24}]
-port q metal4 -1.0 0 1.0 0.6
+port q metal4 -1.0 0 1.0 0.4
 port m metal4 -1.0 [expr {$top - 1.4}] 1.0 $top
 
 select top cell

@@ -17,8 +17,8 @@ PDK_GLOBAL = "sky130A/libs.tech/combined/continuous/models_global.spice"
 DRIVER_WINDOW = 0.2
 SURFACE_WINDOW = 0.2
 SURFACE_TERMS = [(i, j) for i in range(4) for j in range(4) if i + j <= 3]
-TONES = ["0.5e6", "1e6", "2e6", "5e6", "10e6", "15e6", "20e6", "25e6"]
 TONE_CYCLES, TONE_POINTS = 4, 512
+TONE_LIST = re.compile(r"^\s*foreach\s+tone\s+(.+)$", re.MULTILINE)
 
 
 def complex_columns(path, count):
@@ -27,17 +27,25 @@ def complex_columns(path, count):
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(count)]
 
 
-def transistor_run(folder):
-    """Run the hd bench's own deck: the reference transient, with its trim search."""
-    log = spice.run("benches/hd.sp", folder, CELLS)
+def transistor_run(folder, mode):
+    """Run the hd bench's own deck in `mode`: the reference transient, with its trim search."""
+    log = spice.run("benches/hd.sp", folder, CELLS, {"mode": mode})
     code = re.search(r"trim: code\s+(\d)", log)
     if not code:
         raise spice.SimulationError("hd.sp: no trim code in the log")
-    tone, cycles, points = 10e6, 8, 1024
+    return reference(folder, int(code.group(1)))
+
+
+def reference(folder, code):
+    """Harmonics and node common modes of the hd run in `folder`, at the deck's own tone.
+
+    The deck plays its tone at a quarter of the target cutoff that it writes into target.txt.
+    """
+    tone, cycles, points = post.target(folder) / 4, 8, 1024
     output, *modes, _ = post.window(folder, "hd.dat", 7, 1 / tone, cycles, points)
     levels = spectrum.amplitudes(output, cycles, 3)
     common = [spectrum.amplitudes(mode, cycles, 2)[1] for mode in modes]
-    return {"code": int(code.group(1)), "fundamental_v": levels[0],
+    return {"code": code, "tone_hz": tone, "fundamental_v": levels[0],
             "hd2_dbc": 20 * np.log10(levels[1] / levels[0]),
             "hd3_dbc": 20 * np.log10(levels[2] / levels[0]), "cm_2f_v": common}
 
@@ -85,15 +93,24 @@ def fit_surface(vd, vo, common, difference):
     return found
 
 
-def tone_runs(folder):
-    """Square-law common mode and cube of the held outputs, per tone, from ota.sp's transients.
+def deck_tones(deck):
+    """Tones of a deck's block transients, as its tone_*.dat files name them."""
+    found = TONE_LIST.search((ROOT / deck).read_text())
+    if not found:
+        raise ParameterError(f"{deck}: no foreach tone line")
+    return found.group(1).split()
+
+
+def tone_runs(folder, names):
+    """Square-law common mode and cube of the held outputs, per tone, from a block deck's
+    transients.
 
     square_common is the common-mode current a side at 2f per unit of the vd^2 phasor at 2f
     (V^2 / 2); cube_difference is the differential current at 3f per unit of the vd^3 phasor
     at 3f (V^3 / 4).
     """
     frequency, square, cube = [], [], []
-    for name in TONES:
+    for name in names:
         tone = float(name)
         data = waves.read_columns(folder / f"tone_{name}.dat", 4)
         period = TONE_CYCLES / tone
@@ -121,7 +138,8 @@ def node_size():
 
 def block_runs(folder, size):
     """One CMFF OTA of `size` units: operating point, driver law, gm, CMFF residue, noise."""
-    log = spice.run("benches/model/ota.sp", folder, CELLS, {"osize": size})
+    deck = "benches/model/ota.sp"
+    log = spice.run(deck, folder, CELLS, {"osize": size})
     names = ["vcm_v", "drv_id", "drv_gm", "load_id", "load_gm", "mirror_id", "mirror_gm",
              "detector_id", "detector_gm", "detload_id", "detload_gm", "detcopy_id",
              "detcopy_gm", "leg_id", "leg_gm", "sink_id", "sink_gm"]
@@ -136,7 +154,7 @@ def block_runs(folder, size):
     surface = waves.read_columns(folder / "surface.dat", 5)
     block = {"size": size, "op": op, "driver": driver,
              "surface": fit_surface(surface[:, 1], surface[:, 2], surface[:, 3], surface[:, 4]),
-             "tones": tone_runs(folder)}
+             "tones": tone_runs(folder, deck_tones(deck))}
     block.update(small_signal(folder))
     return block
 
@@ -152,10 +170,11 @@ def small_signal(folder):
             "noise_frequency": noise[:, 0], "noise": noise[:, 1] ** 2}
 
 
-def node_runs(folder, code):
+def node_runs(folder, code, mode):
     """The drawn node cell: gm, residue and noise of its outputs and its feedback outputs."""
-    spice.run("benches/model/node.sp", folder, CELLS, {"code": code})
-    node = {"size": node_size(), "tones": tone_runs(folder)}
+    deck = "benches/model/node.sp"
+    spice.run(deck, folder, CELLS, {"code": code, "mode": mode})
+    node = {"size": node_size(), "tones": tone_runs(folder, deck_tones(deck))}
     node.update(small_signal(folder))
     feedback = waves.read_columns(folder / "noise_feedback.dat", 2)
     if not np.array_equal(feedback[:, 0], node["noise_frequency"]):
@@ -164,10 +183,10 @@ def node_runs(folder, code):
     return node
 
 
-def ladder_runs(folder, code):
+def ladder_runs(folder, code, mode):
     """Held admittances and closed-loop common-mode impedances, with the stages on their banks
     and off them."""
-    spice.run("benches/model/ladder.sp", folder, CELLS, {"code": code})
+    spice.run("benches/model/ladder.sp", folder, CELLS, {"code": code, "mode": mode})
     held, common, bare = [], [], []
     for node in range(1, 5):
         frequency, currents = complex_columns(folder / f"held{node}.dat", 4)
@@ -186,9 +205,9 @@ def ladder_runs(folder, code):
             "bare_impedance": bare_impedance}
 
 
-def loop_runs(folder, code):
+def loop_runs(folder, code, mode):
     """Each node's common-mode loop gain from the node cell's own loop bench."""
-    log = spice.run("benches/nodeloop.sp", folder, CELLS)
+    log = spice.run("benches/nodeloop.sp", folder, CELLS, {"mode": mode})
     found = re.search(r"trim: code\s+(\d)", log)
     if not found or int(found.group(1)) != code:
         raise ParameterError(f"nodeloop.sp: trim code {found.group(1) if found else 'missing'}"
@@ -262,28 +281,37 @@ def devices(cell="ota_cmff"):
     return found
 
 
-def characterise(folder):
-    """Run every block of the model at this corner and write its parameter file."""
+def characterise(folder, mode=0, blocks=None):
+    """Run every block of the model at this corner in `mode` and write its parameter file.
+
+    The CMFF OTAs have no mode pin, so `blocks`, the block runs of another mode at the same
+    corner, may stand in for their own runs.
+    """
     folder = Path(folder)
-    reference = transistor_run(folder / "transistor")
-    code = reference["code"]
-    print(f"model: trim code {code}, transistor HD3 {reference['hd3_dbc']:.2f} dBc", flush=True)
+    transistor = transistor_run(folder / "transistor", mode)
+    code = transistor["code"]
+    print(f"model: mode {mode}, trim code {code}, transistor HD3 {transistor['hd3_dbc']:.2f} dBc "
+          f"at {transistor['tone_hz'] / 1e6:g} MHz", flush=True)
 
     couplings = netlist.couplings()
-    sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
+    if blocks is None:
+        sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
+        blocks = [block_runs(folder / f"ota_{size:g}", size) for size in sizes]
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "code": code,
-        "transistor": reference,
-        "blocks": [block_runs(folder / f"ota_{size:g}", size) for size in sizes],
-        "node": node_runs(folder / "node", code),
-        "ladder": ladder_runs(folder / "ladder", code),
-        "loop": loop_runs(folder / "loop", code),
+        "transistor": transistor,
+        "blocks": blocks,
+        "node": node_runs(folder / "node", code, mode),
+        "ladder": ladder_runs(folder / "ladder", code, mode),
+        "loop": loop_runs(folder / "loop", code, mode),
         "terminations": termination_runs(folder / "terminations"),
         "source_ohms": source_ohms(),
         "mismatch": {"coefficients": mismatch_coefficients(), "devices": devices()},
         "couplings": [coupling.__dict__ for coupling in couplings],
+        "mode": mode,
+        "target_hz": post.target(folder / "transistor"),
     }
     path = folder / "params.json"
     write(parameters, path)

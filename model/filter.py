@@ -7,10 +7,14 @@ from .ladder import NODES, Ladder, interpolate_density
 from .netlist import SIDES as NETS
 
 OUTPUT = NODES
-BAND = (1e3, 100e6)
 MISMATCH_DRAWS = 4000
 MISMATCH_SEED = 1
 SIDES = ("p", "n")
+
+
+def noise_band(cutoff):
+    """Band of the noise bench: 1 kHz to 2.5 times the mode's cutoff, 100 MHz in mode 0."""
+    return (1e3, 2.5 * cutoff)
 
 
 def product(first, second):
@@ -287,7 +291,8 @@ class Filter:
                     density[end[0] - 1] += single
         return density
 
-    def noise_rms(self, band=BAND, points_per_decade=40):
+    def noise_rms(self, band=None, points_per_decade=40):
+        band = band or noise_band(self.parameters["target_hz"])
         decades = np.log10(band[1] / band[0])
         frequency = np.logspace(np.log10(band[0]), np.log10(band[1]),
                                 int(decades * points_per_decade) + 1)

@@ -8,7 +8,7 @@ import numpy as np
 REQUIRED = {
     "corner": str, "temperature_c": float, "code": int, "transistor": dict, "blocks": list, "node": dict,
     "ladder": dict, "loop": dict, "terminations": list, "source_ohms": float, "mismatch": dict,
-    "couplings": list,
+    "couplings": list, "mode": int, "target_hz": float,
 }
 SMALL_SIGNAL = ["frequency", "gm", "residue", "noise_frequency", "noise"]
 ARRAYS = {
@@ -74,6 +74,9 @@ def read(path):
         if not isinstance(raw[key], kind):
             raise ParameterError(f"{path}: {key} is not a {kind.__name__}")
     parameters = decode(raw)
+    tone = parameters["transistor"].get("tone_hz")
+    if not isinstance(tone, (int, float)) or not 0 < tone < parameters["target_hz"]:
+        raise ParameterError(f"{path}: no transistor.tone_hz below the target cutoff")
 
     groups = [(group, parameters[group], names) for group, names in ARRAYS.items()]
     groups += [(f"blocks[{index}]", block, SMALL_SIGNAL)

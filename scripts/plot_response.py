@@ -6,26 +6,28 @@ import sys
 import matplotlib
 import numpy as np
 
-from run_files import RunError, arguments, caption, colour, read_config, read_trim
-from bessel import response
+from run_files import RunError, arguments, caption, colour, read_config, read_trim, run_folder
+from bessel import post, response, waves
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 LOW_HZ, HIGH_HZ = 1e6, 200e6
-TICKS_MHZ = [1, 2, 5, 10, 20, 40, 100, 200]
+TICKS_MHZ = [1, 2, 5, 10, 20, 40, 70, 100, 200]
 
 
 def main():
-    options = arguments("plot the magnitude and group delay at each corner's trimmed code").parse_args()
+    options = arguments("plot the magnitude and group delay at each corner's trimmed code",
+                        mode=True).parse_args()
     try:
         corners = [corner["name"] for corner in read_config(options.config)["corners"]]
         text = caption(options.run, options.label)
         trims = {}
         for corner in corners:
-            print(f"plot_response: reading the ac bench at {corner}", flush=True)
-            trims[corner] = read_trim(options.run, corner)
-    except RunError as error:
+            print(f"plot_response: reading the ac bench at {corner} in mode {options.mode}", flush=True)
+            trims[corner] = read_trim(options.run, corner, options.mode)
+        target = post.target(run_folder(options.run, "ac", corners[0], options.mode))
+    except (RunError, waves.WaveError) as error:
         print(f"plot_response: {error}", file=sys.stderr)
         return 1
 
@@ -45,12 +47,12 @@ def main():
 
     magnitude.axhline(-3.0103, color="#999999", linestyle=":", linewidth=1)
     for axes in (magnitude, delay):
-        axes.axvline(40, color="#999999", linestyle=":", linewidth=1)
+        axes.axvline(target / 1e6, color="#999999", linestyle=":", linewidth=1)
         axes.grid(True, which="both", color="#e5e5e5", linewidth=0.6)
     magnitude.set_ylim(-40, 3)
     magnitude.set_ylabel("magnitude, dB from DC")
     magnitude.legend(loc="lower left", fontsize=8)
-    magnitude.set_title("Response at each corner's trimmed code", fontsize=11)
+    magnitude.set_title(f"Response at each corner's trimmed code, mode {options.mode}", fontsize=11)
     delay.set_xlim(LOW_HZ / 1e6, HIGH_HZ / 1e6)
     delay.set_xticks(TICKS_MHZ, [f"{tick:g}" for tick in TICKS_MHZ])
     delay.set_xlabel("frequency, MHz")

@@ -5,9 +5,9 @@ import sys
 from pathlib import Path
 
 from run_files import (CODES, UNTRIMMED_CODE, RunError, arguments, caption, colour, generated_line,
-                       need, read_config, read_trim)
+                       need, read_config, read_trim, run_folder)
 
-TICKS_MHZ = [20, 25, 30, 40, 50, 60, 80, 100, 120]
+TICKS_MHZ = [20, 25, 30, 40, 50, 60, 70, 80, 100, 120, 150, 200]
 
 
 def row_limits(config, name="f3db"):
@@ -28,7 +28,7 @@ def temperature_pairs(corners):
     return pairs
 
 
-def plot(trims, window, text, out):
+def plot(trims, window, text, out, mode):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -49,7 +49,7 @@ def plot(trims, window, text, out):
     axes.minorticks_off()
     axes.set_xlabel("trim code (t2 t1 t0), ring: the corner's chosen code")
     axes.set_ylabel("-3 dB frequency, MHz")
-    axes.set_title("Trim map", fontsize=11)
+    axes.set_title(f"Trim map, mode {mode}", fontsize=11)
     axes.grid(True, color="#e5e5e5", linewidth=0.6)
     axes.legend(fontsize=8, loc="upper right")
     figure.text(0.01, 0.005, text, fontsize=7.5, color="#444444")
@@ -65,12 +65,12 @@ def list_table(title, widths, rows):
     return lines + [""]
 
 
-def table(trims, corners, run, label):
-    text = caption(run, label)
+def table(trims, corners, run, label, mode):
+    text = f"mode {mode}, {caption(run, label)}"
     by_corner = [("corner", "code", "-3 dB frequency, MHz", "untrimmed (code 3), MHz",
                   "passband gain, dB", "DC group delay, ns", "group delay deviation, %")]
     for corner, trim in trims.items():
-        path = Path(run) / "spec" / "ac" / corner / "post.log"
+        path = run_folder(run, "ac", corner, mode) / "post.log"
         gain, delay, deviation = need(trim.figures, path, "dc_gain_db", "gd_dc_ns", "gd_dev_pct")
         by_corner.append((corner, trim.code, f"{trim.corner_hz[trim.code] / 1e6:.2f}",
                           f"{trim.corner_hz[UNTRIMMED_CODE] / 1e6:.2f}", f"{gain:.2f}",
@@ -99,21 +99,23 @@ def table(trims, corners, run, label):
 
 
 def main():
-    options = arguments("plot the -3 dB frequency of every trim code at each corner", table=True).parse_args()
+    options = arguments("plot the -3 dB frequency of every trim code at each corner", table=True,
+                        mode=True).parse_args()
     try:
         config = read_config(options.config)
-        window = row_limits(config)
+        window = row_limits(config, "f3db" if options.mode == 0 else f"f3db_mode{options.mode}")
         trims = {}
         for corner in config["corners"]:
-            print(f"plot_trim: reading the ac bench at {corner['name']}", flush=True)
-            trims[corner["name"]] = read_trim(options.run, corner["name"])
+            print(f"plot_trim: reading the ac bench at {corner['name']} in mode {options.mode}", flush=True)
+            trims[corner["name"]] = read_trim(options.run, corner["name"], options.mode)
         text = caption(options.run, options.label)
-        written = table(trims, config["corners"], options.run, options.label) if options.table else None
+        written = (table(trims, config["corners"], options.run, options.label, options.mode)
+                   if options.table else None)
     except RunError as error:
         print(f"plot_trim: {error}", file=sys.stderr)
         return 1
 
-    plot(trims, window, text, options.out)
+    plot(trims, window, text, options.out, options.mode)
     print(f"plot_trim: wrote {options.out}", flush=True)
     if written:
         Path(options.table).write_text(written)

@@ -115,9 +115,14 @@ class Trim:
     figures: dict
 
 
-def read_trim(run, corner):
+def run_folder(run, bench, corner, mode=0):
+    """A bench's folder at a corner; signoff names a mode-1 run by its parameter."""
+    return Path(run) / "spec" / bench / (corner if mode == 0 else f"{corner}_mode_{mode}")
+
+
+def read_trim(run, corner, mode=0):
     """Every code's AC response and -3 dB frequency at one corner, with the ac bench's code."""
-    folder = Path(run) / "spec" / "ac" / corner
+    folder = run_folder(run, "ac", corner, mode)
     responses, corner_hz = {}, {}
     for code in CODES:
         path = folder / f"ac_code{code}.dat"
@@ -144,10 +149,12 @@ def read_trim(run, corner):
     return Trim(responses, corner_hz, code, figures)
 
 
-def arguments(description, table=False):
+def arguments(description, table=False, mode=False):
     parser = argparse.ArgumentParser(description=description)
     parser.add_argument("run", help="folder of a whole signoff run (build/signoff/bessel)")
     parser.add_argument("out")
+    if mode:
+        parser.add_argument("--mode", type=int, choices=(0, 1), default=0, help="the mode pin of the runs")
     if table:
         parser.add_argument("--table", help="also write the figures as a reStructuredText table")
     parser.add_argument("--config", default=CONFIG, help="configuration of the run")

@@ -246,6 +246,19 @@ def test_phase_margin_past_minus_180():
     assert response.phase_margin(frequency, gain) == pytest.approx(expected, abs=0.3)
 
 
+def test_phase_margin_of_a_leading_crossing():
+    # A loop whose phase leads at the crossing is as far from -180 degrees as one that lags by
+    # as much
+    frequency = np.logspace(4, 9, 2001)
+    lag = 3 * np.exp(-1j * np.radians(30)) / (1 + 1j * frequency / 10e6)
+    unity = 10e6 * np.sqrt(3 ** 2 - 1)
+    expected = 180 - 30 - np.degrees(np.arctan(unity / 10e6))
+    assert response.phase_margin(frequency, lag) == pytest.approx(expected, abs=0.3)
+    leading = 3 * np.exp(1j * np.radians(30 + 90)) / (1 + 1j * frequency / 10e6)
+    phase = 30 + 90 - np.degrees(np.arctan(unity / 10e6))
+    assert response.phase_margin(frequency, leading) == pytest.approx(180 - phase, abs=0.3)
+
+
 def test_phase_margin_needs_a_crossing():
     frequency = np.logspace(4, 9, 101)
     with pytest.raises(ValueError):
@@ -254,15 +267,17 @@ def test_phase_margin_needs_a_crossing():
 
 # Harmonic and common-mode figures of the hd bench
 
-def hd_record(folder, offsets_mv):
+def hd_record(folder, offsets_mv, target=40e6):
     """Write an hd.dat whose node common modes sit at the given offsets from a 0.9 V vcm."""
-    time = np.linspace(0, 1.6e-6, 8001)
-    phase = 2 * np.pi * 10e6 * time
+    tone = target / 4
+    time = np.linspace(0, 0.8e-6 + 8 / tone, 8001)
+    phase = 2 * np.pi * tone * time
     columns = [time, 0.15 * np.sin(phase) + 0.15 * 10 ** (-50 / 20) * np.sin(2 * phase)]
     for node, offset in enumerate(offsets_mv, 1):
         columns.append(0.9 + offset * 1e-3 + 0.002 * node * np.sin(phase))
     columns.append(np.full_like(time, 0.9))
     np.savetxt(folder / "hd.dat", np.column_stack(columns))
+    (folder / "target.txt").write_text(f"{target:g}\n")
 
 
 def hd_figures(folder, capsys):
@@ -289,6 +304,20 @@ def test_hd_worst_inner_offset_both_orders(tmp_path, capsys):
     figures = hd_figures(tmp_path, capsys)
     assert figures["inner_dc_mv"] == pytest.approx(31, abs=0.01)
     assert figures["out_dc_mv"] == pytest.approx(2, abs=0.01)
+
+
+def test_hd_tone_of_the_second_cutoff(tmp_path, capsys):
+    print("mode 1: a 70 MHz target puts the tone at 17.5 MHz")
+    hd_record(tmp_path, [3, 2, 1, 4], target=70e6)
+    figures = hd_figures(tmp_path, capsys)
+    assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.05)
+    assert figures["out_mvpp"] == pytest.approx(300, abs=0.5)
+
+
+def test_hd_refuses_a_record_without_its_target(tmp_path):
+    hd_record(tmp_path, [1, 2, 3, 4])
+    (tmp_path / "target.txt").unlink()
+    assert post.main(["post", "hd", str(tmp_path)]) == 1
 
 
 def test_hd_refuses_missing_reference(tmp_path):
@@ -346,3 +375,37 @@ def test_cmloop_refuses_a_missing_or_bad_code(tmp_path, capsys, code):
     cmloop_record(tmp_path, code)
     assert post.main(["post", "cmloop", str(tmp_path)]) == 1
     assert " = " not in capsys.readouterr().out
+
+
+# Mode change
+
+def modechange_record(folder, settle_up, settle_down, end_offset=0.0):
+    """Write a modechange.dat whose output common mode leaves vcm by 100 mV at each edge."""
+    time = np.linspace(0, 5e-6, 10001)
+    step = ((time > 1e-6) & (time < 3e-6)).astype(float)
+    output = np.full_like(time, 0.9)
+    for edge, settle_time in ((1e-6, settle_up), (3e-6, settle_down)):
+        kick = (time >= edge) & (time < edge + settle_time)
+        output[kick] += 0.1
+    output[time > 4.9e-6] += end_offset
+    inner = np.column_stack([output] * 3)
+    columns = [time, output, *inner.T, np.full_like(time, 0.9), step]
+    np.savetxt(folder / "modechange.dat", np.column_stack(columns))
+
+
+def test_modechange_settles_after_each_edge(tmp_path, capsys):
+    print("100 mV for 0.2 us after the rising edge and 0.5 us after the falling one")
+    modechange_record(tmp_path, 0.2e-6, 0.5e-6)
+    assert post.main(["post", "modechange", str(tmp_path)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines if " = " in line)}
+    assert figures["settle_up_us"] == pytest.approx(0.2, abs=0.002)
+    assert figures["settle_down_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["settle_us"] == pytest.approx(0.5, abs=0.002)
+    assert figures["peak_up_mv"] == pytest.approx(100, abs=0.1)
+
+
+def test_modechange_still_out_at_the_end_has_not_settled(tmp_path, capsys):
+    modechange_record(tmp_path, 0.1e-6, 0.1e-6, end_offset=0.05)
+    assert post.main(["post", "modechange", str(tmp_path)]) == 0
+    assert "settle_us = 99" in capsys.readouterr().out

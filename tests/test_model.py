@@ -5,9 +5,13 @@ import json
 import numpy as np
 import pytest
 
-from model import characterise, effects, ladder, netlist
-from model.filter import product
+from bessel import waves
+from model import characterise, effects, ladder, netlist, spice, sweeps
+from model.filter import noise_band, product
 from model.params import ParameterError, read
+
+MODE_DECKS = ["benches/hd.sp", "benches/model/node.sp", "benches/model/ladder.sp",
+              "benches/nodeloop.sp"]
 
 
 def test_ideal_ladder_is_bessel_thomson():
@@ -143,7 +147,8 @@ def test_surface_fit_recovers_a_known_polynomial():
 
 def test_tone_runs_read_a_known_square_and_cube(tmp_path):
     print("block transients: square-law and cube coefficients of known signals")
-    for name in characterise.TONES:
+    names = characterise.deck_tones("benches/model/ota.sp")
+    for name in names:
         tone = float(name)
         time = np.linspace(2 / tone, 6.5 / tone, 2000)
         drive = 0.15 * np.sin(2 * np.pi * tone * time)
@@ -151,7 +156,7 @@ def test_tone_runs_read_a_known_square_and_cube(tmp_path):
         difference = 1e-3 * drive - 2e-4 * drive**3
         rows = np.column_stack([time, drive, common, difference])
         np.savetxt(tmp_path / f"tone_{name}.dat", rows)
-    found = characterise.tone_runs(tmp_path)
+    found = characterise.tone_runs(tmp_path, names)
     assert np.allclose(found["square_common"], 3e-5, rtol=1e-3)
     assert np.allclose(found["cube_difference"], -2e-4, rtol=1e-3)
 
@@ -160,3 +165,66 @@ def test_intermodulation_refuses_a_product_at_or_below_zero():
     from model.filter import Filter
     with pytest.raises(ValueError, match="not above 0 Hz"):
         Filter.intermodulation(object(), 1e6, 2e6, 0.075)
+
+
+def test_block_decks_name_their_tones():
+    print("block decks: the tones of their transients, read from their foreach lines")
+    for deck in ("benches/model/ota.sp", "benches/model/node.sp"):
+        tones = [float(name) for name in characterise.deck_tones(deck)]
+        print(f"  {deck}: {tones[0] / 1e6:g} to {tones[-1] / 1e6:g} MHz")
+        assert tones == sorted(tones) and 10e6 in tones
+
+
+def test_every_deck_of_a_mode_takes_it():
+    print("decks run in a mode: the mode parameter reaches each of them")
+    for deck in MODE_DECKS:
+        lines = spice.inline(spice.ROOT / deck, characterise.CELLS, {"mode": 1})
+        modes = [line for line in lines if line.startswith(".param mode=")]
+        print(f"  {deck}: {modes}")
+        assert modes == [".param mode=1"]
+        assert any(line.startswith(".param target=") for line in lines)
+
+
+def write_hd_run(folder, target, third):
+    """An hd run folder: target.txt, and hd.dat with a tone at target / 4 and its third
+    harmonic `third` times its level."""
+    tone = target / 4
+    (folder / "target.txt").write_text(f"{target:e}\n")
+    time = np.arange(0.79e-6, 0.8e-6 + 8 / tone, 0.2e-9)
+    phase = 2 * np.pi * tone * time
+    output = 0.15 * np.cos(phase) + 0.15 * third * np.cos(3 * phase)
+    modes = [0.9 + 1e-3 * node * np.cos(2 * phase) for node in range(1, 5)]
+    reference = np.full_like(time, 0.9)
+    np.savetxt(folder / "hd.dat", np.column_stack([time, output, *modes, reference]))
+
+
+def test_reference_takes_the_tone_of_its_mode(tmp_path):
+    print("transistor reference: the tone is a quarter of the target that the run folder holds")
+    for target in (40e6, 70e6):
+        folder = tmp_path / f"target_{target:g}"
+        folder.mkdir()
+        write_hd_run(folder, target, 10 ** (-50 / 20))
+        found = characterise.reference(folder, 5)
+        print(f"  target {target / 1e6:g} MHz: tone {found['tone_hz'] / 1e6:g} MHz, "
+              f"HD3 {found['hd3_dbc']:.2f} dBc")
+        assert found["tone_hz"] == target / 4
+        assert found["hd3_dbc"] == pytest.approx(-50, abs=0.01)
+        assert found["fundamental_v"] == pytest.approx(0.15, rel=1e-3)
+        assert found["cm_2f_v"] == pytest.approx([1e-3, 2e-3, 3e-3, 4e-3], rel=1e-2)
+
+
+def test_reference_without_a_target_fails(tmp_path):
+    write_hd_run(tmp_path, 70e6, 0.01)
+    (tmp_path / "target.txt").unlink()
+    with pytest.raises(waves.WaveError, match="target.txt"):
+        characterise.reference(tmp_path, 5)
+
+
+def test_records_scale_with_the_cutoff():
+    print("records: 1 to 20 MHz in mode 0, up to f2 / 2 in mode 1, and the noise band with them")
+    tones, spacing = sweeps.frequencies(40e6)
+    assert list(tones) == [step * 1e6 for step in range(1, 21)] and spacing == 1e6
+    assert noise_band(40e6) == (1e3, 100e6)
+    tones, spacing = sweeps.frequencies(70e6)
+    assert tones[0] == 1.75e6 and tones[-1] == 70e6 / 2 and spacing == 1.75e6
+    assert noise_band(70e6) == (1e3, 175e6)

@@ -1,4 +1,4 @@
-* Node capacitance of the ladder at code 3
+* Node capacitance of the ladder at code 3, in the mode that the parameter sets
 
 .include $ROOT/cells/ota_full.spice
 .include $ROOT/cells/ota_cmff.spice
@@ -12,12 +12,15 @@ Vdd vdd 0 {vdd}
 Et0 t0 0 vdd 0 1
 Et1 t1 0 vdd 0 1
 Et2 t2 0 vdd 0 0
+* mode from the parameter mode, 0 unless the run sets it
+.param mode=0
+Emode mode 0 vdd 0 {mode}
 Rsp vcm inp 50
 Rsn vcm inn 50
 
 * every node held at vcm, its feedback outputs closed on it
 Xdut inp inn x1p x1n x1p x1n x2p x2n x2p x2n x3p x3n x3p x3n x4p x4n x4p x4n
-+ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 vcm vdd 0 bessel_ladder
++ q1 q1 q2 q2 q3 q3 q4 q4 t0 t1 t2 mode vcm vdd 0 bessel_ladder
 Cloadp x4p 0 300f
 Cloadn x4n 0 300f
 Vh1p x1p vcm 0

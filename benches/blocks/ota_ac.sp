@@ -75,6 +75,7 @@ foreach name full one big
   let gor = real(go)
   meas ac {$name}_g find gdm at=1e6
   meas ac {$name}_ph40 find phd at=40e6
+  meas ac {$name}_ph80 find phd at=80e6
   meas ac {$name}_f45 when phd=-45
   meas ac {$name}_gcm find gcm at=1e6
   meas ac {$name}_gcm40 find gcm at=40e6
@@ -82,7 +83,8 @@ foreach name full one big
   let {$name}_ratio = {$name}_gout / {$name}_g
   let {$name}_cmr = {$name}_gcm / {$name}_g
   let {$name}_fpole = 40e6 / tan(-{$name}_ph40 * pi / 180)
-  print {$name}_ratio {$name}_cmr {$name}_fpole
+  let {$name}_fpole80 = 80e6 / tan(-{$name}_ph80 * pi / 180)
+  print {$name}_ratio {$name}_cmr {$name}_fpole {$name}_fpole80
 end
 .endc
 .end

@@ -11,7 +11,7 @@ Vsn hvcm hinn dc 0 ac 0
 Rsp hinp hin_p 50
 Rsn hinn hin_n 50
 Xheld hin_p hin_n h1p h1n h1p h1n h2p h2n h2p h2n h3p h3n h3p h3n h4p h4n h4p h4n
-+ hq1 hq1 hq2 hq2 hq3 hq3 hq4 hq4 t0 t1 t2 hvcm vdd 0 bessel_ladder
++ hq1 hq1 hq2 hq2 hq3 hq3 hq4 hq4 t0 t1 t2 mode hvcm vdd 0 bessel_ladder
 Chlp h4p 0 300f
 Chln h4n 0 300f
 Vh1p h1p hvcm 0
@@ -27,7 +27,7 @@ Vh4n h4n hvcm 0
 Rcp cvcm cin_p 50
 Rcn cvcm cin_n 50
 Xclosed cin_p cin_n c1p c1n c1p c1n c2p c2n c2p c2n c3p c3n c3p c3n c4p c4n c4p c4n
-+ cq1 cq1 cq2 cq2 cq3 cq3 cq4 cq4 t0 t1 t2 cvcm vdd 0 bessel_ladder
++ cq1 cq1 cq2 cq2 cq3 cq3 cq4 cq4 t0 t1 t2 mode cvcm vdd 0 bessel_ladder
 Cclp c4p 0 300f
 Ccln c4n 0 300f
 I1p 0 c1p dc 0 ac 0
@@ -44,7 +44,7 @@ I4n 0 c4n dc 0 ac 0
 Rbp bvcm bin_p 50
 Rbn bvcm bin_n 50
 Xbare bin_p bin_n b1p b1n b1p b1n b2p b2n b2p b2n b3p b3n b3p b3n b4p b4n b4p b4n
-+ bd1 0 bd2 0 bd3 0 bd4 0 t0 t1 t2 bvcm vdd 0 bessel_ladder
++ bd1 0 bd2 0 bd3 0 bd4 0 t0 t1 t2 mode bvcm vdd 0 bessel_ladder
 Cblp b4p 0 300f
 Cbln b4n 0 300f
 Ib1p 0 b1p dc 0 ac 0

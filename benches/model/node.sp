@@ -16,7 +16,7 @@ Ecc cc cm c 0 1
 * node cell, differential drive, feedback outputs held as well
 * Its bank returns q and m to ground: the ideal drives take whatever the bank draws, so the
 * output currents are those of the cell with its common-mode stage in place.
-Xnd dp dn nfp nfn ncmc ndp ndn 0 0 t0 t1 t2 vcm vdd 0 ota_node
+Xnd dp dn nfp nfn ncmc ndp ndn 0 0 t0 t1 t2 mode vcm vdd 0 ota_node
 Vndp ndp cm 0
 Vndn ndn cm 0
 Vnfp nfp cm 0
@@ -25,7 +25,7 @@ XRcm ncmc ncmr 0 sky130_fd_pr__res_high_po w=0.69 l=2.2
 XCcm ncmr 0 sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 
 * node cell, common-mode drive
-Xnc cc cc ncfp ncfn nccmc ncp ncn 0 0 t0 t1 t2 vcm vdd 0 ota_node
+Xnc cc cc ncfp ncfn nccmc ncp ncn 0 0 t0 t1 t2 mode vcm vdd 0 ota_node
 Vncp ncp cm 0
 Vncn ncn cm 0
 Vncfp ncfp cm 0
@@ -56,7 +56,7 @@ alter vd acmag = 1
 
 * square-law common mode and cube of the main outputs in time, tone by tone
 save v(d) i(vndp) i(vndn)
-foreach tone 0.5e6 1e6 2e6 5e6 10e6 15e6 20e6 25e6
+foreach tone 0.5e6 1e6 2e6 5e6 10e6 15e6 17.5e6 20e6 25e6 30e6 35e6
   alter @vd[sin] = [ 0 0.15 $tone ]
   let step = 1 / $tone / 200
   let stop = 6.5 / $tone

@@ -87,7 +87,7 @@ alter vd acmag = 1
 * square-law common mode and cube of the output currents in time, tone by tone, since the
 * output copies' poles move with the signal
 save v(d) i(vudp) i(vudn)
-foreach tone 0.5e6 1e6 2e6 5e6 10e6 15e6 20e6 25e6
+foreach tone 0.5e6 1e6 2e6 5e6 10e6 15e6 17.5e6 20e6 25e6 30e6 35e6
   alter @vd[sin] = [ 0 0.15 $tone ]
   let step = 1 / $tone / 200
   let stop = 6.5 / $tone
