@@ -80,6 +80,8 @@ set lines {t2 -4.5 t1 -3.5 t0 -2.5 mode -1.5 mode_b 1.5}
 set links {y 0.0 a 3.0 ab 3.7 b 4.4 mode_b 1.5}
 set exit_x 5.2
 set gate_x 6.0
+set node_x 7.6
+set inner_x 8.3
 set drop_x 9.0
 set spine_x 24.4
 set unit_x 25.6
@@ -204,6 +206,44 @@ proc gate_landing {inner y} {
     rect metal1 [expr {$inner - 0.35}] [expr {$y - 0.115}] [expr {$inner + 0.2}] [expr {$y + 0.115}]
 }
 
+# Place a transmission gate's turned PMOS over its NMOS with their gates at gate_x, land the gate
+# lines from exit_x, and strap the odd strips to the node at node_x and the even ones to the inner
+# node at inner_x. Returns the outer ends of the PMOS strips and of the NMOS.
+proc gate_pair {name y_nmos y_pmos} {
+    global fet gate_x exit_x node_x inner_x rotated
+    set nf_n [size XMP${name}N nf]
+    set nf_p [size XMP${name}P nf]
+
+    # place the pair
+    lassign $fet(${name}P) cell x1 y1 x2 y2
+    set origin [expr {$gate_x - 0.065 - $y1}]
+    place $cell $origin $y_pmos $rotated
+    set pmos_end [expr {$origin + $y2 - 0.31}]
+    lassign $fet(${name}N) cell x1 y1 x2 y2
+    set origin [expr {$gate_x - 0.05 - $y1}]
+    place $cell $origin $y_nmos $rotated
+    join_gates [expr {$origin + $y1}] [expr {$origin + $y2}] $y_nmos $nf_n
+
+    # land gate lines on the pads
+    set y_enable [expr {$y_nmos + 0.24 * ($nf_n - 1)}]
+    set pad [expr {0.32 * ($nf_p - 1) + 0.155}]
+    rect metal1 $exit_x [expr {$y_pmos - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_pmos + 0.115}]
+    rect metal1 $gate_x [expr {$y_pmos - $pad}] [expr {$gate_x + 0.23}] [expr {$y_pmos + $pad}]
+    rect metal1 $exit_x [expr {$y_enable - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_enable + 0.115}]
+
+    # strap NMOS to PMOS
+    foreach {y pitch nf} [list $y_nmos 0.48 $nf_n $y_pmos 0.64 $nf_p] {
+        for {set i 0} {$i <= $nf} {incr i} {
+            via via1 [expr {$i % 2 ? $node_x : $inner_x}] [expr {$y + $pitch * ($nf / 2.0 - $i)}]
+        }
+    }
+    rect metal2 [expr {$node_x - 0.15}] [expr {$y_nmos - 0.48 * ($nf_n / 2 - 1)}] [expr {$node_x + 0.15}] \
+        [expr {$y_pmos + 0.64 * ($nf_p / 2 - 1)}]
+    rect metal2 [expr {$inner_x - 0.15}] [expr {$y_nmos - 0.24 * $nf_n}] [expr {$inner_x + 0.15}] \
+        [expr {$y_pmos + 0.32 * $nf_p}]
+    return [list $pmos_end [expr {$origin + $y2}]]
+}
+
 # generate device cells
 puts "capbank: generating device cells"
 set logic_nfet [lindex [generate nfet_01v8 w 0.42 l 0.15 nf 1 guard 0 topc 1 botc 0] 0]
@@ -218,11 +258,12 @@ foreach {k w l mode_w mode_l} $units {
 set mim(0) [generate cap_mim_m3_1 w $base_w l $base_l]
 set mim(B) [generate cap_mim_m3_1 w $share_w l $share_l]
 set mim(S) [generate cap_mim_m3_1 w $sense_w l $sense_l]
-set fet(B) [switch_cell XMPB nfet_01v8_lvt]
+set fet(BP) [switch_cell XMPBP pfet_01v8_lvt]
+set fet(BN) [switch_cell XMPBN nfet_01v8_lvt]
 
 # Stack the rows so that neighbouring bottom plates keep the 1.2 um of capm.2b.
-# Every MIM sits 0.85 um above its row's base. The base MIM gets a row of its own, with the mode
-# inverter, and the share of mode 0 tops the bank with its switch beneath it.
+# Every unit and base MIM sits 0.85 um above its row's base. The base MIM gets a row of its own,
+# with the mode inverter, and the share of mode 0 tops the bank with its gate pair beneath it.
 set y 0
 foreach {k w l mode_w mode_l} $units {
     set row($k) $y
@@ -230,10 +271,23 @@ foreach {k w l mode_w mode_l} $units {
 }
 set row(base) $y
 set row(share) [expr {$y + max($base_l + 1.7, $least_pitch)}]
-set share_bottom [expr {$row(share) + 0.85}]
-set top [expr {$share_bottom + $share_l + 0.8}]
-set share_y [expr {$row(share) + 1.1 + 0.24 * [size XMPB nf]}]
-set share_gate_y [expr {$share_y + 0.24 * ([size XMPB nf] - 1)}]
+
+# The share's gate pair has more fingers than a unit's, so its PMOS, well and vdd rail rise by the
+# extra strips.
+set rise_n [expr {0.48 * ([size XMPBN nf] - 2)}]
+set rise [expr {$rise_n + 0.64 * ([size XMPBP nf] - 2)}]
+set share_nmos_y [expr {$row(share) + $switch_nmos_y + $rise_n / 2}]
+set share_pmos_y [expr {$row(share) + $switch_pmos_y + ($rise_n + $rise) / 2}]
+set share_gate_y [expr {$share_nmos_y + 0.24 * ([size XMPBN nf] - 1)}]
+set share_vdd [expr {$row(share) + $vdd_y + $rise}]
+
+# The share's nodes leave its gate pair beneath it, and the MIM keeps the 1.34 um of capm.11 from
+# their via stacks. The top edge stays 1.55 um above the MIM, so that the node wires that the node
+# cell lands 1.3 um deep keep the 0.4 um of met4.5b from its plate.
+set share_node_y [expr {$row(share) + 0.24}]
+set share_inner_y [expr {$share_node_y + 0.6}]
+set share_bottom [expr {$share_inner_y + 1.6}]
+set top [expr {$share_bottom + $share_l + 1.55}]
 
 # The sensing MIMs sit inside the share with their contacts facing the centre line, where m joins
 # them. Their plates keep sense_gap from the share's plates.
@@ -264,15 +318,15 @@ foreach k {1 2 3 4 5 6 7 base share} {
     box [um [expr {0.3 - $half}]] [um [expr {$base + 0.155}]] [um [expr {$half - 0.3}]] [um [expr {$base + 0.325}]]
     sky130::subconn_draw
     sky130::mcon_draw
-    if {$k eq "share"} {
-        continue
-    }
 
-    rect metal1 -$half [expr {$base + $vdd_y - 0.24}] $half [expr {$base + $vdd_y + 0.24}]
-    box [um [expr {0.3 - $half}]] [um [expr {$base + $vdd_y - 0.085}]] [um [expr {$half - 0.3}]] [um [expr {$base + $vdd_y + 0.085}]]
+    # lift the share's well and vdd rail over its gate pair
+    set low [expr {$k eq "share" ? $base + $rise_n : $base}]
+    set high [expr {$k eq "share" ? $base + $rise : $base}]
+    rect metal1 -$half [expr {$high + $vdd_y - 0.24}] $half [expr {$high + $vdd_y + 0.24}]
+    box [um [expr {0.3 - $half}]] [um [expr {$high + $vdd_y - 0.085}]] [um [expr {$half - 0.3}]] [um [expr {$high + $vdd_y + 0.085}]]
     ntap_draw
     sky130::mcon_draw
-    rect nwell -$half [expr {$base + [lindex $well 0]}] $half [expr {$base + [lindex $well 1]}]
+    rect nwell -$half [expr {$low + [lindex $well 0]}] $half [expr {$high + [lindex $well 1]}]
 }
 
 # draw each decoder row
@@ -376,9 +430,10 @@ foreach k {1 2 3 4 5 6 7 base} {
     }
 }
 
-# Run the code and mode lines from the bottom; mode_b runs from the first row up to the share switch.
+# Run the code and mode lines from the bottom; mode runs up to the share's PMOS gates and mode_b
+# from the first row up to its NMOS gates.
 set code_top [expr {$row(7) + $tie_y + 0.3}]
-foreach {name y1 y2} [list t2 0 $code_top t1 0 $code_top t0 0 $code_top mode 0 [expr {$row(base) + $tie_y + 0.3}] \
+foreach {name y1 y2} [list t2 0 $code_top t1 0 $code_top t0 0 $code_top mode 0 [expr {$share_pmos_y + 0.3}] \
     mode_b [expr {$row(1) + $tie_y - 0.3}] [expr {$share_gate_y + 0.3}]] {
     set x [dict get $lines $name]
     rect metal3 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
@@ -387,6 +442,14 @@ foreach name {t2 t1 t0 mode} {
     set x [dict get $lines $name]
     port $name metal3 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 1.0
 }
+
+# run the share's gate tracks out to both sides
+foreach y [list $share_pmos_y $share_gate_y] {
+    rect metal2 [expr {-$exit_x - 0.13}] [expr {$y - 0.15}] [expr {$exit_x + 0.13}] [expr {$y + 0.15}]
+    via via1 -$exit_x $y
+    via via1 $exit_x $y
+}
+via via2 [dict get $lines mode] $share_pmos_y
 via via2 [dict get $lines mode_b] $share_gate_y
 
 # mirror side n into side p
@@ -400,34 +463,10 @@ foreach side {-1 1} {
         set base $row($k)
         set y_nmos [expr {$base + $switch_nmos_y}]
         set y_pmos [expr {$base + $switch_pmos_y}]
-        set y_enable [expr {$base + [dict get $tracks(n) a]}]
         set y_unit [expr {$y_pmos + 0.64}]
 
-        # place the switch pair
-        lassign $fet(${k}P) cell x1 y1 x2 y2
-        set origin [expr {$gate_x - 0.065 - $y1}]
-        place $cell $origin $y_pmos $rotated
-        set pmos_end [expr {$origin + $y2 - 0.31}]
-        lassign $fet(${k}N) cell x1 y1 x2 y2
-        set origin [expr {$gate_x - 0.05 - $y1}]
-        place $cell $origin $y_nmos $rotated
-        join_gates [expr {$origin + $y1}] [expr {$origin + $y2}] $y_nmos 2
-
-        # land gate lines on the pads
-        rect metal1 $exit_x [expr {$y_pmos - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_pmos + 0.115}]
-        rect metal1 $gate_x [expr {$y_pmos - 0.475}] [expr {$gate_x + 0.23}] [expr {$y_pmos + 0.475}]
-        rect metal1 $exit_x [expr {$y_enable - 0.115}] [expr {$gate_x + 0.1}] [expr {$y_enable + 0.115}]
-
-        # strap NMOS to PMOS
-        set x_node [expr {$gate_x + 1.6}]
-        set x_unit [expr {$gate_x + 2.3}]
-        via via1 $x_node $y_nmos
-        via via1 $x_node $y_pmos
-        rect metal2 [expr {$x_node - 0.15}] $y_nmos [expr {$x_node + 0.15}] $y_pmos
-        foreach y [list [expr {$y_nmos - 0.48}] [expr {$y_nmos + 0.48}] [expr {$y_pmos - 0.64}] $y_unit] {
-            via via1 $x_unit $y
-        }
-        rect metal2 [expr {$x_unit - 0.15}] [expr {$y_nmos - 0.48}] [expr {$x_unit + 0.15}] $y_unit
+        # place the gate pair
+        lassign [gate_pair $k $y_nmos $y_pmos] pmos_end nmos_end
 
         # run nodes to spine and MIM
         rect metal1 [expr {$pmos_end - 0.2}] [expr {$y_pmos - 0.115}] [expr {$spine_x + 0.18}] [expr {$y_pmos + 0.115}]
@@ -452,7 +491,7 @@ foreach side {-1 1} {
 
         # place its switch under the MIM contact
         lassign [switch_at ${k}F [expr {$mode_edge + 0.75}] $y_nmos] inner y_gate y_q
-        if {$inner - 0.5 < $origin + $y2} {
+        if {$inner - 0.5 < $nmos_end} {
             error "capbank: XMP${k}F reaches the transmission-gate NMOS"
         }
 
@@ -478,33 +517,39 @@ foreach side {-1 1} {
     via via1 $tie_x [expr {$row(base) + 0.24}]
     via via1 $vdd_x [expr {$row(base) + $vdd_y}]
 
-    # place the share MIM, its top plate on the spine and its contact over its switch
+    # place the share's gate pair and run its nodes out beneath it to the spine and the MIM
+    gate_pair B $share_nmos_y $share_pmos_y
+    foreach {x_strap x y} [list $node_x $spine_x $share_node_y $inner_x $unit_x $share_inner_y] {
+        rect metal2 [expr {$x_strap - 0.15}] [expr {$y - 0.15}] [expr {$x_strap + 0.15}] $share_nmos_y
+        rect metal2 [expr {$x_strap - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        stack $x $y {via2 via3}
+        rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    via via1 $tie_x [expr {$row(share) + 0.24}]
+    via via1 $vdd_x $share_vdd
+
+    # place the share MIM with its top plate on the inner node
     lassign $mim(B) cell
     place $cell [expr {$mim_edge - $share_w / 2 + 0.73}] [expr {$share_bottom + $share_l / 2}] $upright
-    rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$share_bottom + 1.5}]
-    rect metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
-    via via1 $tie_x [expr {$row(share) + 0.24}]
+    rect metal4 [expr {$unit_x - 0.25}] [expr {$share_inner_y - 0.25}] [expr {$unit_x + 0.25}] [expr {$share_bottom + 1.0}]
 
-    # Take the share switch's q from the base MIM's bottom plate, and drive its gate from mode_b.
-    lassign [switch_at B [expr {$mim_edge + 0.35}] $share_y] inner y_gate y_q
-    set x_q [expr {$mim_edge + 0.95}]
-    set y_plate [expr {$row(base) + 0.85 + $base_l - 0.2}]
-    rect metal2 [expr {$x_q - 0.15}] $y_plate [expr {$x_q + 0.15}] $y_q
-    via via2 $x_q $y_plate
-    rect metal2 0 [expr {$y_gate - 0.15}] [expr {$inner - 0.35}] [expr {$y_gate + 0.15}]
-    gate_landing $inner $y_gate
-
-    # place the sensing MIM and join its top plate to the share's
+    # place the sensing MIM
     lassign $mim(S) cell
     place $cell [expr {$sense_inner + $sense_w / 2 - 0.73}] $sense_y $flipped
-    rect metal4 [expr {$sense_outer - 0.5}] [expr {$sense_y - 0.5}] [expr {$mim_edge - $share_w + 0.5}] [expr {$sense_y + 0.5}]
+
+    # The spine stops below the share's plate and climbs past it along the sensing plate's outer
+    # edge, which it joins, to its pin on the top edge.
+    rect metal4 [expr {$spine_x - 0.5}] [expr {$row(1) + $switch_pmos_y - 0.3}] [expr {$spine_x + 0.5}] [expr {$share_bottom - 0.3}]
+    rect metal4 [expr {$sense_outer - 0.5}] [expr {$share_bottom - 1.3}] [expr {$spine_x + 0.5}] [expr {$share_bottom - 0.3}]
+    rect metal4 [expr {$sense_outer - 0.5}] [expr {$share_bottom - 1.3}] [expr {$sense_outer + 0.5}] $top
+    rect metal4 [expr {$sense_outer - 0.5}] [expr {$top - 1.3}] [expr {$spine_x + 0.5}] $top
 
     # Strap q on metal4 over the bottom plate contacts, since other metal3 keeps 1.2 um from a bottom plate.
-    rect metal4 [expr {$mim_edge + 1.16}] 0 [expr {$mim_edge + 1.64}] [expr {$row(share) - 0.3}]
+    rect metal4 [expr {$mim_edge + 1.16}] 0 [expr {$mim_edge + 1.64}] [expr {$share_bottom + $share_l}]
 
     # strap the rails
     rect metal2 [expr {$tie_x - 0.2}] 0 [expr {$tie_x + 0.2}] $top
-    rect metal2 [expr {$vdd_x - 0.2}] [expr {$row(1) + $vdd_y - 0.24}] [expr {$vdd_x + 0.2}] [expr {$row(base) + $vdd_y + 0.24}]
+    rect metal2 [expr {$vdd_x - 0.2}] [expr {$row(1) + $vdd_y - 0.24}] [expr {$vdd_x + 0.2}] [expr {$share_vdd + 0.24}]
 }
 
 # Join the two sides' q straps and sensing plates. The q bar stays 0.4 um high to keep the
@@ -514,8 +559,8 @@ rect metal4 [expr {-$mim_edge - 1.64}] 0 [expr {$mim_edge + 1.64}] 0.4
 rect metal4 -$m_x [expr {$sense_y + $sense_l / 2 - 0.6}] $m_x $top
 
 # label the ports
-port p metal4 [expr {-$spine_x - 1.0}] [expr {$top - 1.8}] [expr {-$spine_x + 1.0}] $top
-port n metal4 [expr {$spine_x - 1.0}] [expr {$top - 1.8}] [expr {$spine_x + 1.0}] $top
+port p metal4 [expr {-$spine_x - 0.5}] [expr {$top - 1.3}] [expr {-$spine_x + 0.5}] $top
+port n metal4 [expr {$spine_x - 0.5}] [expr {$top - 1.3}] [expr {$spine_x + 0.5}] $top
 port vss metal1 -$half 0 $half 0.48
 port vdd metal1 -$half [expr {$vdd_y - 0.24}] $half [expr {$vdd_y + 0.24}]
 port q metal4 -1.0 0 1.0 0.4

@@ -40,16 +40,15 @@ foreach bias 0.825 0.90 0.95 1.00 1.075
     end
     let k = k + 1
   end
+  let zerop = 40e6 / imag(v(p) / v(xbank.up0)) / 1e9
+  echo "share bias $bias zero_ghz $&zerop"
 end
 echo "worst zero over 0.90 to 1.00 V"
 let worst_zero_ghz = worst
 print worst_zero_ghz
 
-* bottom-plate switches, with q at 0.76 V, its level in the filter at ss_cold, where Vgs is least: the zero is read as
-* f |Im(v(node)/v(w))|, since v(node)/v(w) = 1 + 1/(j w R C)
-let k = 8
-let zerop = 40e6 * abs(imag(v(p) / v(xbank.wp0))) / 1e9
-echo "switch $&k zero_ghz $&zerop"
+* bottom-plate switches, with q at 0.76 V, its level in the filter at ss_cold, where Vgs is
+* least: the zero is read as f |Im(v(node)/v(w))|, since v(node)/v(w) = 1 + 1/(j w R C)
 op
 let supply = v(vdd)
 alter vmode dc = $&supply
