@@ -1,4 +1,4 @@
-* ac bench: trim search, -3 dB frequency and group delay
+* ac bench: trim search, -3 dB frequency and group delay, in the mode that the parameter sets
 
 .include $ROOT/benches/filter.inc
 Vdd vdd 0 {vdd}
@@ -6,6 +6,9 @@ Vsp a vcm dc {cm_offset} ac 0.5
 Vsn b vcm dc {cm_offset} ac 0.5 180
 
 .control
+* the mode's target for the post script
+echo $&trim_target > target.txt
+
 * write the response of every code for the post script; alter sets the trim pins without the
 * reset that would parse the whole netlist again
 let bit0 = 0
