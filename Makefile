@@ -47,11 +47,13 @@ tt: deps layout
 test: pytest signoff
 
 pytest: deps layout
-	$(PYTHON) -m pytest -v tests
+	start=$$(date +%s); $(PYTHON) -m pytest -v tests; status=$$?; \
+		echo "== pytest took $$(( $$(date +%s) - start )) s"; exit $$status
 
-# Run every configuration, and fail at the end if any failed
+# Run every configuration, print the time that each took, and fail at the end if any failed
 signoff: deps layout
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do start=$$(date +%s); signoff run $$config || status=1; \
+		echo "== signoff run $$config took $$(( $$(date +%s) - start )) s"; done; exit $$status
 
 # Run every block testbench at the typical corner
 blocks: layout

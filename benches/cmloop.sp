@@ -58,6 +58,8 @@ alter vsp acmag = 0
 alter vsn acmag = 0
 
 set wr_singlescale
+* each injection's plot is dropped once written: the extracted cells' vectors of sixteen AC runs
+* held together took over 4 GB in one run
 foreach node 1 2 3 4
   * common-mode voltage injection
   alter vb{$node}p acmag = 1
@@ -71,6 +73,7 @@ foreach node 1 2 3 4
   end
   let vy = (v(c{$node}p) + v(c{$node}n)) / 2
   wrdata cm{$node}_v.dat vx vy
+  destroy all
   alter vb{$node}p acmag = 0
   alter vb{$node}n acmag = 0
 
@@ -80,6 +83,7 @@ foreach node 1 2 3 4
   ac dec 40 10k 2g
   let ix = -(i(vb{$node}p) + i(vb{$node}n)) / 2
   wrdata cm{$node}_i.dat ix
+  destroy all
   alter ib{$node}p acmag = 0
   alter ib{$node}n acmag = 0
 
@@ -89,11 +93,13 @@ foreach node 1 2 3 4
   let vx = v(q{$node})
   let vy = v(d{$node})
   wrdata cmq{$node}_v.dat vx vy
+  destroy all
   alter vbq{$node} acmag = 0
   alter ibq{$node} acmag = 1
   ac dec 40 10k 2g
   let ix = -i(vbq{$node})
   wrdata cmq{$node}_i.dat ix
+  destroy all
   alter ibq{$node} acmag = 0
 end
 .endc

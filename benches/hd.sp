@@ -3,6 +3,7 @@
 .include $ROOT/benches/filter.inc
 .param amplitude=0.075
 .param tone={target/4}
+.csparam source_offset={cm_offset}
 Vdd vdd 0 {vdd}
 Vsp a vcm dc {cm_offset} ac 0.5 sin({cm_offset} {amplitude} {tone})
 Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} {tone} 0 0 180)
@@ -14,14 +15,24 @@ Vsn b vcm dc {cm_offset} ac 0.5 180 sin({cm_offset} {amplitude} {tone} 0 0 180)
 .options klu
 
 .control
-* scale the tone to 150 mV peak differential at the output
-let amplitude = 0.075 / bestgain
-alterparam amplitude = $&amplitude
-reset
+* scale the tone to 150 mV peak differential at the output; alter sets both sources' sine
+* (offset, amplitude, frequency, delay, damping, phase) without a reset, which would parse the
+* whole netlist again
+let sine = vector(6)
+let sine[0] = source_offset
+let sine[1] = 0.075 / bestgain
+let sine[2] = tone
+let sine[3] = 0
+let sine[4] = 0
+let sine[5] = 0
+alter @vsp[sin] = sine
+let sine[5] = 180
+alter @vsn[sin] = sine
 
-* settle for 0.8 us, then keep eight periods
+* settle for 0.8 us, then keep eight periods; a 0.4 ns step reads HD2 and HD3 within 0.01 dB
+* of a 0.2 ns step
 let tstop = 0.8e-6 + 8 / tone
-tran 0.2n $&tstop 0.79u 0.2n
+tran 0.4n $&tstop 0.79u 0.4n
 let out = v(outp) - v(outn)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2

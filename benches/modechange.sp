@@ -9,8 +9,9 @@ Et0 t0 0 vdd 0 1
 Et1 t1 0 vdd 0 1
 Et2 t2 0 vdd 0 1
 
-* mode up at 1 us and down at 3 us, with 1 ns edges
-Vstep step 0 pwl(0 0 1u 0 1.001u 1 3u 1 3.001u 0)
+* mode up at 0.5 us and down at 1.7 us, with 1 ns edges: each edge has 1.2 us, more than the
+* 1 us that the row allows, to settle in
+Vstep step 0 pwl(0 0 0.5u 0 0.501u 1 1.7u 1 1.701u 0)
 Bmode mode 0 v = v(vdd) * v(step)
 
 * 10 MHz tone from the 100 ohm source, 300 mVpp differential
@@ -27,7 +28,7 @@ Cloadn outn 0 300f
 .options klu
 
 .control
-tran 0.5n 5u 0 0.5n
+tran 0.5n 2.9u 0 0.5n
 let output = (v(outp) + v(outn)) / 2
 let inner1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let inner2 = (v(xdut.x2p) + v(xdut.x2n)) / 2

@@ -146,6 +146,8 @@ alter vsp acmag = 0
 alter vsn acmag = 0
 
 set wr_singlescale
+* each injection's plot is dropped once written: the extracted cells' vectors of sixteen AC runs
+* held together took over 4 GB in one run
 foreach node 1 2 3 4
   * common-mode voltage injection
   alter vb{$node}p acmag = 1
@@ -154,6 +156,7 @@ foreach node 1 2 3 4
   let vx = (v(s{$node}p) + v(s{$node}n)) / 2
   let vy = (v(f{$node}p) + v(f{$node}n)) / 2
   wrdata cm{$node}_v.dat vx vy
+  destroy all
   alter vb{$node}p acmag = 0
   alter vb{$node}n acmag = 0
 
@@ -163,6 +166,7 @@ foreach node 1 2 3 4
   ac dec 40 10k 2g
   let ix = -(i(vb{$node}p) + i(vb{$node}n)) / 2
   wrdata cm{$node}_i.dat ix
+  destroy all
   alter ib{$node}p acmag = 0
   alter ib{$node}n acmag = 0
 
@@ -172,11 +176,13 @@ foreach node 1 2 3 4
   let vx = v(q{$node})
   let vy = v(d{$node})
   wrdata cmq{$node}_v.dat vx vy
+  destroy all
   alter vbq{$node} acmag = 0
   alter ibq{$node} acmag = 1
   ac dec 40 10k 2g
   let ix = -i(vbq{$node})
   wrdata cmq{$node}_i.dat ix
+  destroy all
   alter ibq{$node} acmag = 0
 end
 .endc

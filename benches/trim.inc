@@ -23,6 +23,9 @@ foreach c 0 1 2 3 4 5 6 7
   meas ac g10 find h at = $&tone
   let corners[$c] = f3
   let gains[$c] = g10
+  * drop the AC plot once read: eight of them held every vector of the extracted cells, about a
+  * gigabyte; the search's own vectors live in the constants plot, which stays
+  destroy all
 end
 
 * pick the nearest code, the lower one on a tie

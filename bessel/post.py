@@ -142,12 +142,13 @@ def startup(folder):
 
 
 def modechange(folder):
-    # The deck raises the mode at 1 us and lowers it at 3 us; each edge has until the next to settle
+    # The deck raises the mode at 0.5 us and lowers it at 1.7 us; each edge has until the next, or
+    # the end of the run, to settle
     data = waves.read_columns(folder / "modechange.dat", 7)
     time, output, reference, step = data[:, 0], data[:, 1], data[:, 5], data[:, 6]
     inner = data[:, 2:5]
-    edges = {"up": (1e-6, 3e-6), "down": (3e-6, np.inf)}
-    if time[-1] < 5e-6 - 1e-9 or not (step.min() < 0.5 < step.max()):
+    edges = {"up": (0.5e-6, 1.7e-6), "down": (1.7e-6, np.inf)}
+    if time[-1] < 2.9e-6 - 1e-9 or not (step.min() < 0.5 < step.max()):
         raise waves.WaveError("modechange.dat: the run does not hold both edges of the mode")
 
     times = []

@@ -7,16 +7,16 @@ simulation of a doubly terminated LC ladder with four integrating nodes. Every t
 fully balanced pseudo-differential OTA whose detector branch senses the common mode of its own
 inputs, and that one branch gives both common-mode feedforward inside the OTA and common-mode
 feedback for the node that the OTA reads. The cutoff is set by a static 3-bit capacitor trim
-code. The circuits are hand-written SPICE on the kit's devices, and the top cell is
-``bessel_lpf``.
+code, and a static mode pin selects a second, faster cutoff of 70 MHz for a faster data rate.
+The circuits are hand-written SPICE on the kit's devices, and the top cell is ``bessel_lpf``.
 
 Each of the four nodes is one node cell (``ota_node``), a full OTA over its trimmed MIM capacitor
 pair, and one common-mode admittance stage (``cmamp``) that drives the return of that pair. The
 node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-1522
-(``signoff run signoff/bessel.toml``, 2026-12-25 15:22 UTC), in which the four node cells were
+Unless a figure names another run, it is from the sign-off run signoff-bessel-2246
+(``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC), in which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
 Python model and say so.
@@ -43,6 +43,11 @@ Pins
      - input
      - Trim code, t0 the least significant bit. Each pin is a static CMOS input held at vss or
        vdd.
+   * - mode
+     - input
+     - Cutoff mode, a static CMOS input held at vss or vdd: 0 (vss) gives the 40 MHz cutoff, 1
+       (vdd) the second cutoff f2 = 70 MHz. Each capacitor bank decodes it with its own gates,
+       so it draws no current once settled.
    * - vcm
      - output
      - Common-mode reference from the bias block (the gate voltage of a replica of the OTA
@@ -75,7 +80,9 @@ Operating conditions
    * - signal level
      - 300 mVpp differential at the output
    * - trim code
-     - static on t2 t1 t0, chosen for the die
+     - static on t2 t1 t0, chosen for the die in each mode
+   * - mode
+     - static on mode: 0 for 40 MHz, 1 for 70 MHz
 
 The corners of the sign-off run pair slow transistors with low supply and high resistors and
 capacitors, and fast transistors with high supply and low ones:
@@ -122,8 +129,8 @@ Input common mode
    simulated with the input common mode at vcm. The input OTA is pseudo-differential, so its gm,
    and with it the passband gain, follows the input common mode. With the source's common mode
    50 mV below and above vcm (``signoff sim signoff/bessel.toml hd ac --corner tt,ss_hot
-   --samples 0 --at cm_offset=-0.05,0.05``, node cells extracted, other blocks schematic, no
-   mismatch):
+   --samples 0 --at cm_offset=-0.05,0.05``, 2026-12-25 23:47 UTC, node cells extracted, other
+   blocks schematic, no mismatch, mode 0):
 
    .. list-table::
       :header-rows: 1
@@ -144,24 +151,24 @@ Input common mode
         - -3.75
         - -3.22
       * - -3 dB frequency at the trimmed code, MHz
-        - 38.77
-        - 39.03
-        - 39.30
-        - 38.52
-        - 38.82
+        - 38.64
+        - 38.90
+        - 39.16
+        - 38.83
         - 39.12
+        - 39.42
       * - group delay deviation, %
-        - 0.68
-        - 0.75
-        - 0.82
-        - 1.22
-        - 1.57
-        - 1.94
+        - 0.85
+        - 0.70
+        - 0.77
+        - 0.59
+        - 0.93
+        - 1.29
       * - HD3 at 10 MHz, 300 mVpp out, dBc
-        - -47.9
-        - -49.8
-        - -50.8
-        - -43.5
+        - -48.0
+        - -50.0
+        - -51.0
+        - -43.6
         - -44.6
         - -45.0
       * - output DC common mode from vcm, mV
@@ -174,8 +181,8 @@ Input common mode
 
    The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
    does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
-   the sign-off run signoff-bessel-1522. No limit applies to these figures. Drive the input
-   with its common mode at vcm; 50 mV away costs about 0.8 dB of gain and up to 1.9 dB of HD3.
+   the sign-off run signoff-bessel-2246. No limit applies to these figures. Drive the input
+   with its common mode at vcm; 50 mV away costs about 0.9 dB of gain and up to 2.0 dB of HD3.
 
 Supply
    The supply's path to the output was read with a 1 V AC source in series with vdd and the
@@ -219,6 +226,21 @@ Trim code
    no current once settled. Every figure here was simulated with the code held from power-up.
    Changing the code while the filter runs was not simulated.
 
+Mode
+   mode = 1 switches out the mode-0 capacitance of every node and switches in a smaller set of
+   its own, for a second cutoff f2 = 70 MHz, with the same three trim pins. Its capacitance
+   steps by 1.099 a code, and the same code generally trims a die differently in the two modes,
+   so choose the code for each die in each mode and change it with the mode (the tables under
+   Cutoff give each corner's best code in both). The testbenches choose the mode-1 code the
+   same way, nearest 70 MHz. The units of mode 0 sit behind their transmission gates and those
+   of mode 1 behind their own switches, and every MIM keeps its return to q, so each node's
+   common-mode admittance works in both modes. The mode moves capacitance only: the supply
+   current and the bias are those of mode 0. Changing the mode while the filter runs was
+   simulated: with a 10 MHz tone running at code 7, the output common mode is back within 30 mV
+   of vcm 8 to 12 ns after the pin rises and after it falls, at every corner (row mode_change).
+   The differential response then follows the new cutoff; a code chosen for the other mode is
+   not corrected by the filter.
+
 Performance
 -----------
 
@@ -228,61 +250,85 @@ row is met.
 
 .. include:: datasheet/performance.rst
 
-Every row of the specification is met at the five corners. HD2 over the 16 fixed-seed mismatch
-samples gives, worst sample at each corner, -55.7 (tt), -47.9 (ss_cold), -51.2 (ss_hot), -56.1
-(ff_cold) and -59.3 dBc (ff_hot), against -45 dBc. The project's HD3 row over the same samples
-gives -48.0, -41.1, -43.7, -48.6 and -50.6 dBc, against -40 dBc. The stretch row for HD3 is
-missed at ss_hot alone (-44.6 dBc against -45), and a stretch row gates nothing. The
-common-mode phase margin is the worst of every loop at every node, the detector's loop and the
-admittance stage's loop, and its worst, 52.8 degrees at ff_cold, leaves 2.8 degrees above the
-row.
+Every row of the specification is met at the five corners in mode 0. HD2 over the 16 fixed-seed
+mismatch samples gives, worst sample at each corner, -54.4 (tt), -45.4 (ss_cold), -54.1
+(ss_hot), -52.1 (ff_cold) and -60.9 dBc (ff_hot), against -45 dBc, so ss_cold keeps 0.4 dB. The
+project's HD3 row over the same samples gives -47.3, -41.1, -43.7, -48.0 and -49.8 dBc, against
+-40 dBc. The stretch row for HD3 is missed at ss_hot alone (-44.6 dBc against -45), and a
+stretch row gates nothing. The common-mode phase margin is the worst of every loop at every
+node, the detector's loop and the admittance stage's loop, and its worst, 51.5 degrees at
+ff_cold, leaves 1.5 degrees above the row.
+
+In mode 1 (f2 = 70 MHz) the rows are the project's own, from the specification's rows with f2 in
+place of 40 MHz: the cutoff within f2 +-6%, the group delay from 1 MHz to f2, HD3 and HD2 of a
+tone at f2 / 4 (17.5 MHz), noise from 1 kHz to 2.5 f2 against 450 x sqrt(f2 / 40 MHz) uVrms, and
+the supply current. The cutoff, HD3, the common-mode phase margin, noise, supply current and the
+mode change are met at every corner they judge. Two are missed and listed in
+``signoff/pending``: the group delay departs by up to 13.0% (ff_hot), 11.4% (ss_hot) and 7.7%
+(tt) against 6%, from the OTAs' excess phase, about 9 to 10 degrees an integrator at 80 MHz; and
+HD2 over the samples reaches -41.9 dBc at ss_cold against -45 (ff_cold -50.5 dBc). Use mode 1
+where a group delay up to 13% off its DC value below 70 MHz and HD2 near -42 dBc at the slow
+cold corner are acceptable.
 
 The five corners are the ones that the specification's rows judge. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
-transistors), ``make crossings`` of this release, with the node cells extracted and the other
-blocks schematic, misses the group delay row at three of them. It reads 8.13% at
-ff_cold_rchigh, 7.24% at ff_hot_lv and 6.16% at sf_hot, against 6%. The design notes give these
-figures and the reason why no fixed termination mends both ends (Crossings, and Rows not met
-yet).
+transistors), ``make crossings`` of the release before the mode, with the node cells extracted and
+the other blocks schematic, missed the group delay row at three of them: 8.13% at
+ff_cold_rchigh, 7.24% at ff_hot_lv and 6.16% at sf_hot, against 6%. It was not run again on the
+node cell with the mode. The design notes give these figures and the reason why no fixed
+termination mends both ends (Crossings, and Rows not met yet).
 
-The nominal HD2 of the spectrum below is -115.5 dBc, because a die without mismatch has no
+The nominal HD2 of the spectrum below is -108.0 dBc, because a die without mismatch has no
 common mode at the signal frequency. On a real die HD2 is set by mismatch, as the sample rows
 show.
 
 Cutoff, untrimmed spread and drift
 ----------------------------------
 
-After trim the -3 dB frequency lies within 38.82 (ss_hot) to 40.86 MHz (ss_cold), inside the
-specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.68 MHz at ss_hot to 65.76 MHz
-at ff_cold, or 0.77 to 1.64 times 40 MHz, because the resistors and MIM capacitors move with
-the corner, and the OTAs' excess phase raises the cutoff further.
+After trim the -3 dB frequency lies within 38.22 (ss_cold) to 39.74 MHz (ff_cold), inside the
+specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.98 MHz at ss_hot to 64.37 MHz
+at ff_cold, or 0.77 to 1.61 times 40 MHz, because the resistors and MIM capacitors move with
+the corner, and the OTAs' excess phase raises the cutoff further. ss_cold takes code 2 at 38.22
+MHz, since code 1 gives 42.61 MHz, just above the window.
 
 .. include:: datasheet/trim.rst
 
+In mode 1 the -3 dB frequency after trim lies within 66.90 (tt) to 71.61 MHz (ff_hot), inside
+f2 +-6% (65.8 to 74.2 MHz). Untrimmed it spans 50.35 (ss_hot) to 140.54 MHz (ff_cold), a wider
+spread than mode 0's, since near 70 MHz the cutoff goes as C^-1.6 from the OTAs' excess phase.
+One code moves the cutoff by 15 to 21% there, more than the window's width, so a die between
+the corners may trim up to half a step outside the window; the five corners land inside it.
+ff_cold takes the end code 7 at 67.6 MHz, 3.4% below f2, with less than half a step to spare
+(``signoff/pending``).
+
+.. include:: datasheet/trim_mode1.rst
+
 The drift from -40 to 85 C at a fixed code is read from the corner pairs that differ in
-temperature alone. At the slow corners it is -3.6% (code 0) to -10.5% (code 7), and -5.0% at
-their trimmed code 1. At the fast corners it is -9.0% to -14.3%, and -10.0% at code 6 and
--10.3% at code 7.
+temperature alone. In mode 0 at the slow corners it is -7.1% (code 0) to -12.4% (code 7), and
+at the fast corners -14.4% (code 0) and -10.2 to -10.9% (codes 1 to 7). In mode 1 it is -0.1 to
+-2.8% at the slow corners and -8.2 to -18.8% at the fast ones.
 
 Note that the specification judges every corner at its own best code. A fast die trimmed at one
-end of the temperature range leaves the window at the other end (code 7 gives 39.99 MHz at -40 C
-and 35.85 MHz at 85 C, code 6 gives 44.98 and 40.46 MHz). If your die must hold 40 MHz within 6%
-over the whole range, you must choose the code again when the temperature has moved.
+end of the temperature range leaves the window at the other end (mode 0, code 7 gives 39.74 MHz
+at -40 C and 35.39 MHz at 85 C, code 6 gives 44.50 and 39.71 MHz). If your die must hold its
+cutoff within 6% over the whole range, you must choose the code again when the temperature has
+moved.
 
 Gain, delay and supply current
 ------------------------------
 
 Passband gain and group delay
    The passband gain is -2.67 dB at tt, and -1.77 (ff_cold) to -3.75 dB (ss_hot) over the
-   corners, a spread of 2.0 dB. It is set by the OTAs' output conductance, the only loss at
-   the inner nodes. The DC group delay is 10.27 ns at tt, and 9.53 (ss_cold) to 10.60 ns
-   (ss_hot) over the corners.
+   corners, a spread of 2.0 dB, the same in both modes. It is set by the OTAs' output
+   conductance, the only loss at the inner nodes. The DC group delay is 10.24 ns at tt, and 9.72
+   (ff_cold) to 10.39 ns (ss_hot) over the corners; in mode 1 it is 7.02 ns at tt, 6.42 (ss_cold)
+   to 7.11 ns (ss_hot).
 
 Supply current
    The idle supply current after power-up is 5.88 mA at tt, the only corner that the
-   specification bounds, 0.34 mA above the release before the common-mode stages (5.54 mA),
-   which is what the four stages and their bias add.
-   The startup testbench reads 3.70 (ss_cold), 5.54 (ss_hot), 5.97 (ff_cold) and 9.05 mA
+   specification bounds, in both modes, 0.34 mA above the release before the common-mode
+   stages (5.54 mA), which is what the four stages and their bias add.
+   The startup testbench reads 3.71 (ss_cold), 5.54 (ss_hot), 6.00 (ff_cold) and 9.05 mA
    (ff_hot) at the other corners. The constant-gm bias holds gm and not current, so the
    current is highest where the resistors are low and the mobility is low, and you should size
    the supply for about 9.1 mA.
@@ -290,8 +336,8 @@ Supply current
 Area
 ----
 
-The node cell is drawn and measures 77.0 by 137.8 um (10,609 um2), with the capacitor bank below
-and the OTA above. The rest of the filter is not drawn. The figures for it below are estimates,
+The node cell is drawn and measures 79.4 by 150.9 um (11,980 um2), with the capacitor bank of
+both modes below and the OTA above. The rest of the filter is not drawn. The figures for it below are estimates,
 summed from the device sizes in the netlists (the MIM plate w by l, each transistor finger's gate
 plus its source and drain areas, each resistor's body).
 
@@ -303,10 +349,10 @@ plus its source and drain areas, each resistor's body).
      - area, um2
      - source
    * - node cell
-     - 10,609
+     - 11,980
      - drawn, from its GDS
    * - four node cells
-     - 42,436
+     - 47,921
      - drawn
    * - MIM capacitors outside the node cells (cmc networks 22,815, node-1 midpoint 4,998,
        top-ups 706)
@@ -320,11 +366,12 @@ plus its source and drain areas, each resistor's body).
      - 148
      - estimate
    * - whole filter
-     - at least 73,900
+     - at least 79,400
      - drawn cells plus the estimates
 
-The same sum for the node cell gives 2,140 um2 (1,505 um2 of MIM and 635 um2 of transistors),
-against its drawn 10,609 um2, which adds the wiring, spacing, wells, taps and dummies. The rest
+The same sum for the node cell gives about 2,960 um2 (2,123 um2 of MIM and about 840 um2 of
+transistors, of which the mode's units, switches and gates add 618 and about 200), against its
+drawn 11,980 um2, which adds the wiring, spacing, wells, taps and dummies. The rest
 of the filter is mostly a few large MIM plates, which pack far more densely than the node cell's
 small devices, so its drawn area is expected to lie much nearer its summed area than the node
 cell's does. That is an expectation, not a layout figure.
@@ -335,27 +382,39 @@ Plots
 .. figure:: datasheet/response.png
    :width: 100%
 
-   Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code.
-   Sign-off run signoff-bessel-1522, node cells extracted, other blocks schematic.
+   Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code,
+   mode 0. Sign-off run signoff-bessel-2246, node cells extracted, other blocks schematic.
+
+.. figure:: datasheet/response_mode1.png
+   :width: 100%
+
+   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-2246, node cells extracted,
+   other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed. Sign-off run signoff-bessel-1522, node cells extracted,
-   other blocks schematic.
+   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-2246, node cells
+   extracted, other blocks schematic.
+
+.. figure:: datasheet/trim_mode1.png
+   :width: 100%
+
+   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-2246, node cells
+   extracted, other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
    :width: 100%
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
-   by a coherent DFT of the last eight periods of the hd testbench's transient. Sign-off run
-   signoff-bessel-1522, node cells extracted, other blocks schematic.
+   by a coherent DFT of the last eight periods of the hd testbench's transient, mode 0. Sign-off
+   run signoff-bessel-2246, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
 
-   The drawn node cell, 77.0 by 137.8 um, from the layout scripts of this release (a layout, not
+   The drawn node cell, 79.4 by 150.9 um, from the layout scripts of this release (a layout, not
    a simulated figure).
 
 Changes from the published design
@@ -416,13 +475,22 @@ in a 0.5 um process on a +-1.65 V supply. The changes below were made to carry i
        20 MHz (model bench at tt, node 4 the least), with no capacitance added and its noise
        common mode. It took HD2 worst of
        16 from -33.1 to -47.9 dBc at ss_cold and HD3 worst of 16 from -35.5 to -41.1 dBc, for
-       0.34 mA. The detector keeps the CMFF and the integrating DC loop.
+       0.34 mA, in the release that added it (-45.4 and -41.1 dBc with the mode's bank). The detector keeps the CMFF and the integrating DC loop.
+   * - A second cutoff, 70 MHz, selected by a static mode pin.
+     - The published filter has one cutoff, tuned over a range by its common mode. Here mode = 1
+       switches each node's mode-0 capacitance out and a smaller set of its own in, with the same
+       three trim pins, for a faster data rate. 80 MHz was the aim, but the OTAs' mirror pole
+       (446 to 522 MHz) gives each integrator 8.7 to 10.2 degrees of excess phase at 80 MHz, and
+       the capacitance that a node keeps in mode 1 (untrimmed part, sensing pair, off gates,
+       about 1.0 pF a side) leaves 80 MHz out of reach at the slow corners, so f2 is 70 MHz. The
+       mode-0 share of each node's base sits behind a node-side transmission gate, because an
+       NMOS switch between its bottom plate and q cost mode 0 about 2 dB of HD3 at ss_cold.
 
 Logic
 -----
 
-The filter contains no synthesised logic. The trim code is a static pin, decoded in each
-capacitor bank by that bank's own CMOS gates, and nothing is clocked or stored. There is
+The filter contains no synthesised logic. The trim code and the mode are static pins, decoded in
+each capacitor bank by that bank's own CMOS gates, and nothing is clocked or stored. There is
 therefore no logic testbench, no logic flow and no logic fault.
 
 Model
@@ -431,13 +499,15 @@ Model
 The Python model (``model/``) takes its parameters from block runs at the same corner and applies
 the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
 ladder. Its bench, ``model``, also runs the hd testbench's transient and compares the two. At tt
-the model gives HD3 of -50.39 dBc against -49.79 dBc on the transistors, an error of 0.59 dB
-against the specification's 3 dB, and a dynamic range of 53.3 dB at 1% THD against its 409.4
+the model gives HD3 of -50.01 dBc against -49.99 dBc on the transistors, an error of 0.02 dB
+against the specification's 3 dB, and a dynamic range of 53.1 dB at 1% THD against its 407.9
 uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in place,
 from the ladder's common-mode impedances with the stages on their banks and off them: they add
-468, 571, 571 and 212 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3 would be
--46.78 dBc. These figures are from the sign-off run signoff-bessel-1522 (``signoff run
-signoff/bessel.toml``, 2026-12-25 15:22 UTC), model bench at tt.
+417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3 would be
+-46.78 dBc. In mode 1 at tt it gives HD3 of -47.78 dBc at 17.5 MHz against -45.67 dBc on the
+transistors, 2.11 dB apart (the project's stretch row, 3 dB), 534.7 uVrms of noise and a
+dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-2246
+(``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC), model bench at tt in each mode.
 
 ``make sweeps`` runs the model bench at the five corners and then the model's long records: HD2
 and HD3 from 1 to 20 MHz at 300 mVpp and against amplitude at 10 MHz, two-tone IM3 with tones

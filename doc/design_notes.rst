@@ -93,7 +93,7 @@ Output noise above 450 uVrms
    capacitance is scaled by 1.35 (the full OTA of each node is 1.35 unit OTAs): 413.2 and
    437.0 uVrms at 27 and 85 C at tt with CN of 1.95 pF and 5.74 mA of supply current. The
    damped terminations below raised CN to 2.07 pF: 385.9 and 400.1 uVrms, with 5.83 mA, in the
-   sign-off run of this release.
+   sign-off run of that release.
 
 HD3 at ss_hot
    *Seen:* -39.97 dBc at ss_hot against -40 (the other corners -43.9 to -47.0 dBc).
@@ -359,8 +359,9 @@ metal runs and the kit's via procedures, and ``ota_node.tcl`` places the bank be
 joins them. ``make layout`` runs Magic on the three in an emptied ``build/layout/``, because Magic
 loads any stale .mag file that it finds there. The cell was 77.0 by 139.7 um (10,756 um2, the area
 figure of ``signoff run signoff/ota_node.toml``) when first drawn; with the bank's return to q
-(`Common-mode admittance at every node`_) it is 77.0 by 137.8 um (10,609 um2, the same figure of
-this release's run), and ``doc/ota_node_layout.png`` shows it. The bank reads its sizes from
+(`Common-mode admittance at every node`_) it was 77.0 by 137.8 um (10,609 um2), and with the
+mode's units and gates (`Second cutoff`_) it is 79.4 by 150.9 um (11,980 um2, the same figure of
+this release's ``signoff run signoff/ota_node.toml``); ``doc/ota_node_layout.png`` shows it. The bank reads its sizes from
 ``cells/capbank.spice``, so the drawing follows the generator. Each node's cmc network and top-up
 pair stay in the filter, since they differ from node to node.
 
@@ -435,8 +436,8 @@ MIM capacitors in the extraction
    was seen on that one extraction and not checked further.
 
 Rows on the extracted cell
-   The whole ``signoff run signoff/bessel.toml`` of this release, with the four node cells
-   extracted and the CMFF OTAs, terminations and bias schematic, against the schematic run of the
+   The whole ``signoff run signoff/bessel.toml`` of the release that first drew the cell, with the
+   four node cells extracted and the CMFF OTAs, terminations and bias schematic, against the schematic run of the
    release before it:
 
    ============================ ============================== ==============================
@@ -509,7 +510,7 @@ The loop
 
    The bank's layout returns every bottom plate to a metal4 q strap and puts the sensing pair inside
    the bases, with m on the centre line (`Drawn node cell`_, the capacitor bank's row of the table).
-   ``signoff run signoff/ota_node.toml`` of this release gives zero DRC errors and an LVS match of
+   ``signoff run signoff/ota_node.toml`` of that release gave zero DRC errors and an LVS match of
    128 devices and 15 ports. The stage and the bias stay schematic, outside the node cell.
 
 Attempts
@@ -569,8 +570,8 @@ Attempts
    termination.
 
 Result
-   The whole ``signoff run signoff/bessel.toml`` of this release, node cells extracted, the
-   stages, bias, CMFF OTAs and terminations schematic (worst of 16 samples where a row has
+   The whole ``signoff run signoff/bessel.toml`` of the release before the mode
+   (signoff-bessel-1522), node cells extracted, the stages, bias, CMFF OTAs and terminations schematic (worst of 16 samples where a row has
    samples; the release before the stages in parentheses):
 
    ====================== ========== ========== ========== ========== ==========
@@ -628,12 +629,16 @@ Degeneration
 Second cutoff
 -------------
 
-A static mode pin was to select a second, faster cutoff f2 (aim 80 MHz, at least 60 MHz) with the
-same trim pins, keeping mode 0 and its rows as they are. A two-mode bank was designed, drawn and
-run through the sign-off benches (kept on the branch ``second-cutoff-trial``). It met the mode's
--3 dB frequency at all five corners, but cost mode 0 about 2 dB of HD3 at ss_cold, which broke
-the HD2 and HD3 rows over the samples there. It was therefore not taken into this release, and
-the mode stays in ``signoff/pending``.
+A static mode pin selects a second, faster cutoff f2 with the same trim pins: mode = 0 keeps
+the 40 MHz response and its rows, mode = 1 gives f2 = 70 MHz (aim 80 MHz, at least 60 MHz). The
+bank of this release is the second of two drawn versions. The first returned the mode-0 share of
+the base to q through an NMOS switch and cost mode 0 about 2 dB of HD3 at ss_cold; the second puts
+that share behind a node-side transmission gate and gives mode 0 its rows back at every corner.
+Its sign-off run (``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC, run
+signoff-bessel-2246, node cells extracted, other blocks schematic) meets every row of mode 0 and
+the mode-1 rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode change;
+mode 1 misses its group delay and its HD2 over the samples at ss_cold, which stand in
+``signoff/pending`` with their figures.
 
 Excess phase
    Each OTA's non-dominant pole is its mirror node. ``benches/blocks/ota_ac.sp`` (schematic OTA,
@@ -664,7 +669,7 @@ Excess phase
    (1.099 per code against 1.095, since the cutoff goes as about C^-1.5 there). Compensation of the
    excess phase was tried as the attempts below; none was kept.
 
-The two-mode bank
+The first two-mode bank
    The thermometer lines gain the mode: a_k = en_k and not mode drives the transmission-gate units
    of mode 0, and b_k = en_k and mode drives seven mode-1 units, each a MIM to a bottom-plate node
    with an NMOS switch to q. The base is split into a part for both modes and a mode-0 share of
@@ -684,7 +689,7 @@ The two-mode bank
 Attempts at mode 0's HD3 with the two-mode bank
    Nominal HD3 at ss_cold in mode 0 (``signoff sim signoff/bessel.toml hd --schematic --corner
    ss_cold --samples 0`` on copies of the branch, 2026-12-25 20:19 to 21:07 UTC), against -46.88
-   dBc for this release's bank in the same run form:
+   dBc for the bank before the mode in the same run form:
 
    ================================================================ ==========
    change                                                           HD3, dBc
@@ -720,6 +725,85 @@ Attempts at mode 0's HD3 with the two-mode bank
    the samples (-41.9 dBc, 4 of 16 outside). The other corners, the mode-1 trim and CI are not
    run on it; it is the next attempt.
 
+The bank of this release
+   The base share of mode 0 sits behind a node-side transmission gate (PMOS 68.3 um on mode,
+   NMOS 17.1 um on mode_b, both low threshold, 257 fF of MIM to q; the gate's own capacitance
+   makes up the rest of the 554 fF), the units of mode 0 behind their own gates on a_k and those
+   of mode 1 behind NMOS bottom-plate switches on b_k. The node cell is 11,980 um2 with 205
+   devices (DRC clean, LVS matched). Mode 0's figures move a little against the release before
+   the mode (run signoff-bessel-1522), every row still met:
+
+   ============================================ ================ ================
+   figure                                       before the mode  this release
+   ============================================ ================ ================
+   -3 dB frequency after trim, MHz              38.82 to 40.86   38.22 to 39.74
+   group delay deviation, worst, %              2.98 (ff_hot)    3.88 (ss_cold)
+   HD3 nominal, worst, dBc                      -44.6 (ss_hot)   -44.6 (ss_hot)
+   HD2 worst of 16, dBc                         -47.9 (ss_cold)  -45.4 (ss_cold)
+   HD3 worst of 16, dBc                         -41.1 (ss_cold)  -41.1 (ss_cold)
+   output DC common mode worst of 16, mV        14.9 (ff_hot)    15.2 (ss_cold)
+   common-mode phase margin, deg                52.8 (ff_cold)   51.5 (ff_cold)
+   noise at 27 and 85 C, uVrms                  416.5, 448.5     415.1, 446.1
+   supply current at tt, mA                     5.88             5.88
+   ============================================ ================ ================
+
+   ss_cold now trims to code 2 at 38.22 MHz, since code 1 gives 42.61 MHz, just above the
+   window. Its cutoff at a given code is 4.3% above the release before the mode, while tt, ss_hot
+   and ff_cold moved by less than 1%. The likely cause is the gate's own capacitance, which makes
+   up half of the share and is calibrated at tt; that was not measured. HD2 over the samples at
+   ss_cold keeps only 0.4 dB.
+
+   Mode 1 in the same run, at each corner's best code:
+
+   ========= ====== ========== =========== ============ ===================== ==================
+   corner    code   f3db, MHz  group delay HD3, dBc     HD2 worst of 16, dBc  cm phase margin
+   ========= ====== ========== =========== ============ ===================== ==================
+   tt        4      66.90      7.70 %      -45.7                              58.9 deg
+   ss_cold   1      69.54      1.70 %      -40.6        -41.9 (4 of 16 out)   59.8 deg
+   ss_hot    1      69.48      11.45 %     -42.3                              65.8 deg
+   ff_cold   7      67.59      3.46 %      -46.0        -50.5                 55.4 deg
+   ff_hot    6      71.61      13.01 %     -49.1                              65.9 deg
+   ========= ====== ========== =========== ============ ===================== ==================
+
+   Noise from 1 kHz to 175 MHz is 538.1 uVrms at 27 C and 592.4 uVrms at 85 C against 595.3
+   (450 x sqrt(70 / 40)); the supply current at tt is 5.88 mA, as in mode 0, since the mode
+   moves only capacitance. After the mode pin changes with a 10 MHz tone running at code 7, the
+   output common mode is back within 30 mV of vcm in 8 to 12 ns at every corner. The model's HD3
+   in mode 1 at tt is 2.11 dB from the transistors' (stretch bar 3 dB).
+
+The mode-1 trim map
+   The cutoff of every code in mode 1, same run (MHz):
+
+   ========= ====== ====== ====== ====== ====== ====== ====== ======
+   corner    0      1      2      3      4      5      6      7
+   ========= ====== ====== ====== ====== ====== ====== ====== ======
+   tt        137.0  116.2  95.6   79.0   66.9   57.7   50.3   44.2
+   ss_cold   84.6   69.5   58.9   50.9   44.4   39.2   34.7   30.9
+   ss_hot    84.2   69.5   58.6   50.4   43.8   38.4   33.9   30.0
+   ff_cold   203.7  184.0  163.1  140.5  115.0  92.9   78.2   67.6
+   ff_hot    168.6  150.7  132.5  114.7  98.0   83.5   71.6   62.1
+   ========= ====== ====== ====== ====== ====== ====== ====== ======
+
+   Every corner trims inside 65.8 to 74.2 MHz. The capacitance steps by 1.099 a code, but near
+   70 MHz the cutoff goes as C^-1.6, so one code moves it by 15 to 21%, more than the 12.7% width
+   of the window; the corners land inside it, and a die between them may land up to half a step
+   outside. The untrimmed spread (code 3: 50.4 to 140.5 MHz, a ratio of 2.8) needs seven steps of
+   about 1.16 to cover, so a finer step would leave corners out of reach with three bits.
+   ff_cold takes the end code 7 at 67.6 MHz, 3.4% below f2, where half a step was asked; more
+   capacitance in every code would give it that spare but put the slow corners between codes 0
+   and 1 (84 and 69.5 MHz, 21% apart), outside the window. It stays listed in ``signoff/pending``
+   (mode1-trim-spare). A mend is a non-geometric mode-1 step, finer near the slow corners' codes,
+   or a fourth bit; neither is tried.
+
+HD2 in mode 1
+   HD2 over the 16 samples misses at ss_cold (-41.9 dBc, sample 10; 4 of 16 above -45) and meets
+   at ff_cold (-50.5 dBc). In that sample the node common modes at the tone are 1.1 to 1.6 times
+   those of mode 0 (node 2: 2.98 against 1.86 mV) and at twice the tone 1.6 to 3.5 times (node 3:
+   6.04 against 2.11 mV), and nominal HD3 at ss_cold is 8 dB worse than mode 0's (-40.6 against
+   -48.6 dBc). Twice the tone is 35 MHz in mode 1 against 20 MHz, where the common-mode stages
+   were sized; more common-mode admittance at 35 MHz is the likely mend, and was not tried. It
+   stays in ``signoff/pending``.
+
 Attempts at the group delay in mode 1
    From ``signoff sim signoff/bessel.toml ac --at mode=1`` on copies of the branch with the trial
    cell extracted (2026-12-25 19:07 to 19:20 UTC), largest departure over 1 MHz to f2:
@@ -734,7 +818,7 @@ Attempts at the group delay in mode 1
      the crossings of mode 0, no fixed termination serves both ends.
    - f2 = 60 or 65 MHz, read from the same trim maps: 8.4 and 10.4% at ff_hot.
 
-Failures and fixes of the trial
+Failures and fixes of the second cutoff
    - *Mode switches sized at the wrong q.* Sized with q at 0.55 V, the switches met q at 0.76 V
      at ss_cold, where body effect leaves them barely on: zeros of 0.05 to 0.38 GHz, and mode 0's
      group delay at ss_cold code 0 drooped to 9.9% (schematic). The bank's benches now hold q at
@@ -748,23 +832,38 @@ Failures and fixes of the trial
      counter in an analysis plot and ran mode 0 alone; it now loops with foreach. The zero bench
      read the supply from an AC plot, where it is 0 V, and left the mode line low; it now reads it
      after an operating point. Both were caught by the generator's count of printed lines.
-   - *Slow sign-off.* The trial's extracted node cell had 7,137 circuit equations against 4,795, and
-     an hd run took 1.6 to 2 times as long; its rows alone took over an hour. The trim searches
-     now set the trim pins with alter in place of a parameter and a reset, which parsed the whole
-     netlist again, and the transient benches use KLU. Both leave every figure unchanged (ac and hd
-     at tt, identical to five digits), and KLU saved 13% of an hd run on the trial bank.
+   - *Slow sign-off.* The extracted node cell with the mode has 7,137 circuit equations against
+     4,795, and an hd run took 1.6 to 2 times as long; the first sign-off run with both modes took
+     2,168 s for its rows alone (run signoff-bessel-2246) against 1,278 s before, which with the
+     faults would have taken CI past 45 minutes. The trim searches set the trim pins with alter in
+     place of a parameter and a reset, which parsed the whole netlist again, and the transient
+     benches use KLU; both leave every figure unchanged (ac and hd at tt, identical to five
+     digits). The hd bench sets its sources' sine with alter in place of a reset, and steps its
+     transient by at most 0.4 ns in place of 0.2 ns, which halves its run: at ss_cold sample 2 it
+     reads HD2 and HD3 within 0.01 dB and the output DC common mode within 0.001 mV of the 0.2 ns
+     step (hand runs of the sign-off decks, 2026-12-25 22:37 UTC). A 0.8 ns step would have saved
+     another third but read HD3 0.03 to 0.04 dB lower in both modes (ss_cold sample 10), and was
+     not taken; settling for 0.4 us in place of 0.8 us moved the inner nodes' DC common mode by
+     0.6 mV, and was not taken either. The mode-change bench changes the mode at 0.5 and 1.7 us
+     and stops at 2.9 us, each edge with 1.2 us to settle in, in place of 1, 3 and 5 us. The model
+     bench runs its block decks after the transistor run three side by side, each ngspice on one
+     thread, and its mode-1 row stands first among the project's rows, since signoff starts runs
+     in the order of the rows: the model at tt in both modes took 4 minutes 20 s against 8.5
+     minutes for each mode alone, with the same figures (``signoff sim signoff/bessel.toml model
+     --corner tt``, 2026-12-25 23:30 UTC).
 
 Rows not met yet
 ----------------
 
-Second cutoff, not built
-   The mode pin and its rows are not in this release: the two-mode bank broke mode 0's HD2 and HD3
-   rows over the samples at ss_cold (`Second cutoff`_), and the node-side transmission gate for the
-   base share is the next attempt.
+Second cutoff: group delay, HD2 over the samples and the trim spare in mode 1
+   Mode 1's group delay misses at ss_hot, ff_hot and tt (13.0% worst), its HD2 over the samples
+   misses at ss_cold (-41.9 dBc), and ff_cold trims at the end code without half a step to spare
+   (`Second cutoff`_). Mode 0 meets every row.
 
 Node DC common mode at the inner nodes
-   The output row out_dc_mismatch is met at every corner (14.9 mV worst at ff_hot, sign-off run of
-   this release). The inner nodes reach 25.1 (ff_hot) to 31.1 mV (ss_cold), same run, against the
+   The output row out_dc_mismatch is met at every corner (15.2 mV worst at ss_cold, sign-off run of
+   this release, signoff-bessel-2246). The inner nodes reach 18.9 (ff_hot) to 25.4 mV (ss_cold),
+   same run, mode 0, against the
    plan's target of 20 mV, which is no row; before the common-mode stages they reached 22.0 to 27.0
    mV on the extracted cells. The stages act on the common mode at the signal frequency, not at DC.
    The spread left is that of the comparison, sigma 9 to 11 mV before the stages, mostly detload
@@ -795,7 +894,8 @@ Group delay at three crossings: up to 8.13% against 6%
    damping mends the cold fast crossings and moves the hot low-supply ones away by as much, so
    no fixed termination serves both, and the terminations stay 10% below 2/g.
 
-   On the extracted node cells (``make crossings`` of this release, with the common-mode stages)
+   On the extracted node cells (``make crossings`` of the release before the mode, with the
+   common-mode stages; not run again on the mode's cell)
    the group delay peaks above its DC value at three crossings: 8.13% at ff_cold_rchigh (code
    3), 7.24% at ff_hot_lv (code 5) and 6.16% at sf_hot (code 3), within 0.01% of the release
    before the stages (8.14, 7.25 and 6.16%). Terminations 15% below 2/g, tried on the ac bench on
@@ -900,7 +1000,8 @@ Common-mode stages
    of the two inverse impedance matrices is the admittance that the stages add (the matrix, not
    its diagonal, since all four nodes gain one at once), and the model runs its HD3 on both.
 
-   At tt (model bench of the sign-off run of this release, fingers 10, 13, 13 and 4) the stages
+   At tt (model bench of the sign-off run of the release before the mode, signoff-bessel-1522,
+   fingers 10, 13, 13 and 4; 417, 506, 506 and 190 uS in this release's) the stages
    add 468, 571, 571 and 212 uS a side at 20 MHz, and the closed-loop common-mode impedances at
    20 MHz fall from 2.19, 3.83, 3.92 and 2.61 kohm to 1.21, 1.43, 1.38 and 1.69 kohm. The
    detector loop gains at 20 MHz, with the stages, are 0.11, 0.08, 0.08 and 0.68. The model's
@@ -908,7 +1009,7 @@ Common-mode stages
    in the transient, and its HD3 is -50.39 dBc against -49.79 dBc, 0.59 dB apart. With the
    stages off their banks the model gives -46.78 dBc.
 
-   With ten, eleven, eleven and ten fingers (model bench at tt, an earlier run of this release's
+   With ten, eleven, eleven and ten fingers (model bench at tt, an earlier run of that release's
    work) the stages added 468, 504, 504 and 468 uS, and the added conductance was about 80% of
    k gm / 2 at the stages' operating point (gm of 1.37 mS at nodes 1 and 4 and 1.51 mS at nodes
    2 and 3, and k near 0.85 from the 150 fF sensing capacitors against about 53 fF at m). The
@@ -968,8 +1069,9 @@ Second planted circuit fault
    range from 51.4 to 46.5 dB and its noise from 410 to 551 uVrms, while the transistor transient
    falls to -21.2 dBc with the output 160 mV below vcm. The model's block runs hold every output at
    vcm, so they do not see the nodes' DC collapse, and the model misses by 22.4 dB. Two
-   ``[[fault]]`` entries plant it. In the sign-off run of this release, with the stages, the hd3 row
-   fails at three of the five corners (-9.1 dBc worst, at ss_cold), and the model's row by 21.5 dB.
+   ``[[fault]]`` entries plant it. In the sign-off run of this release (signoff-bessel-2246), with
+   the stages and the mode, the hd3 row fails at three of the five corners (-14.5 dBc worst, at
+   ff_cold), and the model's row by 20.3 dB.
 
 Crossings
 ---------
@@ -982,7 +1084,8 @@ crossings`` runs ``scripts/crossings.py``, which simulates each block's shortest
 start-up and the filter's ac bench once at every crossing with ``signoff sim``, adds the ac bench
 at the five sign-off corners for the trim range, and writes the table below. Every figure in it
 is from the filter with its node cells extracted and the rest schematic, from ``make crossings``
-of this release.
+of the release before the mode; it was not run again on the mode's cell, whose run of the fifteen
+crossings at six benches each would take about an hour on six cores.
 
 .. list-table:: Crossing corners
    :header-rows: 1

@@ -42,7 +42,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov (2 Id / gm) 0.38 V at tt.
-     - hd at ss_cold and ff_cold in the sign-off run of this release: -45.3 and -51.4 dBc (met).
+     - hd at ss_cold and ff_cold in the sign-off run of this release: -48.6 and -51.8 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
@@ -99,7 +99,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The locked hd2 row now draws its 16 fixed-seed samples at each of the five corners, and
        the project's interim row for it is gone.
      - The hd2 row. It showed the case: -34.5 dBc at ss_cold against -46.0 dBc at tt, before the
-       common-mode admittance stages; now -47.9 dBc at ss_cold and -55.7 dBc at tt (M1).
+       common-mode admittance stages; now -45.4 dBc at ss_cold and -54.4 dBc at tt (M1).
    * - C2
      - With gm held, driver and mirror Vov are highest at ss_hot, so the headroom at 1.62 V is
        worst there, not at ss_cold.
@@ -107,7 +107,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Headroom checked at ss_hot and ss_cold, low-threshold PMOS loads chosen from it.
      - HD3 at ss_hot was the worst corner, -40.0 dBc, and met the limit only once every PMOS
        finger was made 30% wider (-40.2 dBc in the sign-off run of that release, 0.2 dB inside; -44.6 dBc in this release's). The function
-       row holds at ss_hot (-36.6 dB). ``benches/blocks/ota_op.sp`` prints each device's margin,
+       row holds at ss_hot (-39.1 dB, sign-off run of this release). ``benches/blocks/ota_op.sp`` prints each device's margin,
        but holds the outputs at the input common mode that gives 302 uS, not at the bias
        block's vcm, so its ss_hot margins read low.
    * - C3
@@ -117,8 +117,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - A kit resistor in series with each cmc capacitor. With the integrating comparison (M2) the
        network's zero sets the margin: near 4.4 MHz at node 1 and 7 MHz at nodes 2 and 3.
      - cmloop prints the margin and the 20 MHz loop gain of every node at the trimmed code, at
-       all five corners: 63.4 degrees or more before the common-mode stages, 52.8 degrees or more
-       with them (ff_cold, node 2, sign-off run of this release).
+       all five corners: 63.4 degrees or more before the common-mode stages, 51.5 degrees or more
+       with them (ff_cold, sign-off run of this release).
    * - C4
      - A 100 ns supply ramp can start the bias through displacement current even when the
        start-up leg fails, and benches that start from a DC point may find the live state.
@@ -133,7 +133,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Matching of the conversion terms, then a linear common-mode admittance at every node (N3,
        N4). The attempts of both are recorded in the design notes, with the analysis.
      - The hd2 row draws its samples at all five corners. hd prints each node's common mode at f.
-       Met: -55.7 (tt), -47.9 (ss_cold), -51.2 (ss_hot), -56.1 (ff_cold) and -59.3 dBc (ff_hot)
+       Met: -54.4 (tt), -45.4 (ss_cold), -54.1 (ss_hot), -52.1 (ff_cold) and -60.9 dBc (ff_hot)
        worst of 16 in the sign-off run of this release.
    * - M2
      - The node DC common mode moves up to 111 mV from vcm over the samples (the output at
@@ -141,7 +141,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks startup on real dies, headroom
      - An integrating comparison at cmc gives every common-mode loop a DC gain of 10 to 100.
      - hd prints each node's DC offset from vcm, and the project's row out_dc_mismatch holds the
-       output within 30 mV over 16 samples at all five corners. Met: 14.9 mV worst at ff_hot
+       output within 30 mV over 16 samples at all five corners. Met: 15.2 mV worst at ss_cold
        (sign-off run of this release).
    * - M3
      - HD3 over the samples falls to -30.6 dBc at ss_cold and -38.8 dBc at ss_hot, while the
@@ -179,7 +179,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd3 at ss_cold
      - Not used as a lever. The loop gain at 20 MHz stays near 0.2 at nodes 1 and 2.
      - cmloop prints t1_20mhz and t2_20mhz at every corner. 0.18 to 0.22 before the common-mode
-       stages, 0.07 to 0.12 with them (sign-off run of this release), whose linear sensing writes
+       stages, 0.07 to 0.13 with them (sign-off run of this release), whose linear sensing writes
        no 2f term.
    * - M9
      - An integrating comparison moves the DC offset into the comparison, and PMOS copies as
@@ -199,18 +199,19 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks cm_phase_margin at ff_cold
      - New cmc networks: 1.15 kohm with 14 pF at nodes 1 to 3, 9 kohm with 3.6 pF at node 4.
      - cmloop at the trimmed code, and startup. 63.4 degrees or more before the common-mode
-       stages, 52.8 degrees with them; start-up at most 0.64 us (sign-off run of this release).
+       stages, 51.5 degrees with them (ff_cold); start-up at most 0.64 us (sign-off run of this
+       release).
    * - N1
      - Halving the capacitance cannot give 80 MHz: the built -3 dB frequency goes as C to the
        power -1.2 to -2.4 near code 0, from the OTAs' excess phase.
      - blocks the second mode's f3db and group delay
      - The second mode starts from an excess-phase analysis.
-     - Analysed (design notes, Second cutoff): the OTAs' mirror pole sits at 446 to 522 MHz, 8.7
-       to 10.2 degrees at 80 MHz (ota_ac at the five corners), and the mode-1 floor of about 1.0
-       pF a side leaves 80 MHz out of reach at the slow corners, so f2 was set to 70 MHz. The
-       two-mode bank met its -3 dB frequency at all five corners but was not taken, since its
-       share switch broke mode 0's rows over the samples at ss_cold; its group delay missed at
-       the hot corners (13.0% at ff_hot).
+     - ota_ac at the five corners and the mode-1 rows (design notes, Second cutoff): the OTAs'
+       mirror pole sits at 446 to 522 MHz, 8.7 to 10.2 degrees at 80 MHz, and the mode-1 floor
+       of about 1.0 pF a side leaves 80 MHz out of reach at the slow corners, so f2 is 70 MHz.
+       f3db_mode1 is met at the five corners (66.90 to 71.61 MHz); group_delay_mode1 is missed
+       at the hot corners and tt (13.0% at ff_hot) and stands in ``signoff/pending``, sign-off
+       run of this release.
    * - N2
      - PMOS source degeneration's drop follows the bias current, 1.5 to 1.9 times larger at the
        hot corners, so 0.1 V at ss_cold puts hot-crossing devices into triode.
@@ -225,21 +226,24 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Weak-inversion stages (gm/Id 19 to 22) from a Vgs / R reference whose current falls only to
        0.82 of tt at ss_cold, bias branches counted, fingers shared out by node (10, 13, 13, 4).
      - hd with 16 samples at all five corners and startup's idd at tt, sign-off run of this
-       release: HD2 worst of 16 -47.9 dBc (ss_cold) to -59.3 dBc (ff_hot), 5.88 mA at tt.
+       release: HD2 worst of 16 -45.4 dBc (ss_cold) to -60.9 dBc (ff_hot), 5.88 mA at tt in
+       both modes.
    * - N4
      - The second mode has no room for injection capacitors, so the loop must add no node
        capacitance.
      - blocks the second mode's HD2 row, or its current
-     - The bank's own capacitors return to q and are the injection; a 150 fF sensing pair is split
-       from each base, so the untrimmed part stays 0.659 pF.
-     - node_cap at tt (every node's capacitance a side, extracted cell); cmloop and nodeloop open
-       each stage's loop at q beside the detector loops, pm_deg the worst of all: 52.8 degrees
-       (ff_cold, node 2) and the nodeloop row of ``signoff/ota_node.toml``, sign-off runs of
-       this release. The second mode's hd is not built yet.
+     - The bank's own capacitors return to q and are the injection, in both modes (the mode-1
+       units through their bottom-plate switches); a 150 fF sensing pair is split from each base.
+       The mode's gates and switches raised the untrimmed part to 0.709 pF.
+     - node_cap at tt (every node's capacitance a side, extracted cell, both modes); cmloop and
+       nodeloop open each stage's loop at q beside the detector loops, pm_deg the worst of all:
+       51.5 degrees in mode 0 and 55.4 in mode 1 (ff_cold), and the nodeloop row of
+       ``signoff/ota_node.toml``, sign-off runs of this release. The second mode's hd2_mode1
+       is missed at ss_cold (-41.9 dBc) and stands in ``signoff/pending``.
    * - N5
      - Degeneration roughly halves the PMOS output conductance, the only loss at nodes 2 and 3,
        which raises the noise at 85 C and the group delay at ff_cold.
      - blocks noise at 85 C and group delay at ff_cold
      - Degeneration only with the loss put back on purpose.
-     - Not built, as N2. Noise at 85 C is 448.5 uVrms (limit 450) and the group delay deviation
-       at most 2.98% (ff_hot), sign-off run of this release.
+     - Not built, as N2. Noise at 85 C is 446.1 uVrms (limit 450) and the group delay deviation
+       at most 3.88% (ss_cold), sign-off run of this release.

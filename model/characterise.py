@@ -2,6 +2,7 @@
 
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,9 @@ SURFACE_WINDOW = 0.2
 SURFACE_TERMS = [(i, j) for i in range(4) for j in range(4) if i + j <= 3]
 TONE_CYCLES, TONE_POINTS = 4, 512
 TONE_LIST = re.compile(r"^\s*foreach\s+tone\s+(.+)$", re.MULTILINE)
+# The block runs after the transistor run are independent, each one ngspice on one thread, so
+# this many run side by side
+SIDE_BY_SIDE = 3
 
 
 def complex_columns(path, count):
@@ -294,19 +298,26 @@ def characterise(folder, mode=0, blocks=None):
           f"at {transistor['tone_hz'] / 1e6:g} MHz", flush=True)
 
     couplings = netlist.couplings()
-    if blocks is None:
-        sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
-        blocks = [block_runs(folder / f"ota_{size:g}", size) for size in sizes]
+    with ThreadPoolExecutor(SIDE_BY_SIDE) as pool:
+        # the longest runs first
+        loop = pool.submit(loop_runs, folder / "loop", code, mode)
+        ladder = pool.submit(ladder_runs, folder / "ladder", code, mode)
+        node = pool.submit(node_runs, folder / "node", code, mode)
+        terminations = pool.submit(termination_runs, folder / "terminations")
+        if blocks is None:
+            sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
+            runs = [pool.submit(block_runs, folder / f"ota_{size:g}", size) for size in sizes]
+            blocks = [run.result() for run in runs]
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "code": code,
         "transistor": transistor,
         "blocks": blocks,
-        "node": node_runs(folder / "node", code, mode),
-        "ladder": ladder_runs(folder / "ladder", code, mode),
-        "loop": loop_runs(folder / "loop", code, mode),
-        "terminations": termination_runs(folder / "terminations"),
+        "node": node.result(),
+        "ladder": ladder.result(),
+        "loop": loop.result(),
+        "terminations": terminations.result(),
         "source_ohms": source_ohms(),
         "mismatch": {"coefficients": mismatch_coefficients(), "devices": devices()},
         "couplings": [coupling.__dict__ for coupling in couplings],

@@ -13,24 +13,29 @@ HEADER = ["row", "where", "value", "unit", "netlist"]
 TYPICAL = "tt"
 
 
+def settings(row):
+    """The row's `at` settings as lists of "key=value", one list per combination."""
+    keys = list(row.get("at", {}))
+    values = [value if isinstance(value, list) else [value] for value in row.get("at", {}).values()]
+    return [[f"{key}={value}" for key, value in zip(keys, combination)]
+            for combination in itertools.product(*values)]
+
+
 def places(row, names):
-    """Every place at which a row expects a figure, as values.csv names them."""
+    """Every place at which a row expects a figure, as values.csv names them: the corner, each
+    `at` setting, then the sample."""
     corners = row.get("corners", list(names))
     unknown = [corner for corner in corners if corner not in names]
     if unknown:
         raise RunError(f"row {row['name']}: unknown corner {', '.join(unknown)}")
-    if "samples" in row and "at" in row:
-        raise RunError(f"row {row['name']}: samples and at together are not supported")
+    samples = [[f"sample {number}"] for number in range(1, row["samples"] + 1)] if "samples" in row else [[]]
+    return [" ".join([corner, *setting, *sample])
+            for corner, setting, sample in itertools.product(corners, settings(row), samples)]
 
-    if "samples" in row:
-        return [f"{corner} sample {number}" for corner in corners
-                for number in range(1, row["samples"] + 1)]
-    if "at" in row:
-        if len(row["at"]) != 1:
-            raise RunError(f"row {row['name']}: at with more than one key is not supported")
-        ((key, settings),) = row["at"].items()
-        return [f"{corner} {key}={setting}" for corner, setting in itertools.product(corners, settings)]
-    return list(corners)
+
+def mode(row):
+    """The mode that a row judges: 0 unless its `at` sets another."""
+    return int(row.get("at", {}).get("mode", 0))
 
 
 def read_values(path, config):
@@ -119,8 +124,9 @@ def summary(row, figures, corners, bench_ran):
     # Typical is the tt corner at its own temperature, or the worst tt sample
     temperature = corners.get(TYPICAL, {}).get("temp")
     typical = [value for place, value in figures.items()
-               if place in (TYPICAL, f"{TYPICAL} temp={temperature}")
-               or place.startswith(f"{TYPICAL} sample ")]
+               if place.split()[0] == TYPICAL
+               and not any(word.startswith("temp=") and word != f"temp={temperature}"
+                           for word in place.split())]
     typical_text = number(min(typical, key=lambda value: margin(row, value))) if typical else ""
 
     status = "met" if outside == 0 else f"missed, {outside} of {len(figures)} outside"
@@ -137,24 +143,60 @@ def source(row):
     return "transistors"
 
 
+def mode1_text(row, cells):
+    """The mode-1 column: the limit, the span, the worst place and the status of a mode-1 row."""
+    if not cells["min"]:
+        return cells["status"]
+    span = cells["min"] if cells["min"] == cells["max"] else f"{cells['min']} to {cells['max']}"
+    return f"{limit_text(row)}: {span}, worst {cells['worst']}, {cells['status']}"
+
+
 def render(config, values, run, label):
     corners = {corner["name"]: corner for corner in config["corners"]}
     lines = [generated_line("datasheet_table.py", run, label), "",
              f".. list-table:: Performance, {caption(run, label)}",
              "   :header-rows: 1",
-             "   :widths: 30 11 6 8 8 8 10 10 9", "",
+             "   :widths: 24 9 5 7 7 7 9 9 7 16", "",
              "   * - row", "     - limit", "     - unit", "     - min", "     - typical (tt)",
-             "     - max", "     - worst at", "     - status", "     - from"]
+             "     - max", "     - worst at", "     - status", "     - from",
+             "     - mode 1: limit, span, worst, status"]
 
+    def cells_of(row):
+        bench_ran = (Path(run) / "spec" / row["figure"].split(".")[0]).is_dir()
+        return summary(row, values.get(row["name"], {}), corners, bench_ran)
+
+    # Mode-0 rows, each with the mode-1 row of the same name and _mode1 beside it
+    by_name = {row["name"]: row for row in config["rows"]}
+    paired = set()
     sampled = []
     for row in config["rows"]:
-        bench_ran = (Path(run) / "spec" / row["figure"].split(".")[0]).is_dir()
-        cells = summary(row, values.get(row["name"], {}), corners, bench_ran)
+        if mode(row) != 0:
+            continue
+        cells = cells_of(row)
         name = f"{row.get('about', row['name'])} (``{row['name']}``"
         name += ", project row)" if row["project"] else ")"
         lines += [f"   * - {name}", f"     - {limit_text(row)}", f"     - {row['unit']}"]
         lines += [f"     - {cells[key]}".rstrip() for key in ("min", "typical", "max", "worst", "status")]
         lines.append(f"     - {source(row)}")
+        partner = by_name.get(f"{row['name']}_mode1")
+        if partner is not None:
+            paired.add(partner["name"])
+            lines.append(f"     - {mode1_text(partner, cells_of(partner))} (``{partner['name']}``)")
+        elif row["figure"].startswith("modechange."):
+            lines.append("     - the row changes the mode both ways")
+        else:
+            lines.append("     - no row in mode 1")
+        for judged in (row, partner):
+            if judged is not None and "samples" in judged:
+                sampled.append(judged["samples"])
+
+    # Mode-1 rows without a mode-0 row of their own name
+    for row in config["rows"]:
+        if mode(row) == 0 or row["name"] in paired:
+            continue
+        lines += [f"   * - {row.get('about', row['name'])} (``{row['name']}``, project row)"]
+        lines += ["     -"] * 8
+        lines.append(f"     - {mode1_text(row, cells_of(row))}")
         if "samples" in row:
             sampled.append(row["samples"])
 
@@ -163,7 +205,10 @@ def render(config, values, run, label):
         lines += ["", f"A row over mismatch samples ({counts} fixed-seed samples at each of its corners) "
                   "gives its min and max over every sample, and its worst tt sample as typical. "
                   "A stretch row gates nothing. The model's figures take their parameters from "
-                  "block runs at the same corner, on the same netlists as the transistors."]
+                  "block runs at the same corner, on the same netlists as the transistors. The "
+                  "mode-1 column gives the project's row of the second cutoff (mode = 1) beside "
+                  "the row of the same figure in mode 0; a mode-1 row is judged only where its "
+                  "limit names it, and its worst place carries mode=1."]
     return "\n".join(lines) + "\n"
 
 

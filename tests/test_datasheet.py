@@ -53,8 +53,9 @@ def test_config_rows_and_project_rows():
     config = read_config(CONFIG)
     assert [corner["name"] for corner in config["corners"]] == ["tt", "ss_cold", "ss_hot"]
     assert [row["name"] for row in config["rows"]] == ["f3db", "hd3_stretch", "hd2", "noise",
-                                                       "model_hd3", "out_dc"]
-    assert [row["project"] for row in config["rows"]] == [False] * 5 + [True]
+                                                       "model_hd3", "out_dc", "hd2_mode1",
+                                                       "noise_mode1", "mode_change"]
+    assert [row["project"] for row in config["rows"]] == [False] * 5 + [True] * 4
 
 
 def test_places_of_rows():
@@ -64,6 +65,15 @@ def test_places_of_rows():
     assert datasheet_table.places(rows["hd2"], corners) == [
         "tt sample 1", "tt sample 2", "ss_cold sample 1", "ss_cold sample 2"]
     assert datasheet_table.places(rows["noise"], corners) == ["tt temp=27", "tt temp=85"]
+    assert datasheet_table.places(rows["hd2_mode1"], corners) == [
+        "ss_cold mode=1 sample 1", "ss_cold mode=1 sample 2"]
+    assert datasheet_table.places(rows["noise_mode1"], corners) == [
+        "tt mode=1 temp=27", "tt mode=1 temp=85"]
+
+
+def test_mode_of_rows():
+    rows = {row["name"]: row for row in read_config(CONFIG)["rows"]}
+    assert [datasheet_table.mode(rows[name]) for name in ("hd2", "hd2_mode1", "noise_mode1")] == [0, 1, 1]
 
 
 # Figures of each row
@@ -126,6 +136,23 @@ def test_rendered_table(run):
     assert "   * - output DC common mode from vcm (``out_dc``, project row)" in lines
     assert text.count("not measured in this run") == 1
     assert not any(line.endswith(" ") for line in lines)
+
+
+def test_mode1_column(run):
+    """A mode-1 row stands beside the mode-0 row of its figure, and has no row of its own."""
+    config = read_config(CONFIG)
+    text = datasheet_table.render(config, datasheet_table.read_values(run / "spec" / "values.csv", config),
+                                  run, "case run")
+    lines = text.splitlines()
+    hd2 = lines.index("   * - HD2, worst of the mismatch samples (``hd2``)")
+    assert lines[hd2 + 9] == ("     - at most -45: -49.04 to -41.9, worst ss_cold mode=1 sample 1, "
+                              "missed, 1 of 2 outside (``hd2_mode1``)")
+    assert lines[lines.index("   * - output noise (``noise``)") + 9] == ("     - at most 595.3: 537.5 to 591.9, worst tt mode=1 "
+                                             "temp=85, met (``noise_mode1``)")
+    assert "   * - HD2 in mode 1 (``hd2_mode1``, project row)" not in lines
+    change = lines.index("   * - settling after the mode changes (``mode_change``, project row)")
+    assert lines[change + 9] == "     - the row changes the mode both ways"
+    assert lines[lines.index("   * - -3 dB frequency after trim (``f3db``)") + 9] == "     - no row in mode 1"
 
 
 # Inputs that must fail

@@ -381,13 +381,13 @@ def test_cmloop_refuses_a_missing_or_bad_code(tmp_path, capsys, code):
 
 def modechange_record(folder, settle_up, settle_down, end_offset=0.0):
     """Write a modechange.dat whose output common mode leaves vcm by 100 mV at each edge."""
-    time = np.linspace(0, 5e-6, 10001)
-    step = ((time > 1e-6) & (time < 3e-6)).astype(float)
+    time = np.linspace(0, 2.9e-6, 5801)
+    step = ((time > 0.5e-6) & (time < 1.7e-6)).astype(float)
     output = np.full_like(time, 0.9)
-    for edge, settle_time in ((1e-6, settle_up), (3e-6, settle_down)):
+    for edge, settle_time in ((0.5e-6, settle_up), (1.7e-6, settle_down)):
         kick = (time >= edge) & (time < edge + settle_time)
         output[kick] += 0.1
-    output[time > 4.9e-6] += end_offset
+    output[time > 2.8e-6] += end_offset
     inner = np.column_stack([output] * 3)
     columns = [time, output, *inner.T, np.full_like(time, 0.9), step]
     np.savetxt(folder / "modechange.dat", np.column_stack(columns))

@@ -70,6 +70,8 @@ foreach node 1 2 3 4
   let d3 = i(vh3p) - i(vh3n)
   let d4 = i(vh4p) - i(vh4n)
   wrdata held{$node}.dat d1 d2 d3 d4
+  * drop the written plot, since the two ladders' vectors of eight AC runs take gigabytes
+  destroy all
   alter vh{$node}p acmag = 0
   alter vh{$node}n acmag = 0
 end
@@ -91,6 +93,7 @@ foreach node 1 2 3 4
   let b3 = (v(b3p) + v(b3n)) / 2
   let b4 = (v(b4p) + v(b4n)) / 2
   wrdata bare{$node}.dat b1 b2 b3 b4
+  destroy all
   alter i{$node}p acmag = 0
   alter i{$node}n acmag = 0
   alter ib{$node}p acmag = 0

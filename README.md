@@ -5,22 +5,26 @@ with a 40 MHz cutoff, built from fully balanced pseudo-differential OTAs whose e
 an inherent common-mode detector, so that one mechanism gives both common-mode feedforward (CMFF)
 and common-mode feedback (CMFB). It takes a differential input from a 100 ohm source, drives
 300 fF per output side, runs from one 1.62 to 1.98 V supply at -40 to 85 C, and is tuned by a
-static 3-bit capacitor trim code. The circuits are hand-written SPICE on the SKY130 kit's devices.
+static 3-bit capacitor trim code. A static mode pin selects a second, faster cutoff, f2 = 70 MHz,
+with the same trim pins. The circuits are hand-written SPICE on the SKY130 kit's devices.
 
 This release has its node cell drawn in Magic from the kit's device generators and extracted:
 all four node cells of the filter simulate the extracted netlist, while the common-mode stages,
 the CMFF-only OTAs, the terminations and the bias stay schematic. Each node has a linear
 common-mode admittance: the capacitor bank's plates return to a point q that a small stage
 drives against the node's sensed common mode. With it the filter meets every row of the
-specification at all five corners, the HD2 and HD3 rows over the 16 fixed-seed mismatch samples
-as well; the stretch row of HD3 is missed at ss_hot (-44.6 dBc against -45). A Python model, with parameters
+specification at all five corners in mode 0, the HD2 and HD3 rows over the 16 fixed-seed mismatch
+samples as well; the stretch row of HD3 is missed at ss_hot (-44.6 dBc against -45). In mode 1
+the project's rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode
+change are met, and its group delay and its HD2 over the samples at ss_cold are not (see
+Results). A Python model, with parameters
 from block runs at the same corner, agrees with the transistors' HD3 at tt within the
 specification's 3 dB and runs the long records that CI cannot. The datasheet is
 `doc/datasheet.rst`. What is not met or not built yet is listed in `signoff/pending`, which CI
 prints.
 
-The filter has no synthesised logic: the trim code is a static pin, decoded by each capacitor
-bank's own transistor gates, so there is no logic testbench, logic flow or logic fault.
+The filter has no synthesised logic: the trim code and the mode are static pins, decoded by each
+capacitor bank's own transistor gates, so there is no logic testbench, logic flow or logic fault.
 
 ## Block diagram
 
@@ -32,8 +36,8 @@ bank's own transistor gates, so there is no logic testbench, logic flow or logic
                       ota_node       ota_node       ota_node       ota_node
                                                                            
    ota_node (cells/ota_node.spice) = ota_full reading the node, with its CMFB outputs on the
-                                     node, + capbank (trimmed MIM pair, code t2 t1 t0); the
-                                     drawn cell (layout/ota_node.tcl), extracted in the filter
+                                     node, + capbank (trimmed MIM pair, code t2 t1 t0, mode);
+                                     the drawn cell (layout/ota_node.tcl), extracted in the filter
    cmamp    (cells/cmamp.spice)    = one a node: senses the node's common mode at m and drives
                                      the bank's return q, a linear common-mode admittance
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
@@ -41,8 +45,11 @@ bank's own transistor gates, so there is no logic testbench, logic flow or logic
                                      cmc -> CMFB sources against fixed sinks
    ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
    capbank  (cells/capbank.spice)  = base MIM + seven geometric MIM units behind low-threshold
-                                     transmission gates, 3-bit code decoded to a thermometer;
-                                     bottom plates return to q, a 150 fF sensing pair to m
+                                     transmission gates (mode 0), a mode-0 share of the base
+                                     behind its own gate, seven mode-1 units behind NMOS
+                                     bottom-plate switches; 3-bit code decoded to a thermometer
+                                     and gated by the mode; bottom plates return to q, a 150 fF
+                                     sensing pair to m
    bias     (cells/bias.spice)     = beta-multiplier on res_high_po, start-up leg, driver replica
                                      whose gate is vcm; a Vgs/R reference with its own start-up
                                      leg for the cmamp stages, their cascode and load bias
@@ -52,8 +59,8 @@ bank's own transistor gates, so there is no logic testbench, logic flow or logic
                                      common-mode conductance at node 1
 ```
 
-Every node has the same capacitance, 2.03 pF per side at code 3 on the extracted cell
-(`benches/blocks/node_cap.sp`), of which 0.66 pF is untrimmed (the node cell's extracted wiring,
+Every node has the same capacitance, 2.03 pF per side at code 3 in mode 0 and 1.35 pF in mode 1
+on the extracted cell (`benches/blocks/node_cap.sp` at tt, 2026-12-26 00:17 UTC), of which 0.71 pF is untrimmed (the node cell's extracted wiring,
 the readers' gates, the writers' drains, the load at node 4) and equalised with MIM top-ups at
 nodes 1 to 3. The couplings follow the element values of the equally
 terminated ladder. The full OTA of each node is 1.35 unit OTAs (409 uS at tt); the unit's gm
@@ -61,42 +68,51 @@ follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-The figures are from the run `signoff run signoff/bessel.toml` of this release (the run that CI
-makes), with the four node cells extracted (capacitance only, Magic) and the rest schematic (kit
-transistors with junction areas and estimated wire loads for the routing between the cells), at
-the best trim code of each corner. signoff prints them as "on the schematic", because the
-common-mode stages, the CMFF OTAs and the bias have no layout. The column "before the stages" is
-the sign-off run of the release before this one, with the node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C; ss_hot
-1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R and C.
+The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-2246
+(2026-12-25 22:46 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
+schematic (kit transistors with junction areas and estimated wire loads for the routing between
+the cells), at the best trim code of each corner in each mode. signoff prints them as "on the
+schematic", because the common-mode stages, the CMFF OTAs and the bias have no layout. The column
+"before the mode" is the sign-off run of the release before this one (signoff-bessel-1522), with
+its node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C;
+ss_hot 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R
+and C. The mode-1 rows are the project's own: the specification's rows with f2 = 70 MHz in place
+of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40 MHz)).
 
-| row | limit | tt | worst corner, extracted cells | before the stages, worst | status |
-|---|---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.03 MHz (code 4) | 38.82 MHz at ss_hot (code 1), 40.86 at ss_cold (code 1) | 38.92 to 40.97 MHz | met |
-| group delay deviation, 1 to 40 MHz | at most 6 % | 0.75 % | 2.98 % at ff_hot | 2.98 % | met |
-| HD3, 10 MHz, 300 mVpp out | at most -40 dBc | -49.8 dBc | -44.6 dBc at ss_hot | -41.5 dBc | met |
-| HD3 stretch | at most -45 dBc | -49.8 dBc | -44.6 dBc at ss_hot, -45.3 at ss_cold | -41.5 dBc | stretch, missed at ss_hot |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -55.7 dBc | -47.9 dBc at ss_cold (sample 15) | -33.1 dBc | met |
-| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -48.0 dBc | -41.1 dBc at ss_cold (sample 12) | -35.5 dBc | met |
-| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.5 mV | 14.9 mV at ff_hot (sample 12) | 19.4 mV | met |
-| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.9 deg | 52.8 deg at ff_cold (node 2, code 7) | 63.2 deg | met |
-| output noise, 1 kHz to 100 MHz | at most 450 uVrms | 416.5 (27 C), 448.5 (85 C) | tt only | 416.6, 448.6 | met |
-| supply current | at most 6 mA | 5.88 mA | tt only | 5.54 mA | met |
-| start-up settle | at most 1 us | 0.52 us | 0.64 us at ss_hot | 0.65 us | met |
-| function: 160 MHz against 10 MHz | at most -30 dB | -39.3 dB | -36.3 dB at ss_cold | -36.1 dB | met |
-| model HD3 against transistors (model) | within 3 dB | 0.59 dB (-50.39 against -49.79 dBc) | tt only | 1.03 dB | met |
-| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.3 dB | tt only | 51.4 dB | stretch, met |
+| row | limit | tt | worst corner, mode 0 | before the mode, worst | mode 0 | mode 1: limit, worst | mode 1 |
+|---|---|---|---|---|---|---|---|
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 38.90 MHz (code 4) | 38.22 MHz at ss_cold (code 2), 39.74 at ff_cold (code 7) | 38.82 to 40.86 MHz | met | 65.8 to 74.2 MHz: 66.90 at tt (code 4) to 71.61 at ff_hot (code 6) | met |
+| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.88 % at ss_cold | 2.98 % | met | at most 6 %: 13.0 % at ff_hot, 11.4 % at ss_hot, 7.7 % at tt | missed, pending |
+| HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -50.0 dBc | -44.6 dBc at ss_hot | -44.6 dBc | met | at most -40 dBc: -40.6 dBc at ss_cold | met |
+| HD3 stretch | at most -45 dBc | -50.0 dBc | -44.6 dBc at ss_hot | -44.6 dBc | stretch, missed at ss_hot | no row | |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -54.4 dBc | -45.4 dBc at ss_cold (sample 10) | -47.9 dBc | met | at most -45 dBc at ss_cold and ff_cold: -41.9 dBc at ss_cold (sample 10) | missed, pending |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -47.3 dBc | -41.1 dBc at ss_cold (sample 12) | -41.1 dBc | met | no row | |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.8 mV | 15.2 mV at ss_cold (sample 9) | 14.9 mV | met | no row | |
+| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.1 deg | 51.5 deg at ff_cold | 52.8 deg | met | at least 50 deg: 55.4 deg at ff_cold | met |
+| output noise, 1 kHz to 2.5 times the cutoff | at most 450 uVrms | 415.1 (27 C), 446.1 (85 C) | tt only | 416.5, 448.5 | met | at most 595.3 uVrms: 538.1 (27 C), 592.4 (85 C) | met |
+| supply current | at most 6 mA | 5.88 mA | tt only | 5.88 mA | met | at most 6 mA: 5.88 mA | met |
+| start-up settle | at most 1 us | 0.51 us | 0.64 us at ss_hot | 0.64 us | met | no row | |
+| function: 160 MHz against 10 MHz | at most -30 dB | -39.1 dB | -37.1 dB at ss_cold | -36.3 dB | met | no row | |
+| model HD3 against transistors (model) | within 3 dB | 0.02 dB (-50.01 against -49.99 dBc) | tt only | 0.59 dB | met | 3 dB, stretch: 2.11 dB (-47.78 against -45.67 dBc) | stretch, met |
+| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.1 dB | tt only | 53.3 dB | stretch, met | no row | |
+| mode change: output common mode back within 30 mV of vcm, both edges, tone running (project row) | at most 1 us | 0.010 us | 0.012 us at ff_hot | | | the row changes the mode | met |
 
-Worst of 16 per corner for the two mismatch rows, same run: HD2 -55.7 (tt), -47.9 (ss_cold),
--51.2 (ss_hot), -56.1 (ff_cold), -59.3 dBc (ff_hot); HD3 -48.0, -41.1, -43.7, -48.6 and -50.6
-dBc. The common-mode phase margin is the worst of every loop at every node, the detector's
-integrating loop and the new stage's loop; the stages' own loops keep 75 degrees or more. The
-inner nodes' DC common mode stays within 31.1 mV of vcm over the samples (ss_cold), against a
-plan target of 20 mV that is no row. The untrimmed -3 dB frequency (code 3) spans 30.7 MHz
-(ss_hot) to 65.8 MHz (ff_cold), same run. The noise at 85 C is met with 0.3% to spare, because
-the trim map was lifted 1.5% to centre the corners on 40 MHz and tt then trims to code 3 at 85
-C. The planted fault that removes the bias start-up leg fails the startup row, as it must (same
-run). The design notes give the attempts that led to the stages (Common-mode admittance at
-every node).
+Worst of 16 per corner for the two mismatch rows of mode 0, same run: HD2 -54.4 (tt), -45.4
+(ss_cold), -54.1 (ss_hot), -52.1 (ff_cold), -60.9 dBc (ff_hot); HD3 -47.3, -41.1, -43.7, -48.0
+and -49.8 dBc. HD2 at ss_cold keeps 0.4 dB. The common-mode phase margin is the worst of every
+loop at every node, the detector's integrating loop and the common-mode stage's loop. The inner
+nodes' DC common mode stays within 25.4 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
+that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) to 64.4 MHz
+(ff_cold) in mode 0 and 50.4 to 140.5 MHz in mode 1, same run. The noise at 85 C keeps 0.9% in
+mode 0 and 0.5% in mode 1. The mode-1 trim map is wider than mode 0's, since near 70 MHz the
+cutoff goes as C^-1.6 from the OTAs' excess phase: one code moves it by 15 to 21%, and ff_cold
+takes the end code 7 at 67.6 MHz without the half step to spare that the design asked for
+(listed in `signoff/pending`). The planted faults all fail their rows, as they must (same run):
+the bias without its start-up leg fails startup, the CMFF OTA's detector at the drivers' width
+fails the nominal HD3 and the model's rows, and the base share gate's NMOS on the mode line in
+place of mode_b fails the mode-1 cutoff. The design notes give the analysis of the second cutoff
+and its attempts (Second cutoff), and the attempts that led to the common-mode stages
+(Common-mode admittance at every node).
 
 ### Drawn node cell
 
@@ -126,9 +142,11 @@ surface, output noise), each node's admittance and closed-loop common-mode imped
 common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
 (eq. 13), the CMFB deterioration with A at 2f (eq. 22 to 24), the mixing of node common mode into
 the readers, both mismatch paths of HD2 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and
-28) to a nodal state-space ladder. At tt its HD3 is -50.39 dBc against -49.79 dBc on the transistors
-(0.59 dB, limit 3 dB), its noise 409.4 uVrms against the noise bench's 416.5, and its dynamic range
-at 1% THD 53.3 dB (stretch row, at least 48), all from the sign-off run of this release. It reads
+28) to a nodal state-space ladder. At tt its HD3 is -50.01 dBc against -49.99 dBc on the transistors
+(0.02 dB, limit 3 dB), its noise 407.9 uVrms against the noise bench's 415.1, and its dynamic range
+at 1% THD 53.1 dB (stretch row, at least 48), all from the sign-off run of this release. It runs
+mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.78 dBc against
+-45.67 dBc on the transistors (2.11 dB, a stretch row of the project with the same 3 dB). It reads
 the common-mode stages in place, from the ladder's common-mode impedances with them and without
 them. At ss_cold, where no row judges it, it is 9.7 dB optimistic, where its three parts partly
 cancel (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
@@ -137,9 +155,11 @@ known cubic and the mobility law give their known HD3, and a missing, garbled or
 parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
-(`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-9.1 dBc at
-ss_cold, 3 of 5 corners outside) and the model's row (model and transistors 21.5 dB apart at
-tt), whole sign-off run of this release.
+(`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-14.5 dBc at
+ff_cold, 3 of 5 corners outside) and the model's row (model and transistors 20.3 dB apart at
+tt), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
+mode_b (`tests/faults/mode_gate_polarity.patch`), fails the mode-1 cutoff row (39.1 MHz at
+ss_hot, 2 of 5 corners outside), whole sign-off run of this release.
 
 `doc/design_notes.rst` gives each design and layout failure with its cause and fix, the changes
 from the plan, the attempts on HD2 with their figures, the common-mode admittance loop that met
@@ -158,17 +178,12 @@ Magic, netgen and KLayout, which it runs on the layout. There are two configurat
 
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`. This release's
-verdicts are SIGNOFF PASS for the filter and SIGNOFF PASS for the node cell. The pending list
-still holds the project's own items: the group delay at three crossing corners, which no row of
-`signoff run` judges, a listed miss among the unit tests, and the second cutoff with its planted
-fault, which are not built. A two-mode bank for a 70 MHz second cutoff was drawn and run through
-the sign-off benches, but its mode-0 share switch cost mode 0 about 2 dB of HD3 at ss_cold and broke the HD2 and HD3
-rows over the samples there, so it was not taken; the design notes give the analysis of the
-OTAs' excess phase that set f2, the trial's figures and its attempts (Second cutoff). CI (`.ci/run`) took 1,744 s (29
-minutes) on 8 cores for this release, most of it in the hd bench's 85 transient runs (16 samples
-and the nominal die at five corners). The trim searches set the trim pins with alter rather than
-a parameter and a reset, which parsed the netlist again for every code, and the transient benches
-use the KLU solver; both leave every figure as it was.
+verdicts are SIGNOFF OPEN for the filter, whose two missed rows are mode 1's (group delay and
+HD2 over the samples at ss_cold) and stand in the pending list with their figures, and SIGNOFF
+PASS for the node cell. Every row of mode 0, the specification's rows, is met. The pending list
+also holds the project's own items: the group delay at three crossing corners, which no row of
+`signoff run` judges, mode 1's trim map, whose end code leaves ff_cold less than half a step to
+spare, and a listed miss among the unit tests. CI_TIME_SENTENCE
 
 ## Use
 
@@ -203,7 +218,7 @@ failures included. Run it again after a change to the cells. `JOBS=N` sets the c
 
 The model runs inside the sign-off run as the `model` bench. On its own:
 
-    signoff sim signoff/bessel.toml model --corner tt --out build/model   # about 8 minutes
+    signoff sim signoff/bessel.toml model --corner tt --out build/model   # about 5 minutes, both modes
     python3 -m model.bench --parameters build/model/spec/model/tt/params.json
     make sweeps JOBS=3   # the model bench at five corners, then the long records
 
@@ -213,7 +228,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-1522 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-2246 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
@@ -221,7 +236,8 @@ run signoff-bessel-1522 of this release. `tests/test_datasheet.py` tests the tab
 - `cells/` the blocks, one a file; `cells/capbank.spice` is generated by `scripts/capbank.py`
   (`make cells/capbank.spice`), which calibrates the units with ngspice runs; its header names
   the generator and its arguments.
-- `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass), `benches/blocks/` the
+- `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass, modechange), each in the
+  mode that the deck parameter `mode` sets (`benches/code.inc`), `benches/blocks/` the
   block benches, and `benches/crossings.toml`, the crossing corners for `signoff sim` (kept out of
   `signoff/`, so CI does not run it).
 - `layout/` the Magic Tcl scripts of the node cell (`ota_node.tcl`) and its two parts
@@ -241,6 +257,7 @@ run signoff-bessel-1522 of this release. `tests/test_datasheet.py` tests the tab
   OTAs (`tests/cases/cells.toml` lists their decks for `signoff sim`), and a check that the
   nodeloop bench repeats the filter's node networks and common-mode stages exactly; inputs in
   `tests/cases/`, the model's known answers (`tests/test_model.py`), and the planted faults (one
-  in the bias, one in the CMFF OTA's detector, one in the layout) in `tests/faults/`.
+  in the bias, one in the CMFF OTA's detector, two in the layout, of which one is the mode's) in
+  `tests/faults/`.
 - `doc/` design notes, with the generated crossings table, the design review table, the
   layout picture, and the datasheet with its generated plots and tables in `doc/datasheet/`.
