@@ -186,36 +186,43 @@ Input common mode
 
 Supply
    The supply's path to the output was read with a 1 V AC source in series with vdd and the
-   signal source silent, at the trimmed code at tt, over the 16 fixed-seed mismatch samples
-   (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, node cells extracted,
-   other blocks schematic). Gain from the supply to the output, best and worst sample:
+   signal source silent, at the trimmed code at tt in mode 0, over the 16 fixed-seed mismatch
+   samples (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, 2026-12-26 00:15
+   UTC, node cells extracted, other blocks schematic). Gain from the supply to the output, best
+   and worst sample:
 
    .. list-table::
       :header-rows: 1
-      :widths: 40 20 20 20
+      :widths: 28 18 18 18 18
 
       * - to
         - 1 MHz, dB
         - 10 MHz, dB
+        - release before the mode, 10 MHz, dB
         - release before the stages, 10 MHz, dB
       * - differential output
-        - -57.6 to -31.0
+        - -54.0 to -27.7
+        - -56.5 to -28.8
         - -53.4 to -32.9
         - -32.9 to -22.9
       * - output common mode
-        - -11.3 to -9.8
+        - -11.6 to -8.2
+        - -4.0 to -2.2
         - -4.6 to -2.7
         - +4.3 to +6.5
       * - vcm
-        - -27.9 to -27.3
+        - -27.9 to -27.4
+        - -28.8 to -28.6
         - -28.9 to -28.8
         - -25.9 to -25.2
 
-   Without mismatch the differential path is -103 dB at 1 MHz and -114 dB at 10 MHz, so the
-   differential figures are set by mismatch. The output common mode follows the supply at 10
-   MHz to within -2.7 dB; the admittance stages lowered it by about 9 dB there. The column of the release before the stages is the same bench on that
-   release (its node cells extracted), run for this comparison. No limit applies; a following
-   stage that rejects common mode sees the differential figures.
+   Without mismatch the differential path is -104 dB at 1 MHz and -85 dB at 10 MHz (the same
+   bench with ``--samples 0``, 2026-12-26 00:24 UTC; -103 and -114 dB in the release before the
+   mode), so the differential figures are set by mismatch. The output
+   common mode follows the supply at 10 MHz to within -2.2 dB; the admittance stages lowered it
+   by about 9 dB there. The columns of the earlier releases are the same bench on those releases
+   (their node cells extracted). No limit applies; a following stage that rejects common mode
+   sees the differential figures.
 
 Trim code
    Each code step adds about 9.5% to the capacitance of every node, so a higher code gives a
@@ -246,7 +253,7 @@ Performance
 
 The table gives each row of the specification and the project's own rows, with the minimum, the
 tt figure and the maximum over the five corners, the place of the worst figure and whether the
-row is met.
+row is met, all in mode 0, and in its last column the project's mode-1 row of the same figure.
 
 .. include:: datasheet/performance.rst
 
@@ -509,21 +516,26 @@ transistors, 2.11 dB apart (the project's stretch row, 3 dB), 534.7 uVrms of noi
 dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-2246
 (``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC), model bench at tt in each mode.
 
-``make sweeps`` runs the model bench at the five corners and then the model's long records: HD2
-and HD3 from 1 to 20 MHz at 300 mVpp and against amplitude at 10 MHz, two-tone IM3 with tones
-1 MHz apart, and the dynamic range. The table applies the specification's HD limits to every
-frequency of the records and lists each check, met or missed. HD2 there is the median, over
-4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare with the
-16-sample rows. The model bench at each corner (``make sweeps`` of this release) puts the
-model's HD3 within 0.6 dB of the transistors at tt, 1.2 dB at ss_hot, 0.1 dB at ff_cold and 2.5
-dB at ff_hot, and 9.7 dB optimistic at ss_cold, where its parts partly cancel (the design notes
-give the comparison), so read its records at ss_cold with that margin.
+``make sweeps`` runs the model bench at the five corners in both modes and then the model's
+long records: HD2 and HD3 at 300 mVpp from a fortieth of the cutoff to half of it (1 to 20 MHz in
+mode 0, 1.75 to 35 MHz in mode 1) and against amplitude at a quarter of the cutoff, two-tone IM3
+with tones one step apart, and the dynamic range. The table applies the specification's HD
+limits to every frequency of the records and lists each check, met or missed. HD2 there is the
+median, over 4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare
+with the 16-sample rows. The model bench at each corner (``make sweeps`` of this release,
+2026-12-26 00:12 UTC) puts the model's HD3 within 0.02 dB of the transistors at tt, 0.8 dB at
+ss_hot, 0.9 dB at ff_cold and 2.5 dB at ff_hot, and 5.5 dB optimistic at ss_cold, where its
+parts partly cancel (the design notes give the comparison), so read its records at ss_cold with
+that margin. In mode 1 it is within 1.7 to 2.8 dB at four corners and 9.2 dB optimistic at
+ss_cold.
 
-The specification's HD rows are at 10 MHz. Applied over 1 to 20 MHz, the model's records miss
-them towards 20 MHz: HD3 reaches -37.2 dBc at ss_cold, -39.0 at ss_hot and -39.1 dBc at
-ff_cold, and the worst-of-16 HD2 reaches -40.3 dBc at ss_cold and -44.5 dBc at ff_cold. Two-tone
-IM3 stays under -40 dBc (-42.7 dBc worst, ff_cold at 19 MHz), and the dynamic range at 1% THD is
-49.6 (ss_hot) to 55.4 dB (ff_cold).
+The specification's HD rows are at 10 MHz. Applied over 1 to 20 MHz, the model's records of mode
+0 miss them towards 20 MHz: HD3 reaches -37.0 dBc at ss_cold, -38.8 at ss_hot and -38.8 dBc at
+ff_cold, and the worst-of-16 HD2 reaches -40.0 dBc at ss_cold and -44.3 dBc at ff_cold.
+Two-tone IM3 stays under -40 dBc (-41.6 dBc worst, ff_cold at 19 MHz), and the dynamic range at
+1% THD is 49.4 (ss_hot) to 55.2 dB (ff_cold). In mode 1 the records reach further past the rows'
+tone: HD3 at 35 MHz is -27.2 dBc at ss_cold (-34.3 at tt), whose model is optimistic there, and
+the dynamic range at 17.5 MHz is 46.0 (ss_hot) to 51.8 dB (ff_cold).
 
 .. include:: datasheet/model_sweeps.rst
 
@@ -531,8 +543,13 @@ IM3 stays under -40 dBc (-42.7 dBc worst, ff_cold at 19 MHz), and the dynamic ra
    :width: 100%
 
    HD3 and HD2 (worst of 16 mismatch draws, dashed) against output amplitude at 10 MHz and
-   against frequency at 300 mVpp, from the model, ``make sweeps`` of this release. The model's
-   parameters come from the node cells extracted and the other blocks schematic.
+   against frequency at 300 mVpp, mode 0, from the model, ``make sweeps`` of this release. The
+   model's parameters come from the node cells extracted and the other blocks schematic.
+
+.. figure:: datasheet/model_harmonics_mode1.png
+   :width: 100%
+
+   The same in mode 1, at 17.5 MHz and from 1.75 to 35 MHz, ``make sweeps`` of this release.
 
 Regenerating the tables and plots
 ---------------------------------

@@ -320,7 +320,7 @@ Candidates not kept
 Analysis after the three attempts
    On the extracted cells the worst of 16 samples per corner was then -43.6 (tt), -33.1
    (ss_cold), -47.9 (ss_hot), -38.7 (ff_cold) and -53.0 dBc (ff_hot) for HD2, and HD3 worst of 16
-   reached -35.5 dBc at ss_cold (`Rows on the extracted cell`_). `Common-mode admittance at
+   reached -35.5 dBc at ss_cold (`Drawn node cell`_, Rows on the extracted cell). `Common-mode admittance at
    every node`_ closes both rows.
 
    HD2 in a reader is Vcm / (2 Vov), where Vcm is its input's common mode at f. At
@@ -473,7 +473,7 @@ Common-mode admittance at every node
 
 The release with the drawn node cell met every nominal row at the five corners, but not over
 the 16 fixed-seed samples: HD2 worst of 16 was -33.1 dBc at ss_cold, -38.7 at ff_cold and -43.6
-at tt, and HD3 -35.5 dBc at ss_cold (`Rows on the extracted cell`_). An ideal common-mode-only
+at tt, and HD3 -35.5 dBc at ss_cold (`Drawn node cell`_, Rows on the extracted cell). An ideal common-mode-only
 conductance of 0.6 mS a side at every node, AC only, in a bench copy of the hd deck, had given
 -46.1 dBc HD2 and -40.0 dBc HD3 over the ss_cold samples on that release, and nodes 2 and 3
 alone -37.2 dBc, so every node needs one.
@@ -730,7 +730,9 @@ The bank of this release
    NMOS 17.1 um on mode_b, both low threshold, 257 fF of MIM to q; the gate's own capacitance
    makes up the rest of the 554 fF), the units of mode 0 behind their own gates on a_k and those
    of mode 1 behind NMOS bottom-plate switches on b_k. The node cell is 11,980 um2 with 205
-   devices (DRC clean, LVS matched). Mode 0's figures move a little against the release before
+   devices; ``signoff run signoff/ota_node.toml`` of this release (2026-12-26 00:35 UTC) gives no
+   DRC violation, an LVS match of 205 devices and 16 ports, and the node cell's own common-mode
+   phase margin 50.9 degrees worst (ff_cold, mode 0), against 52.3 before the mode. Mode 0's figures move a little against the release before
    the mode (run signoff-bessel-1522), every row still met:
 
    ============================================ ================ ================
@@ -801,8 +803,16 @@ HD2 in mode 1
    those of mode 0 (node 2: 2.98 against 1.86 mV) and at twice the tone 1.6 to 3.5 times (node 3:
    6.04 against 2.11 mV), and nominal HD3 at ss_cold is 8 dB worse than mode 0's (-40.6 against
    -48.6 dBc). Twice the tone is 35 MHz in mode 1 against 20 MHz, where the common-mode stages
-   were sized; more common-mode admittance at 35 MHz is the likely mend, and was not tried. It
-   stays in ``signoff/pending``.
+   were sized; more common-mode admittance at 35 MHz is the likely mend.
+
+   Attempt 1: the common-mode stages 30% stronger, fingers 13, 17, 17 and 5 in place of 10, 13,
+   13 and 4 (``signoff sim signoff/bessel.toml hd --corner ss_cold --samples 16`` on a copy,
+   2026-12-26 00:24 UTC, node cells extracted). HD2 in mode 1 moved from -41.9 to -42.5 dBc
+   (3 of 16 outside), still 2.5 dB short; mode 0 gained 0.8 dB of HD2 (-46.2 dBc) and 0.5 dB of
+   HD3 over the samples (-41.6 dBc). It costs 0.10 mA (5.98 mA at tt, limit 6) and takes mode 0's
+   common-mode phase margin at ff_cold to 47.5 degrees, under the 50 of the row (node 2; mode
+   1 50.8), same copy, startup at tt and cmloop at ff_cold. It was not taken: it breaks a row of
+   mode 0 and does not meet the mode-1 row. No second or third attempt has been made; the row stays in ``signoff/pending``.
 
 Attempts at the group delay in mode 1
    From ``signoff sim signoff/bessel.toml ac --at mode=1`` on copies of the branch with the trial
@@ -832,6 +842,13 @@ Failures and fixes of the second cutoff
      counter in an analysis plot and ran mode 0 alone; it now loops with foreach. The zero bench
      read the supply from an AC plot, where it is 0 V, and left the mode line low; it now reads it
      after an operating point. Both were caught by the generator's count of printed lines.
+   - *Out of memory.* With the mode's cell, ``signoff run signoff/ota_node.toml`` lost its
+     nodeloop run at ss_hot to the kernel's out-of-memory kill (ngspice at 4.4 GB, five corners
+     side by side), and ``make sweeps`` lost the model's ladder runs the same way. Every AC plot
+     held every vector of the extracted cells. The trim search, the loop benches (cmloop,
+     nodeloop) and the model's ladder deck now drop each plot once its figures are read or
+     written; hd, cmloop and noise at tt read the same figures to the last digit, and an hd run
+     peaks at 0.94 GB against 1.3 GB, a nodeloop run at about 1.7 GB against 4.4 GB.
    - *Slow sign-off.* The extracted node cell with the mode has 7,137 circuit equations against
      4,795, and an hd run took 1.6 to 2 times as long; the first sign-off run with both modes took
      2,168 s for its rows alone (run signoff-bessel-2246) against 1,278 s before, which with the
@@ -1024,8 +1041,8 @@ Common-mode stages
    release), where the release before the stages gave 409.5 and 416.6.
 
 Agreement with the transistors
-   From the model bench at each corner (``make sweeps`` of this release, whose tt run gives the
-   same figures as the sign-off run), with the common-mode stages:
+   From the model bench at each corner (``make sweeps`` of the release before the mode, whose tt
+   run gives the same figures as its sign-off run), with the common-mode stages:
 
    ============================ ======= ======= ======= ======= =======
    figure                       tt      ss_cold ss_hot  ff_cold ff_hot
@@ -1061,6 +1078,27 @@ Agreement with the transistors
    at ss_cold as optimistic by that margin. The two things not tried before are still not
    tried: a dynamic measurement of the drain-modulation terms, which the model takes from the
    DC surface, and the block's measured cube in place of the mobility law's.
+
+Agreement with the transistors, with the mode
+   ``make sweeps`` of this release (2026-12-26 00:12 UTC) runs the model bench at each corner in
+   both modes, on the node cell with the mode:
+
+   ============================ ======= ======= ======= ======= =======
+   figure                       tt      ss_cold ss_hot  ff_cold ff_hot
+   ============================ ======= ======= ======= ======= =======
+   mode 0 HD3, model, dBc       -50.01  -54.08  -45.38  -50.94  -48.45
+   mode 0 HD3, transistor, dBc  -49.99  -48.60  -44.58  -51.82  -50.92
+   mode 0 HD3 error, dB         0.02    5.48    0.80    0.88    2.48
+   mode 1 HD3, model, dBc       -47.78  -49.78  -44.04  -48.73  -47.19
+   mode 1 HD3, transistor, dBc  -45.67  -40.56  -42.30  -45.95  -49.08
+   mode 1 HD3 error, dB         2.11    9.22    1.74    2.78    1.89
+   ============================ ======= ======= ======= ======= =======
+
+   The tone is a quarter of each mode's cutoff, 10 and 17.5 MHz. In mode 1 the model is
+   optimistic at four corners, by 9.2 dB at ss_cold, where the transistors' node common modes at
+   2f are 1.6 to 3.5 times mode 0's (`Second cutoff`_); the project's row ``model_hd3_mode1``
+   judges tt alone (2.11 dB against a stretch bar of 3 dB). Why the model misses the mode-1 rise
+   at ss_cold was not analysed.
 
 Second planted circuit fault
    ``tests/faults/detector_at_driver_width.patch`` gives the CMFF OTA's detector pair the drivers'

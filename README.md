@@ -118,18 +118,19 @@ and its attempts (Second cutoff), and the attempts that led to the common-mode s
 
 ![node cell layout](doc/ota_node_layout.png)
 
-The node cell (`ota_node`: the full OTA over its trimmed capacitor pair) is 77.0 by 137.8 um, 10,609
-um2, with the bank below and the OTA above; the bank returns every bottom plate to a metal4 q strap,
-and its sensing pair sits inside the bases with m on the centre line. Its drivers and detector, each
-side's PMOS load and mirror, and the feedback and CMFF devices are interdigitated in common-centroid
-rows between dummies, and the two sides are mirror images, so the extracted wiring of each p and n
-pair agreed within 1% on the first drawing. `signoff run signoff/ota_node.toml` of this release
-gives zero DRC errors in the kit's KLayout deck and Magic's rules, an LVS match (128 devices, 15
-ports), and the node cell's own common-mode phase margin, 52.3 deg worst (ff_cold) against 50 deg,
-every loop of each node cell with its common-mode stage, the node cell extracted and its neighbours
-schematic CMFF OTAs. The planted layout fault, two driver fingers wired to the other side's input,
-fails its LVS, as it must (same run). The picture is drawn by `scripts/layout_png.py` (`make
-doc/ota_node_layout.png`) from the GDS that `make layout` writes.
+The node cell (`ota_node`: the full OTA over its trimmed capacitor pair) is 79.4 by 150.9 um, 11,980
+um2, with the bank of both modes below and the OTA above; the bank returns every bottom plate to a
+metal4 q strap, directly, through the mode-0 share's transmission gate or through a mode-1 unit's
+bottom-plate switch, and its sensing pair sits inside the bases with m on the centre line. Its
+drivers and detector, each side's PMOS load and mirror, and the feedback and CMFF devices are
+interdigitated in common-centroid rows between dummies, and the two sides are mirror images.
+`signoff run signoff/ota_node.toml` of this release (2026-12-26 00:35 UTC) gives zero DRC errors in
+the kit's KLayout deck and Magic's rules, an LVS match (205 devices, 16 ports), and the node cell's
+own common-mode phase margin, 50.9 deg worst (ff_cold) against 50 deg, every loop of each node cell
+with its common-mode stage, the node cell extracted and its neighbours schematic CMFF OTAs, mode 0.
+The planted layout fault, two driver fingers wired to the other side's input, fails its LVS, as it
+must (same run). The picture is drawn by `scripts/layout_png.py` (`make doc/ota_node_layout.png`)
+from the GDS that `make layout` writes.
 
 ### Python model
 
@@ -183,7 +184,8 @@ HD2 over the samples at ss_cold) and stand in the pending list with their figure
 PASS for the node cell. Every row of mode 0, the specification's rows, is met. The pending list
 also holds the project's own items: the group delay at three crossing corners, which no row of
 `signoff run` judges, mode 1's trim map, whose end code leaves ff_cold less than half a step to
-spare, and a listed miss among the unit tests. CI_TIME_SENTENCE
+spare, and a listed miss among the unit tests. CI (`.ci/run`) prints the time that each part takes: the install, the bank generator, pytest,
+each `signoff run`, and within it signoff's own time for each check.
 
 ## Use
 
