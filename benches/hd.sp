@@ -29,10 +29,10 @@ alter @vsp[sin] = sine
 let sine[5] = 180
 alter @vsn[sin] = sine
 
-* settle for 0.8 us, then keep eight periods; a 0.4 ns step reads HD2 and HD3 within 0.01 dB
-* of a 0.2 ns step
+* settle for 0.8 us, then keep eight periods; a 0.6 ns step reads HD2 within 0.01 dB and HD3
+* within 0.03 dB of a 0.4 ns step in both modes, and 0.4 ns within 0.01 dB of 0.2 ns in mode 0
 let tstop = 0.8e-6 + 8 / tone
-tran 0.4n $&tstop 0.79u 0.4n
+tran 0.6n $&tstop 0.79u 0.6n
 let out = v(outp) - v(outn)
 let cm1 = (v(xdut.x1p) + v(xdut.x1n)) / 2
 let cm2 = (v(xdut.x2p) + v(xdut.x2n)) / 2

@@ -137,6 +137,9 @@ Ibq4 0 d4 0
 
 .include $ROOT/benches/trim.inc
 
+* KLU solves the same equations as the default solver, faster on the extracted cells
+.options klu
+
 .control
 * record the trimmed code for the post script
 echo $&best > code.txt

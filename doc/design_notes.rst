@@ -858,16 +858,27 @@ Failures and fixes of the second cutoff
      digits). The hd bench sets its sources' sine with alter in place of a reset, and steps its
      transient by at most 0.4 ns in place of 0.2 ns, which halves its run: at ss_cold sample 2 it
      reads HD2 and HD3 within 0.01 dB and the output DC common mode within 0.001 mV of the 0.2 ns
-     step (hand runs of the sign-off decks, 2026-12-25 22:37 UTC). A 0.8 ns step would have saved
-     another third but read HD3 0.03 to 0.04 dB lower in both modes (ss_cold sample 10), and was
-     not taken; settling for 0.4 us in place of 0.8 us moved the inner nodes' DC common mode by
-     0.6 mV, and was not taken either. The mode-change bench changes the mode at 0.5 and 1.7 us
-     and stops at 2.9 us, each edge with 1.2 us to settle in, in place of 1, 3 and 5 us. The model
-     bench runs its block decks after the transistor run three side by side, each ngspice on one
-     thread, and its mode-1 row stands first among the project's rows, since signoff starts runs
-     in the order of the rows: the model at tt in both modes took 4 minutes 20 s against 8.5
-     minutes for each mode alone, with the same figures (``signoff sim signoff/bessel.toml model
-     --corner tt``, 2026-12-25 23:30 UTC).
+     step (hand runs of the sign-off decks, 2026-12-25 22:37 UTC). Settling for 0.4 us in place
+     of 0.8 us moved the inner nodes' DC common mode by 0.6 mV, and was not taken. The
+     mode-change bench changes the mode at 0.5 and 1.7 us and stops at 2.9 us, each edge with
+     1.2 us to settle in, in place of 1, 3 and 5 us. The model bench runs its block decks after
+     the transistor run three side by side, each ngspice on one thread, and its mode-1 row
+     stands first among the project's rows, since signoff starts runs in the order of the rows:
+     the model at tt in both modes took 4 minutes 20 s against 8.5 minutes for each mode alone,
+     with the same figures (``signoff sim signoff/bessel.toml model --corner tt``, 2026-12-25
+     23:30 UTC).
+   - *CI over 45 minutes.* With those changes ``.ci/run`` on a clean clone took 2,993 s
+     (2026-12-26 00:45 to 01:35 UTC): 2,194 s for the filter's rows, 534 s for its faults and
+     247 s for the node cell, every figure the same as run signoff-bessel-2246. The rows' runs
+     are bound by CPU, 16,750 core-seconds on eight cores, of which the hd runs take 11,495. The
+     hd bench now steps by at most 0.6 ns: at ss_cold sample 10 it reads HD2 within 0.01 dB and
+     HD3 within 0.02 dB of the 0.4 ns step in both modes (mode 0: -45.39 and -45.79 dBc against
+     -45.39 and -45.78; mode 1: -41.93 and -38.33 against -41.92 and -38.31), and a 0.8 ns step,
+     which read HD3 0.03 to 0.04 dB lower, was not taken. The loop benches (cmloop, nodeloop)
+     use KLU, which gives the same margins (56.0793 and 58.8651 degrees at tt, 50.8879 against
+     50.8878 at ff_cold) in about two thirds of the time. The mode-1 supply current and the mode
+     change follow the model's row at the head of the project's rows, so that no single run is
+     left alone at the end.
 
 Rows not met yet
 ----------------
