@@ -15,8 +15,9 @@ pair, and one common-mode admittance stage (``cmamp``) that drives the return of
 node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-2246
-(``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC), in which the four node cells were
+Unless a figure names another run, it is from the sign-off run signoff-bessel-0145
+(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 01:45 UTC), in
+which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
 Python model and say so.
@@ -181,7 +182,7 @@ Input common mode
 
    The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
    does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
-   the sign-off run signoff-bessel-2246. No limit applies to these figures. Drive the input
+   the sign-off run signoff-bessel-0145. No limit applies to these figures. Drive the input
    with its common mode at vcm; 50 mV away costs about 0.9 dB of gain and up to 2.0 dB of HD3.
 
 Supply
@@ -260,7 +261,7 @@ row is met, all in mode 0, and in its last column the project's mode-1 row of th
 Every row of the specification is met at the five corners in mode 0. HD2 over the 16 fixed-seed
 mismatch samples gives, worst sample at each corner, -54.4 (tt), -45.4 (ss_cold), -54.1
 (ss_hot), -52.1 (ff_cold) and -60.9 dBc (ff_hot), against -45 dBc, so ss_cold keeps 0.4 dB. The
-project's HD3 row over the same samples gives -47.3, -41.1, -43.7, -48.0 and -49.8 dBc, against
+project's HD3 row over the same samples gives -47.3, -41.1, -43.7, -48.1 and -49.8 dBc, against
 -40 dBc. The stretch row for HD3 is missed at ss_hot alone (-44.6 dBc against -45), and a
 stretch row gates nothing. The common-mode phase margin is the worst of every loop at every
 node, the detector's loop and the admittance stage's loop, and its worst, 51.5 degrees at
@@ -390,25 +391,25 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code,
-   mode 0. Sign-off run signoff-bessel-2246, node cells extracted, other blocks schematic.
+   mode 0. Sign-off run signoff-bessel-0145, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/response_mode1.png
    :width: 100%
 
-   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-2246, node cells extracted,
+   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-0145, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-2246, node cells
+   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-0145, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/trim_mode1.png
    :width: 100%
 
-   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-2246, node cells
+   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-0145, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -416,7 +417,7 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient, mode 0. Sign-off
-   run signoff-bessel-2246, node cells extracted, other blocks schematic.
+   run signoff-bessel-0145, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
@@ -506,15 +507,15 @@ Model
 The Python model (``model/``) takes its parameters from block runs at the same corner and applies
 the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
 ladder. Its bench, ``model``, also runs the hd testbench's transient and compares the two. At tt
-the model gives HD3 of -50.01 dBc against -49.99 dBc on the transistors, an error of 0.02 dB
+the model gives HD3 of -50.01 dBc against -50.00 dBc on the transistors, an error of 0.01 dB
 against the specification's 3 dB, and a dynamic range of 53.1 dB at 1% THD against its 407.9
 uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in place,
 from the ladder's common-mode impedances with the stages on their banks and off them: they add
 417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3 would be
--46.78 dBc. In mode 1 at tt it gives HD3 of -47.78 dBc at 17.5 MHz against -45.67 dBc on the
-transistors, 2.11 dB apart (the project's stretch row, 3 dB), 534.7 uVrms of noise and a
-dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-2246
-(``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC), model bench at tt in each mode.
+-46.78 dBc. In mode 1 at tt it gives HD3 of -47.78 dBc at 17.5 MHz against -45.68 dBc on the
+transistors, 2.10 dB apart (the project's stretch row, 3 dB), 534.7 uVrms of noise and a
+dynamic range of 49.6 dB. These figures are from the sign-off run signoff-bessel-0145, model
+bench at tt in each mode.
 
 ``make sweeps`` runs the model bench at the five corners in both modes and then the model's
 long records: HD2 and HD3 at 300 mVpp from a fortieth of the cutoff to half of it (1 to 20 MHz in

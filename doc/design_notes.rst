@@ -635,7 +635,8 @@ bank of this release is the second of two drawn versions. The first returned the
 the base to q through an NMOS switch and cost mode 0 about 2 dB of HD3 at ss_cold; the second puts
 that share behind a node-side transmission gate and gives mode 0 its rows back at every corner.
 Its sign-off run (``signoff run signoff/bessel.toml``, 2026-12-25 22:46 UTC, run
-signoff-bessel-2246, node cells extracted, other blocks schematic) meets every row of mode 0 and
+signoff-bessel-2246, node cells extracted, other blocks schematic; the figures below are from it
+unless they name another) meets every row of mode 0 and
 the mode-1 rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode change;
 mode 1 misses its group delay and its HD2 over the samples at ss_cold, which stand in
 ``signoff/pending`` with their figures.
@@ -771,7 +772,11 @@ The bank of this release
    (450 x sqrt(70 / 40)); the supply current at tt is 5.88 mA, as in mode 0, since the mode
    moves only capacitance. After the mode pin changes with a 10 MHz tone running at code 7, the
    output common mode is back within 30 mV of vcm in 8 to 12 ns at every corner. The model's HD3
-   in mode 1 at tt is 2.11 dB from the transistors' (stretch bar 3 dB).
+   in mode 1 at tt is 2.11 dB from the transistors' (stretch bar 3 dB). The release's CI run
+   (signoff-bessel-0145, 2026-12-26 01:45 UTC, with the hd step at 0.6 ns and KLU in the loop
+   benches, below) reads each row's worst figure within 0.025 dB of these, every HD figure above
+   -55 dBc within 0.03 dB, and every other figure the same to 0.01; the datasheet and the README
+   quote that run.
 
 The mode-1 trim map
    The cutoff of every code in mode 1, same run (MHz):
@@ -870,15 +875,18 @@ Failures and fixes of the second cutoff
    - *CI over 45 minutes.* With those changes ``.ci/run`` on a clean clone took 2,993 s
      (2026-12-26 00:45 to 01:35 UTC): 2,194 s for the filter's rows, 534 s for its faults and
      247 s for the node cell, every figure the same as run signoff-bessel-2246. The rows' runs
-     are bound by CPU, 16,750 core-seconds on eight cores, of which the hd runs take 11,495. The
+     are bound by CPU: their run times add up to 16,750 s on eight cores, 11,495 s of it in hd
+     runs. The
      hd bench now steps by at most 0.6 ns: at ss_cold sample 10 it reads HD2 within 0.01 dB and
-     HD3 within 0.02 dB of the 0.4 ns step in both modes (mode 0: -45.39 and -45.79 dBc against
+     HD3 within 0.021 dB of the 0.4 ns step in both modes (mode 0: -45.39 and -45.79 dBc against
      -45.39 and -45.78; mode 1: -41.93 and -38.33 against -41.92 and -38.31), and a 0.8 ns step,
      which read HD3 0.03 to 0.04 dB lower, was not taken. The loop benches (cmloop, nodeloop)
      use KLU, which gives the same margins (56.0793 and 58.8651 degrees at tt, 50.8879 against
      50.8878 at ff_cold) in about two thirds of the time. The mode-1 supply current and the mode
      change follow the model's row at the head of the project's rows, so that no single run is
-     left alone at the end.
+     left alone at the end. ``.ci/run`` on a clean clone then took 2,115 s (2026-12-26 01:45
+     to 02:21 UTC, run signoff-bessel-0145): 1,440 s for the rows, 540 s for the faults and 117
+     s for the node cell.
 
 Rows not met yet
 ----------------
@@ -1108,7 +1116,8 @@ Agreement with the transistors, with the mode
    The tone is a quarter of each mode's cutoff, 10 and 17.5 MHz. In mode 1 the model is
    optimistic at four corners, by 9.2 dB at ss_cold, where the transistors' node common modes at
    2f are 1.6 to 3.5 times mode 0's (`Second cutoff`_); the project's row ``model_hd3_mode1``
-   judges tt alone (2.11 dB against a stretch bar of 3 dB). Why the model misses the mode-1 rise
+   judges tt alone (2.11 dB against a stretch bar of 3 dB). ``make sweeps`` ran the hd deck with
+   its 0.4 ns step; the release's 0.6 ns step reads the transistors' HD3 up to 0.025 dB lower. Why the model misses the mode-1 rise
    at ss_cold was not analysed.
 
 Second planted circuit fault
@@ -1118,9 +1127,9 @@ Second planted circuit fault
    range from 51.4 to 46.5 dB and its noise from 410 to 551 uVrms, while the transistor transient
    falls to -21.2 dBc with the output 160 mV below vcm. The model's block runs hold every output at
    vcm, so they do not see the nodes' DC collapse, and the model misses by 22.4 dB. Two
-   ``[[fault]]`` entries plant it. In the sign-off run of this release (signoff-bessel-2246), with
+   ``[[fault]]`` entries plant it. In the sign-off run of this release (signoff-bessel-0145), with
    the stages and the mode, the hd3 row fails at three of the five corners (-14.5 dBc worst, at
-   ff_cold), and the model's row by 20.3 dB.
+   ff_cold), and the model's row by 20.4 dB.
 
 Crossings
 ---------

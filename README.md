@@ -68,8 +68,8 @@ follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-2246
-(2026-12-25 22:46 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
+The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-0145
+(in `.ci/run` on a clean clone, 2026-12-26 01:45 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
 schematic (kit transistors with junction areas and estimated wire loads for the routing between
 the cells), at the best trim code of each corner in each mode. signoff prints them as "on the
 schematic", because the common-mode stages, the CMFF OTAs and the bias have no layout. The column
@@ -93,12 +93,12 @@ of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40
 | supply current | at most 6 mA | 5.88 mA | tt only | 5.88 mA | met | at most 6 mA: 5.88 mA | met |
 | start-up settle | at most 1 us | 0.51 us | 0.64 us at ss_hot | 0.64 us | met | no row | |
 | function: 160 MHz against 10 MHz | at most -30 dB | -39.1 dB | -37.1 dB at ss_cold | -36.3 dB | met | no row | |
-| model HD3 against transistors (model) | within 3 dB | 0.02 dB (-50.01 against -49.99 dBc) | tt only | 0.59 dB | met | 3 dB, stretch: 2.11 dB (-47.78 against -45.67 dBc) | stretch, met |
+| model HD3 against transistors (model) | within 3 dB | 0.01 dB (-50.01 against -50.00 dBc) | tt only | 0.59 dB | met | 3 dB, stretch: 2.10 dB (-47.78 against -45.68 dBc) | stretch, met |
 | dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.1 dB | tt only | 53.3 dB | stretch, met | no row | |
 | mode change: output common mode back within 30 mV of vcm, both edges, tone running (project row) | at most 1 us | 0.010 us | 0.012 us at ff_hot | | | the row changes the mode | met |
 
 Worst of 16 per corner for the two mismatch rows of mode 0, same run: HD2 -54.4 (tt), -45.4
-(ss_cold), -54.1 (ss_hot), -52.1 (ff_cold), -60.9 dBc (ff_hot); HD3 -47.3, -41.1, -43.7, -48.0
+(ss_cold), -54.1 (ss_hot), -52.1 (ff_cold), -60.9 dBc (ff_hot); HD3 -47.3, -41.1, -43.7, -48.1
 and -49.8 dBc. HD2 at ss_cold keeps 0.4 dB. The common-mode phase margin is the worst of every
 loop at every node, the detector's integrating loop and the common-mode stage's loop. The inner
 nodes' DC common mode stays within 25.4 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
@@ -143,11 +143,11 @@ surface, output noise), each node's admittance and closed-loop common-mode imped
 common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
 (eq. 13), the CMFB deterioration with A at 2f (eq. 22 to 24), the mixing of node common mode into
 the readers, both mismatch paths of HD2 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and
-28) to a nodal state-space ladder. At tt its HD3 is -50.01 dBc against -49.99 dBc on the transistors
-(0.02 dB, limit 3 dB), its noise 407.9 uVrms against the noise bench's 415.1, and its dynamic range
+28) to a nodal state-space ladder. At tt its HD3 is -50.01 dBc against -50.00 dBc on the transistors
+(0.01 dB, limit 3 dB), its noise 407.9 uVrms against the noise bench's 415.1, and its dynamic range
 at 1% THD 53.1 dB (stretch row, at least 48), all from the sign-off run of this release. It runs
 mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.78 dBc against
--45.67 dBc on the transistors (2.11 dB, a stretch row of the project with the same 3 dB). It reads
+-45.68 dBc on the transistors (2.10 dB, a stretch row of the project with the same 3 dB). It reads
 the common-mode stages in place, from the ladder's common-mode impedances with them and without
 them. At ss_cold, where no row judges it, it is 9.7 dB optimistic, where its three parts partly
 cancel (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
@@ -157,7 +157,7 @@ parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
 (`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-14.5 dBc at
-ff_cold, 3 of 5 corners outside) and the model's row (model and transistors 20.3 dB apart at
+ff_cold, 3 of 5 corners outside) and the model's row (model and transistors 20.4 dB apart at
 tt), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
 mode_b (`tests/faults/mode_gate_polarity.patch`), fails the mode-1 cutoff row (39.1 MHz at
 ss_hot, 2 of 5 corners outside), whole sign-off run of this release.
@@ -185,7 +185,12 @@ PASS for the node cell. Every row of mode 0, the specification's rows, is met. T
 also holds the project's own items: the group delay at three crossing corners, which no row of
 `signoff run` judges, mode 1's trim map, whose end code leaves ff_cold less than half a step to
 spare, and a listed miss among the unit tests. CI (`.ci/run`) prints the time that each part takes: the install, the bank generator, pytest,
-each `signoff run`, and within it signoff's own time for each check.
+each `signoff run`, and within it signoff's own time for each check. On a clean clone of this
+release, with an empty HOME and 8 cores, it took 2,115 s (35 minutes): 1,980 s for the filter
+(1,440 s of rows, 540 s of planted faults), 117 s for the node cell, 4 s of pytest and 10 s of
+install and bank check. Most of it is the hd bench's 122 transient runs: in mode 0 the nominal
+die and 16 samples at five corners, in mode 1 the nominal die at five corners and 16 samples at
+two.
 
 ## Use
 
@@ -209,7 +214,7 @@ about 50 s of CPU with `signoff sim`. You run them with `signoff sim`:
 
     make blocks                                       # every block bench at tt, in build/blocks
     signoff sim signoff/bessel.toml ota_op --corner ss_hot --out build/ota_op
-    make crossings                                    # outside CI, a few minutes on 2 cores
+    make crossings JOBS=6                             # outside CI, about an hour on six cores
 
 A block bench reads device quantities (`@m...[gm]`) of the schematic. If a block that it
 instantiates gets a layout, add `--schematic`. `make crossings` runs `scripts/crossings.py`, which
@@ -230,7 +235,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-2246 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-0145 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
