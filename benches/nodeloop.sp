@@ -149,8 +149,8 @@ alter vsp acmag = 0
 alter vsn acmag = 0
 
 set wr_singlescale
-* each injection's plot is dropped once written: the extracted cells' vectors of sixteen AC runs
-* held together took over 4 GB in one run
+* each injection's plot is dropped once written: the extracted cells' vectors of every AC run,
+* held together, took over 4 GB in one run
 foreach node 1 2 3 4
   * common-mode voltage injection
   alter vb{$node}p acmag = 1

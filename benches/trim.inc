@@ -41,12 +41,11 @@ let bestgain = gains[best]
 echo "trim: code $&best"
 echo $&trim_target > target.txt
 
-* set the best code, and keep it as the parameter for a later reset
+* set the best code on the trim pins
 let bit0 = best - 2 * floor(best / 2)
 let bit1 = floor(best / 2) - 2 * floor(best / 4)
 let bit2 = floor(best / 4)
 alter @et0[gain] = bit0
 alter @et1[gain] = bit1
 alter @et2[gain] = bit2
-alterparam code = $&best
 .endc

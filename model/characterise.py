@@ -285,12 +285,8 @@ def devices(cell="ota_cmff"):
     return found
 
 
-def characterise(folder, mode=0, blocks=None):
-    """Run every block of the model at this corner in `mode` and write its parameter file.
-
-    The CMFF OTAs have no mode pin, so `blocks`, the block runs of another mode at the same
-    corner, may stand in for their own runs.
-    """
+def characterise(folder, mode=0):
+    """Run every block of the model at this corner in `mode` and write its parameter file."""
     folder = Path(folder)
     transistor = transistor_run(folder / "transistor", mode)
     code = transistor["code"]
@@ -304,16 +300,14 @@ def characterise(folder, mode=0, blocks=None):
         ladder = pool.submit(ladder_runs, folder / "ladder", code, mode)
         node = pool.submit(node_runs, folder / "node", code, mode)
         terminations = pool.submit(termination_runs, folder / "terminations")
-        if blocks is None:
-            sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
-            runs = [pool.submit(block_runs, folder / f"ota_{size:g}", size) for size in sizes]
-            blocks = [run.result() for run in runs]
+        sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
+        blocks = [pool.submit(block_runs, folder / f"ota_{size:g}", size) for size in sizes]
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
         "code": code,
         "transistor": transistor,
-        "blocks": blocks,
+        "blocks": [block.result() for block in blocks],
         "node": node.result(),
         "ladder": ladder.result(),
         "loop": loop.result(),
