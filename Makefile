@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIG = signoff/bessel.toml
-CONFIGS = signoff/bessel.toml signoff/ota_node.toml
+CONFIGS = signoff/bessel.toml signoff/crossings.toml signoff/ota_node.toml
 LAYOUT = build/layout
 CELLS_DRAWN = capbank ota_full ota_node
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -17,6 +17,9 @@ CODES = range(8)
 # A running common-mode stage reference holds one input finger's Vgs on its resistor, 0.71 V at
 # tt and 0.76 V at ss_cold (benches/blocks/bias_op.sp); off, it holds none
 STAGE_ON = 0.3
+# hd tone level at the output, differential
+OUTPUT_MVPP = 300
+LEVEL_TOLERANCE = 0.01
 
 
 def show(name, value):
@@ -78,7 +81,13 @@ def hd(folder):
     output, *modes, reference = window(folder, "hd.dat", 7, 1 / tone, cycles, points)
     levels = spectrum.amplitudes(output, cycles, 3)
 
+    # The deck scales its tone to the specification's output level; a run that missed it by more
+    # than 1% would judge HD2 and HD3 at another level
     show("out_mvpp", 2e3 * levels[0])
+    if abs(2e3 * levels[0] / OUTPUT_MVPP - 1) > LEVEL_TOLERANCE:
+        print(f"hd: the output is {2e3 * levels[0]:.1f} mVpp, more than 1% from {OUTPUT_MVPP} mVpp",
+              file=sys.stderr)
+        return 1
     show("hd2_dbc", 20 * np.log10(levels[1] / levels[0]))
     show("hd3_dbc", 20 * np.log10(levels[2] / levels[0]))
 

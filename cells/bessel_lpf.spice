@@ -31,7 +31,13 @@ Xamp4 m4 d4 vcas vbp vdd vss cmamp fingers=4
 
 * couplings without common-mode feedback, sizes in unit OTAs (303 uS at tt): g / g0 / 0.925 x 1.35,
 * since the full OTA of each node, GF = 0.925 g0, is 1.35 units
-Xin inp inn x1p x1n vdd vss ota_cmff size=1.303
+* The input OTA takes the largest swing of any, since the source makes up the ladder's loss: at
+* 1.62 V and 85 C with the bias current high, 300 mVpp out takes up to 860 mVpp in. Its drivers and
+* detectors are 1.67/2 um fingers, whose gates load only the source: at vcm they carry the current
+* of the 1/1 um ones with about 10% less gm, which costs 1 dB of passband gain and no supply
+* current. Its PMOS fingers are twice as wide, which keeps its mirrors further from the triode
+* edge (design notes, HD3 at low supply with the bias current high)
+Xin inp inn x1p x1n vdd vss ota_cmff size=1.303 pwidth=5.46 nwidth=1.67 nlength=2
 Xg21 x2p x2n x1n x1p vdd vss ota_cmff size=0.651
 Xg23 x2p x2n x3p x3n vdd vss ota_cmff size=0.821
 Xg43 outp outn x3n x3p vdd vss ota_cmff size=0.821

@@ -453,7 +453,9 @@ in a 0.5 um process on a +-1.65 V supply. The changes below were made to carry i
        1/L (Section III-C). The NMOS drivers, detectors, references and sinks are 1 um long, which
        also lowers their flicker noise, and the drivers' Vov (2 Id / gm) is 0.38 V at tt. Every
        PMOS finger is a low-threshold 2.73/0.6 um device, because the regular-threshold one has
-       no headroom at 1.62 V and 0.6 um balances matching against the mirror pole.
+       no headroom at 1.62 V and 0.6 um balances matching against the mirror pole. The input OTA,
+       whose gates load only the source, has 1.67/2 um drivers and detectors and 5.46 um PMOS fingers,
+       because at 1.62 V, 85 C and low resistors it takes up to twice the input swing of tt.
    * - The terminations g_11 and g_44 are resistors.
      - Self-connected CMFF-only OTAs gave the end nodes a positive common-mode feedback from
        their CMFF residue, their noise and about 2.2 mA. A res_high_po resistor of 2/g across the

@@ -200,6 +200,64 @@ OTA first cuts
      reference: the reference device has the detector's width.
    - PMOS loads of W = 6 um went into triode at ss_hot: 14 um per side (eight 1.75 um fingers).
 
+HD3 at low supply with the bias current high
+   *Seen:* at two crossings that the five corners do not reach, HD3 of the hd bench missed -40
+   dBc: -38.5 dBc at ff, 1.62 V, 85 C with low R and C (ff_hot_lv) and -31.5 dBc at ss, 1.62 V,
+   85 C with low R and C (ss_hot_rclow), in mode 1 -38.1 and -30.0 dBc (``signoff run
+   signoff/crossings.toml`` before the fix, 2026-12-26 10:45 UTC, node cells extracted, with the
+   tone held to 300 mVpp as below). The
+   five corners pair 1.62 V with high resistors, where the bias current is least. The hd bench
+   also set its tone from the small-signal gain at 10 MHz and landed at 275 to 298 mVpp, which
+   read HD3 up to 1.6 dB low at the compressing crossing.
+
+   *Cause:* hot and with low resistors the constant-gm bias runs the drivers at their highest
+   current, 138 uA a side in a node cell's OTA at ss_hot_rclow, and vcm, the drivers' Vgs, rises
+   to 1.010 V (ff_hot_lv) and 1.125 V (ss_hot_rclow). The output mirrors then keep 0.61 and 0.50 V
+   from source to drain against a Vdsat of 0.33 and 0.32 V (0.85 against 0.23 V at tt), and their
+   output conductance, the only loss at nodes 2 and 3, rises to 32 and 49 uS a mirror (20 uS at
+   tt; operating point of the hd deck, schematic). The passband gain falls, so 300 mVpp out takes
+   605 and 863 mVpp in (420 at tt), and the input OTA, which takes that swing, distorts most. The same
+   crossing at 1.8 V gives -42.2 dBc (tone from the small-signal gain, 292 mVpp), so the headroom
+   is the cause.
+
+   *Bench:* the hd deck now scales its tone from the fundamental of a 0.4 us run, and runs the
+   transient once more where the output is still over 0.5% off, as compression leaves it at
+   ss_hot_rclow; ``bessel/post.py`` refuses an output more than 1% from 300 mVpp. The two
+   crossings are corners of ``signoff/crossings.toml``, which holds the HD3 rows there in both
+   modes.
+
+   *Attempts:* hd at both crossings and noise at tt and 85 C, every node cell and OTA schematic,
+   mode 0, tone held to 300 mVpp. Unchanged: -38.6 and -31.4 dBc, 442.1 uVrms (599.9 in mode 1).
+
+   =========================================== ========= ============ ==============
+   change                                      ff_hot_lv ss_hot_rclow noise at 85 C
+   =========================================== ========= ============ ==============
+   every PMOS finger 1.5 times wider           -42.0     -34.8        453.9
+   every PMOS finger twice as wide             -44.0     -37.3        463.4
+   PMOS fingers 0.8 um long, same W/L          -40.6     -33.4        502.3
+   the CMFF-only OTAs' PMOS twice as wide      -41.3                  457.5
+   the input OTA's PMOS twice as wide          -40.9     -34.1        444.2
+   and its drivers 2/2 um                      -42.0     -34.6        440.6
+   and its drivers 1.67/2 um (kept)            -41.8     -34.8        437.9
+   2/2 um drivers, the PMOS three times        -         -35.6        441.3
+   2/2 um drivers, every other PMOS 1.25 times -         -35.7        446.4
+   =========================================== ========= ============ ==============
+
+   HD3 in dBc, noise in uVrms, limit 450. Wider PMOS fingers lower Vdsat, but raise the PMOS gm
+   and its thermal noise, and longer ones lower the output conductance and raise the passband
+   gain, and the noise with it. Only the input OTA sees the full loss as signal swing, and its
+   gates load only the source, so its drivers can be long: 2 um fingers cut their flicker and
+   their short-channel HD3, and pay for its wider PMOS. At 2/2 um they carry more current than the
+   1/1 um fingers at vcm, and the supply current at tt rose from 5.88 to 5.95 mA (startup); at
+   1.67/2 um it is 5.87 mA, and the input OTA's gm about 10% lower, 1 dB off the passband gain.
+
+   *Fix:* the input OTA's drivers and detectors are 1.67/2 um fingers and its PMOS fingers
+   5.46/0.6 um. ff_hot_lv meets the row in both modes. ss_hot_rclow stays missed: the best of the changes
+   that keep the noise row, -35.6 dBc, is 4.4 dB short. The lever left, a lower vcm from
+   low-threshold drivers, would raise the drivers' and detectors' threshold mismatch 1.6 times
+   (the kit's coefficients, not simulated) where HD2 over the samples keeps 0.4 dB. It is listed
+   (`Rows not met yet`_).
+
 Changes from the plan
 ---------------------
 
@@ -214,9 +272,11 @@ Where the transistors disagreed with a plan figure, the transistors won:
   303 uS at tt. CN is 2.07 pF per side at code 3 in the bank generator. On the extracted node
   cell the untrimmed part is 0.66 pF per side at every node, node_cap reads 2.03 pF at code 3,
   and tt trims to code 4 at 39.1 MHz (`Drawn node cell`_).
-- Each driver is four 1 um fingers, the detector's finger (above).
+- Each driver is four 1 um fingers, the detector's finger (above). The input OTA's drivers and
+  detectors are 1.67/2 um fingers and its PMOS fingers 5.46/0.6 um, against the swing that it takes
+  at low supply (`HD3 at low supply with the bias current high`_).
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
-- Every PMOS finger of the OTAs is a low-threshold device of 2.73/0.6 um: low threshold for
+- Every other PMOS finger of the OTAs is a low-threshold device of 2.73/0.6 um: low threshold for
   headroom at 1.62 V, the W/L that HD3 at ss_hot set at 2.275/0.5 um, and 0.6 um for matching
   (attempt 2 below).
 - The common-mode feedback is an integrating comparison at cmc, not a proportional current
@@ -895,6 +955,13 @@ Second cutoff: group delay, HD2 over the samples and the trim spare in mode 1
    Mode 1's group delay misses at ss_hot, ff_hot and tt (13.0% worst), its HD2 over the samples
    misses at ss_cold (-41.9 dBc), and ff_cold trims at the end code without half a step to spare
    (`Second cutoff`_). Mode 0 meets every row.
+
+HD3 at ss, 1.62 V, 85 C with low R and C
+   The crossing ss_hot_rclow reads -34.7 dBc in both modes against -40 (``signoff run
+   signoff/crossings.toml`` of this release, node cells extracted); ff_hot_lv, the other crossing
+   at low supply and high bias current, meets the row. The output mirrors run 0.18 V above Vdsat
+   there, and every change tried that keeps the noise row stays 4.4 dB short or more (`HD3 at low
+   supply with the bias current high`_).
 
 Node DC common mode at the inner nodes
    The output row out_dc_mismatch is met at every corner (15.2 mV worst at ss_cold, sign-off run of

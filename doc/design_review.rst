@@ -7,7 +7,8 @@ each of which held for the plan. The filter built from that plan was then review
 cells, benches and sign-off records, and the revised plan for common-mode control over mismatch
 by reading and small numpy models, which raised findings M1 to M11. The plan for a linear
 common-mode admittance at every node and for a second cutoff mode was reviewed by reading and
-measured probes, which raised findings N1 to N5. This table gives each
+measured probes, which raised findings N1 to N5, and a reading of the built filter at the
+crossing corners raised K1. This table gives each
 finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -247,3 +248,9 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Degeneration only with the loss put back on purpose.
      - Not built, as N2. Noise at 85 C is 446.1 uVrms (limit 450) and the group delay deviation
        at most 3.88% (ss_cold), sign-off run of this release.
+   * - K1
+     - At 1.62 V, 85 C and low R, vcm leaves the mirrors 0.18 V over Vdsat; the input doubles
+       and HD3 misses.
+     - blocks HD3 at two crossings
+     - Input OTA: 2 um drivers, wider PMOS.
+     - ``signoff/crossings.toml``: ff_hot_lv met, ss_hot_rclow listed.

@@ -140,10 +140,13 @@ def node_size():
     raise ParameterError("ota_node.spice: no ota_full with a size")
 
 
-def block_runs(folder, size):
-    """One CMFF OTA of `size` units: operating point, driver law, gm, CMFF residue, noise."""
+def block_runs(folder, size, fingers=()):
+    """One CMFF OTA of `size` units and its `fingers`: operating point, driver law, gm, CMFF
+    residue, noise."""
     deck = "benches/model/ota.sp"
-    log = spice.run(deck, folder, CELLS, {"osize": size})
+    sizes = unit_sizes() | dict(fingers)
+    log = spice.run(deck, folder, CELLS, {"osize": size} | {f"o{name}": value
+                                                             for name, value in sizes.items()})
     names = ["vcm_v", "drv_id", "drv_gm", "load_id", "load_gm", "mirror_id", "mirror_gm",
              "detector_id", "detector_gm", "detload_id", "detload_gm", "detcopy_id",
              "detcopy_gm", "leg_id", "leg_gm", "sink_id", "sink_gm"]
@@ -156,7 +159,7 @@ def block_runs(folder, size):
     sweep = waves.read_columns(folder / "driver.dat", 4)
     driver = fit_driver(sweep[:, 1], sweep[:, 2], op["vcm_v"])
     surface = waves.read_columns(folder / "surface.dat", 5)
-    block = {"size": size, "op": op, "driver": driver,
+    block = {"size": size, "devices": devices(fingers=fingers), "op": op, "driver": driver,
              "surface": fit_surface(surface[:, 1], surface[:, 2], surface[:, 3], surface[:, 4]),
              "tones": tone_runs(folder, deck_tones(deck))}
     block.update(small_signal(folder))
@@ -270,17 +273,26 @@ def mismatch_coefficients():
     return {name: float(found[name]) for name in wanted}
 
 
-def devices(cell="ota_cmff"):
-    """Model, W, L and finger count of each device of a unit-size cell."""
+def unit_sizes(cell="ota_cmff"):
+    """Finger parameters of a cell with their default values, its size left out."""
+    sizes = netlist.defaults((ROOT / "cells" / f"{cell}.spice").read_text(), cell)
+    sizes.pop("size", None)
+    return sizes
+
+
+def devices(cell="ota_cmff", fingers=()):
+    """Model, W, L and finger count of each device of a unit-size cell with these `fingers`."""
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    unit = unit_sizes(cell) | dict(fingers) | {"size": 1.0}
     found = {}
-    for line in netlist.subcircuit((ROOT / "cells" / f"{cell}.spice").read_text(), cell):
+    for line in netlist.subcircuit(text, cell):
         words = line.split()
         model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
         if model is None:
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
-        width = float(re.sub(r"[{}]|size\*", "", values["w"]))
-        found[words[0].lower()] = {"model": model, "w": width, "l": float(values["l"]),
+        found[words[0].lower()] = {"model": model, "w": netlist.evaluate(values["w"], unit),
+                                   "l": netlist.evaluate(values["l"], unit),
                                    "fingers": int(values.get("mult", "1"))}
     return found
 
@@ -300,8 +312,11 @@ def characterise(folder, mode=0):
         ladder = pool.submit(ladder_runs, folder / "ladder", code, mode)
         node = pool.submit(node_runs, folder / "node", code, mode)
         terminations = pool.submit(termination_runs, folder / "terminations")
-        sizes = sorted({c.size for c in couplings if c.kind == "cmff"} | {node_size()})
-        blocks = [pool.submit(block_runs, folder / f"ota_{size:g}", size) for size in sizes]
+        kinds = {(c.size, c.fingers) for c in couplings if c.kind == "cmff"} | {(node_size(), ())}
+        if len({size for size, _ in kinds}) < len(kinds):
+            raise ParameterError("two CMFF OTAs of one size with other fingers")
+        blocks = [pool.submit(block_runs, folder / f"ota_{size:g}", size, fingers)
+                  for size, fingers in sorted(kinds)]
     parameters = {
         "corner": os.environ.get("SIGNOFF_CORNER", "unknown"),
         "temperature_c": float(os.environ.get("SIGNOFF_TEMP", "27")),
@@ -313,7 +328,7 @@ def characterise(folder, mode=0):
         "loop": loop.result(),
         "terminations": terminations.result(),
         "source_ohms": source_ohms(),
-        "mismatch": {"coefficients": mismatch_coefficients(), "devices": devices()},
+        "mismatch": {"coefficients": mismatch_coefficients()},
         "couplings": [coupling.__dict__ for coupling in couplings],
         "mode": mode,
         "target_hz": post.target(folder / "transistor"),

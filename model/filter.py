@@ -191,7 +191,7 @@ class Filter:
         op, size = block["op"], block["size"]
         ratio = effects.curvature_ratio(block["driver"]["vov"], block["driver"]["theta"])
         threshold = {}
-        for name, device in mismatch["devices"].items():
+        for name, device in block["devices"].items():
             area = device["w"] * size * device["l"] * device["fingers"]
             sigma = mismatch["coefficients"][device["model"]] / np.sqrt(area)
             threshold[name] = generator.normal(0, sigma, draws)

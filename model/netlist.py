@@ -24,6 +24,7 @@ class Coupling:
     target: int        # node written
     sign: int          # +1 straight, -1 with the outputs crossed
     size: float
+    fingers: tuple = ()  # finger parameters other than the cell's defaults, as (name, value)
 
 
 @dataclass(frozen=True)
@@ -54,6 +55,29 @@ def subcircuit(text, name):
     raise NetlistError(f"no subcircuit {name}")
 
 
+def defaults(text, name):
+    """Parameters of a subcircuit's header with their default values."""
+    for raw in text.splitlines():
+        words = raw.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            return {key: float(value) for key, value in
+                    (word.split("=", 1) for word in words[2:] if "=" in word)}
+    raise NetlistError(f"no subcircuit {name}")
+
+
+def evaluate(expression, values):
+    """Value of a brace expression of numbers, parameters and arithmetic, such as {size*pwidth}."""
+    text = expression.strip("{}")
+    name = r"(?<![\w.])[A-Za-z_]\w*"
+    names = set(re.findall(name, text))
+    if names - set(values):
+        raise NetlistError(f"{expression}: unknown parameter {sorted(names - set(values))[0]}")
+    text = re.sub(name, lambda match: repr(values[match.group(0)]), text)
+    if not re.fullmatch(r"[\d.eE+\-*/() ]+", text):
+        raise NetlistError(f"{expression}: not arithmetic")
+    return float(eval(text, {"__builtins__": {}}))
+
+
 def side(net, where):
     if net not in SIDES:
         raise NetlistError(f"{where}: {net} is not a side of a ladder node")
@@ -69,12 +93,13 @@ def couplings(path=LADDER):
         cell = nets[-1]
         if cell == "ota_cmff":
             inputs, outputs = nets[0:2], nets[2:4]
-            size = re.search(r"size=([\d.eE+-]+)", line)
-            if not size:
+            values = dict(re.findall(r"(\w+)=([\d.eE+-]+)", line))
+            if "size" not in values:
                 raise NetlistError(f"{words[0]}: no size")
-            size = float(size.group(1))
+            size = float(values.pop("size"))
+            fingers = tuple(sorted((name, float(value)) for name, value in values.items()))
         elif cell == "ota_node":
-            inputs, outputs, size = nets[0:2], nets[5:7], 1.0
+            inputs, outputs, size, fingers = nets[0:2], nets[5:7], 1.0, ()
         else:
             continue
         (source, source_side), (_, other) = side(inputs[0], words[0]), side(inputs[1], words[0])
@@ -82,7 +107,7 @@ def couplings(path=LADDER):
         if source_side == other or target_side == crossed:
             raise NetlistError(f"{words[0]}: both pins on one side")
         found.append(Coupling(words[0], "cmff" if cell == "ota_cmff" else "node", source, target,
-                              source_side * target_side, size))
+                              source_side * target_side, size, fingers))
     if not any(coupling.kind == "node" for coupling in found):
         raise NetlistError(f"{path}: no node cell")
     return found

@@ -111,4 +111,6 @@ def read(path):
         for name in DRIVER:
             if not np.isfinite(block.get("driver", {}).get(name, np.nan)):
                 raise ParameterError(f"{path}: no driver.{name} at size {block.get('size')}")
+        if not block.get("devices"):
+            raise ParameterError(f"{path}: no devices at size {block.get('size')}")
     return parameters

@@ -12,6 +12,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
+CORNERS = "signoff/crossings.toml"
 NOTES = ROOT / "doc" / "design_notes.rst"
 BEGIN = ".. crossings table begin, written by scripts/crossings.py (make crossings)"
 END = ".. crossings table end"
@@ -47,7 +48,7 @@ class CrossingError(RuntimeError):
 
 
 def crossings(config):
-    """Names of the corners that the crossing configuration adds to the sign-off one."""
+    """Names of the crossing corners of a configuration."""
     corners = tomllib.loads(Path(config).read_text()).get("corner", [])
     if not corners:
         raise CrossingError(f"{config}: no [[corner]]")
@@ -213,7 +214,7 @@ def main():
     parser.add_argument("--notes", default=str(NOTES), help="document to write the table into")
     args = parser.parse_args()
 
-    plan = [(name, BENCHES) for name in crossings(ROOT / CONFIG)]
+    plan = [(name, BENCHES) for name in crossings(ROOT / CORNERS)]
     plan += [(name, CORNER_BENCHES) for name in signoff_corners()]
     if args.only:
         plan = [(name, benches) for name, benches in plan if name in args.only.split(",")]

@@ -267,12 +267,12 @@ def test_phase_margin_needs_a_crossing():
 
 # Harmonic and common-mode figures of the hd bench
 
-def hd_record(folder, offsets_mv, target=40e6):
+def hd_record(folder, offsets_mv, target=40e6, peak=0.15):
     """Write an hd.dat whose node common modes sit at the given offsets from a 0.9 V vcm."""
     tone = target / 4
     time = np.linspace(0, 0.8e-6 + 8 / tone, 8001)
     phase = 2 * np.pi * tone * time
-    columns = [time, 0.15 * np.sin(phase) + 0.15 * 10 ** (-50 / 20) * np.sin(2 * phase)]
+    columns = [time, peak * np.sin(phase) + peak * 10 ** (-50 / 20) * np.sin(2 * phase)]
     for node, offset in enumerate(offsets_mv, 1):
         columns.append(0.9 + offset * 1e-3 + 0.002 * node * np.sin(phase))
     columns.append(np.full_like(time, 0.9))
@@ -312,6 +312,20 @@ def test_hd_tone_of_the_second_cutoff(tmp_path, capsys):
     figures = hd_figures(tmp_path, capsys)
     assert figures["hd2_dbc"] == pytest.approx(-50, abs=0.05)
     assert figures["out_mvpp"] == pytest.approx(300, abs=0.5)
+
+
+def test_hd_level_within_one_percent(tmp_path, capsys):
+    print("outputs of 297.5 and 302.5 mVpp pass")
+    for peak in (0.14875, 0.15125):
+        hd_record(tmp_path, [1, 2, 3, 4], peak=peak)
+        assert hd_figures(tmp_path, capsys)["out_mvpp"] == pytest.approx(2e3 * peak, abs=0.05)
+
+
+def test_hd_refuses_a_level_off_by_more_than_one_percent(tmp_path):
+    print("outputs of 275 and 306 mVpp fail")
+    for peak in (0.1375, 0.153):
+        hd_record(tmp_path, [1, 2, 3, 4], peak=peak)
+        assert post.main(["post", "hd", str(tmp_path)]) == 1
 
 
 def test_hd_refuses_a_record_without_its_target(tmp_path):

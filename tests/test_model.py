@@ -228,3 +228,39 @@ def test_records_scale_with_the_cutoff():
     tones, spacing = sweeps.frequencies(70e6)
     assert tones[0] == 1.75e6 and tones[-1] == 70e6 / 2 and spacing == 1.75e6
     assert noise_band(70e6) == (1e3, 175e6)
+
+
+# Device sizes of the unit CMFF OTA, read from its netlist
+
+def test_size_expressions():
+    print("{size*pwidth} at the unit size, and a number with an exponent")
+    values = {"size": 1.0, "pwidth": 2.73}
+    assert netlist.evaluate("{size*pwidth}", values) == pytest.approx(2.73)
+    assert netlist.evaluate("{2*(size*pwidth+0.29)}", values) == pytest.approx(6.04)
+    assert netlist.evaluate("{1e-3*size}", values) == pytest.approx(1e-3)
+    assert netlist.evaluate("0.6", values) == pytest.approx(0.6)
+
+
+def test_size_expressions_refuse_unknown_names():
+    with pytest.raises(netlist.NetlistError, match="unknown parameter nwidth"):
+        netlist.evaluate("{size*nwidth}", {"size": 1.0})
+    with pytest.raises(netlist.NetlistError, match="not arithmetic"):
+        netlist.evaluate("{size;2}", {"size": 1.0})
+
+
+def test_unit_cmff_devices_take_the_default_sizes():
+    devices = characterise.devices()
+    assert devices["xdrvp"]["w"] == pytest.approx(1.0) and devices["xdrvp"]["l"] == pytest.approx(1.0)
+    assert devices["xmirp"]["w"] == pytest.approx(2.73) and devices["xmirp"]["fingers"] == 8
+
+
+def test_input_ota_fingers_reach_its_block():
+    print("the input OTA's own finger sizes, and its devices from them")
+    couplings = {coupling.name: coupling for coupling in netlist.couplings()}
+    fingers = dict(couplings["Xin"].fingers)
+    assert fingers["nlength"] == pytest.approx(2.0) and fingers["pwidth"] == pytest.approx(5.46)
+    assert couplings["Xg34"].fingers == ()
+    devices = characterise.devices(fingers=couplings["Xin"].fingers)
+    assert devices["xdetp"]["l"] == pytest.approx(2.0)
+    assert devices["xdetload"]["w"] == pytest.approx(5.46)
+    assert devices["xsinkp"]["w"] == pytest.approx(0.886)

@@ -3,6 +3,10 @@
 .include $ROOT/cells/ota_cmff.spice
 Vdd vdd 0 {vdd}
 .param osize=1
+* finger sizes, which the model sets from the OTA that it characterises
+.param opwidth=2.73
+.param onwidth=1
+.param onlength=1
 Xbias vcm vcas vbp vdd 0 bias
 
 * drives and holds from a copy of vcm, so that no load moves the bias block
@@ -14,7 +18,7 @@ Edn dn cm d 0 -0.5
 Ecc cc cm c 0 1
 
 * the OTA, differential drive, outputs held at vcm +- vo / 2
-Xud dp dn udp udn vdd 0 ota_cmff size={osize}
+Xud dp dn udp udn vdd 0 ota_cmff size={osize} pwidth={opwidth} nwidth={onwidth} nlength={onlength}
 Vo o 0 dc 0
 Eop uhp cm o 0 0.5
 Eon uhn cm o 0 -0.5
@@ -22,7 +26,7 @@ Vudp udp uhp 0
 Vudn udn uhn 0
 
 * the OTA, common-mode drive
-Xuc cc cc ucp ucn vdd 0 ota_cmff size={osize}
+Xuc cc cc ucp ucn vdd 0 ota_cmff size={osize} pwidth={opwidth} nwidth={onwidth} nlength={onlength}
 Vucp ucp cm 0
 Vucn ucn cm 0
 

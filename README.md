@@ -136,8 +136,8 @@ from the GDS that `make layout` writes.
 
 The model (`model/`, numpy) is the `model` bench of `signoff/bessel.toml`, a command bench that
 lists its blocks in `cell`. At its corner it runs the hd bench's deck itself for the transistor
-reference, then block runs through signoff's header and netlist: every CMFF OTA size of the ladder
-and the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the CMFF residue
+reference, then block runs through signoff's header and netlist: every CMFF OTA of the ladder at
+its own size and finger sizes, the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the CMFF residue
 of the square-law current from tone transients, the output copies' drain modulation from a DC
 surface, output noise), each node's admittance and closed-loop common-mode impedance, each node's
 common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
@@ -170,11 +170,12 @@ review finding to the bench that covers it.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`), and
-Magic, netgen and KLayout, which it runs on the layout. There are two configurations:
+Magic, netgen and KLayout, which it runs on the layout. There are three configurations:
 
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/bessel.toml` | models | every row of the specification, on the whole filter with the extracted node cells, at the five corners and over the fixed-seed mismatch samples, against `signoff/bessel.limits.toml` |
+| `signoff/crossings.toml` | models | the rows that a crossing of the specification's ranges binds, each at its own crossings: HD3 in both modes at ff and at ss, 1.62 V, 85 C, with low R and C; it includes no locked limits file, so its rows carry the specification's limits themselves |
 | `signoff/ota_node.toml` | analog | the drawn node cell: DRC, LVS and extraction, and its own common-mode loop (`benches/nodeloop.sp`), against `signoff/ota_node.limits.toml` |
 
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
@@ -202,9 +203,8 @@ SKY130 kit under `PDK_ROOT`. Two commands do everything from a clean clone:
 
 Both first run `make layout`, which draws the node cell with Magic into `build/layout/` (the
 GDS is never committed). `make tt` installs the Python packages if they are missing and runs the
-lowpass bench at tt; `make test` runs `pytest` on `tests/` and `signoff run` whole on both
-configurations. `.ci/run` does
-the same in CI, after installing what it uses and checking that the capacitor bank's generated
+lowpass bench at tt; `make test` runs `pytest` on `tests/` and `signoff run` whole on the three
+configurations. `.ci/run` does the same in CI, after installing what it uses and checking that the capacitor bank's generated
 netlist is current.
 
 The block benches are `[[bench]]` entries of `signoff/bessel.toml` with no row, so they get the
@@ -219,7 +219,7 @@ about 50 s of CPU with `signoff sim`. You run them with `signoff sim`:
 A block bench reads device quantities (`@m...[gm]`) of the schematic. If a block that it
 instantiates gets a layout, add `--schematic`. `make crossings` runs `scripts/crossings.py`, which
 simulates each block's shortest bench, the bias start-up and the filter's ac bench at the crossing
-corners of `benches/crossings.toml`, and rewrites the crossings table in `doc/design_notes.rst`,
+corners of `signoff/crossings.toml`, and rewrites the crossings table in `doc/design_notes.rst`,
 failures included. Run it again after a change to the cells. `JOBS=N` sets the cores that each
 `signoff sim` uses (2 by default).
 
@@ -245,11 +245,12 @@ run signoff-bessel-0145 of this release. `tests/test_datasheet.py` tests the tab
   the generator and its arguments.
 - `benches/` the filter benches (ac, hd, cmloop, noise, startup, lowpass, modechange), each in the
   mode that the deck parameter `mode` sets (`benches/code.inc`), `benches/blocks/` the
-  block benches, and `benches/crossings.toml`, the crossing corners for `signoff sim` (kept out of
-  `signoff/`, so CI does not run it).
+  block benches, and `benches/crossings.toml`, the sign-off configuration with the crossing
+  corners added, for `signoff sim` (kept out of `signoff/`, so CI does not run it).
 - `layout/` the Magic Tcl scripts of the node cell (`ota_node.tcl`) and its two parts
   (`ota_full.tcl`, `capbank.tcl`, which reads its sizes from `cells/capbank.spice`).
-- `signoff/` the two sign-off configurations, their locked limits and the pending list.
+- `signoff/` the three sign-off configurations, the cells and benches that two of them share
+  (`filter.toml`), the locked limits and the pending list.
 - `bessel/` the measurement code that the benches' post scripts call: coherent DFT and
   harmonics, group delay, phase margin, settle time.
 - `model/` the Python model: its block runs (`characterise.py`, with the decks in
