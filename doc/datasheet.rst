@@ -15,8 +15,8 @@ pair, and one common-mode admittance stage (``cmamp``) that drives the return of
 node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-0145
-(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 01:45 UTC), in
+Unless a figure names another run, it is from the sign-off run signoff-bessel-1313
+(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 13:13 UTC), in
 which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
@@ -130,7 +130,7 @@ Input common mode
    simulated with the input common mode at vcm. The input OTA is pseudo-differential, so its gm,
    and with it the passband gain, follows the input common mode. With the source's common mode
    50 mV below and above vcm (``signoff sim signoff/bessel.toml hd ac --corner tt,ss_hot
-   --samples 0 --at cm_offset=-0.05,0.05``, 2026-12-25 23:47 UTC, node cells extracted, other
+   --samples 0 --at cm_offset=-0.05,0.05``, 2026-12-26 13:13 UTC, node cells extracted, other
    blocks schematic, no mismatch, mode 0):
 
    .. list-table::
@@ -145,50 +145,50 @@ Input common mode
         - ss_hot, at vcm
         - ss_hot, +50 mV
       * - passband gain, dB
-        - -3.57
-        - -2.67
-        - -1.95
-        - -4.43
-        - -3.75
-        - -3.22
+        - -4.45
+        - -3.67
+        - -3.00
+        - -5.16
+        - -4.55
+        - -4.02
       * - -3 dB frequency at the trimmed code, MHz
-        - 38.64
-        - 38.90
-        - 39.16
-        - 38.83
+        - 38.73
+        - 39.04
+        - 39.34
+        - 38.81
         - 39.12
-        - 39.42
+        - 39.41
       * - group delay deviation, %
-        - 0.85
+        - 0.71
         - 0.70
-        - 0.77
+        - 0.78
         - 0.59
-        - 0.93
-        - 1.29
+        - 0.92
+        - 1.25
       * - HD3 at 10 MHz, 300 mVpp out, dBc
-        - -48.0
-        - -50.0
+        - -48.9
         - -51.0
-        - -43.6
-        - -44.6
-        - -45.0
+        - -51.9
+        - -45.1
+        - -46.6
+        - -47.2
       * - output DC common mode from vcm, mV
-        - 3.1
-        - 3.1
-        - 3.1
-        - 3.4
-        - 3.4
-        - 3.4
+        - 3.2
+        - 3.2
+        - 3.2
+        - 3.5
+        - 3.5
+        - 3.5
 
    The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
    does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
-   the sign-off run signoff-bessel-0145. No limit applies to these figures. Drive the input
-   with its common mode at vcm; 50 mV away costs about 0.9 dB of gain and up to 2.0 dB of HD3.
+   the sign-off run signoff-bessel-1313. No limit applies to these figures. Drive the input
+   with its common mode at vcm; 50 mV away costs about 0.7 dB of gain and up to 2.2 dB of HD3.
 
 Supply
    The supply's path to the output was read with a 1 V AC source in series with vdd and the
    signal source silent, at the trimmed code at tt in mode 0, over the 16 fixed-seed mismatch
-   samples (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, 2026-12-26 00:15
+   samples (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, 2026-12-26 13:34
    UTC, node cells extracted, other blocks schematic). Gain from the supply to the output, best
    and worst sample:
 
@@ -202,8 +202,8 @@ Supply
         - release before the mode, 10 MHz, dB
         - release before the stages, 10 MHz, dB
       * - differential output
-        - -54.0 to -27.7
-        - -56.5 to -28.8
+        - -55.1 to -27.8
+        - -55.3 to -28.9
         - -53.4 to -32.9
         - -32.9 to -22.9
       * - output common mode
@@ -218,7 +218,7 @@ Supply
         - -25.9 to -25.2
 
    Without mismatch the differential path is -104 dB at 1 MHz and -85 dB at 10 MHz (the same
-   bench with ``--samples 0``, 2026-12-26 00:24 UTC; -103 and -114 dB in the release before the
+   bench with ``--samples 0``, 2026-12-26 13:35 UTC; -103 and -114 dB in the release before the
    mode), so the differential figures are set by mismatch. The output
    common mode follows the supply at 10 MHz to within -2.2 dB; the admittance stages lowered it
    by about 9 dB there. The columns of the earlier releases are the same bench on those releases
@@ -259,11 +259,11 @@ row is met, all in mode 0, and in its last column the project's mode-1 row of th
 .. include:: datasheet/performance.rst
 
 Every row of the specification is met at the five corners in mode 0. HD2 over the 16 fixed-seed
-mismatch samples gives, worst sample at each corner, -54.4 (tt), -45.4 (ss_cold), -54.1
-(ss_hot), -52.1 (ff_cold) and -60.9 dBc (ff_hot), against -45 dBc, so ss_cold keeps 0.4 dB. The
-project's HD3 row over the same samples gives -47.3, -41.1, -43.7, -48.1 and -49.8 dBc, against
--40 dBc. The stretch row for HD3 is missed at ss_hot alone (-44.6 dBc against -45), and a
-stretch row gates nothing. The common-mode phase margin is the worst of every loop at every
+mismatch samples gives, worst sample at each corner, -54.9 (tt), -45.8 (ss_cold), -54.4
+(ss_hot), -52.2 (ff_cold) and -61.4 dBc (ff_hot), against -45 dBc, so ss_cold keeps 0.8 dB. The
+project's HD3 row over the same samples gives -48.0, -40.7, -45.2, -47.8 and -51.4 dBc, against
+-40 dBc. The stretch row for HD3 is met as well, -46.6 dBc at ss_hot the worst. The common-mode
+phase margin is the worst of every loop at every
 node, the detector's loop and the admittance stage's loop, and its worst, 51.5 degrees at
 ff_cold, leaves 1.5 degrees above the row.
 
@@ -272,9 +272,9 @@ place of 40 MHz: the cutoff within f2 +-6%, the group delay from 1 MHz to f2, HD
 tone at f2 / 4 (17.5 MHz), noise from 1 kHz to 2.5 f2 against 450 x sqrt(f2 / 40 MHz) uVrms, and
 the supply current. The cutoff, HD3, the common-mode phase margin, noise, supply current and the
 mode change are met at every corner they judge. Two are missed and listed in
-``signoff/pending``: the group delay departs by up to 13.0% (ff_hot), 11.4% (ss_hot) and 7.7%
+``signoff/pending``: the group delay departs by up to 12.6% (ff_hot), 10.9% (ss_hot) and 7.5%
 (tt) against 6%, from the OTAs' excess phase, about 9 to 10 degrees an integrator at 80 MHz; and
-HD2 over the samples reaches -41.9 dBc at ss_cold against -45 (ff_cold -50.5 dBc). Use mode 1
+HD2 over the samples reaches -42.2 dBc at ss_cold against -45 (ff_cold -50.9 dBc). Use mode 1
 where a group delay up to 13% off its DC value below 70 MHz and HD2 near -42 dBc at the slow
 cold corner are acceptable.
 
@@ -286,6 +286,14 @@ ff_cold_rchigh, 7.24% at ff_hot_lv and 6.16% at sf_hot, against 6%. It was not r
 node cell with the mode. The design notes give these figures and the reason why no fixed
 termination mends both ends (Crossings, and Rows not met yet).
 
+HD3 is held at the two crossings where low supply meets the highest bias current, 1.62 V and 85
+C with low resistors and capacitors, by ``signoff run signoff/crossings.toml`` in the same CI
+run. With fast transistors it is -41.5 dBc (mode 1 -40.3 dBc), met. With slow transistors it is
+-34.7 dBc (mode 1 -34.5 dBc), missed and listed: there vcm is 1.125 V, the output mirrors run
+0.18 V above their Vdsat, and 300 mVpp out takes about 860 mVpp in. The cause is the supply's
+headroom: before the input OTA was changed, the same crossing read -31.5 dBc at 1.62 V and -42.2
+dBc at 1.8 V (design notes, HD3 at low supply with the bias current high).
+
 The nominal HD2 of the spectrum below is -108.0 dBc, because a die without mismatch has no
 common mode at the signal frequency. On a real die HD2 is set by mismatch, as the sample rows
 show.
@@ -293,32 +301,32 @@ show.
 Cutoff, untrimmed spread and drift
 ----------------------------------
 
-After trim the -3 dB frequency lies within 38.22 (ss_cold) to 39.74 MHz (ff_cold), inside the
-specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 30.98 MHz at ss_hot to 64.37 MHz
-at ff_cold, or 0.77 to 1.61 times 40 MHz, because the resistors and MIM capacitors move with
-the corner, and the OTAs' excess phase raises the cutoff further. ss_cold takes code 2 at 38.22
-MHz, since code 1 gives 42.61 MHz, just above the window.
+After trim the -3 dB frequency lies within 38.36 (ss_cold) to 39.90 MHz (ff_cold), inside the
+specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 31.03 MHz at ss_hot to 64.49 MHz
+at ff_cold, or 0.78 to 1.61 times 40 MHz, because the resistors and MIM capacitors move with
+the corner, and the OTAs' excess phase raises the cutoff further. ss_cold takes code 2 at 38.36
+MHz, since code 1 gives 42.73 MHz, just above the window.
 
 .. include:: datasheet/trim.rst
 
-In mode 1 the -3 dB frequency after trim lies within 66.90 (tt) to 71.61 MHz (ff_hot), inside
-f2 +-6% (65.8 to 74.2 MHz). Untrimmed it spans 50.35 (ss_hot) to 140.54 MHz (ff_cold), a wider
+In mode 1 the -3 dB frequency after trim lies within 66.84 (tt) to 71.39 MHz (ff_hot), inside
+f2 +-6% (65.8 to 74.2 MHz). Untrimmed it spans 50.23 (ss_hot) to 140.03 MHz (ff_cold), a wider
 spread than mode 0's, since near 70 MHz the cutoff goes as C^-1.6 from the OTAs' excess phase.
 One code moves the cutoff by 15 to 21% there, more than the window's width, so a die between
 the corners may trim up to half a step outside the window; the five corners land inside it.
-ff_cold takes the end code 7 at 67.6 MHz, 3.4% below f2, with less than half a step to spare
+ff_cold takes the end code 7 at 67.7 MHz, 3.3% below f2, with less than half a step to spare
 (``signoff/pending``).
 
 .. include:: datasheet/trim_mode1.rst
 
 The drift from -40 to 85 C at a fixed code is read from the corner pairs that differ in
-temperature alone. In mode 0 at the slow corners it is -7.1% (code 0) to -12.4% (code 7), and
-at the fast corners -14.4% (code 0) and -10.2 to -10.9% (codes 1 to 7). In mode 1 it is -0.1 to
--2.8% at the slow corners and -8.2 to -18.8% at the fast ones.
+temperature alone. In mode 0 at the slow corners it is -7.4% (code 0) to -12.6% (code 7), and
+at the fast corners -14.5% (code 0) and -10.4 to -11.4% (codes 1 to 7). In mode 1 it is -0.6 to
+-3.1% at the slow corners and -8.4 to -19.0% at the fast ones.
 
 Note that the specification judges every corner at its own best code. A fast die trimmed at one
-end of the temperature range leaves the window at the other end (mode 0, code 7 gives 39.74 MHz
-at -40 C and 35.39 MHz at 85 C, code 6 gives 44.50 and 39.71 MHz). If your die must hold its
+end of the temperature range leaves the window at the other end (mode 0, code 7 gives 39.90 MHz
+at -40 C and 35.50 MHz at 85 C, code 6 gives 44.68 and 39.81 MHz). If your die must hold its
 cutoff within 6% over the whole range, you must choose the code again when the temperature has
 moved.
 
@@ -326,17 +334,18 @@ Gain, delay and supply current
 ------------------------------
 
 Passband gain and group delay
-   The passband gain is -2.67 dB at tt, and -1.77 (ff_cold) to -3.75 dB (ss_hot) over the
-   corners, a spread of 2.0 dB, the same in both modes. It is set by the OTAs' output
-   conductance, the only loss at the inner nodes. The DC group delay is 10.24 ns at tt, and 9.72
-   (ff_cold) to 10.39 ns (ss_hot) over the corners; in mode 1 it is 7.02 ns at tt, 6.42 (ss_cold)
-   to 7.11 ns (ss_hot).
+   The passband gain is -3.67 dB at tt, and -2.82 (ss_cold) to -4.88 dB (ff_hot) over the
+   corners, a spread of 2.1 dB, the same in both modes. It is set by the OTAs' output
+   conductance, the only loss at the inner nodes, and by the input OTA, whose long drivers give
+   about 10% less gm than the unit's at the same current. The DC group delay is 10.36 ns at tt,
+   and 9.81 (ff_cold) to 10.55 ns (ss_hot) over the corners; in mode 1 it is 7.16 ns at tt, 6.54
+   (ss_cold) to 7.29 ns (ss_hot).
 
 Supply current
-   The idle supply current after power-up is 5.88 mA at tt, the only corner that the
-   specification bounds, in both modes, 0.34 mA above the release before the common-mode
+   The idle supply current after power-up is 5.87 mA at tt, the only corner that the
+   specification bounds, in both modes, 0.33 mA above the release before the common-mode
    stages (5.54 mA), which is what the four stages and their bias add.
-   The startup testbench reads 3.71 (ss_cold), 5.54 (ss_hot), 6.00 (ff_cold) and 9.05 mA
+   The startup testbench reads 3.72 (ss_cold), 5.54 (ss_hot), 5.99 (ff_cold) and 9.00 mA
    (ff_hot) at the other corners. The constant-gm bias holds gm and not current, so the
    current is highest where the resistors are low and the mobility is low, and you should size
    the supply for about 9.1 mA.
@@ -366,15 +375,15 @@ plus its source and drain areas, each resistor's body).
        top-ups 706)
      - 28,500
      - estimate, plate area
-   * - transistors outside the node cells (five CMFF-only OTAs 1,562, four common-mode stages
+   * - transistors outside the node cells (five CMFF-only OTAs 1,765, four common-mode stages
        705, bias 514)
-     - 2,781
+     - 2,984
      - estimate, active area
    * - resistor bodies (terminations, cmc networks, bias)
      - 148
      - estimate
    * - whole filter
-     - at least 79,400
+     - at least 79,600
      - drawn cells plus the estimates
 
 The same sum for the node cell gives about 2,960 um2 (2,123 um2 of MIM and about 840 um2 of
@@ -391,25 +400,25 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code,
-   mode 0. Sign-off run signoff-bessel-0145, node cells extracted, other blocks schematic.
+   mode 0. Sign-off run signoff-bessel-1313, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/response_mode1.png
    :width: 100%
 
-   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-0145, node cells extracted,
+   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-1313, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-0145, node cells
+   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-1313, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/trim_mode1.png
    :width: 100%
 
-   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-0145, node cells
+   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-1313, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -417,7 +426,7 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient, mode 0. Sign-off
-   run signoff-bessel-0145, node cells extracted, other blocks schematic.
+   run signoff-bessel-1313, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
@@ -508,15 +517,16 @@ Model
 
 The Python model (``model/``) takes its parameters from block runs at the same corner and applies
 the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
-ladder. Its bench, ``model``, also runs the hd testbench's transient and compares the two. At tt
-the model gives HD3 of -50.01 dBc against -50.00 dBc on the transistors, an error of 0.01 dB
-against the specification's 3 dB, and a dynamic range of 53.1 dB at 1% THD against its 407.9
-uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in place,
-from the ladder's common-mode impedances with the stages on their banks and off them: they add
-417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3 would be
--46.78 dBc. In mode 1 at tt it gives HD3 of -47.78 dBc at 17.5 MHz against -45.68 dBc on the
-transistors, 2.10 dB apart (the project's stretch row, 3 dB), 534.7 uVrms of noise and a
-dynamic range of 49.6 dB. These figures are from the sign-off run signoff-bessel-0145, model
+ladder. Each CMFF-only OTA is characterised at its own size and finger sizes, the input OTA with
+its long drivers. Its bench, ``model``, also runs the hd testbench's transient and compares the
+two. At tt the model gives HD3 of -49.89 dBc against -51.04 dBc on the transistors, an error of
+1.15 dB against the specification's 3 dB, and a dynamic range of 53.3 dB at 1% THD against its
+402.3 uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in
+place, from the ladder's common-mode impedances with the stages on their banks and off them:
+they add 417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3
+would be -46.52 dBc. In mode 1 at tt it gives HD3 of -47.49 dBc at 17.5 MHz against -45.47 dBc
+on the transistors, 2.02 dB apart (the project's stretch row, 3 dB), 530.0 uVrms of noise and a
+dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-1313, model
 bench at tt in each mode.
 
 ``make sweeps`` runs the model bench at the five corners in both modes and then the model's
@@ -525,8 +535,9 @@ mode 0, 1.75 to 35 MHz in mode 1) and against amplitude at a quarter of the cuto
 with tones one step apart, and the dynamic range. The table applies the specification's HD
 limits to every frequency of the records and lists each check, met or missed. HD2 there is the
 median, over 4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare
-with the 16-sample rows. The model bench at each corner (``make sweeps`` of this release,
-2026-12-26 00:12 UTC) puts the model's HD3 within 0.02 dB of the transistors at tt, 0.8 dB at
+with the 16-sample rows. The records and the model bench at each corner are from ``make sweeps``
+of the release before this one (2026-12-26 00:12 UTC), which was not run again after the input
+OTA's change. There the model's HD3 was within 0.02 dB of the transistors at tt, 0.8 dB at
 ss_hot, 0.9 dB at ff_cold and 2.5 dB at ff_hot, and 5.5 dB optimistic at ss_cold, where its
 parts partly cancel (the design notes give the comparison), so read its records at ss_cold with
 that margin. In mode 1 it is within 1.7 to 2.8 dB at four corners and 9.2 dB optimistic at
@@ -546,13 +557,14 @@ the dynamic range at 17.5 MHz is 46.0 (ss_hot) to 51.8 dB (ff_cold).
    :width: 100%
 
    HD3 and HD2 (worst of 16 mismatch draws, dashed) against output amplitude at 10 MHz and
-   against frequency at 300 mVpp, mode 0, from the model, ``make sweeps`` of this release. The
+   against frequency at 300 mVpp, mode 0, from the model, ``make sweeps`` of the release before this one. The
    model's parameters come from the node cells extracted and the other blocks schematic.
 
 .. figure:: datasheet/model_harmonics_mode1.png
    :width: 100%
 
-   The same in mode 1, at 17.5 MHz and from 1.75 to 35 MHz, ``make sweeps`` of this release.
+   The same in mode 1, at 17.5 MHz and from 1.75 to 35 MHz, ``make sweeps`` of the release before
+   this one.
 
 Regenerating the tables and plots
 ---------------------------------

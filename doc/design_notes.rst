@@ -205,10 +205,9 @@ HD3 at low supply with the bias current high
    dBc: -38.5 dBc at ff, 1.62 V, 85 C with low R and C (ff_hot_lv) and -31.5 dBc at ss, 1.62 V,
    85 C with low R and C (ss_hot_rclow), in mode 1 -38.1 and -30.0 dBc (``signoff run
    signoff/crossings.toml`` before the fix, 2026-12-26 10:45 UTC, node cells extracted, with the
-   tone held to 300 mVpp as below). The
-   five corners pair 1.62 V with high resistors, where the bias current is least. The hd bench
-   also set its tone from the small-signal gain at 10 MHz and landed at 275 to 298 mVpp, which
-   read HD3 up to 1.6 dB low at the compressing crossing.
+   tone held to 300 mVpp as below). The five corners pair 1.62 V with high resistors, where the
+   bias current is least. The hd bench also set its tone from the small-signal gain at 10 MHz and
+   landed at 275 to 298 mVpp, which read HD3 up to 1.6 dB low at the compressing crossing.
 
    *Cause:* hot and with low resistors the constant-gm bias runs the drivers at their highest
    current, 138 uA a side in a node cell's OTA at ss_hot_rclow, and vcm, the drivers' Vgs, rises
@@ -216,9 +215,9 @@ HD3 at low supply with the bias current high
    from source to drain against a Vdsat of 0.33 and 0.32 V (0.85 against 0.23 V at tt), and their
    output conductance, the only loss at nodes 2 and 3, rises to 32 and 49 uS a mirror (20 uS at
    tt; operating point of the hd deck, schematic). The passband gain falls, so 300 mVpp out takes
-   605 and 863 mVpp in (420 at tt), and the input OTA, which takes that swing, distorts most. The same
-   crossing at 1.8 V gives -42.2 dBc (tone from the small-signal gain, 292 mVpp), so the headroom
-   is the cause.
+   605 and 863 mVpp in (420 at tt), and the input OTA, which takes that swing, distorts most.
+   The same crossing at 1.8 V gives -42.2 dBc (tone from the small-signal gain, 292 mVpp), so the
+   headroom is the cause.
 
    *Bench:* the hd deck now scales its tone from the fundamental of a 0.4 us run, and runs the
    transient once more where the output is still over 0.5% off, as compression leaves it at
@@ -252,11 +251,16 @@ HD3 at low supply with the bias current high
    1.67/2 um it is 5.87 mA, and the input OTA's gm about 10% lower, 1 dB off the passband gain.
 
    *Fix:* the input OTA's drivers and detectors are 1.67/2 um fingers and its PMOS fingers
-   5.46/0.6 um. ff_hot_lv meets the row in both modes. ss_hot_rclow stays missed: the best of the changes
-   that keep the noise row, -35.6 dBc, is 4.4 dB short. The lever left, a lower vcm from
-   low-threshold drivers, would raise the drivers' and detectors' threshold mismatch 1.6 times
-   (the kit's coefficients, not simulated) where HD2 over the samples keeps 0.4 dB. It is listed
-   (`Rows not met yet`_).
+   5.46/0.6 um. ff_hot_lv meets the row in both modes, -41.5 and -40.3 dBc, and ss_hot_rclow
+   reads -34.7 and -34.5 dBc (``signoff run signoff/crossings.toml`` in the CI run
+   signoff-bessel-1313, node cells extracted). At the five corners, same run, the nominal HD3
+   goes from -44.6 to -46.6 dBc worst (ss_hot), HD2 worst of 16 from -45.4 to -45.8 dBc and HD3
+   worst of 16 from -41.1 to -40.7 dBc (both ss_cold), the noise at 85 C from 446.1 to 441.9
+   uVrms and the supply current from 5.88 to 5.87 mA; the passband gain falls 1 dB.
+   ss_hot_rclow stays missed: the best of the changes that keep the noise row, -35.6 dBc, is 4.4
+   dB short. The lever left, a lower vcm from low-threshold drivers, would raise the drivers' and
+   detectors' threshold mismatch 1.6 times (the kit's coefficients, not simulated) where HD2 over
+   the samples keeps 0.8 dB. It is listed (`Rows not met yet`_).
 
 Changes from the plan
 ---------------------
@@ -786,18 +790,18 @@ Attempts at mode 0's HD3 with the two-mode bank
    the samples (-41.9 dBc, 4 of 16 outside). The other corners, the mode-1 trim and CI are not
    run on it; it is the next attempt.
 
-The bank of this release
+The bank with the mode
    The base share of mode 0 sits behind a node-side transmission gate (PMOS 68.3 um on mode,
    NMOS 17.1 um on mode_b, both low threshold, 257 fF of MIM to q; the gate's own capacitance
    makes up the rest of the 554 fF), the units of mode 0 behind their own gates on a_k and those
    of mode 1 behind NMOS bottom-plate switches on b_k. The node cell is 11,980 um2 with 205
-   devices; ``signoff run signoff/ota_node.toml`` of this release (2026-12-26 00:35 UTC) gives no
+   devices; ``signoff run signoff/ota_node.toml`` of the mode's release (2026-12-26 00:35 UTC) gives no
    DRC violation, an LVS match of 205 devices and 16 ports, and the node cell's own common-mode
    phase margin 50.9 degrees worst (ff_cold, mode 0), against 52.3 before the mode. Mode 0's figures move a little against the release before
    the mode (run signoff-bessel-1522), every row still met:
 
    ============================================ ================ ================
-   figure                                       before the mode  this release
+   figure                                       before the mode  with the mode
    ============================================ ================ ================
    -3 dB frequency after trim, MHz              38.82 to 40.86   38.22 to 39.74
    group delay deviation, worst, %              2.98 (ff_hot)    3.88 (ss_cold)
@@ -902,7 +906,7 @@ Failures and fixes of the second cutoff
      mode 0 trimmed 3 to 7% low until the untrimmed part was raised to 0.709 pF.
    - *A stage loop read as unstable.* Node 1's stage loop in mode 1 at ss_cold crosses unity with
      its phase 1 degree ahead, which the margin wrapped to -179.5 degrees. ``bessel/response.py``
-     now folds a leading crossing (179.5 degrees there); the figures of this release do not change.
+     now folds a leading crossing (179.5 degrees there); the figures of that release do not change.
    - *Bank benches that lost their state.* The capacitance bench's loop over the two modes kept its
      counter in an analysis plot and ran mode 0 alone; it now loops with foreach. The zero bench
      read the supply from an AC plot, where it is 0 V, and left the mode line low; it now reads it
@@ -952,8 +956,8 @@ Rows not met yet
 ----------------
 
 Second cutoff: group delay, HD2 over the samples and the trim spare in mode 1
-   Mode 1's group delay misses at ss_hot, ff_hot and tt (13.0% worst), its HD2 over the samples
-   misses at ss_cold (-41.9 dBc), and ff_cold trims at the end code without half a step to spare
+   Mode 1's group delay misses at ss_hot, ff_hot and tt (12.6% worst), its HD2 over the samples
+   misses at ss_cold (-42.2 dBc), and ff_cold trims at the end code without half a step to spare
    (`Second cutoff`_). Mode 0 meets every row.
 
 HD3 at ss, 1.62 V, 85 C with low R and C
@@ -964,8 +968,8 @@ HD3 at ss, 1.62 V, 85 C with low R and C
    supply with the bias current high`_).
 
 Node DC common mode at the inner nodes
-   The output row out_dc_mismatch is met at every corner (15.2 mV worst at ss_cold, sign-off run of
-   this release, signoff-bessel-2246). The inner nodes reach 18.9 (ff_hot) to 25.4 mV (ss_cold),
+   The output row out_dc_mismatch is met at every corner (15.4 mV worst at ss_cold, sign-off run of
+   this release, signoff-bessel-1313). The inner nodes reach 18.9 (ff_hot) to 25.8 mV (ss_cold),
    same run, mode 0, against the
    plan's target of 20 mV, which is no row; before the common-mode stages they reached 22.0 to 27.0
    mV on the extracted cells. The stages act on the common mode at the signal frequency, not at DC.
@@ -1166,8 +1170,8 @@ Agreement with the transistors
    DC surface, and the block's measured cube in place of the mobility law's.
 
 Agreement with the transistors, with the mode
-   ``make sweeps`` of this release (2026-12-26 00:12 UTC) runs the model bench at each corner in
-   both modes, on the node cell with the mode:
+   ``make sweeps`` of the release with the mode (2026-12-26 00:12 UTC), not run again on this
+   one, ran the model bench at each corner in both modes, on the node cell with the mode:
 
    ============================ ======= ======= ======= ======= =======
    figure                       tt      ss_cold ss_hot  ff_cold ff_hot

@@ -36,21 +36,21 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Slow loops at nodes 1 to 3 (series resistor and capacitor at cmc), a fast loop at node 4,
        driver Vov near 0.40 V.
      - hd prints each node's common mode at 2f, and cmloop each loop's gain at 20 MHz, at all
-       five corners in the sign-off run. HD3 is -44.6 (ss_hot) to -51.4 dBc (ff_cold) over the
+       five corners in the sign-off run. HD3 is -46.6 (ss_hot) to -52.8 dBc (ff_hot) over the
        corners (met, sign-off run of this release).
    * - R3
      - The constant-gm bias holds gm, so driver Vov falls at the cold fast-mobility corners and
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov (2 Id / gm) 0.38 V at tt.
-     - hd at ss_cold and ff_cold in the sign-off run of this release: -48.6 and -51.8 dBc (met).
+     - hd at ss_cold and ff_cold in the sign-off run of this release: -48.7 and -51.7 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
      - blocks hd2
      - Fast node-4 loop, matched writers, higher Vov.
      - hd with 16 mismatch samples at all five corners, node common modes at f printed. Node 4
-       carries at most 5.4 mV at f at ss_cold over the samples, and the hd2 row is met at every
+       carries at most 4.9 mV at f at ss_cold over the samples, and the hd2 row is met at every
        corner with the common-mode admittance stages (sign-off run of this release; see M1).
    * - R5
      - Mismatch between an output mirror and its sink gives HD2 through the output error.
@@ -107,8 +107,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd3, function at ss_hot
      - Headroom checked at ss_hot and ss_cold, low-threshold PMOS loads chosen from it.
      - HD3 at ss_hot was the worst corner, -40.0 dBc, and met the limit only once every PMOS
-       finger was made 30% wider (-40.2 dBc in the sign-off run of that release, 0.2 dB inside; -44.6 dBc in this release's). The function
-       row holds at ss_hot (-39.1 dB, sign-off run of this release). ``benches/blocks/ota_op.sp`` prints each device's margin,
+       finger was made 30% wider (-40.2 dBc in the sign-off run of that release, 0.2 dB inside; -46.6 dBc in this release's). The function
+       row holds at ss_hot (-39.2 dB, sign-off run of this release). ``benches/blocks/ota_op.sp`` prints each device's margin,
        but holds the outputs at the input common mode that gives 302 uS, not at the bias
        block's vcm, so its ss_hot margins read low.
    * - C3
@@ -134,7 +134,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Matching of the conversion terms, then a linear common-mode admittance at every node (N3,
        N4). The attempts of both are recorded in the design notes, with the analysis.
      - The hd2 row draws its samples at all five corners. hd prints each node's common mode at f.
-       Met: -54.4 (tt), -45.4 (ss_cold), -54.1 (ss_hot), -52.1 (ff_cold) and -60.9 dBc (ff_hot)
+       Met: -54.9 (tt), -45.8 (ss_cold), -54.4 (ss_hot), -52.2 (ff_cold) and -61.4 dBc (ff_hot)
        worst of 16 in the sign-off run of this release.
    * - M2
      - The node DC common mode moves up to 111 mV from vcm over the samples (the output at
@@ -142,7 +142,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks startup on real dies, headroom
      - An integrating comparison at cmc gives every common-mode loop a DC gain of 10 to 100.
      - hd prints each node's DC offset from vcm, and the project's row out_dc_mismatch holds the
-       output within 30 mV over 16 samples at all five corners. Met: 15.2 mV worst at ss_cold
+       output within 30 mV over 16 samples at all five corners. Met: 15.4 mV worst at ss_cold
        (sign-off run of this release).
    * - M3
      - HD3 over the samples falls to -30.6 dBc at ss_cold and -38.8 dBc at ss_hot, while the
@@ -150,13 +150,13 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd3 on real dies
      - The M1 and M2 fixes, with HD3 read at every attempt.
      - The project's row hd3_mismatch, 16 samples at all five corners. Met at every corner:
-       -41.1 dBc worst, at ss_cold (sign-off run of this release).
+       -40.7 dBc worst, at ss_cold (sign-off run of this release).
    * - M4
      - The common-mode loops have DC gains of 1.6 to 4.9, so the CMFF residue's mismatch reaches
        the nodes nearly unsuppressed.
      - cause of M1 to M3
      - As M2.
-     - cmloop prints each node's DC loop gain and its gain at 20 MHz. 19 to 130 at DC over the nodes and corners (sign-off run of this release).
+     - cmloop prints each node's DC loop gain and its gain at 20 MHz. 19 to 109 at DC over the nodes and corners (sign-off run of this release).
    * - M5
      - cmloop ran at code 3, while ss_hot and ss_cold trim to code 0 and ff_cold to code 7.
      - the row can miss its worst case
@@ -210,8 +210,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - ota_ac at the five corners and the mode-1 rows (design notes, Second cutoff): the OTAs'
        mirror pole sits at 446 to 522 MHz, 8.7 to 10.2 degrees at 80 MHz, and the mode-1 floor
        of about 1.0 pF a side leaves 80 MHz out of reach at the slow corners, so f2 is 70 MHz.
-       f3db_mode1 is met at the five corners (66.90 to 71.61 MHz); group_delay_mode1 is missed
-       at the hot corners and tt (13.0% at ff_hot) and stands in ``signoff/pending``, sign-off
+       f3db_mode1 is met at the five corners (66.84 to 71.39 MHz); group_delay_mode1 is missed
+       at the hot corners and tt (12.6% at ff_hot) and stands in ``signoff/pending``, sign-off
        run of this release.
    * - N2
      - PMOS source degeneration's drop follows the bias current, 1.5 to 1.9 times larger at the
@@ -227,7 +227,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Weak-inversion stages (gm/Id 19 to 22) from a Vgs / R reference whose current falls only to
        0.82 of tt at ss_cold, bias branches counted, fingers shared out by node (10, 13, 13, 4).
      - hd with 16 samples at all five corners and startup's idd at tt, sign-off run of this
-       release: HD2 worst of 16 -45.4 dBc (ss_cold) to -60.9 dBc (ff_hot), 5.88 mA at tt in
+       release: HD2 worst of 16 -45.8 dBc (ss_cold) to -61.4 dBc (ff_hot), 5.87 mA at tt in
        both modes.
    * - N4
      - The second mode has no room for injection capacitors, so the loop must add no node
@@ -240,14 +240,14 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        nodeloop open each stage's loop at q beside the detector loops, pm_deg the worst of all:
        51.5 degrees in mode 0 and 55.4 in mode 1 (ff_cold), and the nodeloop row of
        ``signoff/ota_node.toml``, sign-off runs of this release. The second mode's hd2_mode1
-       is missed at ss_cold (-41.9 dBc) and stands in ``signoff/pending``.
+       is missed at ss_cold (-42.2 dBc) and stands in ``signoff/pending``.
    * - N5
      - Degeneration roughly halves the PMOS output conductance, the only loss at nodes 2 and 3,
        which raises the noise at 85 C and the group delay at ff_cold.
      - blocks noise at 85 C and group delay at ff_cold
      - Degeneration only with the loss put back on purpose.
-     - Not built, as N2. Noise at 85 C is 446.1 uVrms (limit 450) and the group delay deviation
-       at most 3.88% (ss_cold), sign-off run of this release.
+     - Not built, as N2. Noise at 85 C is 441.9 uVrms (limit 450) and the group delay deviation
+       at most 3.70% (ss_cold), sign-off run of this release.
    * - K1
      - At 1.62 V, 85 C and low R, vcm leaves the mirrors 0.18 V over Vdsat; the input doubles
        and HD3 misses.

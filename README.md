@@ -14,7 +14,9 @@ the CMFF-only OTAs, the terminations and the bias stay schematic. Each node has 
 common-mode admittance: the capacitor bank's plates return to a point q that a small stage
 drives against the node's sensed common mode. With it the filter meets every row of the
 specification at all five corners in mode 0, the HD2 and HD3 rows over the 16 fixed-seed mismatch
-samples as well; the stretch row of HD3 is missed at ss_hot (-44.6 dBc against -45). In mode 1
+samples as well, and the stretch row of HD3 too. At the crossings of the specification's ranges
+a third configuration holds HD3 where low supply meets the highest bias current: it is met with
+fast transistors and missed with slow ones (-34.7 dBc, listed). In mode 1
 the project's rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode
 change are met, and its group delay and its HD2 over the samples at ss_cold are not (see
 Results). A Python model, with parameters
@@ -43,7 +45,8 @@ capacitor bank's own transistor gates, so there is no logic testbench, logic flo
    ota_full (cells/ota_full.spice) = NMOS drivers, PMOS mirrors, detector branch -> CMFF sinks,
                                      detector copy against a reference at vcm, integrated on
                                      cmc -> CMFB sources against fixed sinks
-   ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`
+   ota_cmff (cells/ota_cmff.spice) = the same without the reference and CMFB outputs, width `size`;
+                                     the input OTA g_in has longer drivers and wider PMOS
    capbank  (cells/capbank.spice)  = base MIM + seven geometric MIM units behind low-threshold
                                      transmission gates (mode 0), a mode-0 share of the base
                                      behind its own gate, seven mode-1 units behind NMOS
@@ -68,45 +71,49 @@ follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-0145
-(in `.ci/run` on a clean clone, 2026-12-26 01:45 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
+The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-1313
+(in `.ci/run` on a clean clone, 2026-12-26 13:13 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
 schematic (kit transistors with junction areas and estimated wire loads for the routing between
 the cells), at the best trim code of each corner in each mode. signoff prints them as "on the
 schematic", because the common-mode stages, the CMFF OTAs and the bias have no layout. The column
-"before the mode" is the sign-off run of the release before this one (signoff-bessel-1522), with
+"previous release" is the sign-off run of the release before this one (signoff-bessel-0145), with
 its node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C;
 ss_hot 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R
 and C. The mode-1 rows are the project's own: the specification's rows with f2 = 70 MHz in place
 of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40 MHz)).
 
-| row | limit | tt | worst corner, mode 0 | before the mode, worst | mode 0 | mode 1: limit, worst | mode 1 |
+| row | limit | tt | worst corner, mode 0 | previous release, worst | mode 0 | mode 1: limit, worst | mode 1 |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 38.90 MHz (code 4) | 38.22 MHz at ss_cold (code 2), 39.74 at ff_cold (code 7) | 38.82 to 40.86 MHz | met | 65.8 to 74.2 MHz: 66.90 at tt (code 4) to 71.61 at ff_hot (code 6) | met |
-| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.88 % at ss_cold | 2.98 % | met | at most 6 %: 13.0 % at ff_hot, 11.4 % at ss_hot, 7.7 % at tt | missed, pending |
-| HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -50.0 dBc | -44.6 dBc at ss_hot | -44.6 dBc | met | at most -40 dBc: -40.6 dBc at ss_cold | met |
-| HD3 stretch | at most -45 dBc | -50.0 dBc | -44.6 dBc at ss_hot | -44.6 dBc | stretch, missed at ss_hot | no row | |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -54.4 dBc | -45.4 dBc at ss_cold (sample 10) | -47.9 dBc | met | at most -45 dBc at ss_cold and ff_cold: -41.9 dBc at ss_cold (sample 10) | missed, pending |
-| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -47.3 dBc | -41.1 dBc at ss_cold (sample 12) | -41.1 dBc | met | no row | |
-| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.8 mV | 15.2 mV at ss_cold (sample 9) | 14.9 mV | met | no row | |
-| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.1 deg | 51.5 deg at ff_cold | 52.8 deg | met | at least 50 deg: 55.4 deg at ff_cold | met |
-| output noise, 1 kHz to 2.5 times the cutoff | at most 450 uVrms | 415.1 (27 C), 446.1 (85 C) | tt only | 416.5, 448.5 | met | at most 595.3 uVrms: 538.1 (27 C), 592.4 (85 C) | met |
-| supply current | at most 6 mA | 5.88 mA | tt only | 5.88 mA | met | at most 6 mA: 5.88 mA | met |
-| start-up settle | at most 1 us | 0.51 us | 0.64 us at ss_hot | 0.64 us | met | no row | |
-| function: 160 MHz against 10 MHz | at most -30 dB | -39.1 dB | -37.1 dB at ss_cold | -36.3 dB | met | no row | |
-| model HD3 against transistors (model) | within 3 dB | 0.01 dB (-50.01 against -50.00 dBc) | tt only | 0.59 dB | met | 3 dB, stretch: 2.10 dB (-47.78 against -45.68 dBc) | stretch, met |
-| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.1 dB | tt only | 53.3 dB | stretch, met | no row | |
-| mode change: output common mode back within 30 mV of vcm, both edges, tone running (project row) | at most 1 us | 0.010 us | 0.012 us at ff_hot | | | the row changes the mode | met |
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.04 MHz (code 4) | 38.36 MHz at ss_cold (code 2), 39.90 at ff_cold (code 7) | 38.22 to 39.74 MHz | met | 65.8 to 74.2 MHz: 66.84 at tt (code 4) to 71.39 at ff_hot (code 6) | met |
+| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.70 % at ss_cold | 3.88 % | met | at most 6 %: 12.6 % at ff_hot, 10.9 % at ss_hot, 7.5 % at tt | missed, pending |
+| HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -51.0 dBc | -46.6 dBc at ss_hot | -44.6 dBc | met | at most -40 dBc: -40.6 dBc at ss_cold | met |
+| HD3 stretch | at most -45 dBc | -51.0 dBc | -46.6 dBc at ss_hot | -44.6 dBc | stretch, met | no row | |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -54.9 dBc | -45.8 dBc at ss_cold (sample 10) | -45.4 dBc | met | at most -45 dBc at ss_cold and ff_cold: -42.2 dBc at ss_cold (sample 10) | missed, pending |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -48.0 dBc | -40.7 dBc at ss_cold (sample 12) | -41.1 dBc | met | no row | |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.9 mV | 15.4 mV at ss_cold (sample 9) | 15.2 mV | met | no row | |
+| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.1 deg | 51.5 deg at ff_cold | 51.5 deg | met | at least 50 deg: 55.4 deg at ff_cold | met |
+| output noise, 1 kHz to 2.5 times the cutoff | at most 450 uVrms | 409.7 (27 C), 441.9 (85 C) | tt only | 415.1, 446.1 | met | at most 595.3 uVrms: 533.6 (27 C), 589.2 (85 C) | met |
+| supply current | at most 6 mA | 5.87 mA | tt only | 5.88 mA | met | at most 6 mA: 5.87 mA | met |
+| start-up settle | at most 1 us | 0.51 us | 0.63 us at ss_hot | 0.64 us | met | no row | |
+| function: 160 MHz against 10 MHz | at most -30 dB | -39.2 dB | -37.1 dB at ss_cold | -37.1 dB | met | no row | |
+| model HD3 against transistors (model) | within 3 dB | 1.15 dB (-49.89 against -51.04 dBc) | tt only | 0.01 dB | met | 3 dB, stretch: 2.02 dB (-47.49 against -45.47 dBc) | stretch, met |
+| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.3 dB | tt only | 53.1 dB | stretch, met | no row | |
+| mode change: output common mode back within 30 mV of vcm, both edges, tone running (project row) | at most 1 us | 0.010 us | 0.012 us at ff_hot | 0.012 us | met | the row changes the mode | met |
+| HD3 at ff, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -41.5 dBc | -38.5 dBc (same bench) | met | at most -40 dBc: -40.3 dBc | met |
+| HD3 at ss, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -34.7 dBc | -31.5 dBc (same bench) | missed, pending | at most -40 dBc: -34.5 dBc | missed, pending |
 
-Worst of 16 per corner for the two mismatch rows of mode 0, same run: HD2 -54.4 (tt), -45.4
-(ss_cold), -54.1 (ss_hot), -52.1 (ff_cold), -60.9 dBc (ff_hot); HD3 -47.3, -41.1, -43.7, -48.1
-and -49.8 dBc. HD2 at ss_cold keeps 0.4 dB. The common-mode phase margin is the worst of every
+The two crossing rows are from `signoff run signoff/crossings.toml` in the same CI run; their
+previous figures are from the same configuration on the previous release's circuit, 2026-12-26
+10:45 UTC. Worst of 16 per corner for the two mismatch rows of mode 0: HD2 -54.9 (tt), -45.8
+(ss_cold), -54.4 (ss_hot), -52.2 (ff_cold), -61.4 dBc (ff_hot); HD3 -48.0, -40.7, -45.2, -47.8
+and -51.4 dBc. HD2 at ss_cold keeps 0.8 dB, HD3 over the samples 0.7 dB. The common-mode phase margin is the worst of every
 loop at every node, the detector's integrating loop and the common-mode stage's loop. The inner
-nodes' DC common mode stays within 25.4 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
-that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) to 64.4 MHz
-(ff_cold) in mode 0 and 50.4 to 140.5 MHz in mode 1, same run. The noise at 85 C keeps 0.9% in
-mode 0 and 0.5% in mode 1. The mode-1 trim map is wider than mode 0's, since near 70 MHz the
+nodes' DC common mode stays within 25.8 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
+that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) to 64.5 MHz
+(ff_cold) in mode 0 and 50.2 to 140.0 MHz in mode 1, same run. The noise at 85 C keeps 1.8% in
+mode 0 and 1.0% in mode 1, and the supply current at tt 2.2%. The mode-1 trim map is wider than mode 0's, since near 70 MHz the
 cutoff goes as C^-1.6 from the OTAs' excess phase: one code moves it by 15 to 21%, and ff_cold
-takes the end code 7 at 67.6 MHz without the half step to spare that the design asked for
+takes the end code 7 at 67.7 MHz without the half step to spare that the design asked for
 (listed in `signoff/pending`). The planted faults all fail their rows, as they must (same run):
 the bias without its start-up leg fails startup, the CMFF OTA's detector at the drivers' width
 fails the nominal HD3 and the model's rows, and the base share gate's NMOS on the mode line in
@@ -137,20 +144,20 @@ from the GDS that `make layout` writes.
 The model (`model/`, numpy) is the `model` bench of `signoff/bessel.toml`, a command bench that
 lists its blocks in `cell`. At its corner it runs the hd bench's deck itself for the transistor
 reference, then block runs through signoff's header and netlist: every CMFF OTA of the ladder at
-its own size and finger sizes, the drawn node cell (gm and excess phase, the driver's mobility term and Vov, the CMFF residue
-of the square-law current from tone transients, the output copies' drain modulation from a DC
-surface, output noise), each node's admittance and closed-loop common-mode impedance, each node's
+its own size and finger sizes, and the drawn node cell (gm and excess phase, the driver's mobility
+term and Vov, the CMFF residue of the square-law current from tone transients, the output copies'
+drain modulation from a DC surface, output noise), each node's admittance and closed-loop common-mode impedance, each node's
 common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
 (eq. 13), the CMFB deterioration with A at 2f (eq. 22 to 24), the mixing of node common mode into
 the readers, both mismatch paths of HD2 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and
-28) to a nodal state-space ladder. At tt its HD3 is -50.01 dBc against -50.00 dBc on the transistors
-(0.01 dB, limit 3 dB), its noise 407.9 uVrms against the noise bench's 415.1, and its dynamic range
-at 1% THD 53.1 dB (stretch row, at least 48), all from the sign-off run of this release. It runs
-mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.78 dBc against
--45.68 dBc on the transistors (2.10 dB, a stretch row of the project with the same 3 dB). It reads
+28) to a nodal state-space ladder. At tt its HD3 is -49.89 dBc against -51.04 dBc on the transistors
+(1.15 dB, limit 3 dB), its noise 402.3 uVrms against the noise bench's 409.7, and its dynamic range
+at 1% THD 53.3 dB (stretch row, at least 48), all from the sign-off run of this release. It runs
+mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.49 dBc against
+-45.47 dBc on the transistors (2.02 dB, a stretch row of the project with the same 3 dB). It reads
 the common-mode stages in place, from the ladder's common-mode impedances with them and without
 them. At ss_cold, where no row judges it, it is 9.7 dB optimistic, where its three parts partly
-cancel (model bench at ss_cold, `make sweeps` of this release). `tests/test_model.py` checks it on
+cancel (model bench at ss_cold, `make sweeps` of the previous release, not run again on this one). `tests/test_model.py` checks it on
 known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel polynomial, a
 known cubic and the mobility law give their known HD3, and a missing, garbled or incomplete
 parameter file fails.
@@ -181,17 +188,20 @@ Magic, netgen and KLayout, which it runs on the layout. There are three configur
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`. This release's
 verdicts are SIGNOFF OPEN for the filter, whose two missed rows are mode 1's (group delay and
-HD2 over the samples at ss_cold) and stand in the pending list with their figures, and SIGNOFF
-PASS for the node cell. Every row of mode 0, the specification's rows, is met. The pending list
-also holds the project's own items: the group delay at three crossing corners, which no row of
-`signoff run` judges, mode 1's trim map, whose end code leaves ff_cold less than half a step to
-spare, and a listed miss among the unit tests. CI (`.ci/run`) prints the time that each part takes: the install, the bank generator, pytest,
-each `signoff run`, and within it signoff's own time for each check. On a clean clone of this
-release, with an empty HOME and 8 cores, it took 2,115 s (35 minutes): 1,980 s for the filter
-(1,440 s of rows, 540 s of planted faults), 117 s for the node cell, 4 s of pytest and 10 s of
-install and bank check. Most of it is the hd bench's 122 transient runs: in mode 0 the nominal
-die and 16 samples at five corners, in mode 1 the nominal die at five corners and 16 samples at
-two.
+HD2 over the samples at ss_cold), SIGNOFF OPEN for the crossings, whose two missed rows are HD3 at
+ss, 1.62 V, 85 C with low R and C in both modes, and SIGNOFF PASS for the node cell. The missed
+rows stand in the pending list with their figures. Every row of the specification is met at the
+five corners in mode 0. The pending list also holds the project's own items: the group delay at
+three crossing corners, which no row judges yet, mode 1's trim map, whose end code leaves
+ff_cold less than half a step to spare, and a listed miss among the unit tests. CI (`.ci/run`)
+prints the time that each part takes: the install, the bank generator, pytest, each `signoff
+run`, and within it signoff's own time for each check. On a clean clone of this release, with an
+empty HOME and 8 cores, it took 3,550 s (59 minutes): 3,141 s for the filter (2,449 s of rows,
+691 s of planted faults), 146 s for the crossings, 237 s for the node cell, 8 s of pytest and 18 s
+of install and bank check. Most of it is the hd bench's 122 transient
+runs of the filter: in mode 0 the nominal die and 16 samples at five corners, in mode 1 the
+nominal die at five corners and 16 samples at two. Each now runs a 0.4 us transient before its
+measured one, to set the output level, which cost about a quarter more time per run.
 
 ## Use
 
@@ -235,7 +245,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-0145 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-1313 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
