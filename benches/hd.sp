@@ -54,27 +54,29 @@ alter @vsn[sin] = sine
 let tstop = 0.8e-6 + 8 / tone
 tran 0.6n $&tstop 0.79u 0.6n
 
-* run once more where the filter's compression left the level over 0.5% off
-set run = $curplot
-linearize v(outp) v(outn)
-let out = v(outp) - v(outn)
-let last = length(time) - 1
-let first = last - floor(8 / tone / (time[1] - time[0]) + 0.5) + 1
-let phase = 2 * pi * tone * time
-let in_phase = mean(out[$&first,$&last] * cos(phase[$&first,$&last]))
-let quadrature = mean(out[$&first,$&last] * sin(phase[$&first,$&last]))
-let level = 2 * sqrt(in_phase^2 + quadrature^2)
-set level = "$&level"
-setplot $run
-if abs($level / 0.15 - 1) > 0.005
-  setplot const
-  destroy all
-  let sine[1] = sine[1] * 0.15 / $level
-  let sine[5] = 0
-  alter @vsp[sin] = sine
-  let sine[5] = 180
-  alter @vsn[sin] = sine
-  tran 0.6n $&tstop 0.79u 0.6n
+* run again, twice at most, where the filter's compression left the level over 0.5% off
+repeat 2
+  set run = $curplot
+  linearize v(outp) v(outn)
+  let out = v(outp) - v(outn)
+  let last = length(time) - 1
+  let first = last - floor(8 / tone / (time[1] - time[0]) + 0.5) + 1
+  let phase = 2 * pi * tone * time
+  let in_phase = mean(out[$&first,$&last] * cos(phase[$&first,$&last]))
+  let quadrature = mean(out[$&first,$&last] * sin(phase[$&first,$&last]))
+  let level = 2 * sqrt(in_phase^2 + quadrature^2)
+  set level = "$&level"
+  setplot $run
+  if abs($level / 0.15 - 1) > 0.005
+    setplot const
+    destroy all
+    let sine[1] = sine[1] * 0.15 / $level
+    let sine[5] = 0
+    alter @vsp[sin] = sine
+    let sine[5] = 180
+    alter @vsn[sin] = sine
+    tran 0.6n $&tstop 0.79u 0.6n
+  end
 end
 
 * the input that the level took, differential

@@ -19,7 +19,6 @@ CODES = range(8)
 STAGE_ON = 0.3
 # hd tone level at the output, differential
 OUTPUT_MVPP = 300
-LEVEL_TOLERANCE = 0.01
 
 
 def show(name, value):
@@ -81,13 +80,10 @@ def hd(folder):
     output, *modes, reference = window(folder, "hd.dat", 7, 1 / tone, cycles, points)
     levels = spectrum.amplitudes(output, cycles, 3)
 
-    # The deck scales its tone to the specification's output level; a run that missed it by more
-    # than 1% would judge HD2 and HD3 at another level
+    # The deck scales its tone to the specification's output level; the level rows hold it within
+    # 1%, since HD2 and HD3 judged at another level would mean little
     show("out_mvpp", 2e3 * levels[0])
-    if abs(2e3 * levels[0] / OUTPUT_MVPP - 1) > LEVEL_TOLERANCE:
-        print(f"hd: the output is {2e3 * levels[0]:.1f} mVpp, more than 1% from {OUTPUT_MVPP} mVpp",
-              file=sys.stderr)
-        return 1
+    show("level_error_pct", 100 * abs(2e3 * levels[0] / OUTPUT_MVPP - 1))
     show("hd2_dbc", 20 * np.log10(levels[1] / levels[0]))
     show("hd3_dbc", 20 * np.log10(levels[2] / levels[0]))
 

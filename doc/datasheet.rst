@@ -15,8 +15,8 @@ pair, and one common-mode admittance stage (``cmamp``) that drives the return of
 node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-1313
-(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 13:13 UTC), in
+Unless a figure names another run, it is from the sign-off run signoff-bessel-1406
+(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 14:06 UTC), in
 which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
@@ -182,7 +182,7 @@ Input common mode
 
    The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
    does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
-   the sign-off run signoff-bessel-1313. No limit applies to these figures. Drive the input
+   the sign-off run signoff-bessel-1406. No limit applies to these figures. Drive the input
    with its common mode at vcm; 50 mV away costs about 0.7 dB of gain and up to 2.2 dB of HD3.
 
 Supply
@@ -400,25 +400,25 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code,
-   mode 0. Sign-off run signoff-bessel-1313, node cells extracted, other blocks schematic.
+   mode 0. Sign-off run signoff-bessel-1406, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/response_mode1.png
    :width: 100%
 
-   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-1313, node cells extracted,
+   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-1406, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-1313, node cells
+   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-1406, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/trim_mode1.png
    :width: 100%
 
-   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-1313, node cells
+   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-1406, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -426,7 +426,7 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient, mode 0. Sign-off
-   run signoff-bessel-1313, node cells extracted, other blocks schematic.
+   run signoff-bessel-1406, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
@@ -526,7 +526,7 @@ place, from the ladder's common-mode impedances with the stages on their banks a
 they add 417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3
 would be -46.52 dBc. In mode 1 at tt it gives HD3 of -47.49 dBc at 17.5 MHz against -45.47 dBc
 on the transistors, 2.02 dB apart (the project's stretch row, 3 dB), 530.0 uVrms of noise and a
-dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-1313, model
+dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-1406, model
 bench at tt in each mode.
 
 ``make sweeps`` runs the model bench at the five corners in both modes and then the model's

@@ -220,8 +220,8 @@ HD3 at low supply with the bias current high
    headroom is the cause.
 
    *Bench:* the hd deck now scales its tone from the fundamental of a 0.4 us run, and runs the
-   transient once more where the output is still over 0.5% off, as compression leaves it at
-   ss_hot_rclow; ``bessel/post.py`` refuses an output more than 1% from 300 mVpp. The two
+   transient again, twice at most, where the output is still over 0.5% off, as compression leaves
+   it at ss_hot_rclow; rows hold every hd run within 1% of 300 mVpp (below). The two
    crossings are corners of ``signoff/crossings.toml``, which holds the HD3 rows there in both
    modes.
 
@@ -253,7 +253,7 @@ HD3 at low supply with the bias current high
    *Fix:* the input OTA's drivers and detectors are 1.67/2 um fingers and its PMOS fingers
    5.46/0.6 um. ff_hot_lv meets the row in both modes, -41.5 and -40.3 dBc, and ss_hot_rclow
    reads -34.7 and -34.5 dBc (``signoff run signoff/crossings.toml`` in the CI run
-   signoff-bessel-1313, node cells extracted). At the five corners, same run, the nominal HD3
+   signoff-bessel-1406, node cells extracted). At the five corners, same run, the nominal HD3
    goes from -44.6 to -46.6 dBc worst (ss_hot), HD2 worst of 16 from -45.4 to -45.8 dBc and HD3
    worst of 16 from -41.1 to -40.7 dBc (both ss_cold), the noise at 85 C from 446.1 to 441.9
    uVrms and the supply current from 5.88 to 5.87 mA; the passband gain falls 1 dB.
@@ -261,6 +261,19 @@ HD3 at low supply with the bias current high
    dB short. The lever left, a lower vcm from low-threshold drivers, would raise the drivers' and
    detectors' threshold mismatch 1.6 times (the kit's coefficients, not simulated) where HD2 over
    the samples keeps 0.8 dB. It is listed (`Rows not met yet`_).
+
+Planted fault hidden by the level check
+   *Seen:* in the CI run signoff-bessel-1406 the planted detector-width fault was not caught: its
+   hd runs at tt and ff_cold ended at 317.9 and 285.9 mVpp, the post script refused them, and a row
+   with a missing value is an error, not a fail, although ss_cold read -10.1 dBc.
+
+   *Cause:* the broken filter's gain moves with the level, so one rescaled run, and two (hand runs
+   of the fault's decks: 282.3 and 274.1 mVpp), do not land within 1%.
+
+   *Fix:* the post script prints the level error, and project rows hold every hd run within 1% of
+   300 mVpp, in both configurations and modes, so HD2 and HD3 are always printed and an unset
+   level fails its own row. The fault's hand runs then read HD3 -30.5 dBc at tt (5.9% off) and
+   -24.6 dBc at ff_cold. The deck rescales twice at most after the short run.
 
 Changes from the plan
 ---------------------
@@ -969,7 +982,7 @@ HD3 at ss, 1.62 V, 85 C with low R and C
 
 Node DC common mode at the inner nodes
    The output row out_dc_mismatch is met at every corner (15.4 mV worst at ss_cold, sign-off run of
-   this release, signoff-bessel-1313). The inner nodes reach 18.9 (ff_hot) to 25.8 mV (ss_cold),
+   this release, signoff-bessel-1406). The inner nodes reach 18.9 (ff_hot) to 25.8 mV (ss_cold),
    same run, mode 0, against the
    plan's target of 20 mV, which is no row; before the common-mode stages they reached 22.0 to 27.0
    mV on the extracted cells. The stages act on the common mode at the signal frequency, not at DC.
@@ -1207,8 +1220,10 @@ Crossings
 
 The five corners pair slow transistors with low supply and high resistors and capacitors, and
 fast transistors with high supply and low ones. The crossings break those pairings within the
-specification's ranges. They are corners of ``benches/crossings.toml``, which includes the
-sign-off configuration and is kept out of ``signoff/`` so that CI does not run it. ``make
+specification's ranges. They are corners of ``signoff/crossings.toml``, which holds a row at a
+crossing only where that crossing was found to bind it (`HD3 at low supply with the bias current
+high`_), and
+``benches/crossings.toml`` adds them to the sign-off configuration for ``signoff sim``. ``make
 crossings`` runs ``scripts/crossings.py``, which simulates each block's shortest bench, the bias
 start-up and the filter's ac bench once at every crossing with ``signoff sim``, adds the ac bench
 at the five sign-off corners for the trim range, and writes the table below. Every figure in it

@@ -74,7 +74,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - The supply current budget missed the detector and sink legs.
      - costs margin
      - Branch count in the budget.
-     - startup prints idd_ma at tt: 5.88 mA with the common-mode stages (met). The count also missed the feedback branches;
+     - startup prints idd_ma at tt: 5.87 mA with the common-mode stages (met). The count also missed the feedback branches;
        the resistor terminations paid for them (design notes).
    * - R9
      - Excess phase from the OTA poles raises fc, so tt would not land on the middle code.

@@ -314,18 +314,13 @@ def test_hd_tone_of_the_second_cutoff(tmp_path, capsys):
     assert figures["out_mvpp"] == pytest.approx(300, abs=0.5)
 
 
-def test_hd_level_within_one_percent(tmp_path, capsys):
-    print("outputs of 297.5 and 302.5 mVpp pass")
-    for peak in (0.14875, 0.15125):
+def test_hd_level_error(tmp_path, capsys):
+    print("outputs of 297 and 306 mVpp, 1% and 2% from 300 mVpp, in both orders")
+    for peak, error in ((0.1485, 1.0), (0.153, 2.0), (0.1485, 1.0)):
         hd_record(tmp_path, [1, 2, 3, 4], peak=peak)
-        assert hd_figures(tmp_path, capsys)["out_mvpp"] == pytest.approx(2e3 * peak, abs=0.05)
-
-
-def test_hd_refuses_a_level_off_by_more_than_one_percent(tmp_path):
-    print("outputs of 275 and 306 mVpp fail")
-    for peak in (0.1375, 0.153):
-        hd_record(tmp_path, [1, 2, 3, 4], peak=peak)
-        assert post.main(["post", "hd", str(tmp_path)]) == 1
+        figures = hd_figures(tmp_path, capsys)
+        assert figures["out_mvpp"] == pytest.approx(2e3 * peak, abs=0.05)
+        assert figures["level_error_pct"] == pytest.approx(error, abs=0.02)
 
 
 def test_hd_refuses_a_record_without_its_target(tmp_path):

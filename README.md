@@ -71,8 +71,8 @@ follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-1313
-(in `.ci/run` on a clean clone, 2026-12-26 13:13 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
+The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-1406
+(in `.ci/run` on a clean clone, 2026-12-26 14:06 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
 schematic (kit transistors with junction areas and estimated wire loads for the routing between
 the cells), at the best trim code of each corner in each mode. signoff prints them as "on the
 schematic", because the common-mode stages, the CMFF OTAs and the bias have no layout. The column
@@ -114,10 +114,11 @@ that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) t
 mode 0 and 1.0% in mode 1, and the supply current at tt 2.2%. The mode-1 trim map is wider than mode 0's, since near 70 MHz the
 cutoff goes as C^-1.6 from the OTAs' excess phase: one code moves it by 15 to 21%, and ff_cold
 takes the end code 7 at 67.7 MHz without the half step to spare that the design asked for
-(listed in `signoff/pending`). The planted faults all fail their rows, as they must (same run):
-the bias without its start-up leg fails startup, the CMFF OTA's detector at the drivers' width
-fails the nominal HD3 and the model's rows, and the base share gate's NMOS on the mode line in
-place of mode_b fails the mode-1 cutoff. The design notes give the analysis of the second cutoff
+(listed in `signoff/pending`). In the same run the bias without its start-up leg fails startup,
+the CMFF OTA's detector at the drivers' width fails the model's row (22.9 dB), and the base share
+gate's NMOS on the mode line in place of mode_b fails the mode-1 cutoff (39.06 MHz at ss_hot).
+The detector fault's HD3 row errored there, as above, with -10.1 dBc at ss_cold among its values;
+with the level rows its tt run, repeated by hand, reads -30.5 dBc. The design notes give the analysis of the second cutoff
 and its attempts (Second cutoff), and the attempts that led to the common-mode stages
 (Common-mode admittance at every node).
 
@@ -163,9 +164,9 @@ known cubic and the mobility law give their known HD3, and a missing, garbled or
 parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
-(`tests/faults/detector_at_driver_width.patch`), fails the nominal HD3 row (-14.5 dBc at
-ff_cold, 3 of 5 corners outside) and the model's row (model and transistors 20.4 dB apart at
-tt), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
+(`tests/faults/detector_at_driver_width.patch`), fails the model's row (model and transistors
+22.9 dB apart at tt) and, with the hd level rows, the nominal HD3 row (-10.1 dBc at ss_cold in
+the fault's run of signoff-bessel-1406), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
 mode_b (`tests/faults/mode_gate_polarity.patch`), fails the mode-1 cutoff row (39.1 MHz at
 ss_hot, 2 of 5 corners outside), whole sign-off run of this release.
 
@@ -196,9 +197,12 @@ three crossing corners, which no row judges yet, mode 1's trim map, whose end co
 ff_cold less than half a step to spare, and a listed miss among the unit tests. CI (`.ci/run`)
 prints the time that each part takes: the install, the bank generator, pytest, each `signoff
 run`, and within it signoff's own time for each check. On a clean clone of this release, with an
-empty HOME and 8 cores, it took 3,550 s (59 minutes): 3,141 s for the filter (2,449 s of rows,
-691 s of planted faults), 146 s for the crossings, 237 s for the node cell, 8 s of pytest and 18 s
-of install and bank check. Most of it is the hd bench's 122 transient
+empty HOME and 8 cores, the run signoff-bessel-1406 took 3,440 s (57 minutes): 3,090 s for the
+filter (2,382 s of rows, 708 s of planted faults), 166 s for the crossings, 163 s for the node
+cell, 7 s of pytest and 14 s of install and bank check. In that run the planted detector-width
+fault left the hd level unset at two corners and so errored instead of failing its row; the hd
+level rows that followed (design notes, Planted fault hidden by the level check) were checked on
+the crossings configuration and on the fault's two runs by hand, and CI was not run again. Most of it is the hd bench's 122 transient
 runs of the filter: in mode 0 the nominal die and 16 samples at five corners, in mode 1 the
 nominal die at five corners and 16 samples at two. Each now runs a 0.4 us transient before its
 measured one, to set the output level, which cost about a quarter more time per run.
@@ -245,7 +249,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-1313 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-1406 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
