@@ -283,7 +283,7 @@ def unit_sizes(cell="ota_cmff"):
 def devices(cell="ota_cmff", fingers=()):
     """Model, W, L and finger count of each device of a unit-size cell with these `fingers`."""
     text = (ROOT / "cells" / f"{cell}.spice").read_text()
-    unit = unit_sizes(cell) | dict(fingers) | {"size": 1.0}
+    unit = netlist.defaults(text, cell) | dict(fingers) | {"size": 1.0}
     found = {}
     for line in netlist.subcircuit(text, cell):
         words = line.split()
