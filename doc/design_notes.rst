@@ -273,7 +273,9 @@ Planted fault hidden by the level check
    *Fix:* the post script prints the level error, and project rows hold every hd run within 1% of
    300 mVpp, in both configurations and modes, so HD2 and HD3 are always printed and an unset
    level fails its own row. The fault's hand runs then read HD3 -30.5 dBc at tt (5.9% off) and
-   -24.6 dBc at ff_cold. The deck rescales twice at most after the short run.
+   -24.6 dBc at ff_cold. The deck rescales twice at most after the short run. In the CI run before
+   that, the same fault's patch did not apply at all, since its context still held the detector's
+   fixed 1/1 um sizes; it was written again against the finger parameters.
 
 Changes from the plan
 ---------------------
