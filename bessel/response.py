@@ -28,15 +28,20 @@ def group_delay(frequency, response):
 
 
 def delay_deviation_pct(frequency, response, low, high):
-    """Largest deviation of the group delay from its DC value over low to high, in percent."""
+    """Largest deviation of the group delay from its DC value over low to high, in percent.
+
+    The delay is known at the midpoints of the sweep; at the band's two edges it is interpolated
+    in log frequency between the midpoints either side, so that the band is read to both ends.
+    """
     middle, delay = group_delay(frequency, response)
     reference = delay[0]
     if reference <= 0:
         raise ValueError("the DC group delay is not positive")
-    band = (middle >= low) & (middle <= high)
-    if not np.any(band):
-        raise ValueError("no point of the sweep lies in the band")
-    return 100 * np.max(np.abs(delay[band] / reference - 1))
+    if not middle[0] <= low < high <= middle[-1]:
+        raise ValueError("the band does not lie inside the sweep's midpoints")
+    inside = delay[(middle > low) & (middle < high)]
+    edges = np.interp(np.log10([low, high]), np.log10(middle), delay)
+    return 100 * np.max(np.abs(np.concatenate([inside, edges]) / reference - 1))
 
 
 def best_code(corner_by_code, target):

@@ -20,8 +20,8 @@ END = ".. crossings table end"
 TARGET_MHZ = 40.0
 REPLICA_GM_US = 302.0
 
-# Each block's shortest bench, the bias start-up, and the filter's trim search
-BENCHES = ["bias_op", "bias_startup", "ota_op", "ota_ac", "capbank_ac", "ac"]
+# Each block's shortest bench, the bias start-up, the filter's trim search and its common-mode loops
+BENCHES = ["bias_op", "bias_startup", "ota_op", "ota_ac", "capbank_ac", "ac", "cmloop"]
 
 # The trim range must also hold at the sign-off corners
 CORNER_BENCHES = ["ac"]
@@ -40,6 +40,9 @@ SHOWN = {
                    ("range_ratio", "code 7 / code 0", "{:.3f}"), ("decode_errors", "decoder errors", "{:.0f}")],
     "ac": [("code", "code", "{:.0f}"), ("f3db_mhz", "f3db", "{:.2f} MHz"),
            ("f3db_untrimmed_mhz", "untrimmed", "{:.2f} MHz"), ("gd_dev_pct", "group delay", "{:.2f} %")],
+    "cmloop": [("code", "code", "{:.0f}"), ("pm1_deg", "node 1", "{:.1f} deg"), ("pm2_deg", "node 2", "{:.1f} deg"),
+               ("pm3_deg", "node 3", "{:.1f} deg"), ("pm4_deg", "node 4", "{:.1f} deg"),
+               ("pm_deg", "worst loop", "{:.1f} deg")],
 }
 
 
@@ -58,6 +61,13 @@ def crossings(config):
 @functools.cache
 def limits():
     return tomllib.loads((ROOT / "signoff" / "bessel.limits.toml").read_text())
+
+
+@functools.cache
+def judged_rows():
+    """The mode-0 rows that the table reports: the specification's, and those held at a crossing."""
+    rows = limits().get("spec", []) + tomllib.loads((ROOT / CORNERS).read_text()).get("spec", [])
+    return [row for row in rows if row.get("at", {}).get("mode", 0) == 0]
 
 
 def signoff_corners():
@@ -138,6 +148,9 @@ def faults(bench, figures):
         code, f3db = need(figures, "code", "f3db_mhz")
         if (code == 0 and f3db < TARGET_MHZ) or (code == 7 and f3db > TARGET_MHZ):
             found.append(f"trim at end code {code:.0f} with no half step to spare")
+    elif bench == "cmloop":
+        # post reads a margin only where a loop's gain falls through unity, else it fails the run
+        need(figures, "pm_deg")
     else:
         raise CrossingError(f"no criteria for bench {bench}")
     return found
@@ -167,9 +180,11 @@ def shown(bench, figures):
 def judge(bench, folder, corner, verdicts):
     """One table row: (figures, works, rows) for a bench at a crossing."""
     run = Path(folder) / "spec" / bench / corner
-    logs = [run / "run.log"] + ([run / "post.log"] if (run / "post.log.cmd").exists() else [])
+
+    # A bench with a post step prints its figures there; its deck's log repeats the trim search's
+    log = run / "post.log" if (run / "post.log.cmd").exists() else run / "run.log"
     try:
-        figures = read_figures(*logs)
+        figures = read_figures(log)
         found = faults(bench, figures)
     except CrossingError as error:
         return "", f"no: {error}", "not measured"
@@ -181,9 +196,14 @@ def judge(bench, folder, corner, verdicts):
     return shown(bench, figures), works, ", ".join(rows) if rows else "no row"
 
 
-def bench_rows(output, bench):
-    """The verdicts of the rows that read this bench's figures."""
-    names = {row["name"] for row in limits().get("spec", []) if row["figure"].startswith(bench + ".")}
+def bench_rows(output, bench, corner):
+    """The verdicts of the rows that read this bench's figures and hold at this corner.
+
+    signoff sim judges every row at the corner that it is given, so a row that names its own
+    corners is kept only at those.
+    """
+    names = {row["name"] for row in judged_rows()
+             if row["figure"].startswith(bench + ".") and corner in row.get("corners", [corner])}
     return {name: verdict for name, verdict in rows_met(output).items() if name in names}
 
 
@@ -229,7 +249,7 @@ def main():
         if done.returncode not in (0, 1):
             print(done.stdout + done.stderr, file=sys.stderr)
         for bench in benches:
-            figures, works, rows = judge(bench, folder, corner, bench_rows(done.stdout, bench))
+            figures, works, rows = judge(bench, folder, corner, bench_rows(done.stdout, bench, corner))
             broken += works != "yes" or "missed" in rows or rows == "not measured"
             unmeasured += not figures
             table.append((corner, bench, figures, works, rows))

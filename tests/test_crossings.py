@@ -73,6 +73,18 @@ def test_ota_gm_off_replica():
     assert crossings.faults("ota_ac", good | {"full_g": 265e-6}) == ["full OTA gm off the replica's by over 10%"]
 
 
+def test_cmloop_faults():
+    assert crossings.faults("cmloop", {"code": 3, "pm_deg": 48.9}) == []
+    with pytest.raises(crossings.CrossingError):
+        crossings.faults("cmloop", {"code": 3})
+
+
+def test_rows_held_at_crossings_are_judged():
+    names = {row["name"] for row in crossings.judged_rows()}
+    assert {"group_delay", "cm_phase_margin", "group_delay_ss_cold_hv", "cm_phase_margin_ff_cold_rchigh"} <= names
+    assert "group_delay_mode1" not in names and "hd3_mode1_ss_hot_rclow" not in names
+
+
 def test_unknown_bench():
     with pytest.raises(crossings.CrossingError):
         crossings.faults("hd", {})
@@ -96,7 +108,7 @@ def test_judge_missing_run(tmp_path):
 def test_judge_ac_run(tmp_path):
     run = tmp_path / "spec" / "ac" / "fs_hot"
     run.mkdir(parents=True)
-    (run / "run.log").write_text("No. of Data Rows : 401\n")
+    (run / "run.log").write_text("No. of Data Rows : 401\nf3 = 5.3e7\nf3 = 4.8e7\n")
     (run / "post.log.cmd").write_text("python3 -m bessel.post ac\n")
     (run / "post.log").write_text("code = 7\nf3db_mhz = 40.9\nf3db_untrimmed_mhz = 52.1\ngd_dev_pct = 4.4\n")
     verdicts = {"f3db": (True, "met"), "group_delay": (True, "met")}
@@ -104,6 +116,15 @@ def test_judge_ac_run(tmp_path):
     assert figures == "code 7, f3db 40.90 MHz, untrimmed 52.10 MHz, group delay 4.40 %"
     assert works == "no: trim at end code 7 with no half step to spare"
     assert rows == "f3db met, group_delay met"
+
+
+def test_rows_kept_at_their_own_corners():
+    output = ("row group_delay, missed on the schematic: 6.8 % (at most 6) at ff_hot_lv\n"
+              "row group_delay_ss_cold_hv, missed on the schematic: 6.8 % (at most 6) at ff_hot_lv\n"
+              "row f3db, met on the schematic: 40.9 MHz (at least 37.6, at most 42.4) at ff_hot_lv\n")
+    assert set(crossings.bench_rows(output, "ac", "ff_hot_lv")) == {"group_delay", "f3db"}
+    assert set(crossings.bench_rows(output, "ac", "ss_cold_hv")) == {"group_delay", "group_delay_ss_cold_hv", "f3db"}
+    assert crossings.bench_rows(output, "cmloop", "ff_hot_lv") == {}
 
 
 def test_section_replaced():

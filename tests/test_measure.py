@@ -92,6 +92,29 @@ def test_group_delay_deviation():
     assert response.delay_deviation_pct(frequency, gain, 1e6, 10e6) == pytest.approx(100 * (1 - 1 / 1.0625), abs=0.3)
 
 
+def test_group_delay_read_at_the_top_edge():
+    # A pole at 100 MHz: the delay falls as 1 / (1 + (f / fc)^2), so its deviation peaks at the
+    # band's top edge, 40 MHz, where it is 1 - 1 / 1.16. On 100 points a decade from 100 kHz the
+    # last midpoint inside the band is 39.36 MHz, which reads 13.41 % in place of 13.79 %.
+    frequency, gain = first_order(100e6)
+    exact = 100 * (1 - 1 / 1.16)
+    assert response.delay_deviation_pct(frequency, gain, 1e6, 40e6) == pytest.approx(exact, abs=0.01)
+
+
+def test_group_delay_band_between_two_midpoints():
+    # A band narrower than the sweep's step holds no midpoint and is read from its edges alone
+    frequency, gain = first_order(100e6)
+    low, high = 20.1e6, 20.15e6
+    exact = 100 * (1 - 1 / (1 + (high / 100e6) ** 2))
+    assert response.delay_deviation_pct(frequency, gain, low, high) == pytest.approx(exact, abs=0.01)
+
+
+def test_group_delay_band_outside_the_sweep():
+    frequency, gain = first_order()
+    with pytest.raises(ValueError):
+        response.delay_deviation_pct(frequency, gain, 1e6, 2e9)
+
+
 def test_group_delay_refuses_inverted_delay():
     frequency, gain = first_order()
     with pytest.raises(ValueError):
