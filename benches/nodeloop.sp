@@ -65,7 +65,8 @@ Xr2g23 s2p s2n r23p r23n vdd 0 ota_cmff size=0.821
 Xnext23 r23p r23n vload 0 nextnode
 XCt2p s2p 0 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19
 XCt2n s2n 0 sky130_fd_pr__cap_mim_m3_1 w=11.19 l=11.19
-XRcm2 cmc2 cmr2 0 sky130_fd_pr__res_high_po w=0.69 l=2.2
+XRcm2 cmc2 cmr2 0 sky130_fd_pr__res_high_po w=0.69 l=3.4
+XCp2 cmc2 cmr2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCcm2 cmr2 0 sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 Cw2p s2p 0 80f
 Cw2n s2n 0 80f

@@ -67,10 +67,15 @@ XR44 outp outn vss sky130_fd_pr__res_high_po w=3.84 l=10.1
 * gain of 0.19 at 20 MHz at ff_cold (cmloop), against the 2f common mode behind HD3
 XRcm1 cmc1 cmr1 vss sky130_fd_pr__res_high_po w=0.69 l=4.4
 XCcm1 cmr1 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
-* nodes 2 and 3: 1.56 kohm and 14 pF, zero near 7 MHz, 64 degrees at ff_cold code 7 and a loop
-* gain of 0.19 to 0.23 at 20 MHz (cmloop)
-XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
+* node 2: 2.1 kohm and 14 pF, zero near 5.3 MHz, so that fast transistors at -40 C and 1.98 V
+* with high R and C keep 52 degrees at the 0.9 MHz crossover, where 1.56 kohm left 48.9
+* (cmloop). 5 pF across the resistor, a pole near 15 MHz, holds the loop's gain at 20 MHz near
+* that of 1.56 kohm: without it HD3 over the samples at ss_cold lost 0.5 dB, with it it gains
+* 1 dB (hd)
+XRcm2 cmc2 cmr2 vss sky130_fd_pr__res_high_po w=0.69 l=3.4
+XCp2 cmc2 cmr2 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCcm2 cmr2 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
+* node 3: 1.56 kohm and 14 pF, zero near 7 MHz, 52 degrees at the same crossing (cmloop)
 XRcm3 cmc3 cmr3 vss sky130_fd_pr__res_high_po w=0.69 l=2.2
 XCcm3 cmr3 vss sky130_fd_pr__cap_mim_m3_1 w=83.7 l=83.7
 * node 4: 8.7 kohm and 3.6 pF, a loop gain of 0.86 at 20 MHz at tt as before, since its own

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 
 # Node networks that the bench repeats: terminations, top-ups and cmc networks
-NETWORK = re.compile(r"^(X(?:R11[pn]|Cm1|R44|Ct[123][pn]|Rcm[1-4]|Ccm[1-4]))\s+(?:\S+\s+){2,3}?"
+NETWORK = re.compile(r"^(X(?:R11[pn]|Cm1|R44|Ct[123][pn]|Rcm[1-4]|Ccm[1-4]|Cp2))\s+(?:\S+\s+){2,3}?"
                      r"(sky130_fd_pr__\w+)\s+(.*)$", re.M | re.I)
 
 
@@ -36,5 +36,5 @@ def test_nodeloop_networks_are_the_filters():
     print("comparing benches/nodeloop.sp with cells/bessel_lpf.spice")
     filter_networks = networks((ROOT / "cells" / "bessel_lpf.spice").read_text())
     bench_networks = networks((ROOT / "benches" / "nodeloop.sp").read_text())
-    assert len(filter_networks) == 22
+    assert len(filter_networks) == 23
     assert bench_networks == filter_networks
