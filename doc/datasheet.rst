@@ -15,8 +15,8 @@ pair, and one common-mode admittance stage (``cmamp``) that drives the return of
 node cell is drawn in Magic and extracted. The stages, the CMFF-only OTAs, the terminations, the
 common-mode loop networks and the bias block are not drawn and are simulated as schematic.
 
-Unless a figure names another run, it is from the sign-off run signoff-bessel-1406
-(``signoff run signoff/bessel.toml`` in ``.ci/run`` on a clean clone, 2026-12-26 14:06 UTC), in
+Unless a figure names another run, it is from the sign-off run signoff-bessel-1714
+(``signoff run signoff/bessel.toml`` on this release's tree, 2026-12-26 17:14 UTC), in
 which the four node cells were
 extracted with capacitance only and every other block was schematic. signoff labels such a run
 "schematic" because some blocks have no layout. The figures of the Model section come from the
@@ -130,8 +130,8 @@ Input common mode
    simulated with the input common mode at vcm. The input OTA is pseudo-differential, so its gm,
    and with it the passband gain, follows the input common mode. With the source's common mode
    50 mV below and above vcm (``signoff sim signoff/bessel.toml hd ac --corner tt,ss_hot
-   --samples 0 --at cm_offset=-0.05,0.05``, 2026-12-26 13:13 UTC, node cells extracted, other
-   blocks schematic, no mismatch, mode 0):
+   --samples 0 --at cm_offset=-0.05,0.05 --at mode=0``, 2026-12-26 18:34 UTC, node cells
+   extracted, other blocks schematic, no mismatch, mode 0):
 
    .. list-table::
       :header-rows: 1
@@ -159,16 +159,16 @@ Input common mode
         - 39.12
         - 39.41
       * - group delay deviation, %
-        - 0.71
+        - 0.75
         - 0.70
         - 0.78
         - 0.59
-        - 0.92
-        - 1.25
+        - 0.93
+        - 1.27
       * - HD3 at 10 MHz, 300 mVpp out, dBc
         - -48.9
-        - -51.0
-        - -51.9
+        - -51.2
+        - -52.2
         - -45.1
         - -46.6
         - -47.2
@@ -182,13 +182,13 @@ Input common mode
 
    The trimmed code is the same in each case (4 at tt, 1 at ss_hot). The output common mode
    does not follow the input's, since every node's own loop holds it. The "at vcm" columns are
-   the sign-off run signoff-bessel-1406. No limit applies to these figures. Drive the input
-   with its common mode at vcm; 50 mV away costs about 0.7 dB of gain and up to 2.2 dB of HD3.
+   the sign-off run signoff-bessel-1714. No limit applies to these figures. Drive the input
+   with its common mode at vcm; 50 mV away costs about 0.7 dB of gain and up to 2.3 dB of HD3.
 
 Supply
    The supply's path to the output was read with a 1 V AC source in series with vdd and the
    signal source silent, at the trimmed code at tt in mode 0, over the 16 fixed-seed mismatch
-   samples (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, 2026-12-26 13:34
+   samples (``signoff sim signoff/bessel.toml supply --corner tt --samples 16``, 2026-12-26 18:34
    UTC, node cells extracted, other blocks schematic). Gain from the supply to the output, best
    and worst sample:
 
@@ -202,13 +202,13 @@ Supply
         - release before the mode, 10 MHz, dB
         - release before the stages, 10 MHz, dB
       * - differential output
-        - -55.1 to -27.8
-        - -55.3 to -28.9
+        - -54.8 to -27.9
+        - -53.3 to -28.9
         - -53.4 to -32.9
         - -32.9 to -22.9
       * - output common mode
         - -11.6 to -8.2
-        - -4.0 to -2.2
+        - -4.0 to -2.3
         - -4.6 to -2.7
         - +4.3 to +6.5
       * - vcm
@@ -217,10 +217,10 @@ Supply
         - -28.9 to -28.8
         - -25.9 to -25.2
 
-   Without mismatch the differential path is -104 dB at 1 MHz and -85 dB at 10 MHz (the same
-   bench with ``--samples 0``, 2026-12-26 13:35 UTC; -103 and -114 dB in the release before the
+   Without mismatch the differential path is -105 dB at 1 MHz and -85 dB at 10 MHz (the same
+   bench with ``--samples 0``, 2026-12-26 18:35 UTC; -103 and -114 dB in the release before the
    mode), so the differential figures are set by mismatch. The output
-   common mode follows the supply at 10 MHz to within -2.2 dB; the admittance stages lowered it
+   common mode follows the supply at 10 MHz to within -2.3 dB; the admittance stages lowered it
    by about 9 dB there. The columns of the earlier releases are the same bench on those releases
    (their node cells extracted). No limit applies; a following stage that rejects common mode
    sees the differential figures.
@@ -259,37 +259,40 @@ row is met, all in mode 0, and in its last column the project's mode-1 row of th
 .. include:: datasheet/performance.rst
 
 Every row of the specification is met at the five corners in mode 0. HD2 over the 16 fixed-seed
-mismatch samples gives, worst sample at each corner, -54.9 (tt), -45.8 (ss_cold), -54.4
-(ss_hot), -52.2 (ff_cold) and -61.4 dBc (ff_hot), against -45 dBc, so ss_cold keeps 0.8 dB. The
-project's HD3 row over the same samples gives -48.0, -40.7, -45.2, -47.8 and -51.4 dBc, against
+mismatch samples gives, worst sample at each corner, -55.2 (tt), -46.2 (ss_cold), -54.7
+(ss_hot), -52.3 (ff_cold) and -61.4 dBc (ff_hot), against -45 dBc, so ss_cold keeps 1.2 dB. The
+project's HD3 row over the same samples gives -48.3, -41.7, -45.2, -48.1 and -51.4 dBc, against
 -40 dBc. The stretch row for HD3 is met as well, -46.6 dBc at ss_hot the worst. The common-mode
 phase margin is the worst of every loop at every
-node, the detector's loop and the admittance stage's loop, and its worst, 51.5 degrees at
-ff_cold, leaves 1.5 degrees above the row.
+node, the detector's loop and the admittance stage's loop, and its worst, 54.0 degrees at
+ff_cold, leaves 4.0 degrees above the row.
 
 In mode 1 (f2 = 70 MHz) the rows are the project's own, from the specification's rows with f2 in
 place of 40 MHz: the cutoff within f2 +-6%, the group delay from 1 MHz to f2, HD3 and HD2 of a
 tone at f2 / 4 (17.5 MHz), noise from 1 kHz to 2.5 f2 against 450 x sqrt(f2 / 40 MHz) uVrms, and
 the supply current. The cutoff, HD3, the common-mode phase margin, noise, supply current and the
 mode change are met at every corner they judge. Two are missed and listed in
-``signoff/pending``: the group delay departs by up to 12.6% (ff_hot), 10.9% (ss_hot) and 7.5%
+``signoff/pending``: the group delay departs by up to 12.7% (ff_hot), 10.9% (ss_hot) and 7.5%
 (tt) against 6%, from the OTAs' excess phase, about 9 to 10 degrees an integrator at 80 MHz; and
-HD2 over the samples reaches -42.2 dBc at ss_cold against -45 (ff_cold -50.9 dBc). Use mode 1
+HD2 over the samples reaches -42.4 dBc at ss_cold against -45 (ff_cold -51.0 dBc). Use mode 1
 where a group delay up to 13% off its DC value below 70 MHz and HD2 near -42 dBc at the slow
 cold corner are acceptable.
 
 The five corners are the ones that the specification's rows judge. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
-transistors), ``make crossings`` of the release before the mode, with the node cells extracted and
-the other blocks schematic, missed the group delay row at three of them: 8.13% at
-ff_cold_rchigh, 7.24% at ff_hot_lv and 6.16% at sf_hot, against 6%. It was not run again on the
-node cell with the mode. The design notes give these figures and the reason why no fixed
-termination mends both ends (Crossings, and Rows not met yet).
+transistors), ``make crossings`` of this release, with the node cells extracted and the other
+blocks schematic, misses the group delay row at three of them: 6.04% at ss_cold_hv and 7.82% at
+ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, against 6%. The OTAs' gm rises about 8%
+from 1.62 to 1.98 V through the output mirrors' drain voltage, and the resistor terminations do
+not follow it, so the ladder is damped too little at 1.98 V and too much at 1.62 V and 85 C. At
+1.8 V the same three crossings read 4.4 to 4.9%. The three are rows of ``signoff/crossings.toml``
+and stand in the pending list (design notes, Group delay where the supply moves gm). The
+common-mode margin is held at ff_cold_rchigh, where it is least, and is 52.0 degrees there.
 
 HD3 is held at the two crossings where low supply meets the highest bias current, 1.62 V and 85
-C with low resistors and capacitors, by ``signoff run signoff/crossings.toml`` in the same CI
-run. With fast transistors it is -41.5 dBc (mode 1 -40.3 dBc), met. With slow transistors it is
--34.7 dBc (mode 1 -34.5 dBc), missed and listed: there vcm is 1.125 V, the output mirrors run
+C with low resistors and capacitors, by ``signoff run signoff/crossings.toml`` on this release's
+tree (2026-12-26 18:19 UTC). With fast transistors it is -41.4 dBc (mode 1 -40.2 dBc), met. With
+slow transistors it is -34.8 dBc (mode 1 -34.5 dBc), missed and listed: there vcm is 1.125 V, the output mirrors run
 0.18 V above their Vdsat, and 300 mVpp out takes about 860 mVpp in. The cause is the supply's
 headroom: before the input OTA was changed, the same crossing read -31.5 dBc at 1.62 V and -42.2
 dBc at 1.8 V (design notes, HD3 at low supply with the bias current high).
@@ -371,9 +374,9 @@ plus its source and drain areas, each resistor's body).
    * - four node cells
      - 47,921
      - drawn
-   * - MIM capacitors outside the node cells (cmc networks 22,815, node-1 midpoint 4,998,
+   * - MIM capacitors outside the node cells (cmc networks 25,315, node-1 midpoint 4,998,
        top-ups 706)
-     - 28,500
+     - 31,000
      - estimate, plate area
    * - transistors outside the node cells (five CMFF-only OTAs 1,765, four common-mode stages
        705, bias 514)
@@ -383,7 +386,7 @@ plus its source and drain areas, each resistor's body).
      - 148
      - estimate
    * - whole filter
-     - at least 79,600
+     - at least 82,100
      - drawn cells plus the estimates
 
 The same sum for the node cell gives about 2,960 um2 (2,123 um2 of MIM and about 840 um2 of
@@ -400,25 +403,25 @@ Plots
    :width: 100%
 
    Magnitude, normalised to the gain at 100 kHz, and group delay at each corner's trimmed code,
-   mode 0. Sign-off run signoff-bessel-1406, node cells extracted, other blocks schematic.
+   mode 0. Sign-off run signoff-bessel-1714, node cells extracted, other blocks schematic.
 
 .. figure:: datasheet/response_mode1.png
    :width: 100%
 
-   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-1406, node cells extracted,
+   The same in mode 1, f2 = 70 MHz. Sign-off run signoff-bessel-1714, node cells extracted,
    other blocks schematic.
 
 .. figure:: datasheet/trim.png
    :width: 100%
 
    -3 dB frequency of every trim code at each corner, with the specification's window and the
-   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-1406, node cells
+   chosen code of each corner ringed, mode 0. Sign-off run signoff-bessel-1714, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/trim_mode1.png
    :width: 100%
 
-   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-1406, node cells
+   The same in mode 1, with the window f2 +-6%. Sign-off run signoff-bessel-1714, node cells
    extracted, other blocks schematic.
 
 .. figure:: datasheet/spectrum.png
@@ -426,7 +429,7 @@ Plots
 
    Output spectrum of the 10 MHz tone at 300 mVpp differential output at tt, without mismatch,
    by a coherent DFT of the last eight periods of the hd testbench's transient, mode 0. Sign-off
-   run signoff-bessel-1406, node cells extracted, other blocks schematic.
+   run signoff-bessel-1714, node cells extracted, other blocks schematic.
 
 .. figure:: ota_node_layout.png
    :width: 45%
@@ -519,14 +522,14 @@ The Python model (``model/``) takes its parameters from block runs at the same c
 the pseudo-differential OTA's distortion and noise expressions to a state-space form of the
 ladder. Each CMFF-only OTA is characterised at its own size and finger sizes, the input OTA with
 its long drivers. Its bench, ``model``, also runs the hd testbench's transient and compares the
-two. At tt the model gives HD3 of -49.89 dBc against -51.04 dBc on the transistors, an error of
-1.15 dB against the specification's 3 dB, and a dynamic range of 53.3 dB at 1% THD against its
+two. At tt the model gives HD3 of -49.95 dBc against -51.24 dBc on the transistors, an error of
+1.29 dB against the specification's 3 dB, and a dynamic range of 53.3 dB at 1% THD against its
 402.3 uVrms of integrated noise (stretch goal 48 dB). The model reads each common-mode stage in
 place, from the ladder's common-mode impedances with the stages on their banks and off them:
 they add 417, 506, 506 and 190 uS a side at 20 MHz at nodes 1 to 4, and without them its HD3
-would be -46.52 dBc. In mode 1 at tt it gives HD3 of -47.49 dBc at 17.5 MHz against -45.47 dBc
-on the transistors, 2.02 dB apart (the project's stretch row, 3 dB), 530.0 uVrms of noise and a
-dynamic range of 49.7 dB. These figures are from the sign-off run signoff-bessel-1406, model
+would be -46.83 dBc. In mode 1 at tt it gives HD3 of -47.98 dBc at 17.5 MHz against -45.90 dBc
+on the transistors, 2.08 dB apart (the project's stretch row, 3 dB), 530.0 uVrms of noise and a
+dynamic range of 49.9 dB. These figures are from the sign-off run signoff-bessel-1714, model
 bench at tt in each mode.
 
 ``make sweeps`` runs the model bench at the five corners in both modes and then the model's
@@ -536,8 +539,8 @@ with tones one step apart, and the dynamic range. The table applies the specific
 limits to every frequency of the records and lists each check, met or missed. HD2 there is the
 median, over 4,000 draws of the kit's threshold mismatch, of the worst of 16 draws, to compare
 with the 16-sample rows. The records and the model bench at each corner are from ``make sweeps``
-of the release before this one (2026-12-26 00:12 UTC), which was not run again after the input
-OTA's change. There the model's HD3 was within 0.02 dB of the transistors at tt, 0.8 dB at
+of an earlier release (2026-12-26 00:12 UTC), which was not run again after the input OTA's
+change or on this release. There the model's HD3 was within 0.02 dB of the transistors at tt, 0.8 dB at
 ss_hot, 0.9 dB at ff_cold and 2.5 dB at ff_hot, and 5.5 dB optimistic at ss_cold, where its
 parts partly cancel (the design notes give the comparison), so read its records at ss_cold with
 that margin. In mode 1 it is within 1.7 to 2.8 dB at four corners and 9.2 dB optimistic at

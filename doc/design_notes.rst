@@ -262,6 +262,110 @@ HD3 at low supply with the bias current high
    detectors' threshold mismatch 1.6 times (the kit's coefficients, not simulated) where HD2 over
    the samples keeps 0.8 dB. It is listed (`Rows not met yet`_).
 
+Common-mode margin at fast, cold, high supply
+   *Seen:* ``make crossings`` before the fix (2026-12-26 16:28 UTC, node cells extracted) found
+   node 2's detector loop at ff_cold_rchigh (ff, 1.98 V, -40 C, high R and C), code 3, with 48.9
+   degrees at its 0.91 MHz crossover against 50. Node 1 had 53.9 and node 3 52.1 degrees there,
+   and ff_cold, the worst of the five corners, 51.5. The cmloop bench ran at the five corners only,
+   and the crossings table measured no loop.
+
+   *Cause:* the margin comes from the lead of the network's zero at the crossover. The crossover
+   moves up with the loop's gain, which is highest with fast transistors at -40 C and 1.98 V (95
+   at DC at node 2), and the zero near 7 MHz gave too little lead there. A larger capacitor lowers
+   the crossover with the zero: 20 pF in place of 14 gave 47.4 degrees, so the resistor sets the
+   margin.
+
+   *Attempts:* cmloop at ff_cold_rchigh, and hd at ss_cold over the 16 samples in both modes
+   (2026-12-26 16:22 to 17:11 UTC, node cells extracted):
+
+   ====================================== ====== ========= ============ ============ ===========
+   node 2's network (node 3's)            margin gain at   HD3, worst   HD2, worst   mode 1 HD3,
+                                                 20 MHz    of 16        of 16        nominal
+   ====================================== ====== ========= ============ ============ ===========
+   1.56 kohm (1.56), the release before   48.9   0.071     -40.7        -45.8        -40.6
+   2.13 kohm (2.13)                       52.1   0.095     -40.2        -45.8        -40.2
+   2.13 kohm (1.56)                       52.0   0.095     -40.2        -45.8        -40.1
+   1.84 kohm (1.56)                       50.5   0.083     -40.5        -45.8        -40.3
+   2.13 kohm with 5 pF across (1.56)      52.0   0.064     -41.7        -46.2        -41.7
+   ====================================== ====== ========= ============ ============ ===========
+
+   Margin in degrees at ff_cold_rchigh, the least of every loop, node 2's loop gain at 20 MHz
+   there, and HD in dBc at ss_cold. The release before has its margin and gain from the crossings
+   table and its HD from its CI run signoff-bessel-1406. A larger resistor also raises the loop's
+   gain at 2f, and HD3 over the samples fell with it. The capacitor across the resistor leaves the
+   zero and the crossover where the resistor puts them and holds node 2's gain at 20 MHz near
+   that of the release before: 0.084 to 0.100 over the five corners, against 0.073 to 0.102. HD3
+   then gains about 1 dB over the release before, whose cause was not traced.
+
+   *Fix:* node 2's cmc network is 2.13 kohm with 5 pF across it, on 14 pF. In the sign-off run
+   signoff-bessel-1714 (node cells extracted) the worst common-mode margin over the five corners
+   goes from 51.5 to 54.0 degrees (ff_cold) and in mode 1 from 55.4 to 57.9, HD3 worst of 16 from
+   -40.7 to -41.7 dBc and HD2 worst of 16 from -45.8 to -46.2 dBc (both ss_cold), and mode 1's HD3
+   at ss_cold from -40.6 to -41.7 dBc; start-up, noise and supply current keep their figures. At
+   ff_cold_rchigh the margin is 52.0 degrees (``signoff run signoff/crossings.toml``, 2026-12-26
+   18:19 UTC), and the node cell's own loop, in ``benches/nodeloop.sp`` with the same network,
+   53.4 degrees (ff_cold, ``signoff run signoff/ota_node.toml``). HD3 at the two low-supply
+   crossings moves by 0.1 dB or less: -41.4 and -34.8 dBc, in mode 1 -40.2 and -34.5 dBc. The
+   crossings table measures cmloop at every crossing, and ``signoff/crossings.toml`` holds the
+   margin at ff_cold_rchigh.
+
+Group delay where the supply moves gm
+   *Seen:* ``make crossings`` of this release (2026-12-26 18:33 UTC, node cells extracted, mode 0)
+   missed the group-delay row at three crossings: 6.04% at ss_cold_hv (code 3, 39.07 MHz), 7.82%
+   at ff_cold_rchigh (code 3, 41.30 MHz) and 6.79% at ff_hot_lv (code 5, 40.87 MHz), against 6%.
+   At 1.98 V the delay humps near 20 MHz (5.1% and 7.5% above its DC value) and falls away above;
+   at ff_hot_lv it rises 6.8% at 40 MHz. The group-delay code had read the delay at the sweep's
+   midpoints only, the last inside the band at 39.36 MHz, and reported 5.60% at ss_cold_hv.
+
+   *Cause:* at a fixed input common mode the OTA's gm rises 7.9% from 1.62 to 1.98 V at tt (290.1
+   to 313.1 uS, ``ota_ac``). The output mirror's drain sits at vcm and its diode's at vdd less
+   Vsg, so at 1.98 V the mirror has 1.02 V across it against its diode's 0.66 V, and the 0.6 um
+   PMOS's output conductance raises its small-signal gain 5.9%. The drivers add 1.9%, since their
+   drains sit at the loads' level and the replica's at vcm (operating point of the ``ota_ac``
+   deck, schematic). The terminations are kit resistors, which track the bias resistor but not
+   the supply, so the ladder is damped less at 1.98 V and more at 1.62 V. The same three crossings
+   at 1.8 V give 4.35, 4.82 and 4.87%, and ss_cold_hv and ff_cold_rchigh at 1.62 V give 3.90 and
+   2.07% (ac, ``--at vdd``).
+
+   *Bench:* the group-delay code interpolates the delay at both ends of the band, so the band's
+   top edge is read. The three crossings are rows of ``signoff/crossings.toml``.
+
+   *Attempts:* ac, mode 0, node cells extracted unless stated (2026-12-26 16:22 to 16:27 UTC, the
+   circuit before the common-mode margin's fix, which leaves the ac figures unchanged).
+
+   ================================================ ========== ============== =========
+   change                                           ss_cold_hv ff_cold_rchigh ff_hot_lv
+   ================================================ ========== ============== =========
+   none (crossings table)                           6.04       7.82           6.79
+   node 1 termination 5% lower                      5.62                      7.48
+   node 4 termination 5% lower                      5.18                      8.77
+   none, every cell schematic                       8.31       7.08           3.05
+   PMOS fingers 0.7 um, same W/L, schematic         8.00       7.50           6.46
+   ================================================ ========== ============== =========
+
+   Group delay deviation in %. More damping at either end helps 1.98 V and moves ff_hot_lv away
+   by more, as the trial of both terminations on the release before the drawn cell showed (ac,
+   group delay deviation in %):
+
+   =============== ================ =========== ========== ======= =======
+   terminations    ff_cold_rchigh   ss_cold_hv  ff_hot_lv  sf_hot  ff_hot
+   =============== ================ =========== ========== ======= =======
+   10% below 2/g   8.28             5.56        5.33       4.02    1.33
+   15% below 2/g   5.31             5.22        8.01       7.86    4.38
+   18% below 2/g   3.79             4.09        10.39      10.42   6.42
+   20% below 2/g   2.85             3.29        12.05      12.21   8.27
+   =============== ================ =========== ========== ======= =======
+
+   Longer PMOS fingers cut the mirror's supply term and help ss_cold_hv a little, but lower the
+   mirror's pole, which moves ff_cold_rchigh and ff_hot_lv away.
+
+   *Result:* not mended. The mend is a gm that does not follow the supply: a mirror whose output
+   sees its diode's voltage, which needs a cascode that 1.62 V has no headroom for (HD3 at
+   ss_hot_rclow already misses from the mirrors' headroom), or terminations that track gm. As
+   self-connected OTAs they would be 0.65 and 6.25 units, and a full OTA unit draws 0.36 mA at tt
+   (``ota_op``), so node 1's alone would take the supply current from 5.87 mA over 6 mA. The
+   three rows are listed (`Rows not met yet`_).
+
 Planted fault hidden by the level check
    *Seen:* in the CI run signoff-bessel-1406 the planted detector-width fault was not caught: its
    hd runs at tt and ff_cold ended at 317.9 and 285.9 mVpp, the post script refused them, and a row
@@ -293,7 +397,7 @@ Where the transistors disagreed with a plan figure, the transistors won:
   and tt trims to code 4 at 39.1 MHz (`Drawn node cell`_).
 - Each driver is four 1 um fingers, the detector's finger (above). The input OTA's drivers and
   detectors are 1.67/2 um fingers and its PMOS fingers 5.46/0.6 um, against the swing that it takes
-  at low supply (`HD3 at low supply with the bias current high`_).
+  at low supply (HD3 at low supply with the bias current high, under `Failures and fixes`_).
 - The CMFF sinks are L = 1 um, not 2 um or more (above).
 - Every other PMOS finger of the OTAs is a low-threshold device of 2.73/0.6 um: low threshold for
   headroom at 1.62 V, the W/L that HD3 at ss_hot set at 2.275/0.5 um, and 0.6 um for matching
@@ -971,20 +1075,20 @@ Rows not met yet
 ----------------
 
 Second cutoff: group delay, HD2 over the samples and the trim spare in mode 1
-   Mode 1's group delay misses at ss_hot, ff_hot and tt (12.6% worst), its HD2 over the samples
-   misses at ss_cold (-42.2 dBc), and ff_cold trims at the end code without half a step to spare
+   Mode 1's group delay misses at ss_hot, ff_hot and tt (12.7% worst), its HD2 over the samples
+   misses at ss_cold (-42.4 dBc), and ff_cold trims at the end code without half a step to spare
    (`Second cutoff`_). Mode 0 meets every row.
 
 HD3 at ss, 1.62 V, 85 C with low R and C
-   The crossing ss_hot_rclow reads -34.7 dBc in both modes against -40 (``signoff run
+   The crossing ss_hot_rclow reads -34.8 dBc (mode 1 -34.5 dBc) against -40 (``signoff run
    signoff/crossings.toml`` of this release, node cells extracted); ff_hot_lv, the other crossing
    at low supply and high bias current, meets the row. The output mirrors run 0.18 V above Vdsat
-   there, and every change tried that keeps the noise row stays 4.4 dB short or more (`HD3 at low
-   supply with the bias current high`_).
+   there, and every change tried that keeps the noise row stays 4.4 dB short or more (HD3 at low
+   supply with the bias current high, under `Failures and fixes`_).
 
 Node DC common mode at the inner nodes
    The output row out_dc_mismatch is met at every corner (15.4 mV worst at ss_cold, sign-off run of
-   this release, signoff-bessel-1406). The inner nodes reach 18.9 (ff_hot) to 25.8 mV (ss_cold),
+   this release, signoff-bessel-1714). The inner nodes reach 18.9 (ff_hot) to 25.8 mV (ss_cold),
    same run, mode 0, against the
    plan's target of 20 mV, which is no row; before the common-mode stages they reached 22.0 to 27.0
    mV on the extracted cells. The stages act on the common mode at the signal frequency, not at DC.
@@ -993,40 +1097,13 @@ Node DC common mode at the inner nodes
    estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor would
    grow to about 25 pF, and loads detect, the CMFF pole.
 
-Group delay at three crossings: up to 8.13% against 6%
-   From ``make crossings`` on the schematic node cell, the release before the drawn cell: fast
-   transistors with high resistors and capacitors at -40 C and 1.98 V trim to code 2, and the group
-   delay peaks 8.28% above its DC value. The OTAs' output conductance is the ladder's only loss at
-   nodes 2 and 3, and it is lowest at cold, high supply and low current (high R). The drivers' gm
-   there is also 327 uS, about 8% above the 304 uS that the bias sets (``benches/blocks/ota_ac.sp``
-   and ``bias_op.sp``), probably because the replica's drain sits at vcm and the drivers' at the
-   loads' level. Damping both terminations further was tried on the ac bench at the five corners and
-   at the crossings:
-
-   =============== ================ =========== ========== ======= =======
-   terminations    ff_cold_rchigh   ss_cold_hv  ff_hot_lv  sf_hot  ff_hot
-   =============== ================ =========== ========== ======= =======
-   10% below 2/g   8.28             5.56        5.33       4.02    1.33
-   15% below 2/g   5.31             5.22        8.01       7.86    4.38
-   18% below 2/g   3.79             4.09        10.39      10.42   6.42
-   20% below 2/g   2.85             3.29        12.05      12.21   8.27
-   =============== ================ =========== ========== ======= =======
-
-   Group delay deviation in %, the largest departure from the DC value over 1 to 40 MHz. More
-   damping mends the cold fast crossings and moves the hot low-supply ones away by as much, so
-   no fixed termination serves both, and the terminations stay 10% below 2/g.
-
-   On the extracted node cells (``make crossings`` of the release before the mode, with the
-   common-mode stages; not run again on the mode's cell)
-   the group delay peaks above its DC value at three crossings: 8.13% at ff_cold_rchigh (code
-   3), 7.24% at ff_hot_lv (code 5) and 6.16% at sf_hot (code 3), within 0.01% of the release
-   before the stages (8.14, 7.25 and 6.16%). Terminations 15% below 2/g, tried on the ac bench on
-   that release, gave 5.68, 9.85 and 9.56%, again peaks, and 5.76% at ff_hot (2.98% now), so the
-   terminations stay. The
-   hot crossings' figure also follows the trim code, because a corner that trims well below
-   40 MHz puts the filter's own edge inside the 1 to 40 MHz band. The mend is a loss that
-   tracks the OTAs' output conductance, or a replica whose drain sits at the loads' level. The
-   case stays listed under crossings in ``signoff/pending``.
+Group delay at three crossings
+   The group delay misses 6% at three crossings of supply and temperature: 6.04% at ss_cold_hv,
+   7.82% at ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, at 1.62 V (``make
+   crossings`` of this release, 2026-12-26 18:33 UTC, node cells extracted, mode 0). Each is a
+   row of ``signoff/crossings.toml``. The OTAs' gm follows the supply and the kit-resistor
+   terminations do not, and no termination serves both supplies (Group delay where the supply
+   moves gm, under `Failures and fixes`_).
 
 Python model
 ------------
@@ -1213,9 +1290,9 @@ Second planted circuit fault
    range from 51.4 to 46.5 dB and its noise from 410 to 551 uVrms, while the transistor transient
    falls to -21.2 dBc with the output 160 mV below vcm. The model's block runs hold every output at
    vcm, so they do not see the nodes' DC collapse, and the model misses by 22.4 dB. Two
-   ``[[fault]]`` entries plant it. In the sign-off run of this release (signoff-bessel-0145), with
-   the stages and the mode, the hd3 row fails at three of the five corners (-14.5 dBc worst, at
-   ff_cold), and the model's row by 20.4 dB.
+   ``[[fault]]`` entries plant it. In the sign-off run of this release (signoff-bessel-1714), with
+   the stages and the mode, the hd3 row fails at three of the five corners (-10.9 dBc worst, at
+   ss_cold), and the model's row by 17.3 dB.
 
 Crossings
 ---------
@@ -1223,15 +1300,17 @@ Crossings
 The five corners pair slow transistors with low supply and high resistors and capacitors, and
 fast transistors with high supply and low ones. The crossings break those pairings within the
 specification's ranges. They are corners of ``signoff/crossings.toml``, which holds a row at a
-crossing only where that crossing was found to bind it (`HD3 at low supply with the bias current
-high`_), and
-``benches/crossings.toml`` adds them to the sign-off configuration for ``signoff sim``. ``make
-crossings`` runs ``scripts/crossings.py``, which simulates each block's shortest bench, the bias
-start-up and the filter's ac bench once at every crossing with ``signoff sim``, adds the ac bench
-at the five sign-off corners for the trim range, and writes the table below. Every figure in it
-is from the filter with its node cells extracted and the rest schematic, from ``make crossings``
-of the release before the mode; it was not run again on the mode's cell, whose run of the fifteen
-crossings at six benches each would take about an hour on six cores.
+crossing only where that crossing was found to bind it: HD3 at 1.62 V and 85 C with low R and
+C, the group delay at three crossings and the common-mode margin at ff_cold_rchigh. `Failures
+and fixes`_ gives each case under HD3 at low supply with the bias current high, Group delay where
+the supply moves gm, and Common-mode margin at fast, cold, high supply. ``benches/crossings.toml``
+adds them to the sign-off configuration for ``signoff sim``. ``make crossings`` runs ``scripts/crossings.py``, which
+simulates each block's shortest bench, the bias start-up, the filter's ac bench and its
+common-mode loops once at every crossing with ``signoff sim``, adds the ac bench at the five
+sign-off corners for the trim range, and writes the table below, in mode 0. Every figure in it is
+from the filter with its node cells extracted and the rest schematic, from ``make crossings`` of
+this release. The rows column gives the verdicts of the specification's rows and of the rows of
+``signoff/crossings.toml`` held at that crossing.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -1268,8 +1347,8 @@ crossings at six benches each would take about an hour on six cores.
      - typical
 
 A block works at a crossing when its bench runs and every condition below holds. The rows
-column gives the verdict of ``signoff sim`` on the specification's rows that read the bench (f3db
-and group delay for the ac bench); the block benches feed no row.
+column gives the verdict of ``signoff sim`` on the rows that read the bench (f3db and group delay
+for the ac bench, the common-mode margin for cmloop); the block benches feed no row.
 
 .. list-table:: Conditions for a working block
    :header-rows: 1
@@ -1296,6 +1375,9 @@ and group delay for the ac bench); the block benches feed no row.
      - filter
      - the best code lies inside codes 0 to 7 with half a step to spare at an end code: at code 0
        the -3 dB frequency is at least 40 MHz, at code 7 at most 40 MHz
+   * - cmloop
+     - filter
+     - every node's detector loop falls through unity gain, so that its phase margin can be read
 
 .. crossings table begin, written by scripts/crossings.py (make crossings)
 
@@ -1330,14 +1412,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_hv
      - capbank_ac
-     - worst step error 0.30 %, code 7 / code 0 1.907, decoder errors 0
+     - worst step error 1.13 %, code 7 / code 0 2.005, decoder errors 0
      - yes
      - no row
    * - ss_cold_hv
      - ac
-     - code 2, f3db 39.91 MHz, untrimmed 36.31 MHz, group delay 5.52 %
+     - code 3, f3db 39.07 MHz, untrimmed 39.07 MHz, group delay 6.04 %
      - yes
-     - f3db met, group_delay met
+     - f3db met, group_delay missed, group_delay_ss_cold_hv missed
+   * - ss_cold_hv
+     - cmloop
+     - code 3, node 1 56.7 deg, node 2 54.7 deg, node 3 54.1 deg, node 4 132.6 deg, worst loop 54.1 deg
+     - yes
+     - cm_phase_margin met
    * - ff_hot_lv
      - bias_op
      - vcm 1.010 V, M1 43.6 uA, driver gm 319 uS
@@ -1360,14 +1447,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_lv
      - capbank_ac
-     - worst step error 1.61 %, code 7 / code 0 2.050, decoder errors 0
+     - worst step error 1.65 %, code 7 / code 0 2.056, decoder errors 0
      - yes
      - no row
    * - ff_hot_lv
      - ac
-     - code 5, f3db 42.23 MHz, untrimmed 54.64 MHz, group delay 7.24 %
+     - code 5, f3db 40.87 MHz, untrimmed 52.19 MHz, group delay 6.79 %
      - yes
-     - f3db met, group_delay missed
+     - f3db met, group_delay missed, group_delay_ff_hot_lv missed
+   * - ff_hot_lv
+     - cmloop
+     - code 5, node 1 67.4 deg, node 2 67.2 deg, node 3 68.7 deg, node 4 121.4 deg, worst loop 67.2 deg
+     - yes
+     - cm_phase_margin met
    * - ss_cold_rclow
      - bias_op
      - vcm 0.982 V, M1 29.6 uA, driver gm 355 uS
@@ -1390,14 +1482,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_cold_rclow
      - capbank_ac
-     - worst step error 0.57 %, code 7 / code 0 1.950, decoder errors 0
+     - worst step error 0.90 %, code 7 / code 0 1.983, decoder errors 0
      - yes
      - no row
    * - ss_cold_rclow
      - ac
-     - code 6, f3db 37.91 MHz, untrimmed 53.69 MHz, group delay 0.96 %
+     - code 5, f3db 41.85 MHz, untrimmed 52.40 MHz, group delay 1.04 %
      - yes
      - f3db met, group_delay met
+   * - ss_cold_rclow
+     - cmloop
+     - code 5, node 1 61.7 deg, node 2 60.0 deg, node 3 59.5 deg, node 4 126.1 deg, worst loop 59.5 deg
+     - yes
+     - cm_phase_margin met
    * - ss_hot_rclow
      - bias_op
      - vcm 1.125 V, M1 50.1 uA, driver gm 308 uS
@@ -1420,14 +1517,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ss_hot_rclow
      - capbank_ac
-     - worst step error 1.37 %, code 7 / code 0 2.018, decoder errors 0
+     - worst step error 1.40 %, code 7 / code 0 2.031, decoder errors 0
      - yes
      - no row
    * - ss_hot_rclow
      - ac
-     - code 4, f3db 40.12 MHz, untrimmed 45.14 MHz, group delay 3.58 %
+     - code 4, f3db 38.27 MHz, untrimmed 42.82 MHz, group delay 2.41 %
      - yes
      - f3db met, group_delay met
+   * - ss_hot_rclow
+     - cmloop
+     - code 4, node 1 69.6 deg, node 2 71.2 deg, node 3 73.3 deg, node 4 121.5 deg, worst loop 69.6 deg
+     - yes
+     - cm_phase_margin met
    * - ff_cold_rchigh
      - bias_op
      - vcm 0.854 V, M1 17.8 uA, driver gm 301 uS
@@ -1450,14 +1552,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_cold_rchigh
      - capbank_ac
-     - worst step error 1.27 %, code 7 / code 0 2.022, decoder errors 0
+     - worst step error 1.99 %, code 7 / code 0 2.091, decoder errors 0
      - yes
      - no row
    * - ff_cold_rchigh
      - ac
-     - code 3, f3db 39.73 MHz, untrimmed 39.73 MHz, group delay 8.13 %
+     - code 3, f3db 41.30 MHz, untrimmed 41.30 MHz, group delay 7.82 %
      - yes
-     - f3db met, group_delay missed
+     - f3db met, group_delay missed, group_delay_ff_cold_rchigh missed
+   * - ff_cold_rchigh
+     - cmloop
+     - code 3, node 1 53.9 deg, node 2 52.1 deg, node 3 52.0 deg, node 4 125.2 deg, worst loop 52.0 deg
+     - yes
+     - cm_phase_margin met, cm_phase_margin_ff_cold_rchigh met
    * - ff_hot_rchigh
      - bias_op
      - vcm 0.902 V, M1 27.1 uA, driver gm 265 uS
@@ -1480,14 +1587,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - ff_hot_rchigh
      - capbank_ac
-     - worst step error 1.39 %, code 7 / code 0 2.031, decoder errors 0
-     - yes
+     - worst step error 2.07 %, code 7 / code 0 2.098, decoder errors 0
+     - no: a step over 2% off the ratio
      - no row
    * - ff_hot_rchigh
      - ac
-     - code 2, f3db 41.31 MHz, untrimmed 36.63 MHz, group delay 4.01 %
+     - code 3, f3db 37.64 MHz, untrimmed 37.64 MHz, group delay 3.61 %
      - yes
      - f3db met, group_delay met
+   * - ff_hot_rchigh
+     - cmloop
+     - code 3, node 1 62.8 deg, node 2 61.4 deg, node 3 61.9 deg, node 4 128.0 deg, worst loop 61.4 deg
+     - yes
+     - cm_phase_margin met
    * - sf_cold
      - bias_op
      - vcm 0.862 V, M1 20.5 uA, driver gm 312 uS
@@ -1510,14 +1622,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_cold
      - capbank_ac
-     - worst step error 0.26 %, code 7 / code 0 1.897, decoder errors 0
+     - worst step error 0.83 %, code 7 / code 0 1.977, decoder errors 0
      - yes
      - no row
    * - sf_cold
      - ac
-     - code 5, f3db 38.09 MHz, untrimmed 46.19 MHz, group delay 2.02 %
+     - code 5, f3db 40.83 MHz, untrimmed 49.99 MHz, group delay 1.57 %
      - yes
      - f3db met, group_delay met
+   * - sf_cold
+     - cmloop
+     - code 5, node 1 58.9 deg, node 2 56.7 deg, node 3 56.4 deg, node 4 129.9 deg, worst loop 56.4 deg
+     - yes
+     - cm_phase_margin met
    * - sf_hot
      - bias_op
      - vcm 0.942 V, M1 33.4 uA, driver gm 279 uS
@@ -1540,14 +1657,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - sf_hot
      - capbank_ac
-     - worst step error 1.20 %, code 7 / code 0 2.011, decoder errors 0
+     - worst step error 1.64 %, code 7 / code 0 2.055, decoder errors 0
      - yes
      - no row
    * - sf_hot
      - ac
-     - code 3, f3db 39.97 MHz, untrimmed 39.97 MHz, group delay 6.16 %
+     - code 3, f3db 39.85 MHz, untrimmed 39.85 MHz, group delay 5.58 %
      - yes
-     - f3db met, group_delay missed
+     - f3db met, group_delay met
+   * - sf_hot
+     - cmloop
+     - code 3, node 1 66.6 deg, node 2 66.9 deg, node 3 66.9 deg, node 4 130.4 deg, worst loop 66.6 deg
+     - yes
+     - cm_phase_margin met
    * - fs_cold
      - bias_op
      - vcm 0.942 V, M1 21.7 uA, driver gm 318 uS
@@ -1570,14 +1692,19 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_cold
      - capbank_ac
-     - worst step error 1.36 %, code 7 / code 0 2.026, decoder errors 0
+     - worst step error 1.69 %, code 7 / code 0 2.061, decoder errors 0
      - yes
      - no row
    * - fs_cold
      - ac
-     - code 4, f3db 39.89 MHz, untrimmed 45.04 MHz, group delay 1.80 %
+     - code 4, f3db 39.72 MHz, untrimmed 44.74 MHz, group delay 2.04 %
      - yes
      - f3db met, group_delay met
+   * - fs_cold
+     - cmloop
+     - code 4, node 1 58.0 deg, node 2 56.0 deg, node 3 55.8 deg, node 4 124.6 deg, worst loop 55.8 deg
+     - yes
+     - cm_phase_margin met
    * - fs_hot
      - bias_op
      - vcm 1.030 V, M1 35.4 uA, driver gm 281 uS
@@ -1600,37 +1727,42 @@ and group delay for the ac bench); the block benches feed no row.
      - no row
    * - fs_hot
      - capbank_ac
-     - worst step error 1.50 %, code 7 / code 0 2.032, decoder errors 0
+     - worst step error 1.78 %, code 7 / code 0 2.068, decoder errors 0
      - yes
      - no row
    * - fs_hot
      - ac
-     - code 3, f3db 41.38 MHz, untrimmed 41.38 MHz, group delay 3.45 %
+     - code 3, f3db 40.52 MHz, untrimmed 40.52 MHz, group delay 2.86 %
      - yes
      - f3db met, group_delay met
+   * - fs_hot
+     - cmloop
+     - code 3, node 1 65.8 deg, node 2 66.1 deg, node 3 68.1 deg, node 4 123.4 deg, worst loop 65.8 deg
+     - yes
+     - cm_phase_margin met
    * - tt
      - ac
-     - code 4, f3db 39.03 MHz, untrimmed 43.98 MHz, group delay 0.75 %
+     - code 4, f3db 39.04 MHz, untrimmed 43.92 MHz, group delay 0.70 %
      - yes
      - f3db met, group_delay met
    * - ss_cold
      - ac
-     - code 1, f3db 40.86 MHz, untrimmed 33.10 MHz, group delay 2.13 %
+     - code 2, f3db 38.36 MHz, untrimmed 34.54 MHz, group delay 3.90 %
      - yes
      - f3db met, group_delay met
    * - ss_hot
      - ac
-     - code 1, f3db 38.82 MHz, untrimmed 30.68 MHz, group delay 1.57 %
+     - code 1, f3db 39.12 MHz, untrimmed 31.03 MHz, group delay 0.93 %
      - yes
      - f3db met, group_delay met
    * - ff_cold
      - ac
-     - code 7, f3db 39.99 MHz, untrimmed 65.76 MHz, group delay 2.58 %
+     - code 7, f3db 39.90 MHz, untrimmed 64.49 MHz, group delay 2.50 %
      - yes
      - f3db met, group_delay met
    * - ff_hot
      - ac
-     - code 6, f3db 40.46 MHz, untrimmed 59.79 MHz, group delay 2.98 %
+     - code 6, f3db 39.81 MHz, untrimmed 57.78 MHz, group delay 3.01 %
      - yes
      - f3db met, group_delay met
 

@@ -8,7 +8,7 @@ cells, benches and sign-off records, and the revised plan for common-mode contro
 by reading and small numpy models, which raised findings M1 to M11. The plan for a linear
 common-mode admittance at every node and for a second cutoff mode was reviewed by reading and
 measured probes, which raised findings N1 to N5, and a reading of the built filter at the
-crossing corners raised K1. This table gives each
+crossing corners raised K1 and K2. This table gives each
 finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -43,7 +43,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        HD3 grows.
      - blocks hd3 at cold corners
      - Driver Vov (2 Id / gm) 0.38 V at tt.
-     - hd at ss_cold and ff_cold in the sign-off run of this release: -48.7 and -51.7 dBc (met).
+     - hd at ss_cold and ff_cold in the sign-off run of this release: -49.8 and -52.0 dBc (met).
    * - R4
      - Side-to-side mismatch in node 4's writers puts a common mode at f on node 4, which its
        readers turn into HD2.
@@ -116,9 +116,9 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        leave 50 degrees of phase margin.
      - blocks cm_phase_margin, hd2
      - A kit resistor in series with each cmc capacitor. With the integrating comparison (M2) the
-       network's zero sets the margin: near 4.4 MHz at node 1 and 7 MHz at nodes 2 and 3.
+       network's zero sets the margin: near 4.4 MHz at node 1, 5.3 MHz at node 2 and 7 MHz at node 3.
      - cmloop prints the margin and the 20 MHz loop gain of every node at the trimmed code, at
-       all five corners: 63.4 degrees or more before the common-mode stages, 51.5 degrees or more
+       all five corners: 63.4 degrees or more before the common-mode stages, 54.0 degrees or more
        with them (ff_cold, sign-off run of this release).
    * - C4
      - A 100 ns supply ramp can start the bias through displacement current even when the
@@ -134,7 +134,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Matching of the conversion terms, then a linear common-mode admittance at every node (N3,
        N4). The attempts of both are recorded in the design notes, with the analysis.
      - The hd2 row draws its samples at all five corners. hd prints each node's common mode at f.
-       Met: -54.9 (tt), -45.8 (ss_cold), -54.4 (ss_hot), -52.2 (ff_cold) and -61.4 dBc (ff_hot)
+       Met: -55.2 (tt), -46.2 (ss_cold), -54.7 (ss_hot), -52.3 (ff_cold) and -61.4 dBc (ff_hot)
        worst of 16 in the sign-off run of this release.
    * - M2
      - The node DC common mode moves up to 111 mV from vcm over the samples (the output at
@@ -150,7 +150,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks hd3 on real dies
      - The M1 and M2 fixes, with HD3 read at every attempt.
      - The project's row hd3_mismatch, 16 samples at all five corners. Met at every corner:
-       -40.7 dBc worst, at ss_cold (sign-off run of this release).
+       -41.7 dBc worst, at ss_cold (sign-off run of this release).
    * - M4
      - The common-mode loops have DC gains of 1.6 to 4.9, so the CMFF residue's mismatch reaches
        the nodes nearly unsuppressed.
@@ -188,7 +188,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks the DC row with samples
      - The comparison repeats its counterparts exactly, a copy of the detector load against a
        detector finger at vcm, at the detector load's own size.
-     - out_dc_mismatch, and hd's inner_dc_mv. The inner nodes reach 27.4 mV worst of 16 against the plan's 20 mV target (design notes).
+     - out_dc_mismatch, and hd's inner_dc_mv. The inner nodes reach 25.8 mV worst of 16 (ss_cold, sign-off run of this release) against the plan's 20 mV target (design notes).
    * - M10
      - The direct HD2 path (output mirror against the CMFF sink) was left out of the budget.
      - blocks hd2 at ss_cold
@@ -200,7 +200,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks cm_phase_margin at ff_cold
      - New cmc networks: 1.15 kohm with 14 pF at nodes 1 to 3, 9 kohm with 3.6 pF at node 4.
      - cmloop at the trimmed code, and startup. 63.4 degrees or more before the common-mode
-       stages, 51.5 degrees with them (ff_cold); start-up at most 0.64 us (sign-off run of this
+       stages, 54.0 degrees with them (ff_cold); start-up at most 0.63 us (sign-off run of this
        release).
    * - N1
      - Halving the capacitance cannot give 80 MHz: the built -3 dB frequency goes as C to the
@@ -211,7 +211,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        mirror pole sits at 446 to 522 MHz, 8.7 to 10.2 degrees at 80 MHz, and the mode-1 floor
        of about 1.0 pF a side leaves 80 MHz out of reach at the slow corners, so f2 is 70 MHz.
        f3db_mode1 is met at the five corners (66.84 to 71.39 MHz); group_delay_mode1 is missed
-       at the hot corners and tt (12.6% at ff_hot) and stands in ``signoff/pending``, sign-off
+       at the hot corners and tt (12.7% at ff_hot) and stands in ``signoff/pending``, sign-off
        run of this release.
    * - N2
      - PMOS source degeneration's drop follows the bias current, 1.5 to 1.9 times larger at the
@@ -227,7 +227,7 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - Weak-inversion stages (gm/Id 19 to 22) from a Vgs / R reference whose current falls only to
        0.82 of tt at ss_cold, bias branches counted, fingers shared out by node (10, 13, 13, 4).
      - hd with 16 samples at all five corners and startup's idd at tt, sign-off run of this
-       release: HD2 worst of 16 -45.8 dBc (ss_cold) to -61.4 dBc (ff_hot), 5.87 mA at tt in
+       release: HD2 worst of 16 -46.2 dBc (ss_cold) to -61.4 dBc (ff_hot), 5.87 mA at tt in
        both modes.
    * - N4
      - The second mode has no room for injection capacitors, so the loop must add no node
@@ -238,19 +238,25 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
        The mode's gates and switches raised the untrimmed part to 0.709 pF.
      - node_cap at tt (every node's capacitance a side, extracted cell, both modes); cmloop and
        nodeloop open each stage's loop at q beside the detector loops, pm_deg the worst of all:
-       51.5 degrees in mode 0 and 55.4 in mode 1 (ff_cold), and the nodeloop row of
+       54.0 degrees in mode 0 and 57.9 in mode 1 (ff_cold), and the nodeloop row of
        ``signoff/ota_node.toml``, sign-off runs of this release. The second mode's hd2_mode1
-       is missed at ss_cold (-42.2 dBc) and stands in ``signoff/pending``.
+       is missed at ss_cold (-42.4 dBc) and stands in ``signoff/pending``.
    * - N5
      - Degeneration roughly halves the PMOS output conductance, the only loss at nodes 2 and 3,
        which raises the noise at 85 C and the group delay at ff_cold.
      - blocks noise at 85 C and group delay at ff_cold
      - Degeneration only with the loss put back on purpose.
      - Not built, as N2. Noise at 85 C is 441.9 uVrms (limit 450) and the group delay deviation
-       at most 3.70% (ss_cold), sign-off run of this release.
+       at most 3.90% (ss_cold), sign-off run of this release.
    * - K1
      - At 1.62 V, 85 C and low R, vcm leaves the mirrors 0.18 V over Vdsat; the input doubles
        and HD3 misses.
      - blocks HD3 at two crossings
      - Input OTA: 2 um drivers, wider PMOS.
      - ``signoff/crossings.toml``: ff_hot_lv met, ss_hot_rclow listed.
+   * - K2
+     - At 1.98 V the OTAs' gm rises 8% against the resistor terminations, so the group delay humps
+       (6.0% and 7.8%), and node 2's loop keeps 48.9 degrees at ff_cold_rchigh.
+     - blocks group delay and margin at crossings
+     - Node 2's cmc network 2.13 kohm with 5 pF across.
+     - ``signoff/crossings.toml``: margin met, group delay at three crossings listed.

@@ -15,8 +15,11 @@ common-mode admittance: the capacitor bank's plates return to a point q that a s
 drives against the node's sensed common mode. With it the filter meets every row of the
 specification at all five corners in mode 0, the HD2 and HD3 rows over the 16 fixed-seed mismatch
 samples as well, and the stretch row of HD3 too. At the crossings of the specification's ranges
-a third configuration holds HD3 where low supply meets the highest bias current: it is met with
-fast transistors and missed with slow ones (-34.7 dBc, listed). In mode 1
+a third configuration holds the rows that a crossing binds. HD3 where low supply meets the
+highest bias current is met with fast transistors and missed with slow ones (-34.7 dBc, listed).
+The common-mode margin at fast, cold, high supply with high R and C is met. The group delay
+misses at three crossings (up to 7.82%, listed), since the OTAs' gm follows the supply and the
+resistor terminations do not. In mode 1
 the project's rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode
 change are met, and its group delay and its HD2 over the samples at ss_cold are not (see
 Results). A Python model, with parameters
@@ -71,42 +74,47 @@ follows the bias block's poly resistor, and so do the two terminations.
 
 ## Results
 
-The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-1406
-(in `.ci/run` on a clean clone, 2026-12-26 14:06 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
+The figures are from the run `signoff run signoff/bessel.toml` of this release, signoff-bessel-1714
+(on this release's tree, 2026-12-26 17:14 UTC), with the four node cells extracted (capacitance only, Magic) and the rest
 schematic (kit transistors with junction areas and estimated wire loads for the routing between
 the cells), at the best trim code of each corner in each mode. signoff prints them as "on the
 schematic", because the common-mode stages, the CMFF OTAs and the bias have no layout. The column
-"previous release" is the sign-off run of the release before this one (signoff-bessel-0145), with
-its node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C;
+"previous release" is the sign-off run of the release before this one (signoff-bessel-1406, in
+`.ci/run` on a clean clone), with its node cells extracted as well. Corners: tt 1.8 V 27 C; ss_cold 1.62 V -40 C, high R and C;
 ss_hot 1.62 V 85 C, high R and C; ff_cold 1.98 V -40 C, low R and C; ff_hot 1.98 V 85 C, low R
 and C. The mode-1 rows are the project's own: the specification's rows with f2 = 70 MHz in place
 of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40 MHz)).
 
 | row | limit | tt | worst corner, mode 0 | previous release, worst | mode 0 | mode 1: limit, worst | mode 1 |
 |---|---|---|---|---|---|---|---|
-| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.04 MHz (code 4) | 38.36 MHz at ss_cold (code 2), 39.90 at ff_cold (code 7) | 38.22 to 39.74 MHz | met | 65.8 to 74.2 MHz: 66.84 at tt (code 4) to 71.39 at ff_hot (code 6) | met |
-| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.70 % at ss_cold | 3.88 % | met | at most 6 %: 12.6 % at ff_hot, 10.9 % at ss_hot, 7.5 % at tt | missed, pending |
-| HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -51.0 dBc | -46.6 dBc at ss_hot | -44.6 dBc | met | at most -40 dBc: -40.6 dBc at ss_cold | met |
-| HD3 stretch | at most -45 dBc | -51.0 dBc | -46.6 dBc at ss_hot | -44.6 dBc | stretch, met | no row | |
-| HD2, worst of 16 mismatch samples | at most -45 dBc | -54.9 dBc | -45.8 dBc at ss_cold (sample 10) | -45.4 dBc | met | at most -45 dBc at ss_cold and ff_cold: -42.2 dBc at ss_cold (sample 10) | missed, pending |
-| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -48.0 dBc | -40.7 dBc at ss_cold (sample 12) | -41.1 dBc | met | no row | |
-| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.9 mV | 15.4 mV at ss_cold (sample 9) | 15.2 mV | met | no row | |
-| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 56.1 deg | 51.5 deg at ff_cold | 51.5 deg | met | at least 50 deg: 55.4 deg at ff_cold | met |
-| output noise, 1 kHz to 2.5 times the cutoff | at most 450 uVrms | 409.7 (27 C), 441.9 (85 C) | tt only | 415.1, 446.1 | met | at most 595.3 uVrms: 533.6 (27 C), 589.2 (85 C) | met |
-| supply current | at most 6 mA | 5.87 mA | tt only | 5.88 mA | met | at most 6 mA: 5.87 mA | met |
-| start-up settle | at most 1 us | 0.51 us | 0.63 us at ss_hot | 0.64 us | met | no row | |
+| -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.04 MHz (code 4) | 38.36 MHz at ss_cold (code 2), 39.90 at ff_cold (code 7) | 38.36 to 39.90 MHz | met | 65.8 to 74.2 MHz: 66.84 at tt (code 4) to 71.39 at ff_hot (code 6) | met |
+| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.90 % at ss_cold | 3.70 % | met | at most 6 %: 12.7 % at ff_hot, 10.9 % at ss_hot, 7.5 % at tt | missed, pending |
+| HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -51.2 dBc | -46.6 dBc at ss_hot | -46.6 dBc | met | at most -40 dBc: -41.7 dBc at ss_cold | met |
+| HD3 stretch | at most -45 dBc | -51.2 dBc | -46.6 dBc at ss_hot | -46.6 dBc | stretch, met | no row | |
+| HD2, worst of 16 mismatch samples | at most -45 dBc | -55.2 dBc | -46.2 dBc at ss_cold (sample 10) | -45.8 dBc | met | at most -45 dBc at ss_cold and ff_cold: -42.4 dBc at ss_cold (sample 10) | missed, pending |
+| HD3, worst of 16 mismatch samples (project row) | at most -40 dBc | -48.3 dBc | -41.7 dBc at ss_cold (sample 12) | -40.7 dBc | met | no row | |
+| output DC common mode from vcm, worst of 16 (project row) | at most 30 mV | 11.9 mV | 15.4 mV at ss_cold (sample 9) | 15.4 mV | met | no row | |
+| common-mode phase margin, worst loop, trimmed code | at least 50 deg | 59.1 deg | 54.0 deg at ff_cold | 51.5 deg | met | at least 50 deg: 57.9 deg at ff_cold | met |
+| output noise, 1 kHz to 2.5 times the cutoff | at most 450 uVrms | 409.7 (27 C), 441.9 (85 C) | tt only | 409.7, 441.9 | met | at most 595.3 uVrms: 533.6 (27 C), 589.2 (85 C) | met |
+| supply current | at most 6 mA | 5.87 mA | tt only | 5.87 mA | met | at most 6 mA: 5.87 mA | met |
+| start-up settle | at most 1 us | 0.51 us | 0.63 us at ss_hot | 0.63 us | met | no row | |
 | function: 160 MHz against 10 MHz | at most -30 dB | -39.2 dB | -37.1 dB at ss_cold | -37.1 dB | met | no row | |
-| model HD3 against transistors (model) | within 3 dB | 1.15 dB (-49.89 against -51.04 dBc) | tt only | 0.01 dB | met | 3 dB, stretch: 2.02 dB (-47.49 against -45.47 dBc) | stretch, met |
-| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.3 dB | tt only | 53.1 dB | stretch, met | no row | |
+| model HD3 against transistors (model) | within 3 dB | 1.29 dB (-49.95 against -51.24 dBc) | tt only | 1.15 dB | met | 3 dB, stretch: 2.08 dB (-47.98 against -45.90 dBc) | stretch, met |
+| dynamic range at 1% THD (model, stretch) | at least 48 dB | 53.3 dB | tt only | 53.3 dB | stretch, met | no row | |
 | mode change: output common mode back within 30 mV of vcm, both edges, tone running (project row) | at most 1 us | 0.010 us | 0.012 us at ff_hot | 0.012 us | met | the row changes the mode | met |
-| HD3 at ff, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -41.5 dBc | -38.5 dBc (same bench) | met | at most -40 dBc: -40.3 dBc | met |
-| HD3 at ss, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -34.7 dBc | -31.5 dBc (same bench) | missed, pending | at most -40 dBc: -34.5 dBc | missed, pending |
+| HD3 at ff, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -41.4 dBc | -41.5 dBc | met | at most -40 dBc: -40.2 dBc | met |
+| HD3 at ss, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most -40 dBc | | -34.8 dBc | -34.7 dBc | missed, pending | at most -40 dBc: -34.5 dBc | missed, pending |
+| group delay at ss, 1.98 V, -40 C, high R and C (`signoff/crossings.toml`) | at most 6 % | | 6.04 % (code 3) | no row | missed, pending | no row | |
+| group delay at ff, 1.98 V, -40 C, high R and C (`signoff/crossings.toml`) | at most 6 % | | 7.82 % (code 3) | no row | missed, pending | no row | |
+| group delay at ff, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most 6 % | | 6.79 % (code 5) | no row | missed, pending | no row | |
+| common-mode phase margin at ff, 1.98 V, -40 C, high R and C (`signoff/crossings.toml`) | at least 50 deg | | 52.0 deg | no row (48.9 deg, same bench) | met | no row | |
 
-The two crossing rows are from `signoff run signoff/crossings.toml` in the same CI run; their
-previous figures are from the same configuration on the previous release's circuit, 2026-12-26
-10:45 UTC. Worst of 16 per corner for the two mismatch rows of mode 0: HD2 -54.9 (tt), -45.8
-(ss_cold), -54.4 (ss_hot), -52.2 (ff_cold), -61.4 dBc (ff_hot); HD3 -48.0, -40.7, -45.2, -47.8
-and -51.4 dBc. HD2 at ss_cold keeps 0.8 dB, HD3 over the samples 0.7 dB. The common-mode phase margin is the worst of every
+The crossing rows are from `signoff run signoff/crossings.toml` on this release's tree (2026-12-26
+18:19 UTC); their previous figures are from the same configuration in the previous release's CI
+run, and the margin's from the cmloop bench at that crossing on the previous circuit (`make
+crossings`, 2026-12-26 16:28 UTC). Worst of 16 per corner for the two mismatch rows of mode 0: HD2
+-55.2 (tt), -46.2 (ss_cold), -54.7 (ss_hot), -52.3 (ff_cold), -61.4 dBc (ff_hot); HD3 -48.3,
+-41.7, -45.2, -48.1 and -51.4 dBc. HD2 at ss_cold keeps 1.2 dB, HD3 over the samples 1.7 dB. The common-mode phase margin is the worst of every
 loop at every node, the detector's integrating loop and the common-mode stage's loop. The inner
 nodes' DC common mode stays within 25.8 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
 that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) to 64.5 MHz
@@ -115,10 +123,9 @@ mode 0 and 1.0% in mode 1, and the supply current at tt 2.2%. The mode-1 trim ma
 cutoff goes as C^-1.6 from the OTAs' excess phase: one code moves it by 15 to 21%, and ff_cold
 takes the end code 7 at 67.7 MHz without the half step to spare that the design asked for
 (listed in `signoff/pending`). In the same run the bias without its start-up leg fails startup,
-the CMFF OTA's detector at the drivers' width fails the model's row (22.9 dB), and the base share
-gate's NMOS on the mode line in place of mode_b fails the mode-1 cutoff (39.06 MHz at ss_hot).
-The detector fault's HD3 row errored there, as above, with -10.1 dBc at ss_cold among its values;
-with the level rows its tt run, repeated by hand, reads -30.5 dBc. The design notes give the analysis of the second cutoff
+the CMFF OTA's detector at the drivers' width fails the model's row (17.3 dB) and the nominal HD3
+row (-10.9 dBc at ss_cold), and the base share gate's NMOS on the mode line in place of mode_b
+fails the mode-1 cutoff (39.06 MHz at ss_hot). The design notes give the analysis of the second cutoff
 and its attempts (Second cutoff), and the attempts that led to the common-mode stages
 (Common-mode admittance at every node).
 
@@ -132,9 +139,9 @@ metal4 q strap, directly, through the mode-0 share's transmission gate or throug
 bottom-plate switch, and its sensing pair sits inside the bases with m on the centre line. Its
 drivers and detector, each side's PMOS load and mirror, and the feedback and CMFF devices are
 interdigitated in common-centroid rows between dummies, and the two sides are mirror images.
-`signoff run signoff/ota_node.toml` of this release (2026-12-26 00:35 UTC) gives zero DRC errors in
+`signoff run signoff/ota_node.toml` of this release (2026-12-26 17:15 UTC) gives zero DRC errors in
 the kit's KLayout deck and Magic's rules, an LVS match (205 devices, 16 ports), and the node cell's
-own common-mode phase margin, 50.9 deg worst (ff_cold) against 50 deg, every loop of each node cell
+own common-mode phase margin, 53.4 deg worst (ff_cold) against 50 deg, every loop of each node cell
 with its common-mode stage, the node cell extracted and its neighbours schematic CMFF OTAs, mode 0.
 The planted layout fault, two driver fingers wired to the other side's input, fails its LVS, as it
 must (same run). The picture is drawn by `scripts/layout_png.py` (`make doc/ota_node_layout.png`)
@@ -151,22 +158,21 @@ drain modulation from a DC surface, output noise), each node's admittance and cl
 common-mode loop gain from the nodeloop deck, and the terminations. It applies the short-channel HD3
 (eq. 13), the CMFB deterioration with A at 2f (eq. 22 to 24), the mixing of node common mode into
 the readers, both mismatch paths of HD2 (eq. 4 and 8), excess phase (eq. 26) and noise (eq. 27 and
-28) to a nodal state-space ladder. At tt its HD3 is -49.89 dBc against -51.04 dBc on the transistors
-(1.15 dB, limit 3 dB), its noise 402.3 uVrms against the noise bench's 409.7, and its dynamic range
+28) to a nodal state-space ladder. At tt its HD3 is -49.95 dBc against -51.24 dBc on the transistors
+(1.29 dB, limit 3 dB), its noise 402.3 uVrms against the noise bench's 409.7, and its dynamic range
 at 1% THD 53.3 dB (stretch row, at least 48), all from the sign-off run of this release. It runs
-mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.49 dBc against
--45.47 dBc on the transistors (2.02 dB, a stretch row of the project with the same 3 dB). It reads
+mode 1 as well, from the same decks with the mode set: at tt its HD3 there is -47.98 dBc against
+-45.90 dBc on the transistors (2.08 dB, a stretch row of the project with the same 3 dB). It reads
 the common-mode stages in place, from the ladder's common-mode impedances with them and without
 them. At ss_cold, where no row judges it, it is 9.7 dB optimistic, where its three parts partly
-cancel (model bench at ss_cold, `make sweeps` of the previous release, not run again on this one). `tests/test_model.py` checks it on
+cancel (model bench at ss_cold, `make sweeps` of an earlier release, not run again since). `tests/test_model.py` checks it on
 known answers: the ideal ladder's characteristic polynomial is the fourth-order Bessel polynomial, a
 known cubic and the mobility law give their known HD3, and a missing, garbled or incomplete
 parameter file fails.
 
 The second planted circuit fault, the CMFF OTA's detector pair drawn at the drivers' width
 (`tests/faults/detector_at_driver_width.patch`), fails the model's row (model and transistors
-22.9 dB apart at tt) and, with the hd level rows, the nominal HD3 row (-10.1 dBc at ss_cold in
-the fault's run of signoff-bessel-1406), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
+17.3 dB apart at tt) and the nominal HD3 row (-10.9 dBc at ss_cold), and the planted mode fault, the base share gates' NMOS gate via on the mode line in place of
 mode_b (`tests/faults/mode_gate_polarity.patch`), fails the mode-1 cutoff row (39.1 MHz at
 ss_hot, 2 of 5 corners outside), whole sign-off run of this release.
 
@@ -183,26 +189,25 @@ Magic, netgen and KLayout, which it runs on the layout. There are three configur
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/bessel.toml` | models | every row of the specification, on the whole filter with the extracted node cells, at the five corners and over the fixed-seed mismatch samples, against `signoff/bessel.limits.toml` |
-| `signoff/crossings.toml` | models | the rows that a crossing of the specification's ranges binds, each at its own crossings: HD3 in both modes at ff and at ss, 1.62 V, 85 C, with low R and C; it includes no locked limits file, so its rows carry the specification's limits themselves |
+| `signoff/crossings.toml` | models | the rows that a crossing of the specification's ranges binds, each at its own crossings: HD3 in both modes at ff and at ss, 1.62 V, 85 C, with low R and C, the group delay at ss and ff, 1.98 V, -40 C, with high R and C, and at ff, 1.62 V, 85 C, with low R and C, and the common-mode margin at ff, 1.98 V, -40 C, with high R and C; it includes no locked limits file, so its rows carry the specification's limits themselves |
 | `signoff/ota_node.toml` | analog | the drawn node cell: DRC, LVS and extraction, and its own common-mode loop (`benches/nodeloop.sp`), against `signoff/ota_node.limits.toml` |
 
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`. This release's
 verdicts are SIGNOFF OPEN for the filter, whose two missed rows are mode 1's (group delay and
-HD2 over the samples at ss_cold), SIGNOFF OPEN for the crossings, whose two missed rows are HD3 at
-ss, 1.62 V, 85 C with low R and C in both modes, and SIGNOFF PASS for the node cell. The missed
-rows stand in the pending list with their figures. Every row of the specification is met at the
-five corners in mode 0. The pending list also holds the project's own items: the group delay at
-three crossing corners, which no row judges yet, mode 1's trim map, whose end code leaves
-ff_cold less than half a step to spare, and a listed miss among the unit tests. CI (`.ci/run`)
-prints the time that each part takes: the install, the bank generator, pytest, each `signoff
-run`, and within it signoff's own time for each check. On a clean clone of this release, with an
-empty HOME and 8 cores, the run signoff-bessel-1406 took 3,440 s (57 minutes): 3,090 s for the
-filter (2,382 s of rows, 708 s of planted faults), 166 s for the crossings, 163 s for the node
-cell, 7 s of pytest and 14 s of install and bank check. In that run the planted detector-width
-fault left the hd level unset at two corners and so errored instead of failing its row; the hd
-level rows that followed (design notes, Planted fault hidden by the level check) were checked on
-the crossings configuration and on the fault's two runs by hand, and CI was not run again. Most of it is the hd bench's 122 transient
+HD2 over the samples at ss_cold), SIGNOFF OPEN for the crossings, whose missed rows are HD3 at ss,
+1.62 V, 85 C with low R and C in both modes and the group delay at three crossings, and SIGNOFF
+PASS for the node cell. The missed rows stand in the pending list with their figures. Every row
+of the specification is met at the five corners in mode 0. The pending list also holds the
+project's own items: two blocks that miss a condition of the crossings table where no row is
+missed, mode 1's trim map, whose end code leaves ff_cold less than half a step to spare, and a
+listed miss among the unit tests. CI (`.ci/run`) prints the time that each part takes: the
+install, the bank generator, pytest, each `signoff run`, and within it signoff's own time for
+each check. The previous release's CI, on a clean clone with an empty HOME and 8 cores, took
+3,552 s. On this release's tree the filter's run signoff-bessel-1714 spent 2,841 s on its rows
+and 775 s on its planted faults, the crossings' run 150 s, with the ac bench at three crossings
+and the cmloop bench at one beside its hd runs, and the node cell's run 341 s, beside the
+filter's. Most of it is the hd bench's 122 transient
 runs of the filter: in mode 0 the nominal die and 16 samples at five corners, in mode 1 the
 nominal die at five corners and 16 samples at two. Each now runs a 0.4 us transient before its
 measured one, to set the output level, which cost about a quarter more time per run.
@@ -228,12 +233,12 @@ about 50 s of CPU with `signoff sim`. You run them with `signoff sim`:
 
     make blocks                                       # every block bench at tt, in build/blocks
     signoff sim signoff/bessel.toml ota_op --corner ss_hot --out build/ota_op
-    make crossings JOBS=6                             # outside CI, about an hour on six cores
+    make crossings JOBS=4                             # outside CI, about 11 minutes on four cores
 
 A block bench reads device quantities (`@m...[gm]`) of the schematic. If a block that it
 instantiates gets a layout, add `--schematic`. `make crossings` runs `scripts/crossings.py`, which
-simulates each block's shortest bench, the bias start-up and the filter's ac bench at the crossing
-corners of `signoff/crossings.toml`, and rewrites the crossings table in `doc/design_notes.rst`,
+simulates each block's shortest bench, the bias start-up, the filter's ac bench and its
+common-mode loops at the crossing corners of `signoff/crossings.toml`, and rewrites the crossings table in `doc/design_notes.rst`,
 failures included. Run it again after a change to the cells. `JOBS=N` sets the cores that each
 `signoff sim` uses (2 by default).
 
@@ -249,7 +254,7 @@ datasheet's model plot and table into `doc/datasheet/`. It needs matplotlib, whi
 The datasheet, `doc/datasheet.rst`, includes plots and tables that `make plots` draws from a
 whole sign-off run (`RUN=build/signoff/bessel` by default, `RUN_LABEL` names it in the output)
 with matplotlib, which the target installs and CI does not need. The committed ones are from the
-run signoff-bessel-1406 of this release. `tests/test_datasheet.py` tests the table's reading of
+run signoff-bessel-1714 of this release. `tests/test_datasheet.py` tests the table's reading of
 `values.csv` and the limits.
 
 ## Layout of the project
