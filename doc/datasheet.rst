@@ -280,12 +280,14 @@ cold corner are acceptable.
 
 The five corners are the ones that the specification's rows judge. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
-transistors), ``make crossings`` of this release, with the node cells extracted and the other
-blocks schematic, misses the group delay row at three of them: 6.04% at ss_cold_hv and 7.82% at
+transistors), ``make crossings`` of this release (2026-12-26 18:33 UTC), with the node cells
+extracted and the other blocks schematic, misses the group delay row at three of them: 6.04% at ss_cold_hv and 7.82% at
 ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, against 6%. The OTAs' gm rises about 8%
 from 1.62 to 1.98 V through the output mirrors' drain voltage, and the resistor terminations do
 not follow it, so the ladder is damped too little at 1.98 V and too much at 1.62 V and 85 C. At
-1.8 V the same three crossings read 4.4 to 4.9%. The three are rows of ``signoff/crossings.toml``
+1.8 V the same three crossings read 4.4 to 4.9% (the ac bench with ``--at vdd=1.8``, 2026-12-26
+16:26 to 16:29 UTC, before this release's common-mode network change, which leaves the ac bench's
+figures as they were). The three are rows of ``signoff/crossings.toml``
 and stand in the pending list (design notes, Group delay where the supply moves gm). The
 common-mode margin is held at ff_cold_rchigh, where it is least, and is 52.0 degrees there.
 

@@ -318,14 +318,16 @@ Group delay where the supply moves gm
    midpoints only, the last inside the band at 39.36 MHz, and reported 5.60% at ss_cold_hv.
 
    *Cause:* at a fixed input common mode the OTA's gm rises 7.9% from 1.62 to 1.98 V at tt (290.1
-   to 313.1 uS, ``ota_ac``). The output mirror's drain sits at vcm and its diode's at vdd less
-   Vsg, so at 1.98 V the mirror has 1.02 V across it against its diode's 0.66 V, and the 0.6 um
+   to 313.1 uS, ``ota_ac`` with ``--at vdd``, schematic, 2026-12-26 16:18 UTC). The output
+   mirror's drain sits at vcm and its diode's at vdd less Vsg, so at 1.98 V the mirror has 1.02 V
+   across it against its diode's 0.66 V, and the 0.6 um
    PMOS's output conductance raises its small-signal gain 5.9%. The drivers add 1.9%, since their
    drains sit at the loads' level and the replica's at vcm (operating point of the ``ota_ac``
    deck, schematic). The terminations are kit resistors, which track the bias resistor but not
    the supply, so the ladder is damped less at 1.98 V and more at 1.62 V. The same three crossings
    at 1.8 V give 4.35, 4.82 and 4.87%, and ss_cold_hv and ff_cold_rchigh at 1.62 V give 3.90 and
-   2.07% (ac, ``--at vdd``).
+   2.07% (ac, ``--at vdd``, 2026-12-26 16:18 to 16:29 UTC, node cells extracted, before the
+   common-mode margin's fix, which leaves the ac figures unchanged).
 
    *Bench:* the group-delay code interpolates the delay at both ends of the band, so the band's
    top edge is read. The three crossings are rows of ``signoff/crossings.toml``.

@@ -16,7 +16,7 @@ drives against the node's sensed common mode. With it the filter meets every row
 specification at all five corners in mode 0, the HD2 and HD3 rows over the 16 fixed-seed mismatch
 samples as well, and the stretch row of HD3 too. At the crossings of the specification's ranges
 a third configuration holds the rows that a crossing binds. HD3 where low supply meets the
-highest bias current is met with fast transistors and missed with slow ones (-34.7 dBc, listed).
+highest bias current is met with fast transistors and missed with slow ones (-34.8 dBc, listed).
 The common-mode margin at fast, cold, high supply with high R and C is met. The group delay
 misses at three crossings (up to 7.82%, listed), since the OTAs' gm follows the supply and the
 resistor terminations do not. In mode 1
@@ -88,7 +88,7 @@ of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40
 | row | limit | tt | worst corner, mode 0 | previous release, worst | mode 0 | mode 1: limit, worst | mode 1 |
 |---|---|---|---|---|---|---|---|
 | -3 dB frequency after trim | 37.6 to 42.4 MHz | 39.04 MHz (code 4) | 38.36 MHz at ss_cold (code 2), 39.90 at ff_cold (code 7) | 38.36 to 39.90 MHz | met | 65.8 to 74.2 MHz: 66.84 at tt (code 4) to 71.39 at ff_hot (code 6) | met |
-| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.90 % at ss_cold | 3.70 % | met | at most 6 %: 12.7 % at ff_hot, 10.9 % at ss_hot, 7.5 % at tt | missed, pending |
+| group delay deviation, 1 MHz to the cutoff | at most 6 % | 0.70 % | 3.90 % at ss_cold | 3.70 % (read at the sweep's midpoints only) | met | at most 6 %: 12.7 % at ff_hot, 10.9 % at ss_hot, 7.5 % at tt | missed, pending |
 | HD3, tone at a quarter of the cutoff, 300 mVpp out | at most -40 dBc | -51.2 dBc | -46.6 dBc at ss_hot | -46.6 dBc | met | at most -40 dBc: -41.7 dBc at ss_cold | met |
 | HD3 stretch | at most -45 dBc | -51.2 dBc | -46.6 dBc at ss_hot | -46.6 dBc | stretch, met | no row | |
 | HD2, worst of 16 mismatch samples | at most -45 dBc | -55.2 dBc | -46.2 dBc at ss_cold (sample 10) | -45.8 dBc | met | at most -45 dBc at ss_cold and ff_cold: -42.4 dBc at ss_cold (sample 10) | missed, pending |
