@@ -271,24 +271,32 @@ In mode 1 (f2 = 70 MHz) the rows are the project's own, from the specification's
 place of 40 MHz: the cutoff within f2 +-6%, the group delay from 1 MHz to f2, HD3 and HD2 of a
 tone at f2 / 4 (17.5 MHz), noise from 1 kHz to 2.5 f2 against 450 x sqrt(f2 / 40 MHz) uVrms, and
 the supply current. The cutoff, HD3, the common-mode phase margin, noise, supply current and the
-mode change are met at every corner they judge. Two are missed and listed in
+mode change are met at the five corners, but at tt, 1.62 V and 27 C no code trims mode 1 inside
+f2 +-6% (Cutoff, untrimmed spread and drift). Two are missed at the five corners and listed in
 ``signoff/pending``: the group delay departs by up to 12.7% (ff_hot), 10.9% (ss_hot) and 7.5%
 (tt) against 6%, from the OTAs' excess phase, about 9 to 10 degrees an integrator at 80 MHz; and
 HD2 over the samples reaches -42.4 dBc at ss_cold against -45 (ff_cold -51.0 dBc). Use mode 1
 where a group delay up to 13% off its DC value below 70 MHz and HD2 near -42 dBc at the slow
 cold corner are acceptable.
 
-The five corners are the ones that the specification's rows judge. At the crossing corners
+A row that holds at every corner is to hold at the crossings as well: of supply and temperature
+with typical, slow and fast transistors, and of resistors and capacitors against the
+transistors. The five corners above are the sign-off run's, a part of that range. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
 transistors), ``make crossings`` of this release (2026-12-26 18:33 UTC), with the node cells
-extracted and the other blocks schematic, misses the group delay row at three of them: 6.04% at ss_cold_hv and 7.82% at
-ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, against 6%. The OTAs' gm rises about 8%
+extracted and the other blocks schematic, misses the group delay row at three of them: 6.04% at
+ss_cold_hv and 7.82% at ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, against 6%. At
+27 C the fast transistors with low resistors and capacitors at 1.62 V miss it too, 6.01% (code
+6; the ac bench with ``--at temp=27 --at vdd=1.62`` on ff_cold, 2026-12-26 20:48 UTC). The
+same table finds two blocks outside their own conditions, with the rows met there: the OTAs' gm
+at ss_hot_rclow is more than 10% off the replica's (271 against 302 uS), and one capacitor-bank
+step at ff_hot_rchigh is 2.07% off its ratio against 2%. The OTAs' gm rises about 8%
 from 1.62 to 1.98 V through the output mirrors' drain voltage, and the resistor terminations do
 not follow it, so the ladder is damped too little at 1.98 V and too much at 1.62 V and 85 C. At
 1.8 V the same three crossings read 4.4 to 4.9% (the ac bench with ``--at vdd=1.8``, 2026-12-26
 16:26 to 16:29 UTC, before this release's common-mode network change, which leaves the ac bench's
-figures as they were). The three are rows of ``signoff/crossings.toml``
-and stand in the pending list (design notes, Group delay where the supply moves gm). The
+figures as they were). The three are rows of ``signoff/crossings.toml`` and the 27 C case is
+under crossings, all in the pending list (design notes, Group delay where the supply moves gm). The
 common-mode margin is held at ff_cold_rchigh, where it is least, and is 52.0 degrees there.
 
 HD3 is held at the two crossings where low supply meets the highest bias current, 1.62 V and 85
@@ -329,11 +337,78 @@ temperature alone. In mode 0 at the slow corners it is -7.4% (code 0) to -12.6% 
 at the fast corners -14.5% (code 0) and -10.4 to -11.4% (codes 1 to 7). In mode 1 it is -0.6 to
 -3.1% at the slow corners and -8.4 to -19.0% at the fast ones.
 
-Note that the specification judges every corner at its own best code. A fast die trimmed at one
-end of the temperature range leaves the window at the other end (mode 0, code 7 gives 39.90 MHz
-at -40 C and 35.50 MHz at 85 C, code 6 gives 44.68 and 39.81 MHz). If your die must hold its
-cutoff within 6% over the whole range, you must choose the code again when the temperature has
-moved.
+The supply moves the cutoff at a fixed code as well. Each OTA's gm rises with vdd through its
+output mirror's drain voltage, while the resistor that sets the bias does not move (design
+notes, Group delay where the supply moves gm). The table gives the cutoff at 27 C at the code
+that trims each die at 1.8 V (the ac bench with ``--at vdd`` and, for the slow and fast rows,
+``--at temp=27`` on the ss_cold and ff_cold corners, so with their resistors and capacitors;
+2026-12-26 20:46 to 20:52 UTC, node cells extracted, other blocks schematic):
+
+.. list-table:: Cutoff against supply at a fixed code, 27 C
+   :header-rows: 1
+
+   * - mode
+     - transistors, resistors and capacitors
+     - code
+     - 1.62 V, MHz
+     - 1.8 V, MHz
+     - 1.98 V, MHz
+     - 1.62 to 1.98 V
+   * - 0
+     - tt
+     - 4
+     - 37.66
+     - 39.04
+     - 40.29
+     - +7.0%
+   * - 0
+     - ss, high
+     - 2
+     - 36.47
+     - 37.85
+     - 39.33
+     - +7.8%
+   * - 0
+     - ff, low
+     - 6
+     - 39.67
+     - 41.25
+     - 42.45
+     - +7.0%
+   * - 1
+     - tt
+     - 4
+     - 64.34
+     - 66.84
+     - 67.89
+     - +5.5%
+   * - 1
+     - ss, high
+     - 1
+     - 71.64
+     - 73.43
+     - 73.97
+     - +3.3%
+   * - 1
+     - ff, low
+     - 6
+     - 70.90
+     - 74.69
+     - 76.63
+     - +8.1%
+
+Over all eight codes of mode 0 the rise from 1.62 to 1.98 V is 6.1 to 8.6% at tt and with slow
+transistors, and 7.0 to 12.9% with fast ones (code 0 the most), more than half the window's
+width. In mode 1 at tt and 1.62 V no code lands inside f2 +-6%: code 3 gives 75.38 MHz and code
+4 64.34 MHz (``signoff/pending``, mode1-trim-spare).
+
+Note that the specification judges every corner at its own best code, at its own supply. A die
+trimmed at one end of the temperature range leaves the window at the other end (mode 0, fast
+corners: code 7 gives 39.90 MHz at -40 C and 35.50 MHz at 85 C, code 6 gives 44.68 and 39.81
+MHz), and a die trimmed at 1.8 V near an edge of the window leaves it at an end of the supply
+range (mode 0 at 27 C: 37.85 MHz falls to 36.47 MHz at 1.62 V with slow transistors, and 41.25
+MHz rises to 42.45 MHz at 1.98 V with fast ones). If your die must hold its cutoff within 6% over
+the whole range, you must choose the code again when the temperature or the supply has moved.
 
 Gain, delay and supply current
 ------------------------------
@@ -460,8 +535,12 @@ in a 0.5 um process on a +-1.65 V supply. The changes below were made to carry i
        the cutoff.
    * - One 1.62 to 1.98 V supply in place of +-1.65 V.
      - The kit's 1.8 V devices. The drivers' sources are at vss, and the common mode (vcm, about
-       0.95 V) is the gate voltage of a replica driver at the bias current, so each driver's gm
-       tracks the resistor and not the supply.
+       0.95 V) is the gate voltage of a replica driver at the bias current, so each driver's
+       bias tracks the resistor and not the supply. The cutoff still moves with the supply at a
+       fixed code, by about 7% from 1.62 to 1.98 V (Cutoff, untrimmed spread and drift): the
+       OTA's gm rises 7.9% over that range at tt, 5.9% of it from the output mirror's drain
+       voltage and 1.9% from the drivers' (``ota_ac`` with ``--at vdd``, schematic, 2026-12-26
+       16:18 UTC).
    * - Channel length chosen against the mobility term.
      - The short-channel HD3 of the OTA comes from mobility degradation, whose field term falls as
        1/L (Section III-C). The NMOS drivers, detectors, references and sinks are 1 um long, which

@@ -383,6 +383,22 @@ Planted fault hidden by the level check
    that, the same fault's patch did not apply at all, since its context still held the detector's
    fixed 1/1 um sizes; it was written again against the finger parameters.
 
+Datasheet silent on the supply's drift and on the crossings
+   *Seen:* the datasheet told the user to choose the code again when the temperature had moved,
+   and called the five corners the ones that the rows judge.
+
+   *Cause:* its drift figures were read from corner pairs that differ in temperature alone, and
+   the sign-off run's corners were taken for the range of the rows.
+
+   *Fix:* the ac bench at 1.62, 1.8 and 1.98 V at 27 C (``--at vdd``, and ``--at temp=27`` on
+   ss_cold and ff_cold; 2026-12-26 20:46 to 20:52 UTC, node cells extracted, other blocks
+   schematic) gives a rise of 6.1 to 8.6% from 1.62 to 1.98 V at a fixed code in mode 0 at tt and
+   with slow transistors, 7.0 to 12.9% with fast ones, and the datasheet gives its table and says
+   that the code is chosen again when the temperature or the supply has moved. The same runs
+   found two cases that fail, now listed: in mode 1 at tt and 1.62 V no code lands in f2 +-6%
+   (75.38 and 64.34 MHz), and with fast transistors at 1.62 V and 27 C the group delay departs
+   6.01%.
+
 Changes from the plan
 ---------------------
 
@@ -1079,7 +1095,9 @@ Rows not met yet
 Second cutoff: group delay, HD2 over the samples and the trim spare in mode 1
    Mode 1's group delay misses at ss_hot, ff_hot and tt (12.7% worst), its HD2 over the samples
    misses at ss_cold (-42.4 dBc), and ff_cold trims at the end code without half a step to spare
-   (`Second cutoff`_). Mode 0 meets every row.
+   (`Second cutoff`_). At tt, 1.62 V and 27 C no code trims mode 1 inside f2 +-6%: code 3 gives
+   75.38 and code 4 64.34 MHz (Datasheet silent on the supply's drift and on the crossings, under
+   `Failures and fixes`_). Mode 0 meets every row at the five corners.
 
 HD3 at ss, 1.62 V, 85 C with low R and C
    The crossing ss_hot_rclow reads -34.8 dBc (mode 1 -34.5 dBc) against -40 (``signoff run
@@ -1099,13 +1117,15 @@ Node DC common mode at the inner nodes
    estimate, not simulated), but doubles the loop's transconductance, so each cmc capacitor would
    grow to about 25 pF, and loads detect, the CMFF pole.
 
-Group delay at three crossings
-   The group delay misses 6% at three crossings of supply and temperature: 6.04% at ss_cold_hv,
+Group delay at crossings of supply and temperature
+--------------------------------------------------
    7.82% at ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, at 1.62 V (``make
    crossings`` of this release, 2026-12-26 18:33 UTC, node cells extracted, mode 0). Each is a
    row of ``signoff/crossings.toml``. The OTAs' gm follows the supply and the kit-resistor
    terminations do not, and no termination serves both supplies (Group delay where the supply
-   moves gm, under `Failures and fixes`_).
+   moves gm, under `Failures and fixes`_). Between those crossings, fast transistors with low
+   resistors and capacitors at 1.62 V and 27 C read 6.01% (the ac bench with ``--at temp=27
+   --at vdd=1.62`` on ff_cold, 2026-12-26 20:48 UTC), listed under crossings.
 
 Python model
 ------------

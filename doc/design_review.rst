@@ -8,7 +8,7 @@ cells, benches and sign-off records, and the revised plan for common-mode contro
 by reading and small numpy models, which raised findings M1 to M11. The plan for a linear
 common-mode admittance at every node and for a second cutoff mode was reviewed by reading and
 measured probes, which raised findings N1 to N5, and a reading of the built filter at the
-crossing corners raised K1 and K2. This table gives each
+crossing corners raised K1 and K2, and a reading of the datasheet against the supply and the crossings K3. This table gives each
 finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -260,3 +260,9 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - blocks group delay and margin at crossings
      - Node 2's cmc network 2.13 kohm with 5 pF across.
      - ``signoff/crossings.toml``: margin met, group delay at three crossings listed.
+   * - K3
+     - Datasheet: only temperature moved the cutoff at a fixed code (the supply moves it 7%), and
+       the rows were judged at five corners.
+     - misleads trim
+     - Supply drift table; crossings named.
+     - ac with ``--at vdd``, 27 C; ``make crossings``.

@@ -18,10 +18,14 @@ samples as well, and the stretch row of HD3 too. At the crossings of the specifi
 a third configuration holds the rows that a crossing binds. HD3 where low supply meets the
 highest bias current is met with fast transistors and missed with slow ones (-34.8 dBc, listed).
 The common-mode margin at fast, cold, high supply with high R and C is met. The group delay
-misses at three crossings (up to 7.82%, listed), since the OTAs' gm follows the supply and the
-resistor terminations do not. In mode 1
+misses at three crossings (up to 7.82%, listed) and at fast transistors, 1.62 V and 27 C (6.01%,
+listed), since the OTAs' gm follows the supply and the resistor terminations do not. The same
+term moves the cutoff about 7% from 1.62 to 1.98 V at a fixed code, so the trim code is chosen
+again when the supply or the temperature has moved (the 27 C figures here from the ac bench with
+`--at vdd`, 2026-12-26 20:46 to 20:52 UTC, node cells extracted, other blocks schematic). In mode 1
 the project's rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode
-change are met, and its group delay and its HD2 over the samples at ss_cold are not (see
+change are met at the five corners (at tt, 1.62 V and 27 C no code trims it inside f2 +-6%,
+listed), and its group delay and its HD2 over the samples at ss_cold are not (see
 Results). A Python model, with parameters
 from block runs at the same corner, agrees with the transistors' HD3 at tt within the
 specification's 3 dB and runs the long records that CI cannot. The datasheet is
