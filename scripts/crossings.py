@@ -74,28 +74,27 @@ def signoff_corners():
     return [corner["name"] for corner in limits()["corner"]]
 
 
-def read_figures(*paths):
-    """Every 'name = number' line of the given logs, one value a name."""
+def read_figures(path):
+    """Every 'name = number' line of a log, one value a name."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path}: no such file")
     figures = {}
-    for path in paths:
-        path = Path(path)
-        if not path.is_file():
-            raise CrossingError(f"{path}: no such file")
-        for line in path.read_text(errors="replace").splitlines():
-            # print names a vector of another plot as PLOT.NAME
-            match = re.fullmatch(r"\s*(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)\s*", line)
-            if not match:
-                continue
-            name, word = match.groups()
-            try:
-                value = float(word)
-            except ValueError:
-                raise CrossingError(f"{path}: {name} is not a number: {word}") from None
-            if not math.isfinite(value):
-                raise CrossingError(f"{path}: {name} is not finite")
-            if name in figures and figures[name] != value:
-                raise CrossingError(f"{path}: {name} printed twice, {figures[name]:g} and {value:g}")
-            figures[name] = value
+    for line in path.read_text(errors="replace").splitlines():
+        # print names a vector of another plot as PLOT.NAME
+        match = re.fullmatch(r"\s*(?:[a-z]+\d*\.)?(\w+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise CrossingError(f"{path}: {name} is not a number: {word}") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{path}: {name} is not finite")
+        if name in figures and figures[name] != value:
+            raise CrossingError(f"{path}: {name} printed twice, {figures[name]:g} and {value:g}")
+        figures[name] = value
     return figures
 
 
