@@ -260,7 +260,10 @@ row is met, all in mode 0, and in its last column the project's mode-1 row of th
 
 Every row of the specification is met at the five corners in mode 0. HD2 over the 16 fixed-seed
 mismatch samples gives, worst sample at each corner, -55.2 (tt), -46.2 (ss_cold), -54.7
-(ss_hot), -52.3 (ff_cold) and -61.4 dBc (ff_hot), against -45 dBc, so ss_cold keeps 1.2 dB. The
+(ss_hot), -52.3 (ff_cold) and -61.4 dBc (ff_hot), against -45 dBc, so ss_cold keeps 1.2 dB.
+Another 16 seeds at ss_cold (the hd bench with ``--seed 2``, 2026-12-27 04:10 UTC, node cells
+extracted) give -43.6 dBc, one sample above -45, so those 1.2 dB belong to the 16 fixed dies and
+are no margin for every die. The
 project's HD3 row over the same samples gives -48.3, -41.7, -45.2, -48.1 and -51.4 dBc, against
 -40 dBc. The stretch row for HD3 is met as well, -46.6 dBc at ss_hot the worst. The common-mode
 phase margin is the worst of every loop at every
@@ -283,14 +286,16 @@ A row that holds at every corner is to hold at the crossings as well: of supply 
 with typical, slow and fast transistors, and of resistors and capacitors against the
 transistors. The five corners above are the sign-off run's, a part of that range. At the crossing corners
 (slow and cold at high supply, fast and hot at low supply, resistors and capacitors against the
-transistors), ``make crossings`` of this release (2026-12-26 18:33 UTC), with the node cells
+transistors), ``make crossings`` of this release (2026-12-27 04:40 UTC), with the node cells
 extracted and the other blocks schematic, misses the group delay row at three of them: 6.04% at
 ss_cold_hv and 7.82% at ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, against 6%. At
 27 C the fast transistors with low resistors and capacitors at 1.62 V miss it too, 6.01% (code
-6; the ac bench with ``--at temp=27 --at vdd=1.62`` on ff_cold, 2026-12-26 20:48 UTC). The
-same table finds two blocks outside their own conditions, with the rows met there: the OTAs' gm
-at ss_hot_rclow is more than 10% off the replica's (271 against 302 uS), and one capacitor-bank
-step at ff_hot_rchigh is 2.07% off its ratio against 2%. The OTAs' gm rises about 8%
+6; the ac bench with ``--at temp=27 --at vdd=1.62`` on ff_cold, 2026-12-26 20:48 UTC). With
+fast transistors, 85 C and high R and C the -3 dB frequency after trim is met at 1.98 V (37.64
+MHz) and missed at 1.97 V (37.597 MHz), since a code step is wider than the window there (Cutoff,
+untrimmed spread and drift). The same table finds one block outside its own conditions, with
+the rows met there: the OTAs' gm at ss_hot_rclow is more than 10% off the replica's (271
+against 302 uS). The OTAs' gm rises about 8%
 from 1.62 to 1.98 V through the output mirrors' drain voltage, and the resistor terminations do
 not follow it, so the ladder is damped too little at 1.98 V and too much at 1.62 V and 85 C. At
 1.8 V the same three crossings read 4.4 to 4.9% (the ac bench with ``--at vdd=1.8``, 2026-12-26
@@ -301,7 +306,7 @@ common-mode margin is held at ff_cold_rchigh, where it is least, and is 52.0 deg
 
 HD3 is held at the two crossings where low supply meets the highest bias current, 1.62 V and 85
 C with low resistors and capacitors, by ``signoff run signoff/crossings.toml`` on this release's
-tree (2026-12-26 18:19 UTC). With fast transistors it is -41.4 dBc (mode 1 -40.2 dBc), met. With
+tree (2026-12-27 04:55 UTC). With fast transistors it is -41.4 dBc (mode 1 -40.2 dBc), met. With
 slow transistors it is -34.8 dBc (mode 1 -34.5 dBc), missed and listed: there vcm is 1.125 V, the output mirrors run
 0.18 V above their Vdsat, and 300 mVpp out takes about 860 mVpp in. The cause is the supply's
 headroom: before the input OTA was changed, the same crossing read -31.5 dBc at 1.62 V and -42.2
@@ -319,6 +324,15 @@ specification's 37.6 to 42.4 MHz. Untrimmed (code 3) it spans 31.03 MHz at ss_ho
 at ff_cold, or 0.78 to 1.61 times 40 MHz, because the resistors and MIM capacitors move with
 the corner, and the OTAs' excess phase raises the cutoff further. ss_cold takes code 2 at 38.36
 MHz, since code 1 gives 42.73 MHz, just above the window.
+
+A code adds 9.5% of capacitance, and from the last code above 40 MHz to the first below it the
+cutoff moves 10.3 (sf_cold) to 13.2% (ss_hot) over the five corners and the crossings (the ac
+bench, 2026-12-27 03:17 to 03:19 UTC, node cells extracted, other blocks schematic). Where that
+step is wider than the window's 12.8%, a die whose two codes fall either side of the window has
+no code inside it. At ss_hot the step is 13.2% (44.27 and 39.12 MHz, code 1 inside). At fast
+transistors, 85 C and high R and C it is 12.9%: at 1.98 V code 3 gives 37.64 MHz, 0.04 MHz
+inside the window, and at 1.97 V no code lands inside it, code 2 giving 42.44 and code 3 37.597
+MHz (``signoff/pending``).
 
 .. include:: datasheet/trim.rst
 

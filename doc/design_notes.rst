@@ -399,6 +399,67 @@ Datasheet silent on the supply's drift and on the crossings
    (75.38 and 64.34 MHz), and with fast transistors at 1.62 V and 27 C the group delay departs
    6.01%.
 
+Trim step wider than the -3 dB window at fast, hot, high R and C
+   *Seen:* a report read 42.42 and 37.58 MHz at codes 2 and 3 at ff, 1.98 V, 85 C with high R
+   and C, one code a run, so that no code lay inside 37.6 to 42.4 MHz, and put the ac bench's
+   37.64 MHz down to its alter loop. Here the ac bench reads 42.49 and 37.64 MHz there, and one
+   code a run gives the same to 0.0 ppm over all eight codes, both modes, the five corners and
+   that crossing (96 pairs, 2026-12-27 03:12 to 03:16 UTC); ``.options reltol=1e-6`` or
+   ``1e-2`` moves a figure by under 1 ppm. The row is met there by 0.04 MHz. A supply step lower,
+   at 1.97 V, code 2 gives 42.44 and code 3 37.597 MHz, and no code lands inside (ac, 03:14
+   UTC). The same crossing's bank step, 2.07% off its ratio in the crossings table, came from
+   ``capbank_ac``'s untrimmed part, 0.45 pF against the generator's 0.709 pF.
+
+   *Cause:* from the last code above 40 MHz to the first below it, the cutoff moves 10.3
+   (sf_cold) to 13.2% (ss_hot) over the five corners and the crossings, for the 9.5% of
+   capacitance that a code adds (ac, 03:17 to 03:19 UTC). At ff_hot_rchigh it moves 12.9%,
+   wider than the window's 12.8%, so a die a little slower than that crossing trims to neither
+   code.
+
+   *Bench:* the row f3db_ff_hot_rchigh of ``signoff/crossings.toml`` holds the window at
+   ff_hot_rchigh and at ff_hot_rchigh_1v97, the same at 1.97 V. ``tests/test_trim.py`` holds
+   the ac bench's codes 2 and 3 there to one code a run within 100 ppm. ``capbank_ac`` takes the
+   generator's untrimmed part, so its step is read against the ratio; at ff_hot_rchigh the worst
+   step is now 0.37% off it.
+
+   *Attempts:* the bank generator with another ratio, its cell drawn and extracted (``make
+   layout``), mode 0 unless stated, 2026-12-27.
+
+   ====================================== ====================================================
+   change                                 result
+   ====================================== ====================================================
+   attempt 1, 1.085 a code, CN 2.07 pF    every corner and crossing trims inside, 0.47 MHz to
+                                          spare at worst, and a step moves the cutoff at most
+                                          11.6%; ff_cold takes code 7 at 41.75 MHz, with no
+                                          half step to spare (ac, 03:20 UTC)
+   attempt 2, 1.085 a code, CN 2.15 pF    every corner and crossing trims inside, 0.34 MHz to
+                                          spare at worst (sf_hot), steps at most 11.8%,
+                                          ff_cold code 7 at 39.81 and ss_hot code 0 at 40.48
+                                          MHz; group delay 5.21, 7.71 and 6.67% at ss_cold_hv,
+                                          ff_cold_rchigh and ff_hot_lv; mode 1 within 0.2%;
+                                          common-mode margin 54.0 and 51.8 deg at ff_cold and
+                                          ff_cold_rchigh (ac and cmloop, 03:28 to 04:38 UTC).
+                                          HD2 worst of the 16 fixed seeds at ss_cold -44.77
+                                          dBc, two samples above -45 (this release -46.20),
+                                          out_dc 24.9 mV (15.4) (hd, 03:31 to 04:00 UTC)
+   attempt 3, as 2 with the common-mode   HD2 at ss_cold -45.06 dBc on the fixed seeds; the
+   stages of nodes 1 to 3 at 12, 16 and   common-mode margin at ff_cold_rchigh 49.1 deg
+   16 fingers                             against 50, at nodes 2 and 3 (hd and cmloop, 04:21
+                                          to 04:38 UTC)
+   ====================================== ====================================================
+
+   Attempt 2 moves no device of the OTAs, yet its HD2 changed: Magic lists the extracted node
+   cell's devices in another order once the bank's sizes change (252 of its 367 device lines
+   moved), and a seed's draws follow the netlist's order, so the 16 fixed seeds fall on other
+   devices. Other sets of 16 seeds at ss_cold (``--seed 2`` and ``3``, hd, 04:01 to 04:20 UTC)
+   give HD2 worst of 16 of -43.56 dBc on this release's cell (one sample above -45) and -44.13
+   and -39.44 dBc on attempt 2's (one each). The HD2 row at ss_cold holds on the fixed seeds of
+   this release's cell, not on every set of 16 dies of either cell.
+
+   *Result:* not mended. Every change to the bank's sizes draws the node cell again and deals
+   the fixed seeds anew, and the deal of attempt 2 misses the HD2 row at ss_cold that this
+   release meets. The crossing's row is listed with its figure (`Rows not met yet`_).
+
 Changes from the plan
 ---------------------
 
@@ -1118,14 +1179,23 @@ Node DC common mode at the inner nodes
    grow to about 25 pF, and loads detect, the CMFF pole.
 
 Group delay at crossings of supply and temperature
---------------------------------------------------
+   The group delay misses 6% at three crossings of supply and temperature: 6.04% at ss_cold_hv,
    7.82% at ff_cold_rchigh, both at 1.98 V, and 6.79% at ff_hot_lv, at 1.62 V (``make
-   crossings`` of this release, 2026-12-26 18:33 UTC, node cells extracted, mode 0). Each is a
+   crossings`` of this release, 2026-12-27 04:40 UTC, node cells extracted, mode 0). Each is a
    row of ``signoff/crossings.toml``. The OTAs' gm follows the supply and the kit-resistor
    terminations do not, and no termination serves both supplies (Group delay where the supply
    moves gm, under `Failures and fixes`_). Between those crossings, fast transistors with low
    resistors and capacitors at 1.62 V and 27 C read 6.01% (the ac bench with ``--at temp=27
    --at vdd=1.62`` on ff_cold, 2026-12-26 20:48 UTC), listed under crossings.
+
+-3 dB frequency at ff, 85 C with high R and C
+   At 1.97 V no code trims inside 37.6 to 42.4 MHz: code 2 gives 42.44 and code 3 37.597 MHz,
+   and at 1.98 V code 3 gives 37.64 MHz, 0.04 MHz inside (row f3db_ff_hot_rchigh of
+   ``signoff/crossings.toml``). A code moves the cutoff 12.9% there, more than the window's
+   12.8%. A bank of 1.085 a code trims every corner and crossing inside, but its redrawn cell
+   deals the fixed seeds to other devices, and HD2 over the samples at ss_cold then reads -44.77
+   dBc (Trim step wider than the -3 dB window at fast, hot, high R and C, under `Failures and
+   fixes`_).
 
 Python model
 ------------
@@ -1323,16 +1393,20 @@ The five corners pair slow transistors with low supply and high resistors and ca
 fast transistors with high supply and low ones. The crossings break those pairings within the
 specification's ranges. They are corners of ``signoff/crossings.toml``, which holds a row at a
 crossing only where that crossing was found to bind it: HD3 at 1.62 V and 85 C with low R and
-C, the group delay at three crossings and the common-mode margin at ff_cold_rchigh. `Failures
-and fixes`_ gives each case under HD3 at low supply with the bias current high, Group delay where
-the supply moves gm, and Common-mode margin at fast, cold, high supply. ``benches/crossings.toml``
+C, the group delay at three crossings, the common-mode margin at ff_cold_rchigh, and the -3 dB
+frequency after trim at ff_hot_rchigh and at ff_hot_rchigh_1v97, the same a supply step lower.
+`Failures and fixes`_ gives each case under HD3 at low supply with the bias current high, Group
+delay where the supply moves gm, Common-mode margin at fast, cold, high supply, and Trim step
+wider than the -3 dB window at fast, hot, high R and C. ``benches/crossings.toml``
 adds them to the sign-off configuration for ``signoff sim``. ``make crossings`` runs ``scripts/crossings.py``, which
 simulates each block's shortest bench, the bias start-up, the filter's ac bench and its
 common-mode loops once at every crossing with ``signoff sim``, adds the ac bench at the five
 sign-off corners for the trim range, and writes the table below, in mode 0. Every figure in it is
 from the filter with its node cells extracted and the rest schematic, from ``make crossings`` of
-this release. The rows column gives the verdicts of the specification's rows and of the rows of
-``signoff/crossings.toml`` held at that crossing.
+this release (2026-12-27 04:40 UTC, 14 minutes with ``JOBS=6``). The rows column gives the
+verdicts of the specification's rows and of the rows of ``signoff/crossings.toml`` held at that
+crossing. The table gives the -3 dB frequency to 0.01 MHz: at ff_hot_rchigh_1v97 code 3 gives
+37.597 MHz, below the window.
 
 .. list-table:: Crossing corners
    :header-rows: 1
@@ -1361,6 +1435,11 @@ this release. The rows column gives the verdicts of the specification's rows and
      - ff
      - 1.98 V
      - -40 C, 85 C
+     - high
+   * - ff_hot_rchigh_1v97
+     - ff
+     - 1.97 V
+     - 85 C
      - high
    * - sf_cold, sf_hot, fs_cold, fs_hot
      - sf, fs
@@ -1434,7 +1513,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ss_cold_hv
      - capbank_ac
-     - worst step error 1.13 %, code 7 / code 0 2.005, decoder errors 0
+     - worst step error 0.47 %, code 7 / code 0 1.841, decoder errors 0
      - yes
      - no row
    * - ss_cold_hv
@@ -1469,7 +1548,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ff_hot_lv
      - capbank_ac
-     - worst step error 1.65 %, code 7 / code 0 2.056, decoder errors 0
+     - worst step error 0.12 %, code 7 / code 0 1.876, decoder errors 0
      - yes
      - no row
    * - ff_hot_lv
@@ -1504,7 +1583,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ss_cold_rclow
      - capbank_ac
-     - worst step error 0.90 %, code 7 / code 0 1.983, decoder errors 0
+     - worst step error 0.77 %, code 7 / code 0 1.812, decoder errors 0
      - yes
      - no row
    * - ss_cold_rclow
@@ -1539,7 +1618,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ss_hot_rclow
      - capbank_ac
-     - worst step error 1.40 %, code 7 / code 0 2.031, decoder errors 0
+     - worst step error 0.31 %, code 7 / code 0 1.856, decoder errors 0
      - yes
      - no row
    * - ss_hot_rclow
@@ -1574,7 +1653,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ff_cold_rchigh
      - capbank_ac
-     - worst step error 1.99 %, code 7 / code 0 2.091, decoder errors 0
+     - worst step error 0.30 %, code 7 / code 0 1.918, decoder errors 0
      - yes
      - no row
    * - ff_cold_rchigh
@@ -1609,15 +1688,50 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - ff_hot_rchigh
      - capbank_ac
-     - worst step error 2.07 %, code 7 / code 0 2.098, decoder errors 0
-     - no: a step over 2% off the ratio
+     - worst step error 0.37 %, code 7 / code 0 1.924, decoder errors 0
+     - yes
      - no row
    * - ff_hot_rchigh
      - ac
      - code 3, f3db 37.64 MHz, untrimmed 37.64 MHz, group delay 3.61 %
      - yes
-     - f3db met, group_delay met
+     - f3db met, f3db_ff_hot_rchigh met, group_delay met
    * - ff_hot_rchigh
+     - cmloop
+     - code 3, node 1 62.8 deg, node 2 61.4 deg, node 3 61.9 deg, node 4 128.0 deg, worst loop 61.4 deg
+     - yes
+     - cm_phase_margin met
+   * - ff_hot_rchigh_1v97
+     - bias_op
+     - vcm 0.901 V, M1 27.1 uA, driver gm 265 uS
+     - yes
+     - no row
+   * - ff_hot_rchigh_1v97
+     - bias_startup
+     - settle 100 ns ramp 0.0324 us, 1 ms ramp 0 us
+     - yes
+     - no row
+   * - ff_hot_rchigh_1v97
+     - ota_op
+     - least Vds - Vdsat 159 mV, supply 480 uA, output offset 0.25 uA
+     - yes
+     - no row
+   * - ff_hot_rchigh_1v97
+     - ota_ac
+     - gm full 317 uS, CMFF-only 317 uS, gcm/gm 0.062, excess-phase pole 446 MHz
+     - yes
+     - no row
+   * - ff_hot_rchigh_1v97
+     - capbank_ac
+     - worst step error 0.37 %, code 7 / code 0 1.924, decoder errors 0
+     - yes
+     - no row
+   * - ff_hot_rchigh_1v97
+     - ac
+     - code 3, f3db 37.60 MHz, untrimmed 37.60 MHz, group delay 3.52 %
+     - yes
+     - f3db missed, f3db_ff_hot_rchigh missed, group_delay met
+   * - ff_hot_rchigh_1v97
      - cmloop
      - code 3, node 1 62.8 deg, node 2 61.4 deg, node 3 61.9 deg, node 4 128.0 deg, worst loop 61.4 deg
      - yes
@@ -1644,7 +1758,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - sf_cold
      - capbank_ac
-     - worst step error 0.83 %, code 7 / code 0 1.977, decoder errors 0
+     - worst step error 0.80 %, code 7 / code 0 1.809, decoder errors 0
      - yes
      - no row
    * - sf_cold
@@ -1679,7 +1793,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - sf_hot
      - capbank_ac
-     - worst step error 1.64 %, code 7 / code 0 2.055, decoder errors 0
+     - worst step error 0.06 %, code 7 / code 0 1.882, decoder errors 0
      - yes
      - no row
    * - sf_hot
@@ -1714,7 +1828,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - fs_cold
      - capbank_ac
-     - worst step error 1.69 %, code 7 / code 0 2.061, decoder errors 0
+     - worst step error 0.00 %, code 7 / code 0 1.887, decoder errors 0
      - yes
      - no row
    * - fs_cold
@@ -1749,7 +1863,7 @@ for the ac bench, the common-mode margin for cmloop); the block benches feed no 
      - no row
    * - fs_hot
      - capbank_ac
-     - worst step error 1.78 %, code 7 / code 0 2.068, decoder errors 0
+     - worst step error 0.08 %, code 7 / code 0 1.894, decoder errors 0
      - yes
      - no row
    * - fs_hot

@@ -8,7 +8,7 @@ cells, benches and sign-off records, and the revised plan for common-mode contro
 by reading and small numpy models, which raised findings M1 to M11. The plan for a linear
 common-mode admittance at every node and for a second cutoff mode was reviewed by reading and
 measured probes, which raised findings N1 to N5, and a reading of the built filter at the
-crossing corners raised K1 and K2, and a reading of the datasheet against the supply and the crossings K3. This table gives each
+crossing corners raised K1 and K2, a reading of the datasheet against the supply and the crossings K3, and a report of the trim at one crossing K4. This table gives each
 finding with the bench or test of this project that covers it. Where a finding is covered only at the typical corner so far, or only by a
 part that is not built yet, the table says so, and the part stands in ``signoff/pending``.
 
@@ -266,3 +266,8 @@ part that is not built yet, the table says so, and the part stands in ``signoff/
      - misleads trim
      - Supply drift table; crossings named.
      - ac with ``--at vdd``, 27 C; ``make crossings``.
+   * - K4
+     - At ff, 85 C, high R and C a code moves the cutoff 12.9%, over the window's 12.8%.
+     - blocks trim at 1.97 V
+     - A 1.085 step; its redrawn cell re-dealt the seeds, missing HD2.
+     - ``signoff/crossings.toml`` row, listed; ``tests/test_trim.py``.

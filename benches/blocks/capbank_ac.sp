@@ -1,6 +1,8 @@
 Capacitor bank capacitance per code in both modes
 .include $ROOT/cells/capbank.spice
-.param untrimmed=0.45p bias=0.95
+* untrimmed is the bank generator's --untrimmed and ratio its --q, so that each node steps by ratio
+.param untrimmed=0.709p bias=0.95
+.csparam ratio=1.095
 
 * supply and trim code
 Vsupply vdd 0 {vdd}
@@ -106,7 +108,7 @@ foreach mode 0 1
   else
     let step = nodep / previous
   end
-  let error = (step/1.095 - 1) * 100
+  let error = (step/ratio - 1) * 100
   if modeon = 0
     if code > 0
       if abs(error) > worst

@@ -19,8 +19,9 @@ a third configuration holds the rows that a crossing binds. HD3 where low supply
 highest bias current is met with fast transistors and missed with slow ones (-34.8 dBc, listed).
 The common-mode margin at fast, cold, high supply with high R and C is met. The group delay
 misses at three crossings (up to 7.82%, listed) and at fast transistors, 1.62 V and 27 C (6.01%,
-listed), since the OTAs' gm follows the supply and the resistor terminations do not. The same
-term moves the cutoff about 7% from 1.62 to 1.98 V at a fixed code, so the trim code is chosen
+listed), since the OTAs' gm follows the supply and the resistor terminations do not. At fast
+transistors, 85 C and high R and C one code moves the cutoff 12.9%, more than the window's 12.8%,
+and at 1.97 V no code trims inside it (37.597 MHz at code 3, listed). The supply term moves the cutoff about 7% from 1.62 to 1.98 V at a fixed code, so the trim code is chosen
 again when the supply or the temperature has moved (the 27 C figures here from the ac bench with
 `--at vdd`, 2026-12-26 20:46 to 20:52 UTC, node cells extracted, other blocks schematic). In mode 1
 the project's rows of cutoff, HD3, common-mode phase margin, noise, supply current and mode
@@ -112,13 +113,16 @@ of 40 MHz (tone at f2 / 4 = 17.5 MHz, noise to 2.5 f2 against 450 x sqrt(f2 / 40
 | group delay at ff, 1.98 V, -40 C, high R and C (`signoff/crossings.toml`) | at most 6 % | | 7.82 % (code 3) | no row | missed, pending | no row | |
 | group delay at ff, 1.62 V, 85 C, low R and C (`signoff/crossings.toml`) | at most 6 % | | 6.79 % (code 5) | no row | missed, pending | no row | |
 | common-mode phase margin at ff, 1.98 V, -40 C, high R and C (`signoff/crossings.toml`) | at least 50 deg | | 52.0 deg | no row (48.9 deg, same bench) | met | no row | |
+| -3 dB frequency after trim at ff, 85 C, high R and C, 1.98 and 1.97 V (`signoff/crossings.toml`) | 37.6 to 42.4 MHz | | 37.597 MHz at 1.97 V (code 3; 37.64 MHz at 1.98 V) | no row | missed, pending | no row | |
 
-The crossing rows are from `signoff run signoff/crossings.toml` on this release's tree (2026-12-26
-18:19 UTC); their previous figures are from the same configuration in the previous release's CI
+The crossing rows are from `signoff run signoff/crossings.toml` on this release's tree (2026-12-27
+04:55 UTC, SIGNOFF OPEN, 5 of 11 rows met, the six misses listed); their previous figures are from the same configuration in the previous release's CI
 run, and the margin's from the cmloop bench at that crossing on the previous circuit (`make
 crossings`, 2026-12-26 16:28 UTC). Worst of 16 per corner for the two mismatch rows of mode 0: HD2
 -55.2 (tt), -46.2 (ss_cold), -54.7 (ss_hot), -52.3 (ff_cold), -61.4 dBc (ff_hot); HD3 -48.3,
--41.7, -45.2, -48.1 and -51.4 dBc. HD2 at ss_cold keeps 1.2 dB, HD3 over the samples 1.7 dB. The common-mode phase margin is the worst of every
+-41.7, -45.2, -48.1 and -51.4 dBc. HD2 at ss_cold keeps 1.2 dB, HD3 over the samples 1.7 dB;
+another 16 seeds at ss_cold (`--seed 2`, hd bench, 2026-12-27 04:10 UTC) give HD2 -43.6 dBc, one
+sample above the limit, so the 1.2 dB belong to the 16 fixed dies. The common-mode phase margin is the worst of every
 loop at every node, the detector's integrating loop and the common-mode stage's loop. The inner
 nodes' DC common mode stays within 25.8 mV of vcm over the samples (ss_cold), against a plan target of 20 mV
 that is no row. The untrimmed -3 dB frequency (code 3) spans 31.0 MHz (ss_hot) to 64.5 MHz
@@ -193,24 +197,26 @@ Magic, netgen and KLayout, which it runs on the layout. There are three configur
 | configuration | kind | what it judges |
 |---|---|---|
 | `signoff/bessel.toml` | models | every row of the specification, on the whole filter with the extracted node cells, at the five corners and over the fixed-seed mismatch samples, against `signoff/bessel.limits.toml` |
-| `signoff/crossings.toml` | models | the rows that a crossing of the specification's ranges binds, each at its own crossings: HD3 in both modes at ff and at ss, 1.62 V, 85 C, with low R and C, the group delay at ss and ff, 1.98 V, -40 C, with high R and C, and at ff, 1.62 V, 85 C, with low R and C, and the common-mode margin at ff, 1.98 V, -40 C, with high R and C; it includes no locked limits file, so its rows carry the specification's limits themselves |
+| `signoff/crossings.toml` | models | the rows that a crossing of the specification's ranges binds, each at its own crossings: HD3 in both modes at ff and at ss, 1.62 V, 85 C, with low R and C, the group delay at ss and ff, 1.98 V, -40 C, with high R and C, and at ff, 1.62 V, 85 C, with low R and C, the common-mode margin at ff, 1.98 V, -40 C, with high R and C, and the trimmed -3 dB frequency at ff, 85 C, with high R and C, at 1.98 and 1.97 V; it includes no locked limits file, so its rows carry the specification's limits themselves |
 | `signoff/ota_node.toml` | analog | the drawn node cell: DRC, LVS and extraction, and its own common-mode loop (`benches/nodeloop.sp`), against `signoff/ota_node.limits.toml` |
 
 The last line of each run is its verdict: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, `signoff/pending`. This release's
 verdicts are SIGNOFF OPEN for the filter, whose two missed rows are mode 1's (group delay and
 HD2 over the samples at ss_cold), SIGNOFF OPEN for the crossings, whose missed rows are HD3 at ss,
-1.62 V, 85 C with low R and C in both modes and the group delay at three crossings, and SIGNOFF
+1.62 V, 85 C with low R and C in both modes, the group delay at three crossings and the -3 dB
+frequency at ff, 1.97 V, 85 C with high R and C, and SIGNOFF
 PASS for the node cell. The missed rows stand in the pending list with their figures. Every row
 of the specification is met at the five corners in mode 0. The pending list also holds the
-project's own items: two blocks that miss a condition of the crossings table where no row is
+project's own items: a block that misses a condition of the crossings table where no row is
 missed, mode 1's trim map, whose end code leaves ff_cold less than half a step to spare, and a
 listed miss among the unit tests. CI (`.ci/run`) prints the time that each part takes: the
 install, the bank generator, pytest, each `signoff run`, and within it signoff's own time for
 each check. The previous release's CI, on a clean clone with an empty HOME and 8 cores, took
 3,552 s. On this release's tree the filter's run signoff-bessel-1714 spent 2,841 s on its rows
 and 775 s on its planted faults, the crossings' run 150 s, with the ac bench at three crossings
-and the cmloop bench at one beside its hd runs, and the node cell's run 341 s, beside the
+and the cmloop bench at one beside its hd runs (165 s on its rows here, 2026-12-27 04:55 UTC, with
+the ac bench at five), and the node cell's run 341 s, beside the
 filter's. Most of it is the hd bench's 122 transient
 runs of the filter: in mode 0 the nominal die and 16 samples at five corners, in mode 1 the
 nominal die at five corners and 16 samples at two. Each now runs a 0.4 us transient before its
@@ -237,7 +243,7 @@ about 50 s of CPU with `signoff sim`. You run them with `signoff sim`:
 
     make blocks                                       # every block bench at tt, in build/blocks
     signoff sim signoff/bessel.toml ota_op --corner ss_hot --out build/ota_op
-    make crossings JOBS=4                             # outside CI, about 11 minutes on four cores
+    make crossings JOBS=6                             # outside CI, about 14 minutes with six cores
 
 A block bench reads device quantities (`@m...[gm]`) of the schematic. If a block that it
 instantiates gets a layout, add `--schematic`. `make crossings` runs `scripts/crossings.py`, which
