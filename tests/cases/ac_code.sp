@@ -7,7 +7,6 @@ Vsp a vcm dc {cm_offset} ac 0.5
 Vsn b vcm dc {cm_offset} ac 0.5 180
 
 .control
-echo $&trim_target > target.txt
 ac dec 100 100k 1g
 let h = v(outp) - v(outn)
 wrdata ac_code.dat h
